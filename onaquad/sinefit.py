@@ -1,0 +1,129 @@
+"""Sine fitting of IF waveforms and the I/Q imbalance figures taken from it."""
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    """A waveform file that is missing, empty or not a table of numbers."""
+
+
+def read_waveform(path, columns):
+    """Read an ngspice wrdata table written with wr_singlescale and wr_vecnames.
+
+    Returns the time vector and a dict of the named columns.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: waveform file is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise WaveformError(f"{path}: waveform file is empty")
+    header = lines[0].split()
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise WaveformError(f"{path}: no column {', '.join(missing)} in header {header}")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise WaveformError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 16 or data.shape[1] != len(header):
+        raise WaveformError(f"{path}: expected at least 16 rows of {len(header)} numbers, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: non-finite values")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
+    return time, {name: data[:, header.index(name)] for name in columns}
+
+
+def fit_tone(time, values, frequency, start=None, stop=None):
+    """Least-squares fit of values = A cos(2 pi f t + phi) + offset over [start, stop].
+
+    Time steps need not be uniform. Returns the complex phasor A exp(j phi).
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise WaveformError("time and values must be vectors of one length")
+    window = np.ones_like(time, dtype=bool)
+    if start is not None:
+        window &= time >= start
+    if stop is not None:
+        window &= time <= stop
+    if np.count_nonzero(window) < 16:
+        raise WaveformError(f"too few samples in the fit window ({np.count_nonzero(window)})")
+    span = time[window][-1] - time[window][0]
+    if span * frequency < 1.0:
+        raise WaveformError(f"fit window holds {span * frequency:.2f} periods, at least one is needed")
+    angle = 2 * np.pi * frequency * time[window]
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(angle)])
+    weights = _trapezoid_weights(time[window])
+    solution, *_ = np.linalg.lstsq(basis * weights[:, None], values[window] * weights, rcond=None)
+    cosine, sine, _ = solution
+    # A cos(wt + phi) = A cos(phi) cos(wt) - A sin(phi) sin(wt)
+    return complex(cosine, -sine)
+
+
+def _trapezoid_weights(time):
+    # square roots of the trapezoid weights, so that uneven steps count by the time they cover
+    step = np.diff(time)
+    weights = np.zeros_like(time)
+    weights[:-1] += step / 2
+    weights[1:] += step / 2
+    return np.sqrt(weights / weights.mean())
+
+
+def wrap_degrees(angle):
+    """Wrap an angle in degrees into (-180, 180]."""
+    wrapped = math.fmod(angle, 360.0)
+    if wrapped > 180.0:
+        wrapped -= 360.0
+    elif wrapped <= -180.0:
+        wrapped += 360.0
+    return wrapped
+
+
+def imbalance(phasor_i, phasor_q, image=False):
+    """Gain imbalance 20 log10(A_I/A_Q) in dB and phase error in degrees.
+
+    For the wanted tone (above the LO) the phase error is (phi_I - phi_Q) - 90.
+    A tone below the LO turns the sign of the I-Q phase difference, so its error
+    is -(phi_I - phi_Q) - 90, which reports the same hardware error as the wanted tone.
+    """
+    if phasor_i == 0 or phasor_q == 0:
+        raise WaveformError("a channel has zero amplitude")
+    ratio = phasor_i / phasor_q
+    gain_db = 20 * math.log10(abs(ratio))
+    difference = math.degrees(math.atan2(ratio.imag, ratio.real))
+    if image:
+        return gain_db, wrap_degrees(-difference - 90.0)
+    return gain_db, wrap_degrees(difference - 90.0)
+
+
+def image_rejection_db(gain_db, phase_deg):
+    """Image rejection ratio from gain and phase imbalance."""
+    gain = 10 ** (gain_db / 20)
+    phase = math.radians(phase_deg)
+    wanted = 1 + 2 * gain * math.cos(phase) + gain ** 2
+    image = 1 - 2 * gain * math.cos(phase) + gain ** 2
+    if image <= 0:
+        return math.inf
+    return 10 * math.log10(wanted / image)
+
+
+def lower(values):
+    """The worst (lowest) of several figures, refusing an empty or non-finite set."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError(f"cannot pick the lowest of {values}")
+    return min(values)
+
+
+def smallest_amplitude(phasors):
+    """Smallest magnitude among named phasors, as (name, amplitude)."""
+    if not phasors:
+        raise ValueError("no phasors given")
+    name = min(phasors, key=lambda key: abs(phasors[key]))
+    return name, abs(phasors[name])

@@ -1,0 +1,33 @@
+"""Look-ups in the gm/ID tables that gmid_tables.py writes."""
+from pathlib import Path
+
+import numpy as np
+
+TABLES = Path(__file__).resolve().parent.parent / "build" / "gmid"
+
+
+def table(kind, length):
+    path = TABLES / f"{kind}_L{length:g}.csv"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing: run 'make tables' first")
+    data = np.loadtxt(path, delimiter=",", comments="#")
+    names = ["vgs", "id_per_um", "gm_id", "ft", "gm_gds", "vth"]
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def at_gm_id(kind, length, gm_id):
+    """Operating point (vgs, current per um, fT, intrinsic gain) at a given gm/ID."""
+    rows = table(kind, length)
+    # gm/ID falls monotonically above weak inversion, so interpolate on that branch only
+    peak = int(np.argmax(rows["gm_id"]))
+    branch = slice(peak, None)
+    order = np.argsort(rows["gm_id"][branch])
+    pick = {}
+    for name, values in rows.items():
+        pick[name] = float(np.interp(gm_id, rows["gm_id"][branch][order], values[branch][order]))
+    return pick
+
+
+def width_for(kind, length, gm_id, current):
+    """Width in um that carries the current at the given gm/ID."""
+    return current / at_gm_id(kind, length, gm_id)["id_per_um"]
