@@ -2,12 +2,12 @@
 .subckt bias ib_lo_cg ib_lo_cs ib_mixi ib_mixq ib_cmfbi ib_cmfbq vdd vss
 
 * core, K = 4
-* L = 1 um on the NMOS pair to keep the current set by the resistor, not by Vth spread
+* W from gm/ID = 10 at 25 uA, L = 1 um so the resistor, not Vth, sets the current
 xm1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2 vp vn rs vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 15 um of 1.41 um poly, about 3.7 kohm for 25 uA
+* 2 (1 - 1/sqrt K) / gm1 = 4.0 kohm by the tables, 15 um (3.7 kohm) in simulation for 25 uA
 xrs rs vss vss sky130_fd_pr__res_high_po w=1.41 l=15
-* W = 48 um keeps the mirror near weak inversion (VSG about 1.04 V), so the
+* W = 48 um puts the mirror at gm/ID = 15 (VSG about 1.03 V), so the
 * outputs stay in saturation up to 1.5 V at 1.8 V
 xm3 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
 xm4 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62

@@ -7,20 +7,20 @@
 
 * input coupling
 * 10 pF keeps the series reactance near 6.5 ohm at 2.45 GHz
-xcrf RF rf sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xclo LO lo sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcrf RF rf_in sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xclo LO lo_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * LO buffer and its drain inductors
-xbuffer lo drain_p drain_n lop lon ib_lo_cg ib_lo_cs VDD VSS lo_buffer
-xldp drain_p VDD inductor l=7n
-xldn drain_n VDD inductor l=7n
+xbuffer lo_in drain_p drain_n lop lon ib_lo_cg ib_lo_cs VDD VSS lo_buffer
+xldp drain_p VDD inductor l=5n
+xldn drain_n VDD inductor l=5n
 
 * LR branch inductors
 * shorter than R/w0 = 13.0 nH because the gate capacitance on the I nodes peaks with L
 xlrp lop ip inductor l=11.3n
 xlrn lon in inductor l=11.3n
 
-xcore rf lop lon ip in IFI_P IFI_N IFQ_P IFQ_N ib_mixi ib_mixq vcmi vcmq
+xcore rf_in lop lon ip in IFI_P IFI_N IFQ_P IFQ_N ib_mixi ib_mixq vcmi vcmq
 + PHASE_S PHASE4 PHASE3 PHASE2 PHASE1 PHASE0 VDD VSS core
 
 * IF loads, the Q trim tied to code zero

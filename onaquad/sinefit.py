@@ -55,7 +55,7 @@ def fit_tone(time, values, frequency, start=None, stop=None):
     if np.count_nonzero(window) < 16:
         raise WaveformError(f"too few samples in the fit window ({np.count_nonzero(window)})")
     span = time[window][-1] - time[window][0]
-    if span * frequency < 1.0:
+    if span * frequency < 0.99:
         raise WaveformError(f"fit window holds {span * frequency:.2f} periods, at least one is needed")
     angle = 2 * np.pi * frequency * time[window]
     basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(angle)])

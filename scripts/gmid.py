@@ -31,3 +31,11 @@ def at_gm_id(kind, length, gm_id):
 def width_for(kind, length, gm_id, current):
     """Width in um that carries the current at the given gm/ID."""
     return current / at_gm_id(kind, length, gm_id)["id_per_um"]
+
+
+def at_density(kind, length, id_per_um):
+    """Operating point at a given current per um of width (strong-to-weak branch)."""
+    rows = table(kind, length)
+    order = np.argsort(rows["id_per_um"])
+    return {name: float(np.interp(np.log(id_per_um), np.log(rows["id_per_um"][order]), values[order]))
+            for name, values in rows.items()}

@@ -1,0 +1,32 @@
+# onaquad: gm/ID tables, block sizing, the whole downconverter at tt, tests and sign-off
+PYTHON ?= python3
+CONFIG = signoff/onaquad.toml
+SIZING = scripts/size_lo_buffer.py scripts/size_channel.py scripts/size_bias.py scripts/size_phase_trim.py scripts/size_lrcr.py
+
+.PHONY: all tables sizes downconvert test pytest signoff clean
+
+all: sizes downconvert
+
+tables: build/gmid/nfet_L0.15.csv
+
+build/gmid/nfet_L0.15.csv: scripts/gmid_tables.py
+	$(PYTHON) scripts/gmid_tables.py
+
+sizes: tables
+	@for script in $(SIZING); do echo "== $$script"; PYTHONPATH=scripts $(PYTHON) $$script || exit 1; done
+
+# the whole downconverter at tt, codes zero, no mismatch samples
+downconvert:
+	signoff sim $(CONFIG) downconvert --corner tt --samples 0
+	@cat build/signoff/onaquad.sim.downconvert/spec/table.md
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+downconvert: whole onaquad, RF 2.45 GHz at -30 dBm, LO 2.44 GHz at 0 dBm, codes zero
+
+.include $ROOT/cells/onaquad.spice
+
+vsupply vdd 0 {vdd}
+
+* RF and LO through 50 ohm, EMF for the available power
+vrf rf_source 0 dc 0 sin(0 20m 2.45g)
+rrf rf_source rf 50
+vlo lo_source 0 dc 0 sin(0 0.6325 2.44g)
+rlo lo_source lo 50
+
+* IF loads
+rifi ifi_p ifi_n 1k
+cifip ifi_p 0 2p
+cifin ifi_n 0 2p
+rifq ifq_p ifq_n 1k
+cifqp ifq_p 0 2p
+cifqn ifq_n 0 2p
+
+xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n 0 0 0 0 0 0 0 0 0 0 0 0 onaquad
+
+.save v(rf) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vsupply)
+.save v(xdut.ip) v(xdut.in) v(xdut.xcore.qp) v(xdut.xcore.qn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 130n 0 10p
+let ifi = v(ifi_p) - v(ifi_n)
+let ifq = v(ifq_p) - v(ifq_n)
+let supply = -i(vsupply)
+let gate_ip = v(xdut.ip)
+let gate_in = v(xdut.in)
+let gate_qp = v(xdut.xcore.qp)
+let gate_qn = v(xdut.xcore.qn)
+wrdata downconvert.dat v(rf) ifi ifq supply gate_ip gate_in gate_qp gate_qn
+.endc
+.end

@@ -1,0 +1,50 @@
+"""Figures of a whole-circuit downconversion transient."""
+import math
+from pathlib import Path
+
+import numpy as np
+
+from onaquad import sinefit
+
+RF_HZ = 2.45e9
+LO_HZ = 2.44e9
+IF_HZ = RF_HZ - LO_HZ
+# one IF period after 30 ns of settling, also a whole number of RF and LO periods
+START, STOP = 30e-9, 130e-9
+GATES = ["gate_ip", "gate_in", "gate_qp", "gate_qn"]
+COLUMNS = ["v(rf)", "ifi", "ifq", "supply"] + GATES
+
+
+def figures(path):
+    """Conversion gain, imbalance, supply current and gate swings from a wrdata file."""
+    time, wave = sinefit.read_waveform(Path(path), COLUMNS)
+    if time[-1] < STOP * (1 - 1e-6):
+        raise sinefit.WaveformError(f"{path}: transient ends at {time[-1]:.3g} s, before {STOP:.3g} s")
+
+    rf = sinefit.fit_tone(time, wave["v(rf)"], RF_HZ, START, STOP)
+    ifi = sinefit.fit_tone(time, wave["ifi"], IF_HZ, START, STOP)
+    ifq = sinefit.fit_tone(time, wave["ifq"], IF_HZ, START, STOP)
+    gain_i = 20 * math.log10(abs(ifi) / abs(rf))
+    gain_q = 20 * math.log10(abs(ifq) / abs(rf))
+    imbalance_db, phase_deg = sinefit.imbalance(ifi, ifq)
+
+    window = (time >= START) & (time <= STOP)
+    supply = np.trapezoid(wave["supply"][window], time[window]) / (time[window][-1] - time[window][0])
+
+    # fundamental of each gate over the last 10 ns
+    gates = {name: sinefit.fit_tone(time, wave[name], LO_HZ, STOP - 10e-9, STOP) for name in GATES}
+    _, swing = sinefit.smallest_amplitude(gates)
+
+    result = {
+        "conversion_gain_i_db": gain_i,
+        "conversion_gain_q_db": gain_q,
+        "conversion_gain_db": sinefit.lower([gain_i, gain_q]),
+        "gain_imbalance_db": imbalance_db,
+        "phase_error_deg": phase_deg,
+        "supply_current_ma": 1e3 * supply,
+        "rf_port_mv": 1e3 * abs(rf),
+    }
+    for name in GATES:
+        result[name.replace("gate_", "gate_swing_") + "_v"] = abs(gates[name])
+    result["gate_swing_min_v"] = swing
+    return result
