@@ -67,39 +67,39 @@ xrr4n14 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
 xrr4n15 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
 xsr4 raise_p4 raise_off4 raise_n4 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* lower leg, bit 4, 82 kohm / 16
-xrl4p0 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p1 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p2 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p3 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p4 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p5 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p6 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p7 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p8 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p9 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p10 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p11 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p12 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p13 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p14 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4p15 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n0 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n1 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n2 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n3 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n4 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n5 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n6 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n7 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n8 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n9 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n10 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n11 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n12 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n13 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n14 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl4n15 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
+* lower leg, bit 4, 79.5 kohm / 16
+xrl4p0 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p1 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p2 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p3 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p4 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p5 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p6 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p7 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p8 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p9 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p10 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p11 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p12 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p13 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p14 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4p15 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n0 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n1 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n2 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n3 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n4 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n5 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n6 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n7 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n8 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n9 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n10 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n11 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n12 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n13 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n14 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl4n15 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
 xsl4 lower_p4 lower_on_bar4 lower_n4 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * bit 3 decode
@@ -133,23 +133,23 @@ xrr3n6 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
 xrr3n7 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
 xsr3 raise_p3 raise_off3 raise_n3 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* lower leg, bit 3, 82 kohm / 8
-xrl3p0 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3p1 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3p2 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3p3 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3p4 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3p5 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3p6 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3p7 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3n0 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3n1 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3n2 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3n3 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3n4 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3n5 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3n6 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl3n7 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
+* lower leg, bit 3, 79.5 kohm / 8
+xrl3p0 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3p1 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3p2 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3p3 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3p4 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3p5 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3p6 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3p7 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3n0 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3n1 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3n2 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3n3 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3n4 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3n5 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3n6 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl3n7 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
 xsl3 lower_p3 lower_on_bar3 lower_n3 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * bit 2 decode
@@ -175,15 +175,15 @@ xrr2n2 outn raise_n2 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
 xrr2n3 outn raise_n2 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
 xsr2 raise_p2 raise_off2 raise_n2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* lower leg, bit 2, 82 kohm / 4
-xrl2p0 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl2p1 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl2p2 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl2p3 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl2n0 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl2n1 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl2n2 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl2n3 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
+* lower leg, bit 2, 79.5 kohm / 4
+xrl2p0 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl2p1 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl2p2 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl2p3 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl2n0 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl2n1 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl2n2 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl2n3 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
 xsl2 lower_p2 lower_on_bar2 lower_n2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bit 1 decode
@@ -205,11 +205,11 @@ xrr1n0 outn raise_n1 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
 xrr1n1 outn raise_n1 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
 xsr1 raise_p1 raise_off1 raise_n1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* lower leg, bit 1, 82 kohm / 2
-xrl1p0 outp lower_p1 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl1p1 outp lower_p1 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl1n0 outn lower_n1 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl1n1 outn lower_n1 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
+* lower leg, bit 1, 79.5 kohm / 2
+xrl1p0 outp lower_p1 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl1p1 outp lower_p1 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl1n0 outn lower_n1 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl1n1 outn lower_n1 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
 xsl1 lower_p1 lower_on_bar1 lower_n1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bit 0 decode
@@ -229,9 +229,9 @@ xrr0p0 outp raise_p0 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
 xrr0n0 outn raise_n0 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
 xsr0 raise_p0 raise_off0 raise_n0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* lower leg, bit 0, 82 kohm / 1
-xrl0p0 outp lower_p0 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
-xrl0n0 outn lower_n0 vss sky130_fd_pr__res_high_po w=0.35 l=40.4
+* lower leg, bit 0, 79.5 kohm / 1
+xrl0p0 outp lower_p0 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+xrl0n0 outn lower_n0 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
 xsl0 lower_p0 lower_on_bar0 lower_n0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ifload

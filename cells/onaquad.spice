@@ -16,9 +16,10 @@ xldp drain_p VDD inductor l=5n
 xldn drain_n VDD inductor l=5n
 
 * LR branch inductors
-* shorter than R/w0 = 13.0 nH because the gate capacitance on the I nodes peaks with L
-xlrp lop ip inductor l=11.3n
-xlrn lon in inductor l=11.3n
+* 13.2 nH centres the untrimmed phase error in the tt transient; 11.3 nH, shortened for the
+* gate capacitance alone, left -6.5 degrees once the quad's large-signal load was in place
+xlrp lop ip inductor l=13.2n
+xlrn lon in inductor l=13.2n
 
 xcore rf_in lop lon ip in IFI_P IFI_N IFQ_P IFQ_N ib_mixi ib_mixq vcmi vcmq
 + PHASE_S PHASE4 PHASE3 PHASE2 PHASE1 PHASE0 VDD VSS core

@@ -54,7 +54,7 @@ show("diode current", i_load / ratio * 1e6, "uA")
 # Differential load and trim legs
 r_l = 6e3
 g_base = 1e-3 + 1 / r_l + 30e-6
-step_pos, step_neg = 0.0068, 0.0080
+step_pos, step_neg = 0.0068, 0.0083
 g_zero = g_base / (1 - 31 * step_pos)
 show("G at code zero", g_zero * 1e3, "mS")
 for name, fraction in (("positive", step_pos), ("negative", step_neg)):
