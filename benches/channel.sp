@@ -1,6 +1,11 @@
-* IF channel: one mixer with ifload and cmfb, RF -30 dBm at 2.45 GHz, LO at 2.44 GHz
+* IF channel: one mixer with ifload and cmfb, RF -30 dBm at 2.45 GHz, LO at 2.44 GHz.
+* First the gain codes -31, +31 and 0 at 300 mV of LO, then the IF phase and gain against LO amplitude
+* at code zero (mV peak per side at the source, behind the 200 ohm gate returns). The I/Q phase error of
+* the whole circuit moves with the difference of the I and Q gate swings by about the slope printed.
+* No row reads this bench.
 
 .param code=0
+.param alo_mv=300
 .param magnitude={abs(code)}
 .param sign_bit={code > 0 ? 1 : 0}
 
@@ -21,9 +26,9 @@ xcin port rf sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 rother rf other_mixer 100
 cother other_mixer 0 1n
 
-* LO, 0.3 V peak per side around vg, through the 200 ohm gate returns of the LR-CR network
-vlop lo_plus vg dc 0 sin(0 0.3 2.44g 0 0 0)
-vlon lo_minus vg dc 0 sin(0 0.3 2.44g 0 0 180)
+* LO, alo_mv peak per side around vg, through the 200 ohm gate returns of the LR-CR network
+vlop lo_plus vg dc 0 sin(0 {alo_mv/1000} 2.44g 0 0 0)
+vlon lo_minus vg dc 0 sin(0 {alo_mv/1000} 2.44g 0 0 180)
 xrgp lo_plus gp 0 sky130_fd_pr__res_high_po w=5.73 l=2.25
 xrgn lo_minus gn 0 sky130_fd_pr__res_high_po w=5.73 l=2.25
 
@@ -71,6 +76,7 @@ foreach c -31 31 0
   let rfc = 2*mean(window*v(port)*cos(2*pi*frf*time))/weight
   let rfs = 2*mean(window*v(port)*sin(2*pi*frf*time))/weight
   let gain_db = 20*log10(sqrt(ifc^2 + ifs^2)/sqrt(rfc^2 + rfs^2))
+  let phase_deg = 180/pi*atan(ifs/ifc)
   if $c = -31
     set gain_m31 = "$&gain_db"
   end
@@ -101,5 +107,38 @@ echo "vg_v = $&vg_v"
 echo "margin_cg_mv = $&margin_cg_mv"
 echo "margin_load_mv = $&margin_load_mv"
 echo "rf_port_mv = $&rf_port_mv"
+echo "if_phase_deg_300 = $&phase_deg"
+echo "gain_db_300 = $&gain_db"
+set ph_300 = "$&phase_deg"
+
+* LO amplitude at code zero, same fit window
+foreach a 200 260 400 500
+  alterparam alo_mv = $a
+  reset
+  tran 5p 300n 0 10p
+  linearize v(port) v(outp) v(outn)
+  let fif = 10e6
+  let frf = 2.45e9
+  let window = time ge 100n
+  let weight = mean(window)
+  let vif = v(outp) - v(outn)
+  let ifc = 2*mean(window*vif*cos(2*pi*fif*time))/weight
+  let ifs = 2*mean(window*vif*sin(2*pi*fif*time))/weight
+  let rfc = 2*mean(window*v(port)*cos(2*pi*frf*time))/weight
+  let rfs = 2*mean(window*v(port)*sin(2*pi*frf*time))/weight
+  let gain_db = 20*log10(sqrt(ifc^2 + ifs^2)/sqrt(rfc^2 + rfs^2))
+  let phase_deg = 180/pi*atan(ifs/ifc)
+  echo "if_phase_deg_$a = $&phase_deg"
+  echo "gain_db_$a = $&gain_db"
+  if $a = 260
+    set ph_lo = "$&phase_deg"
+  end
+  if $a = 400
+    set ph_hi = "$&phase_deg"
+  end
+end
+* slope from 260 to 400 mV, near the smallest gate swing of the trim bench and the swing at codes zero
+let phase_slope_deg_per_v = ($ph_hi - $ph_lo)/(0.4 - 0.26)
+echo "phase_slope_deg_per_v = $&phase_slope_deg_per_v"
 .endc
 .end

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and a
-second reading of the plan and the specification followed. Each row below is a fault that a worked case
-showed, with its severity, what we changed, and the test or run that now covers it. Rows 10 to 15 come from
-the second reading. Where the part that a row guards is not built yet, the row says which release brings it,
-and the case stands in ``signoff/pending``.
+Two readings of the plan found the faults below: a first by readers who had only the requirements and
+the plan, and a second of the plan and the specification, which simulated nothing. Each row gives the
+failing case, its severity, what we changed, and the test or run that now covers it. Rows 10 to 15 come
+from the second reading; where such a row names a run or test, that run or test checked the case. Where
+the part that a row guards is not built yet, the row says which release brings it, and the case stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,125 @@
+Design notes
+============
+
+Each design failure met while building the first cut is kept here with its cause and its fix. Figures are
+from schematic simulation at tt unless a corner is named.
+
+LO buffer
+---------
+
+A class-A common-gate stage cannot carry the full swing
+   Class A needs gm/ID times the input peak below 1, which at +3 dBm means an overdrive above 0.45 V and
+   puts the gate above 1.62 V at ss_cold. We run the common-gate device class AB at gm/ID = 7.6 and let the
+   tapped drain tank filter the third harmonic, from about -20 dBc at the device to below -42 dBc at the
+   split node.
+
+Replica and RF devices with different fingers
+   A 0.6 um replica diode against 2 um fingers in the RF devices set 4.7 mA in the common-source device
+   instead of 2.5 mA, because narrow and wide fingers need different VGS. Every RF device and its replica
+   now use the same 0.6 um finger.
+
+Drain tanks tuned high
+   The first tanks peaked at 2.67 GHz, because the device and tap capacitance were overestimated, and HD3
+   was -39 to -42 dBc. The drain MIMs (0.48 and 0.59 pF) were tuned by an .ac sweep to peak at 2.44 GHz.
+   They must be tuned again once the wiring is extracted.
+
+Common-source drain in triode at ss_cold
+   A wider common-source device pulled its drain to 0.26 V at +3 dBm and ss_cold, and HD3 rose to -40 dBc.
+   A lighter tap on that side (0.2 pF instead of 0.4 pF) and a rebalanced width fixed it.
+
+Mixer and IF channel
+--------------------
+
+Switch threshold with body effect
+   With the switch bodies at vss, 167 uA per switch needed a gate at 1.72 V at tt, which the replica cannot
+   reach. The switches sit in an isolated p-well with the body at the tail, which the plan allows when the
+   first cut misses its headroom. The deep n-well's junction capacitance is not modelled yet.
+
+CMFB pair in triode
+   With the pair's drain on the PMOS load gates (about 0.65 V, because the loads need VSG near 1.15 V) the
+   pair went into triode. The pair now steers current through a PMOS mirror out of a fixed sink under the
+   load-mirror diode.
+
+CM loop gain below unity
+   The sense node sat 140 mV above the reference, the loads were in triode and the loop gain was -2 dB.
+   The degeneration was cut from 12.5 to 2 kohm and the sink retuned to about 165 uA, which gives 13 dB of
+   loop gain and 86 degrees of phase margin.
+
+Smallest gain step just under 0.05 dB
+   The trim bench's .ac sweep found 0.0499 dB for the smallest step on the negative side. The lower-leg
+   unit went from 82 to 79.5 kohm.
+
+Mixer bias out of supply at ss_cold
+   The CG gate needs the RF node voltage plus VGS1 with body effect, about 1.54 V at tt, which a PMOS
+   source from 1.62 V cannot deliver at ss_cold. The channel's gain falls to -6.8 dB there. This is open.
+   The next levers are M1 with its body at its source, a lower current density in M1, and M3 further into
+   weak inversion.
+
+Phase trim
+----------
+
+Switch below the minimum width
+   Scaling the switch at 0.084 um per fF gave 0.34 um for a 4 fF unit, which has no model bin in the kit.
+   The width is now max(0.42 um, 0.05 um per fF).
+
+Off-state capacitance over budget
+   Switches at 0.1 um per fF left 30 fF of off-state capacitance on each Q node, which with the switch
+   gates is over the 50 fF that the network absorbs. At 0.05 um per fF the Q nodes carry 18 fF, and a
+   fixed 10.5 fF MIM on each I node matches them at code zero.
+
+Quadrature network
+------------------
+
+LR inductor too short
+   11.3 nH, shortened for the gate capacitance alone, left a phase error of -6.5 degrees at tt in the
+   downconvert transient, although the .ac of the network read 87.5 degrees. The quad's large-signal load
+   differs from its small-signal one. 13.2 nH centres the error at tt.
+
+Bias and top level
+------------------
+
+Bias mirror without headroom
+   PMOS mirrors of W = 4 um at L = 1 um needed VSG of 1.6 V for 25 uA. At W = 48 um and L = 0.5 um they sit
+   at gm/ID = 15 and VSG = 1.03 V, so the outputs reach 1.5 V at 1.8 V.
+
+Pin and net names that differ only in case
+   The top level named the RF pin ``RF`` and the node behind its coupling capacitor ``rf``. SPICE names are
+   not case sensitive, so the capacitor was shorted, M3 lost its bias through the 50 ohm source and S11 read
+   -6.8 dB. The inner nets are now ``rf_in`` and ``lo_in``, and S11 reads -10.2 dB.
+
+Benches
+-------
+
+Start-up reference taken at zero supply
+   The forced live operating point first read the PWL supply at t = 0, so it was taken at 0 V. The supply
+   now has a ramp parameter that holds it at VDD for that operating point.
+
+Downconvert transient too slow
+   A 2 ps step over 250 ns took more than 6 minutes for one run. A 10 ps step over 130 ns, fitting one IF
+   period after 30 ns, takes 45 s.
+
+Open at the end of the first release
+------------------------------------
+
+Small-signal trim sweep against transients
+   The .ac sweep of the phase code predicts -12.5 degrees at code -31 while the transient moves -23.6
+   degrees, and the gain code's .ac misses the transient by 0.08 dB at code -31. The .ac linearises the
+   quad with all four switches half on, while in operation they commutate. The agreement rows stay open.
+
+LO-drive sensitivity
+   Moving the LO 3 dB either way moves the I/Q gain ratio by up to 0.107 dB and the phase error by -0.7 and
+   +3.8 degrees. Full commutation should hold both, so the quad is not yet fully switched at these gate
+   swings. This is open and bears directly on image rejection over corners.
+
+Mixer phase moves with LO amplitude
+   The channel bench (``signoff sim signoff/onaquad.toml channel --corner tt --samples 0``,
+   schematic) sweeps the LO at the channel's gate returns from 200 to 500 mV peak at code zero. The IF
+   phase moves from 13.9 to 28.6 degrees, 54 degrees per volt between 260 and 400 mV, and the gain by
+   0.66 dB over the same span. A phase code loads one side's gates, so its swing falls (the Q side from
+   0.41 to 0.26 V at code -31) and the mixer adds about 0.15 V x 54 = 8 degrees that the .ac sweep cannot
+   see. This accounts for most of the 11.1 degrees between the .ac sweep and the transient, and for the
+   LO-drive sensitivity above. The likely mechanism is the RF current that the tail capacitance takes
+   while the switches commutate, which depends on the switch conductance and so on the gate swing. The
+   fix is the second release's: less tail capacitance at the quad (narrower switches at a higher current
+   density, a shorter M2 drain) or a gate swing that holds with the code (bank capacitance absorbed into
+   both sides, or a stiffer network). Nothing has been tried yet.
