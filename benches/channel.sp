@@ -109,7 +109,6 @@ echo "margin_load_mv = $&margin_load_mv"
 echo "rf_port_mv = $&rf_port_mv"
 echo "if_phase_deg_300 = $&phase_deg"
 echo "gain_db_300 = $&gain_db"
-set ph_300 = "$&phase_deg"
 
 * LO amplitude at code zero, same fit window
 foreach a 200 260 400 500
