@@ -98,6 +98,12 @@ Downconvert transient too slow
    A 2 ps step over 250 ns took more than 6 minutes for one run. A 10 ps step over 130 ns, fitting one IF
    period after 30 ns, takes 45 s.
 
+Fit window one period short
+   The sample span of the downconvert window (30 to 130 ns at 10 MHz) falls just short of one IF period,
+   because no sample lands exactly on an edge, and the first answer was to let the fit accept 0.99 of a
+   period. That eased the check. The fit now measures the asked window, which holds one whole period,
+   and fails when the samples stop short of either edge by more than their longest step.
+
 Open at the end of the first release
 ------------------------------------
 

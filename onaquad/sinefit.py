@@ -54,9 +54,16 @@ def fit_tone(time, values, frequency, start=None, stop=None):
         window &= time <= stop
     if np.count_nonzero(window) < 16:
         raise WaveformError(f"too few samples in the fit window ({np.count_nonzero(window)})")
-    span = time[window][-1] - time[window][0]
-    if span * frequency < 0.99:
-        raise WaveformError(f"fit window holds {span * frequency:.2f} periods, at least one is needed")
+    inside = time[window]
+    low = inside[0] if start is None else start
+    high = inside[-1] if stop is None else stop
+    # the samples must reach each edge of the asked window to within the longest step inside it
+    step = np.diff(inside).max()
+    if inside[0] - low > step or high - inside[-1] > step:
+        raise WaveformError(f"samples cover {inside[0]:.4g} to {inside[-1]:.4g} s of the window "
+                            f"{low:.4g} to {high:.4g} s")
+    if (high - low) * frequency < 1.0:
+        raise WaveformError(f"fit window holds {(high - low) * frequency:.2f} periods, at least one is needed")
     angle = 2 * np.pi * frequency * time[window]
     basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(angle)])
     weights = _trapezoid_weights(time[window])

@@ -55,6 +55,13 @@ def test_fit_window_needs_a_period():
         sinefit.fit_tone(time, values, IF_HZ, start=0, stop=0.5 / IF_HZ)
 
 
+def test_fit_window_must_be_covered_by_samples():
+    # three periods of samples cannot stand for a window of four
+    time, values = tone(0.1, 0.0)
+    with pytest.raises(sinefit.WaveformError):
+        sinefit.fit_tone(time, values, IF_HZ, start=0, stop=4 / IF_HZ)
+
+
 # imbalance and its sign
 
 def test_balanced_pair_reads_zero():
