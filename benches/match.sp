@@ -9,12 +9,7 @@ vrf rf_source 0 dc 0 ac 1
 rrf rf_source rf 50
 rlo lo 0 50
 
-rifi ifi_p ifi_n 1k
-cifip ifi_p 0 2p
-cifin ifi_n 0 2p
-rifq ifq_p ifq_n 1k
-cifqp ifq_p 0 2p
-cifqn ifq_n 0 2p
+.include $ROOT/benches/if_loads.sp
 
 xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n 0 0 0 0 0 0 0 0 0 0 0 0 onaquad
 

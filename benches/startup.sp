@@ -10,12 +10,7 @@ rsupply supply vdd 0.1
 * ports idle, terminated and loaded as in use
 rrf rf 0 50
 rlo lo 0 50
-rifi ifi_p ifi_n 1k
-cifip ifi_p 0 2p
-cifin ifi_n 0 2p
-rifq ifq_p ifq_n 1k
-cifqp ifq_p 0 2p
-cifqn ifq_n 0 2p
+.include $ROOT/benches/if_loads.sp
 xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n 0 0 0 0 0 0 0 0 0 0 0 0 onaquad
 
 .save @m.xdut.xbias.xo1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xo2.msky130_fd_pr__pfet_01v8[id]

@@ -36,14 +36,9 @@ def header():
     return "\n".join(lines)
 
 
-PORTS = """
-vsupply vdd 0 {vdd}
-rifi ifi_p ifi_n 1k
-cifip ifi_p 0 2p
-cifin ifi_n 0 2p
-rifq ifq_p ifq_n 1k
-cifqp ifq_p 0 2p
-cifqn ifq_n 0 2p
+PORTS = f"""
+vsupply vdd 0 {{vdd}}
+.include {ROOT}/benches/if_loads.sp
 """
 
 
@@ -87,7 +82,7 @@ def transient_deck(phase_code, gain_code, lo_step_db=0):
     if count != 1:
         sys.exit("trim: the downconvert deck's xdut line was not found")
     deck = deck.replace(".include $ROOT/cells/onaquad.spice", header())
-    return deck
+    return deck.replace("$ROOT", str(ROOT))
 
 
 def run(deck, folder):
