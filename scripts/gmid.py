@@ -1,4 +1,4 @@
-"""Look-ups in the gm/ID tables that gmid_tables.py writes."""
+"""Look-ups in the gm/ID tables that gmid_tables.py writes, and the kit's res_high_po length."""
 from pathlib import Path
 
 import numpy as np
@@ -39,3 +39,10 @@ def at_density(kind, length, id_per_um):
     order = np.argsort(rows["id_per_um"])
     return {name: float(np.interp(np.log(id_per_um), np.log(rows["id_per_um"][order]), values[order]))
             for name, values in rows.items()}
+
+
+def res_high_po(w, r):
+    """Length in um of a res_high_po of width w that gives r ohm (kit formula at tt)."""
+    weff = w - 0.001 - 0.0672 * max(0.69 - w, 0)
+    head = 345.8 / (weff + 0.1558)
+    return (r - head) * weff / 325 - 0.247

@@ -5,16 +5,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from gmid import at_gm_id, width_for
+from gmid import at_gm_id, res_high_po, width_for
 
 IB = 25e-6
-
-
-def res_high_po(w, r):
-    """Length in um of a res_high_po of width w that gives r ohm (kit formula at tt)."""
-    weff = w - 0.001 - 0.0672 * max(0.69 - w, 0)
-    head = 345.8 / (weff + 0.1558)
-    return (r - head) * weff / 325 - 0.247
 
 
 def show(name, value, unit):
