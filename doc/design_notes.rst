@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each design failure met while building the first cut is kept here with its cause and its fix. Figures are
-from schematic simulation at tt unless a corner is named.
+from the schematic, by the bench of the block in question (lo_buffer, channel, cmfb, trim, downconvert or
+match) run with ``signoff sim signoff/onaquad.toml <bench> --corner tt``, or the corner named. A figure
+before a fix was read from the circuit as it stood then; those runs were not kept.
 
 LO buffer
 ---------
