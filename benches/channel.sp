@@ -40,7 +40,8 @@ vb2 b2 0 {vdd*(floor(magnitude/4) - 2*floor(magnitude/8))}
 vb1 b1 0 {vdd*(floor(magnitude/2) - 2*floor(magnitude/4))}
 vb0 b0 0 {vdd*(magnitude - 2*floor(magnitude/2))}
 
-xmixer rf gp gn outp outn ib_mixer vg vcm vdd 0 mixer
+xmixer rf gp gn outp outn taila tailb vcg 0 mixer
+xmixer_bias ib_mixer vcg vg vcm vdd 0 mixer_bias
 xload outp outn cm vctl s b4 b3 b2 b1 b0 vdd 0 ifload
 xcmfb cm vcm vctl ib_cmfb vdd 0 cmfb
 
@@ -51,7 +52,7 @@ cifn outn 0 2p
 
 .control
 set num_threads=1
-save v(port) v(outp) v(outn) v(vg) v(vcm) v(cm) v(xmixer.taila) v(rf) i(vsup) v(vdd) v(vctl)
+save v(port) v(outp) v(outn) v(vg) v(vcm) v(cm) v(taila) v(rf) i(vsup) v(vdd) v(vctl)
 
 * VDSAT at the operating point, held against the VDS swing of the transient
 op
@@ -65,7 +66,7 @@ foreach c -31 31 0
   alterparam code = $c
   reset
   tran 5p 300n 0 10p
-  linearize v(port) v(outp) v(outn) v(vg) v(vcm) v(cm) v(xmixer.taila) v(rf) i(vsup) v(vdd) v(vctl)
+  linearize v(port) v(outp) v(outn) v(vg) v(vcm) v(cm) v(taila) v(rf) i(vsup) v(vdd) v(vctl)
   let fif = 10e6
   let frf = 2.45e9
   let window = time ge 100n
@@ -91,7 +92,7 @@ let supply_current_ma = -1000*mean(window*i(vsup))/weight
 let vcm_v = mean(window*v(vcm))/weight
 let if_cm_v = mean(window*(v(outp) + v(outn))/2)/weight
 let vg_v = mean(window*v(vg))/weight
-let vds_cg = v(xmixer.taila) - v(rf)
+let vds_cg = v(taila) - v(rf)
 let vsd_load = v(vdd) - v(outp)
 let vsd_loadn = v(vdd) - v(outn)
 let margin_cg_mv = 1000*(vecmin(vds_cg + 10*(1 - window)) - $vdsat_cg)

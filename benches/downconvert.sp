@@ -14,7 +14,7 @@ rlo lo_source lo 50
 
 xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n 0 0 0 0 0 0 0 0 0 0 0 0 onaquad
 
-.save v(rf) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vsupply)
+.save v(rf) v(rf_source) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vsupply)
 .save v(xdut.ip) v(xdut.in) v(xdut.xcore.qp) v(xdut.xcore.qn)
 
 .control
@@ -29,6 +29,6 @@ let gate_ip = v(xdut.ip)
 let gate_in = v(xdut.in)
 let gate_qp = v(xdut.xcore.qp)
 let gate_qn = v(xdut.xcore.qn)
-wrdata downconvert.dat v(rf) ifi ifq supply gate_ip gate_in gate_qp gate_qn
+wrdata downconvert.dat v(rf) v(rf_source) ifi ifq supply gate_ip gate_in gate_qp gate_qn
 .endc
 .end

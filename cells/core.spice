@@ -1,10 +1,10 @@
 * Drawn core: both micromixers, the LR-CR network and the phase trim
-.subckt core rf lop lon ip in outip outin outqp outqn ib_mixi ib_mixq vcmi vcmq ps p4 p3 p2 p1 p0 vdd vss
+.subckt core rf lop lon ip in outip outin outqp outqn vcgi vcgq vg taili_a taili_b tailq_a tailq_b
++ ps p4 p3 p2 p1 p0 vdd vss
 
 * mixers
-* both replicas drive the shared gate bias, so the two halves stay alike
-xmixi rf ip in outip outin ib_mixi vg vcmi vdd vss mixer
-xmixq rf qp qn outqp outqn ib_mixq vg vcmq vdd vss mixer
+xmixi rf ip in outip outin taili_a taili_b vcgi vss mixer
+xmixq rf qp qn outqp outqn tailq_a tailq_b vcgq vss mixer
 
 * quadrature network and trim
 xnetwork lop lon ip in qp qn vg vss lrcr

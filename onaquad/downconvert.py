@@ -12,7 +12,7 @@ IF_HZ = RF_HZ - LO_HZ
 # one IF period after 30 ns of settling, also a whole number of RF and LO periods
 START, STOP = 30e-9, 130e-9
 GATES = ["gate_ip", "gate_in", "gate_qp", "gate_qn"]
-COLUMNS = ["v(rf)", "ifi", "ifq", "supply"] + GATES
+COLUMNS = ["v(rf)", "v(rf_source)", "ifi", "ifq", "supply"] + GATES
 
 
 def figures(path):
@@ -22,6 +22,7 @@ def figures(path):
         raise sinefit.WaveformError(f"{path}: transient ends at {time[-1]:.3g} s, before {STOP:.3g} s")
 
     rf = sinefit.fit_tone(time, wave["v(rf)"], RF_HZ, START, STOP)
+    source = sinefit.fit_tone(time, wave["v(rf_source)"], RF_HZ, START, STOP)
     ifi = sinefit.fit_tone(time, wave["ifi"], IF_HZ, START, STOP)
     ifq = sinefit.fit_tone(time, wave["ifq"], IF_HZ, START, STOP)
     gain_i = 20 * math.log10(abs(ifi) / abs(rf))
@@ -34,6 +35,13 @@ def figures(path):
     # fundamental of each gate over the last 10 ns
     gates = {name: sinefit.fit_tone(time, wave[name], LO_HZ, STOP - 10e-9, STOP) for name in GATES}
     _, swing = sinefit.smallest_amplitude(gates)
+    gate_i = gates["gate_ip"] - gates["gate_in"]
+    gate_q = gates["gate_qp"] - gates["gate_qn"]
+    if gate_i == 0 or gate_q == 0:
+        raise sinefit.WaveformError(f"{path}: a gate pair has no LO swing")
+
+    # reflected over incident wave at the RF port, behind the 50 ohm source: S11 = 2 V/E - 1
+    s11 = 2 * rf / source - 1
 
     result = {
         "conversion_gain_i_db": gain_i,
@@ -47,4 +55,8 @@ def figures(path):
     for name in GATES:
         result[name.replace("gate_", "gate_swing_") + "_v"] = abs(gates[name])
     result["gate_swing_min_v"] = swing
+    result["gate_quadrature_deg"] = sinefit.wrap_degrees(math.degrees(math.atan2(
+        (gate_q / gate_i).imag, (gate_q / gate_i).real)) - 90.0)
+    result["gate_ratio_db"] = 20 * math.log10(abs(gate_i) / abs(gate_q))
+    result["s11_running_db"] = 20 * math.log10(abs(s11))
     return result
