@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/onaquad.toml
 SIZING = scripts/size_lo_buffer.py scripts/size_channel.py scripts/size_bias.py scripts/size_phase_trim.py scripts/size_lrcr.py
 
-.PHONY: all tables sizes downconvert test pytest signoff clean
+.PHONY: all tables sizes downconvert crossings test pytest signoff clean
 
 all: sizes downconvert
 
@@ -19,6 +19,10 @@ sizes: tables
 downconvert:
 	signoff sim $(CONFIG) downconvert --corner tt --samples 0
 	@cat build/signoff/onaquad.sim.downconvert/spec/table.md
+
+# each block's shortest bench at the crossings and a trimmed part on each process, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -128,6 +128,14 @@ def lower(values):
     return min(values)
 
 
+def highest(values):
+    """The worst (highest) of several figures, refusing an empty or non-finite set."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError(f"cannot pick the highest of {values}")
+    return max(values)
+
+
 def smallest_amplitude(phasors):
     """Smallest magnitude among named phasors, as (name, amplitude)."""
     if not phasors:

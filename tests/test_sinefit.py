@@ -130,6 +130,18 @@ def test_lower_refuses_nothing_and_nan():
         sinefit.lower([1.0, float("nan")])
 
 
+@pytest.mark.parametrize("values", [(0.012, 0.047), (0.047, 0.012)])
+def test_highest_picks_the_higher_in_either_order(values):
+    assert sinefit.highest(values) == 0.047
+
+
+def test_highest_refuses_nothing_and_nan():
+    with pytest.raises(ValueError):
+        sinefit.highest([])
+    with pytest.raises(ValueError):
+        sinefit.highest([float("nan"), 1.0])
+
+
 @pytest.mark.parametrize("order", [("ip", "qn"), ("qn", "ip")])
 def test_smallest_amplitude_in_either_order(order):
     phasors = dict(zip(order, (0.31 + 0j, 0.22j) if order[0] == "ip" else (0.22j, 0.31 + 0j)))
