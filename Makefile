@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/onaquad.toml
 SIZING = scripts/size_lo_buffer.py scripts/size_channel.py scripts/size_bias.py scripts/size_phase_trim.py scripts/size_lrcr.py
 
-.PHONY: all tables sizes downconvert crossings test pytest signoff clean
+.PHONY: all tables sizes downconvert crossings mismatch-groups test pytest signoff clean
 
 all: sizes downconvert
 
@@ -23,6 +23,10 @@ downconvert:
 # each block's shortest bench at the crossings and a trimmed part on each process, outside CI
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# untrimmed spread with one device group varying at a time, outside CI
+mismatch-groups:
+	$(PYTHON) scripts/mismatch_groups.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
