@@ -40,8 +40,8 @@ vb2 b2 0 {vdd*(floor(magnitude/4) - 2*floor(magnitude/8))}
 vb1 b1 0 {vdd*(floor(magnitude/2) - 2*floor(magnitude/4))}
 vb0 b0 0 {vdd*(magnitude - 2*floor(magnitude/2))}
 
-xmixer rf gp gn outp outn taila tailb vcg 0 mixer
-xmixer_bias ib_mixer vcg vg vcm vdd 0 mixer_bias
+xmixer rf gp gn outp outn taila tailb vcg vmir 0 mixer
+xmixer_bias ib_mixer vcg vmir vg vcm vdd 0 mixer_bias
 xload outp outn cm vctl s b4 b3 b2 b1 b0 vdd 0 ifload
 xcmfb cm vcm vctl ib_cmfb vdd 0 cmfb
 
