@@ -1,13 +1,6 @@
-* IF channel: one mixer with ifload and cmfb, RF -30 dBm at 2.45 GHz, LO at 2.44 GHz.
-* First the gain codes -31, +31 and 0 at 300 mV of LO, then the IF phase and gain against LO amplitude
-* at code zero (mV peak per side at the source, behind the 200 ohm gate returns). The I/Q phase error of
-* the whole circuit moves with the difference of the I and Q gate swings by about the slope printed.
-* No row reads this bench.
+* IF channel: one mixer with its load, common-mode loop and p-well junctions, IF phase and gain against gate swing
 
-.param code=0
-.param alo_mv=300
-.param magnitude={abs(code)}
-.param sign_bit={code > 0 ? 1 : 0}
+.param alo=0.5
 
 vsup vdd 0 {vdd}
 vbench bench_vdd 0 {vdd}
@@ -18,31 +11,25 @@ xref bias_ref bias_ref bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1
 xbias_mixer ib_mixer bias_ref bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbias_cmfb ib_cmfb bias_ref bench_vdd bench_vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* RF from 50 ohm, 20 mV peak EMF, through the 5 pF input coupling capacitor
-vrf rf_source 0 dc 0 sin(0 20m 2.45g)
+* RF 2.46 GHz from 50 ohm, 20 mV peak EMF, through the 10 pF input coupling
+vrf rf_source 0 dc 0 sin(0 20m 2.46g)
 rrf rf_source port 50
-xcin port rf sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcin port rf sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * the other mixer's half of the RF load, AC-coupled so it takes no bias current
 rother rf other_mixer 100
 cother other_mixer 0 1n
 
-* LO, alo_mv peak per side around vg, through the 200 ohm gate returns of the LR-CR network
-vlop lo_plus vg dc 0 sin(0 {alo_mv/1000} 2.44g 0 0 0)
-vlon lo_minus vg dc 0 sin(0 {alo_mv/1000} 2.44g 0 0 180)
-xrgp lo_plus gp 0 sky130_fd_pr__res_high_po w=5.73 l=2.25
+* LO 2.44 GHz, alo peak per side around vg, through the 200 ohm gate returns of the LR-CR network
+vlop lo_plus vg dc 0 sin(0 {alo} 2.44g 0 0 0)
+vlon lo_minus vg dc 0 sin(0 {alo} 2.44g 0 0 180)
+xrgp lo_plus gate_current 0 sky130_fd_pr__res_high_po w=5.73 l=2.25
 xrgn lo_minus gn 0 sky130_fd_pr__res_high_po w=5.73 l=2.25
-
-* gain code from vdd or 0
-vs s 0 {vdd*sign_bit}
-vb4 b4 0 {vdd*(floor(magnitude/16) - 2*floor(magnitude/32))}
-vb3 b3 0 {vdd*(floor(magnitude/8) - 2*floor(magnitude/16))}
-vb2 b2 0 {vdd*(floor(magnitude/4) - 2*floor(magnitude/8))}
-vb1 b1 0 {vdd*(floor(magnitude/2) - 2*floor(magnitude/4))}
-vb0 b0 0 {vdd*(magnitude - 2*floor(magnitude/2))}
+vgate gate_current gp 0
 
 xmixer rf gp gn outp outn taila tailb vcg vmir 0 mixer
+xwell taila tailb vdd well_diodes
 xmixer_bias ib_mixer vcg vmir vg vcm vdd 0 mixer_bias
-xload outp outn cm vctl s b4 b3 b2 b1 b0 vdd 0 ifload
+xload outp outn cm vctl 0 0 0 0 0 0 vdd 0 ifload
 xcmfb cm vcm vctl ib_cmfb vdd 0 cmfb
 
 * IF pin loads
@@ -52,93 +39,164 @@ cifn outn 0 2p
 
 .control
 set num_threads=1
-save v(port) v(outp) v(outn) v(vg) v(vcm) v(cm) v(taila) v(rf) i(vsup) v(vdd) v(vctl)
+save v(port) v(outp) v(outn) v(gp) v(gn) i(vgate) v(taila) v(tailb) v(rf) v(vdd)
+save v(vg) v(vcg) v(vcm) v(vctl) v(xmixer_bias.cg_replica)
+save @m.xmixer_bias.xmpc.msky130_fd_pr__pfet_01v8[vdsat] @m.xmixer_bias.xmpg.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xcmfb.xsteerout.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xmixer.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixer.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xmixer.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xmixer.xs1.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixer.xs2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xmixer.xs3.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixer.xs4.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xload.xloadp.msky130_fd_pr__pfet_01v8[vdsat] @m.xload.xloadn.msky130_fd_pr__pfet_01v8[vdsat]
 
-* VDSAT at the operating point, held against the VDS swing of the transient
+* bias PMOS at the operating point, since their nodes carry no LO
 op
-let vdsat_cg = @m.xmixer.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_load = @m.xload.xloadp.msky130_fd_pr__pfet_01v8[vdsat]
-set vdsat_cg = "$&vdsat_cg"
-set vdsat_load = "$&vdsat_load"
-
-* Fit window: 100 to 300 ns holds 2 IF periods and whole RF and LO periods.
-foreach c -31 31 0
-  alterparam code = $c
-  reset
-  tran 5p 300n 0 10p
-  linearize v(port) v(outp) v(outn) v(vg) v(vcm) v(cm) v(taila) v(rf) i(vsup) v(vdd) v(vctl)
-  let fif = 10e6
-  let frf = 2.45e9
-  let window = time ge 100n
-  let weight = mean(window)
-  let vif = v(outp) - v(outn)
-  let ifc = 2*mean(window*vif*cos(2*pi*fif*time))/weight
-  let ifs = 2*mean(window*vif*sin(2*pi*fif*time))/weight
-  let rfc = 2*mean(window*v(port)*cos(2*pi*frf*time))/weight
-  let rfs = 2*mean(window*v(port)*sin(2*pi*frf*time))/weight
-  let gain_db = 20*log10(sqrt(ifc^2 + ifs^2)/sqrt(rfc^2 + rfs^2))
-  let phase_deg = 180/pi*atan(ifs/ifc)
-  if $c = -31
-    set gain_m31 = "$&gain_db"
-  end
-  if $c = 31
-    set gain_p31 = "$&gain_db"
-  end
-end
-
-* code zero, last run
-let conversion_gain_db = gain_db
-let supply_current_ma = -1000*mean(window*i(vsup))/weight
-let vcm_v = mean(window*v(vcm))/weight
-let if_cm_v = mean(window*(v(outp) + v(outn))/2)/weight
-let vg_v = mean(window*v(vg))/weight
-let vds_cg = v(taila) - v(rf)
-let vsd_load = v(vdd) - v(outp)
-let vsd_loadn = v(vdd) - v(outn)
-let margin_cg_mv = 1000*(vecmin(vds_cg + 10*(1 - window)) - $vdsat_cg)
-let margin_load_mv = 1000*(min(vecmin(vsd_load + 10*(1 - window)), vecmin(vsd_loadn + 10*(1 - window))) - $vdsat_load)
-let rf_port_mv = 1000*sqrt(rfc^2 + rfs^2)
-echo "conversion_gain_db = $&conversion_gain_db"
-echo "gain_m31_db = $gain_m31"
-echo "gain_p31_db = $gain_p31"
-echo "supply_current_ma = $&supply_current_ma"
-echo "vcm_v = $&vcm_v"
-echo "if_cm_v = $&if_cm_v"
+let margin_vcg_mv = 1000*(v(vdd) - v(xmixer_bias.cg_replica) - @m.xmixer_bias.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_vg_mv = 1000*(v(vdd) - v(vg) - @m.xmixer_bias.xmpg.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_steer_mv = 1000*(v(vdd) - v(vctl) - @m.xcmfb.xsteerout.msky130_fd_pr__pfet_01v8[vdsat])
+echo "margin_vcg_source_mv = $&margin_vcg_mv"
+echo "margin_vg_source_mv = $&margin_vg_mv"
+echo "margin_cmfb_steer_mv = $&margin_steer_mv"
+let vg_v = v(vg)
+let vcg_v = v(vcg)
+let vcm_v = v(vcm)
+let rf_dc_v = v(rf)
 echo "vg_v = $&vg_v"
-echo "margin_cg_mv = $&margin_cg_mv"
-echo "margin_load_mv = $&margin_load_mv"
-echo "rf_port_mv = $&rf_port_mv"
-echo "if_phase_deg_300 = $&phase_deg"
-echo "gain_db_300 = $&gain_db"
+echo "vcg_v = $&vcg_v"
+echo "vcm_v = $&vcm_v"
+echo "rf_dc_v = $&rf_dc_v"
 
-* LO amplitude at code zero, same fit window
-foreach a 200 260 400 500
-  alterparam alo_mv = $a
+* Three gate swings, one IF period each: 20 ns to settle, then a 50 ns window that holds
+* whole periods of the IF (20 MHz), the LO and the RF.
+set worst_m1 = 1000
+set worst_m2 = 1000
+set worst_m3 = 1000
+set worst_switch = 1000
+set worst_load = 1000
+set index = 0
+foreach a 0.2 0.4 0.6
+  alterparam alo = $a
   reset
-  tran 5p 300n 0 10p
-  linearize v(port) v(outp) v(outn)
-  let fif = 10e6
-  let frf = 2.45e9
-  let window = time ge 100n
+  tran 5p 70n 0 10p
+  linearize
+  let window = time ge 20n
   let weight = mean(window)
+  let wif = 2*pi*20e6
+  let wrf = 2*pi*2.46e9
+  let wlo = 2*pi*2.44e9
+
+  * phasors as cosine and sine parts
   let vif = v(outp) - v(outn)
-  let ifc = 2*mean(window*vif*cos(2*pi*fif*time))/weight
-  let ifs = 2*mean(window*vif*sin(2*pi*fif*time))/weight
-  let rfc = 2*mean(window*v(port)*cos(2*pi*frf*time))/weight
-  let rfs = 2*mean(window*v(port)*sin(2*pi*frf*time))/weight
-  let gain_db = 20*log10(sqrt(ifc^2 + ifs^2)/sqrt(rfc^2 + rfs^2))
-  let phase_deg = 180/pi*atan(ifs/ifc)
-  echo "if_phase_deg_$a = $&phase_deg"
-  echo "gain_db_$a = $&gain_db"
-  if $a = 260
-    set ph_lo = "$&phase_deg"
+  let lo_diff = v(gp) - v(gn)
+  let vgp = v(gp)
+  let igp = i(vgate)
+  let if_c = 2*mean(window*vif*cos(wif*time))/weight
+  let if_s = 2*mean(window*vif*sin(wif*time))/weight
+  let rf_c = 2*mean(window*v(port)*cos(wrf*time))/weight
+  let rf_s = 2*mean(window*v(port)*sin(wrf*time))/weight
+  let lo_c = 2*mean(window*lo_diff*cos(wlo*time))/weight
+  let lo_s = 2*mean(window*lo_diff*sin(wlo*time))/weight
+  let gp_c = 2*mean(window*vgp*cos(wlo*time))/weight
+  let gp_s = 2*mean(window*vgp*sin(wlo*time))/weight
+  let ig_c = 2*mean(window*igp*cos(wlo*time))/weight
+  let ig_s = 2*mean(window*igp*sin(wlo*time))/weight
+  let if_phasor = if_c - j(if_s)
+  let rf_phasor = rf_c - j(rf_s)
+  let lo_phasor = lo_c - j(lo_s)
+
+  * mixer phase: IF against RF port less LO gate, wrapped into (-180, 180]
+  let turn = (ph(if_phasor) - ph(rf_phasor) + ph(lo_phasor))/(2*pi)
+  let phase_deg = 360*(turn - floor(turn + 0.5))
+  let gain_db = 20*log10(mag(if_phasor)/mag(rf_phasor))
+  let swing = mag(lo_phasor)/2
+  let gate_admittance = (ig_c - j(ig_s))/(gp_c - j(gp_s))
+  let gate_cap_ff = 1e15*imag(gate_admittance)/wlo
+
+  * headroom over the window: M1, M2 and M3 at every instant, switches at the LO crossover only
+  let vds_m1 = v(taila) - v(rf) - @m.xmixer.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds_m2 = v(tailb) - @m.xmixer.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds_m3 = v(rf) - @m.xmixer.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+  let crossover = window*(abs(lo_diff) lt 0.1)
+  let s1 = v(outp) - v(taila) - @m.xmixer.xs1.msky130_fd_pr__nfet_01v8[vdsat]
+  let s2 = v(outn) - v(taila) - @m.xmixer.xs2.msky130_fd_pr__nfet_01v8[vdsat]
+  let s3 = v(outp) - v(tailb) - @m.xmixer.xs3.msky130_fd_pr__nfet_01v8[vdsat]
+  let s4 = v(outn) - v(tailb) - @m.xmixer.xs4.msky130_fd_pr__nfet_01v8[vdsat]
+  let lp = v(vdd) - v(outp) - @m.xload.xloadp.msky130_fd_pr__pfet_01v8[vdsat]
+  let ln = v(vdd) - v(outn) - @m.xload.xloadn.msky130_fd_pr__pfet_01v8[vdsat]
+  let off = 10*(1 - window)
+  let off_crossover = 10*(1 - crossover)
+  let m1_mv = 1000*vecmin(vds_m1 + off)
+  let m2_mv = 1000*vecmin(vds_m2 + off)
+  let m3_mv = 1000*vecmin(vds_m3 + off)
+  let switch_a = vecmin(s1 + off_crossover) + vecmin(s2 + off_crossover)
+  let switch_a = switch_a - abs(vecmin(s1 + off_crossover) - vecmin(s2 + off_crossover))
+  let switch_b = vecmin(s3 + off_crossover) + vecmin(s4 + off_crossover)
+  let switch_b = switch_b - abs(vecmin(s3 + off_crossover) - vecmin(s4 + off_crossover))
+  let switch_mv = 250*(switch_a + switch_b - abs(switch_a - switch_b))
+  let load_mv = 500*(vecmin(lp + off) + vecmin(ln + off) - abs(vecmin(lp + off) - vecmin(ln + off)))
+  let tail_a_min = vecmin(v(taila) + off)
+  let tail_a_max = vecmax(v(taila) - off)
+  let tail_b_min = vecmin(v(tailb) + off)
+  let tail_b_max = vecmax(v(tailb) - off)
+  echo "run $index: swing $&swing V, IF phase $&phase_deg deg, gain $&gain_db dB, gate $&gate_cap_ff fF"
+  echo "run $index: tail a $&tail_a_min to $&tail_a_max V, tail b $&tail_b_min to $&tail_b_max V"
+  echo "run $index: margins (mV) M1 $&m1_mv M2 $&m2_mv M3 $&m3_mv switches $&switch_mv loads $&load_mv"
+  if m1_mv < $worst_m1
+    set worst_m1 = "$&m1_mv"
   end
-  if $a = 400
-    set ph_hi = "$&phase_deg"
+  if m2_mv < $worst_m2
+    set worst_m2 = "$&m2_mv"
   end
+  if m3_mv < $worst_m3
+    set worst_m3 = "$&m3_mv"
+  end
+  if switch_mv < $worst_switch
+    set worst_switch = "$&switch_mv"
+  end
+  if load_mv < $worst_load
+    set worst_load = "$&load_mv"
+  end
+  if $index = 0
+    set swing_0 = "$&swing"
+    set phase_0 = "$&phase_deg"
+    set gain_0 = "$&gain_db"
+  end
+  if $index = 1
+    set swing_1 = "$&swing"
+    set phase_1 = "$&phase_deg"
+    set gain_1 = "$&gain_db"
+    set conversion_gain = "$&gain_db"
+    set gate_cap = "$&gate_cap_ff"
+  end
+  if $index = 2
+    set swing_2 = "$&swing"
+    set phase_2 = "$&phase_deg"
+    set gain_2 = "$&gain_db"
+  end
+  let index = $index + 1
+  set index = "$&index"
 end
-* slope from 260 to 400 mV, near the smallest gate swing of the trim bench and the swing at codes zero
-let phase_slope_deg_per_v = ($ph_hi - $ph_lo)/(0.4 - 0.26)
-echo "phase_slope_deg_per_v = $&phase_slope_deg_per_v"
+
+* slopes of the two intervals, the larger magnitude printed
+let phase_low = ($phase_1 - $phase_0)/($swing_1 - $swing_0)
+let phase_high = ($phase_2 - $phase_1)/($swing_2 - $swing_1)
+let gain_low = ($gain_1 - $gain_0)/($swing_1 - $swing_0)
+let gain_high = ($gain_2 - $gain_1)/($swing_2 - $swing_1)
+let phase_per_volt_deg = (abs(phase_low) + abs(phase_high) + abs(abs(phase_low) - abs(phase_high)))/2
+let gain_per_volt_db = (abs(gain_low) + abs(gain_high) + abs(abs(gain_low) - abs(gain_high)))/2
+echo "phase_slopes_deg_per_v = $&phase_low $&phase_high"
+echo "gain_slopes_db_per_v = $&gain_low $&gain_high"
+echo "phase_per_volt_deg = $&phase_per_volt_deg"
+echo "gain_per_volt_db = $&gain_per_volt_db"
+echo "swing_low_v = $swing_0"
+echo "swing_mid_v = $swing_1"
+echo "swing_high_v = $swing_2"
+echo "conversion_gain_db = $conversion_gain"
+echo "gate_cap_ff = $gate_cap"
+echo "margin_m1_mv = $worst_m1"
+echo "margin_m2_mv = $worst_m2"
+echo "margin_m3_mv = $worst_m3"
+echo "margin_switch_mv = $worst_switch"
+echo "margin_load_mv = $worst_load"
 .endc
 .end

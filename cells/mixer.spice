@@ -21,11 +21,11 @@ xrb vmir mirror vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * Bodies at the tails in isolated p-wells, so the tail diffusions are the outer fingers and the
 * drains (junction to the tail) the inner ones. Pair B carries twice pair A, so its switches are
 * wider by the same ratio and both tails sit at one voltage at the crossover.
-* W for 12 uA/um at the crossover, 40 um of switch gate on each gate node
-xs1 outp gp taila taila sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.05 pd=15.16 ps=22.74
-xs2 outn gn taila taila sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.05 pd=15.16 ps=22.74
-xs3 outp gn tailb tailb sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=4 ad=3.77 as=5.66 pd=27.16 ps=40.74
-xs4 outn gp tailb tailb sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=4 ad=3.77 as=5.66 pd=27.16 ps=40.74
+* 21 um of switch gate on each gate node for about 23 fF, which leaves room for the trim and wiring
+xs1 outp gp taila taila sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.02 as=2.03 pd=7.58 ps=15.16
+xs2 outn gn taila taila sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.02 as=2.03 pd=7.58 ps=15.16
+xs3 outp gn tailb tailb sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.05 pd=15.16 ps=22.74
+xs4 outn gp tailb tailb sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.05 pd=15.16 ps=22.74
 
 * wire load estimates
 xwgp gp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -2,14 +2,14 @@
 .subckt mixer_bias ib vcg vmir vg vcm vdd vss
 
 * mirror gate, M3 at 25 uA
-* W = 39 um / 13, one finger of M3
-xm3r ib ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* W = 0.75 * 39 um / 13, because M3 runs at about 0.25 V of VDS against the diode's 0.8 V
+xm3r ib ib vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.18 nf=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
 * RC filter on the mirror gate line
 xrmir ib vmir vss sky130_fd_pr__res_high_po w=0.35 l=2
 xcmir vmir vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * 25 uA copies for the two stacks
-xmn pmirror ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn pmirror ib vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.18 nf=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
 * PMOS in weak inversion for a small VSG and VDSAT
 xmpd pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 xmpc cg_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
@@ -26,10 +26,10 @@ xccg vcg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * switch gate and IF common mode, stack at the crossover
 * The switch replica carries 25 uA at the density of a pair B switch with both gates at vg
-* (W = 26 um * 25 / 325). The tail sits at 20 kohm * 25 uA = 0.5 V, which leaves M1 and M2
+* (W = 14 um * 25 / 325). The tail sits at 20 kohm * 25 uA = 0.5 V, which leaves M1 and M2
 * 0.25 V over the RF node. The drain sits 8 kohm * 25 uA = 0.2 V below the gate, which gives vcm.
 xrd vg vcm vss sky130_fd_pr__res_high_po w=0.35 l=7.06
-xsr vcm vg replica_tail replica_tail sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsr vcm vg replica_tail replica_tail sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 nf=1 ad=0.31 as=0.31 pd=2.74 ps=2.74
 xrt replica_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
 * gate bias decoupling
