@@ -1,4 +1,4 @@
-* IF channel: one mixer with its load, common-mode loop and p-well junctions, IF phase and gain against gate swing
+* IF channel: one mixer with its load and common-mode loop, IF phase and gain against gate swing
 
 .param alo=0.5
 
@@ -27,7 +27,6 @@ xrgn lo_minus gn 0 sky130_fd_pr__res_high_po w=5.73 l=2.25
 vgate gate_current gp 0
 
 xmixer rf gp gn outp outn taila tailb vcg vmir 0 mixer
-xwell taila tailb vdd well_diodes
 xmixer_bias ib_mixer vcg vmir vg vcm vdd 0 mixer_bias
 xload outp outn cm vctl 0 0 0 0 0 0 vdd 0 ifload
 xcmfb cm vcm vctl ib_cmfb vdd 0 cmfb
@@ -46,7 +45,7 @@ save @m.xcmfb.xsteerout.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xmixer.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixer.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xmixer.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xmixer.xs1.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixer.xs2.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmixer.xs3.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixer.xs4.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xmixer.xs3a.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixer.xs4a.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xload.xloadp.msky130_fd_pr__pfet_01v8[vdsat] @m.xload.xloadn.msky130_fd_pr__pfet_01v8[vdsat]
 
 * bias PMOS at the operating point, since their nodes carry no LO
@@ -119,8 +118,8 @@ foreach a 0.2 0.4 0.6
   let crossover = window*(abs(lo_diff) lt 0.1)
   let s1 = v(outp) - v(taila) - @m.xmixer.xs1.msky130_fd_pr__nfet_01v8[vdsat]
   let s2 = v(outn) - v(taila) - @m.xmixer.xs2.msky130_fd_pr__nfet_01v8[vdsat]
-  let s3 = v(outp) - v(tailb) - @m.xmixer.xs3.msky130_fd_pr__nfet_01v8[vdsat]
-  let s4 = v(outn) - v(tailb) - @m.xmixer.xs4.msky130_fd_pr__nfet_01v8[vdsat]
+  let s3 = v(outp) - v(tailb) - @m.xmixer.xs3a.msky130_fd_pr__nfet_01v8[vdsat]
+  let s4 = v(outn) - v(tailb) - @m.xmixer.xs4a.msky130_fd_pr__nfet_01v8[vdsat]
   let lp = v(vdd) - v(outp) - @m.xload.xloadp.msky130_fd_pr__pfet_01v8[vdsat]
   let ln = v(vdd) - v(outn) - @m.xload.xloadn.msky130_fd_pr__pfet_01v8[vdsat]
   let off = 10*(1 - window)

@@ -18,14 +18,17 @@ xcc rf mirror sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrb vmir mirror vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
 * switching quad
-* Bodies at the tails in isolated p-wells, so the tail diffusions are the outer fingers and the
-* drains (junction to the tail) the inner ones. Pair B carries twice pair A, so its switches are
-* wider by the same ratio and both tails sit at one voltage at the crossover.
+* Bodies at vss. With the RF node near 0.3 V the tails sit near 0.5 V, so the body effect costs about
+* 0.1 V of gate bias, which fits, and the tails carry no p-well junction (about 30 fF each).
 * 21 um of switch gate on each gate node for about 23 fF, which leaves room for the trim and wiring
-xs1 outp gp taila taila sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.02 as=2.03 pd=7.58 ps=15.16
-xs2 outn gn taila taila sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.02 as=2.03 pd=7.58 ps=15.16
-xs3 outp gn tailb tailb sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.05 pd=15.16 ps=22.74
-xs4 outn gp tailb tailb sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.05 pd=15.16 ps=22.74
+* pair A, one unit of 7 um: two 3.5 um fingers round the tail diffusion
+xs1 outp gp taila vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 pd=15.16 ps=7.58
+xs2 outn gn taila vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 pd=15.16 ps=7.58
+* pair B, two units for twice the current of pair A
+xs3a outp gn tailb vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 pd=15.16 ps=7.58
+xs3b outp gn tailb vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 pd=15.16 ps=7.58
+xs4a outn gp tailb vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 pd=15.16 ps=7.58
+xs4b outn gp tailb vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 pd=15.16 ps=7.58
 
 * wire load estimates
 xwgp gp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -24,10 +24,6 @@ xlrn lon in inductor l=13.2n
 xcore rf_in lop lon ip in IFI_P IFI_N IFQ_P IFQ_N vcgi vcgq vmiri vmirq vg taili_a taili_b tailq_a tailq_b
 + PHASE_S PHASE4 PHASE3 PHASE2 PHASE1 PHASE0 VDD VSS core
 
-* p-well junctions of the switch pairs, outside the drawn core because extraction drops most of them
-xwelli taili_a taili_b VDD well_diodes
-xwellq tailq_a tailq_b VDD well_diodes
-
 * mixer bias replicas, both driving the shared switch gate bias so the two halves stay alike
 xbiasi ib_mixi vcgi vmiri vg vcmi VDD VSS mixer_bias
 xbiasq ib_mixq vcgq vmirq vg vcmq VDD VSS mixer_bias
