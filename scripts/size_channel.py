@@ -14,29 +14,51 @@ def show(name, value, unit):
     print(f"{name:28s} {value:10.4g} {unit}")
 
 
-# Micromixer: M1 and M3 carry the same current, M2 = 2 M3
-core = 1.0e-3
-i13 = core / 3
-gm_id_in = 15
+# Micromixer: M1 and M3 carry the same current, M2 = 2 M3.
+# The mirror is AC-coupled, so the RF node sits near 0.2 V instead of a VGS (see Headroom).
+i13 = 325e-6
 show("I(M1) = I(M3)", i13 * 1e6, "uA")
-show("gm(M1) = gm(M3)", gm_id_in * i13 * 1e3, "mS")
-w3 = width_for("nfet", 0.15, gm_id_in, i13)
-show("W(M1) = W(M3)", w3, "um")
+gm_id_cg = 12
+w1 = width_for("nfet", 0.15, gm_id_cg, i13)
+show("W(M1) L=0.15 gm/ID=12", w1, "um")
+gm_id_mirror = 15
+mirror = at_gm_id("nfet", 0.18, gm_id_mirror)
+w3 = i13 / mirror["id_per_um"]
+show("W(M3) L=0.18 gm/ID=15", w3, "um")
 show("W(M2)", 2 * w3, "um")
-show("Gm estimate", (gm_id_in * i13 + 2 * gm_id_in * i13) * 1e3, "mS")
-show("replica scale I/25uA", i13 / IB, "")
-show("W(M1 replica)", w3 * IB / i13, "um")
+show("gm(M1) + gm(M3)", (gm_id_cg + gm_id_mirror) * i13 * 1e3, "mS")
+show("Gm = gm(M1) + gm(M2)", (gm_id_cg + 2 * gm_id_mirror) * i13 * 1e3, "mS")
+c_mirror = 3 * gm_id_mirror * i13 / (2 * math.pi * mirror["ft"])
+show("mirror gate load (3 Cgg of M3)", c_mirror * 1e15, "fF")
+c_couple = 28 * 28 * 2e-15
+show("Cc (28 um square MIM)", c_couple * 1e15, "fF")
+show("Cc / (Cc + gate load)", c_couple / (c_couple + c_mirror), "")
+r_gate = 20e3
+show("Rb", r_gate / 1e3, "kohm")
+show("  Rb corner", 1 / (2 * math.pi * r_gate * (c_couple + c_mirror)) / 1e6, "MHz")
+show("  Rb l at w=0.35", res_high_po(0.35, r_gate), "um")
 
-# Switches: gate capacitance sets the width, so only the density is chosen here
-w_switch = 20
-show("W(switch)", w_switch, "um")
-show("switch density at crossover", i13 / 2 / w_switch * 1e6, "uA/um")
-show("W(switch replica)", w_switch * IB / (i13 / 2), "um")
-show("R tail margin (0.17 V)", 0.17 / IB / 1e3, "kohm")
-show("R drain offset (0.20 V)", 0.20 / IB / 1e3, "kohm")
+# Switches: 50 fF a gate node less the trim's 18 fF and 8 fF of wiring, about 1.1 fF/um of gate
+w_node = (50 - 18 - 8) / 1.1
+show("switch gate per node", w_node, "um")
+show("pair A switch (7 um unit)", 7, "um")
+show("pair B switch (two units)", 14, "um")
+show("density at crossover, pair B", 2 * i13 / 2 / 14 * 1e6, "uA/um")
+
+# Replicas in mixer_bias, 25 uA copies from long-channel mirrors
+show("W(M3 replica), 0.75 for VDS", 0.75 * w3 * IB / i13, "um")
+show("W(M1 replica)", w1 * IB / i13, "um")
+i_switch = 3.5 * IB
+show("switch replica current (3.5 copies)", i_switch * 1e6, "uA")
+show("R rf node (0.2 V)", 0.2 / IB / 1e3, "kohm")
+show("  l at w=0.35", res_high_po(0.35, 0.2 / IB), "um")
+show("R tail (0.45 V)", 0.45 / i_switch / 1e3, "kohm")
+show("  l at w=0.35", res_high_po(0.35, 0.45 / i_switch), "um")
+show("R drain offset (0.20 V)", 0.20 / i_switch / 1e3, "kohm")
+show("  l at w=0.35", res_high_po(0.35, 0.20 / i_switch), "um")
 
 # PMOS loads and the cmfb diode that they mirror
-i_load = core / 2
+i_load = 3 * i13 / 2
 gm_id_p = 10
 w_load = width_for("pfet", 0.5, gm_id_p, i_load)
 show("W(PMOS load) L=0.5", w_load, "um")
