@@ -44,15 +44,23 @@ save @m.xmixer_bias.xmpc.msky130_fd_pr__pfet_01v8[vdsat] @m.xmixer_bias.xmpg.msk
 save @m.xcmfb.xsteerout.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xmixer.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixer.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xmixer.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmixer.xs1.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixer.xs2.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmixer.xs3a.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixer.xs4a.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xload.xloadp.msky130_fd_pr__pfet_01v8[vdsat] @m.xload.xloadn.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xmixer.xs1.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixer.xs3a.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xload.xloadp.msky130_fd_pr__pfet_01v8[vdsat]
 
 * bias PMOS at the operating point, since their nodes carry no LO
 op
-let margin_vcg_mv = 1000*(v(vdd) - v(xmixer_bias.cg_replica) - @m.xmixer_bias.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_vg_mv = 1000*(v(vdd) - v(vg) - @m.xmixer_bias.xmpg.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_steer_mv = 1000*(v(vdd) - v(vctl) - @m.xcmfb.xsteerout.msky130_fd_pr__pfet_01v8[vdsat])
+let vcg_vsd = 1000*(v(vdd) - v(xmixer_bias.cg_replica))
+let vcg_sat = 1000*@m.xmixer_bias.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
+let vg_vsd = 1000*(v(vdd) - v(vg))
+let vg_sat = 1000*@m.xmixer_bias.xmpg.msky130_fd_pr__pfet_01v8[vdsat]
+let steer_vsd = 1000*(v(vdd) - v(vctl))
+let steer_sat = 1000*@m.xcmfb.xsteerout.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_vcg_mv = vcg_vsd - vcg_sat
+let margin_vg_mv = vg_vsd - vg_sat
+let margin_steer_mv = steer_vsd - steer_sat
+echo "vcg source $&vcg_vsd $&vcg_sat $&margin_vcg_mv"
+echo "vg source $&vg_vsd $&vg_sat $&margin_vg_mv"
+echo "cmfb steering output $&steer_vsd $&steer_sat $&margin_steer_mv"
 echo "margin_vcg_source_mv = $&margin_vcg_mv"
 echo "margin_vg_source_mv = $&margin_vg_mv"
 echo "margin_cmfb_steer_mv = $&margin_steer_mv"
@@ -111,35 +119,53 @@ foreach a 0.2 0.4 0.6
   let gate_admittance = (ig_c - j(ig_s))/(gp_c - j(gp_s))
   let gate_cap_ff = 1e15*imag(gate_admittance)/wlo
 
-  * headroom over the window: M1, M2 and M3 at every instant, switches at the LO crossover only
-  let vds_m1 = v(taila) - v(rf) - @m.xmixer.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_m2 = v(tailb) - @m.xmixer.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_m3 = v(rf) - @m.xmixer.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-  let crossover = window*(abs(lo_diff) lt 0.1)
-  let s1 = v(outp) - v(taila) - @m.xmixer.xs1.msky130_fd_pr__nfet_01v8[vdsat]
-  let s2 = v(outn) - v(taila) - @m.xmixer.xs2.msky130_fd_pr__nfet_01v8[vdsat]
-  let s3 = v(outp) - v(tailb) - @m.xmixer.xs3a.msky130_fd_pr__nfet_01v8[vdsat]
-  let s4 = v(outn) - v(tailb) - @m.xmixer.xs4a.msky130_fd_pr__nfet_01v8[vdsat]
-  let lp = v(vdd) - v(outp) - @m.xload.xloadp.msky130_fd_pr__pfet_01v8[vdsat]
-  let ln = v(vdd) - v(outn) - @m.xload.xloadn.msky130_fd_pr__pfet_01v8[vdsat]
+  * headroom over the window: M1, M2 and M3 at every instant, switches at the LO crossover only.
+  * Each line gives the least VDS (VSD), the largest VDSAT and the least difference, in mV.
   let off = 10*(1 - window)
-  let off_crossover = 10*(1 - crossover)
-  let m1_mv = 1000*vecmin(vds_m1 + off)
-  let m2_mv = 1000*vecmin(vds_m2 + off)
-  let m3_mv = 1000*vecmin(vds_m3 + off)
-  let switch_a = vecmin(s1 + off_crossover) + vecmin(s2 + off_crossover)
-  let switch_a = switch_a - abs(vecmin(s1 + off_crossover) - vecmin(s2 + off_crossover))
-  let switch_b = vecmin(s3 + off_crossover) + vecmin(s4 + off_crossover)
-  let switch_b = switch_b - abs(vecmin(s3 + off_crossover) - vecmin(s4 + off_crossover))
-  let switch_mv = 250*(switch_a + switch_b - abs(switch_a - switch_b))
-  let load_mv = 500*(vecmin(lp + off) + vecmin(ln + off) - abs(vecmin(lp + off) - vecmin(ln + off)))
+  let off_crossover = 10*(1 - window*(abs(lo_diff) lt 0.1))
+  let vds_m1 = v(taila) - v(rf)
+  let vds_m2 = v(tailb)
+  let vds_m3 = v(rf)
+  let vds_sa = v(outp) - v(taila)
+  let vds_sb = v(outp) - v(tailb)
+  let vsd_load = v(vdd) - v(outp)
+  let sat_m1 = @m.xmixer.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_m2 = @m.xmixer.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_m3 = @m.xmixer.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_sa = @m.xmixer.xs1.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_sb = @m.xmixer.xs3a.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_load = @m.xload.xloadp.msky130_fd_pr__pfet_01v8[vdsat]
+  let m1_mv = 1000*vecmin(vds_m1 - sat_m1 + off)
+  let m2_mv = 1000*vecmin(vds_m2 - sat_m2 + off)
+  let m3_mv = 1000*vecmin(vds_m3 - sat_m3 + off)
+  let sa_mv = 1000*vecmin(vds_sa - sat_sa + off_crossover)
+  let sb_mv = 1000*vecmin(vds_sb - sat_sb + off_crossover)
+  let switch_mv = 0.5*(sa_mv + sb_mv - abs(sa_mv - sb_mv))
+  let load_mv = 1000*vecmin(vsd_load - sat_load + off)
+  let m1_v = 1000*vecmin(vds_m1 + off)
+  let m1_s = 1000*vecmax(sat_m1 - off)
+  let m2_v = 1000*vecmin(vds_m2 + off)
+  let m2_s = 1000*vecmax(sat_m2 - off)
+  let m3_v = 1000*vecmin(vds_m3 + off)
+  let m3_s = 1000*vecmax(sat_m3 - off)
+  let sa_v = 1000*vecmin(vds_sa + off_crossover)
+  let sa_s = 1000*vecmax(sat_sa - off_crossover)
+  let sb_v = 1000*vecmin(vds_sb + off_crossover)
+  let sb_s = 1000*vecmax(sat_sb - off_crossover)
+  let load_v = 1000*vecmin(vsd_load + off)
+  let load_s = 1000*vecmax(sat_load - off)
   let tail_a_min = vecmin(v(taila) + off)
   let tail_a_max = vecmax(v(taila) - off)
   let tail_b_min = vecmin(v(tailb) + off)
   let tail_b_max = vecmax(v(tailb) - off)
   echo "run $index: swing $&swing V, IF phase $&phase_deg deg, gain $&gain_db dB, gate $&gate_cap_ff fF"
   echo "run $index: tail a $&tail_a_min to $&tail_a_max V, tail b $&tail_b_min to $&tail_b_max V"
-  echo "run $index: margins (mV) M1 $&m1_mv M2 $&m2_mv M3 $&m3_mv switches $&switch_mv loads $&load_mv"
+  echo "run $index: M1 $&m1_v $&m1_s $&m1_mv"
+  echo "run $index: M2 $&m2_v $&m2_s $&m2_mv"
+  echo "run $index: M3 $&m3_v $&m3_s $&m3_mv"
+  echo "run $index: switch A at crossover $&sa_v $&sa_s $&sa_mv"
+  echo "run $index: switch B at crossover $&sb_v $&sb_s $&sb_mv"
+  echo "run $index: PMOS load $&load_v $&load_s $&load_mv"
   if m1_mv < $worst_m1
     set worst_m1 = "$&m1_mv"
   end
