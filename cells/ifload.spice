@@ -1,15 +1,15 @@
 * IF load: PMOS sources, split CM-sense resistor and gain trim legs
 .subckt ifload outp outn cm vctl s b4 b3 b2 b1 b0 vdd vss
 
-* PMOS current sources, 500 uA each
-* W from gm/ID = 10 at L = 0.5, five times the cmfb diode
-xloadp outp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=224 l=0.5 nf=16 ad=64.96 as=64.96 pd=448.58 ps=448.58
-xloadn outn vctl vdd vdd sky130_fd_pr__pfet_01v8 w=224 l=0.5 nf=16 ad=64.96 as=64.96 pd=448.58 ps=448.58
+* PMOS current sources, 550 uA each
+* W from gm/ID = 8 at L = 1 um, five times the cmfb diode
+* L = 1 um for about 37 kohm of ro each, so that little stays across the pins at code +31
+xloadp outp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=1 nf=16 ad=41.76 as=46.98 pd=292.64 ps=329.22
+xloadn outn vctl vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=1 nf=16 ad=41.76 as=46.98 pd=292.64 ps=329.22
 
-* split load, 6 kohm differential
-* w = 1.41 um, l for 3 kohm each including the head
-xsensep outp cm vss sky130_fd_pr__res_high_po w=1.41 l=11.8
-xsensen outn cm vss sky130_fd_pr__res_high_po w=1.41 l=11.8
+* split load, 80 kohm differential
+xsensep outp cm vss sky130_fd_pr__res_high_po w=0.7 l=84.9
+xsensen outn cm vss sky130_fd_pr__res_high_po w=0.7 l=84.9
 
 * sign inverter
 xsignp sign_bar s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -32,74 +32,74 @@ xdn4pb lower_on_bar4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.
 xdn4na lower_on_bar4 sign_bar lower_mid4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdn4nb lower_mid4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* raise leg, bit 4, 97 kohm / 16
-xrr4p0 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p1 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p2 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p3 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p4 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p5 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p6 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p7 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p8 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p9 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p10 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p11 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p12 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p13 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p14 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4p15 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n0 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n1 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n2 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n3 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n4 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n5 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n6 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n7 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n8 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n9 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n10 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n11 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n12 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n13 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n14 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr4n15 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
+* raise leg, bit 4, 84 kohm / 16
+xrr4p0 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p1 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p2 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p3 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p4 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p5 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p6 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p7 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p8 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p9 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p10 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p11 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p12 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p13 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p14 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4p15 outp raise_p4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n0 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n1 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n2 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n3 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n4 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n5 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n6 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n7 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n8 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n9 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n10 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n11 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n12 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n13 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n14 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr4n15 outn raise_n4 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
 xsr4 raise_p4 raise_off4 raise_n4 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* lower leg, bit 4, 79.5 kohm / 16
-xrl4p0 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p1 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p2 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p3 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p4 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p5 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p6 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p7 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p8 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p9 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p10 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p11 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p12 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p13 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p14 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4p15 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n0 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n1 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n2 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n3 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n4 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n5 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n6 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n7 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n8 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n9 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n10 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n11 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n12 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n13 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n14 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl4n15 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+* lower leg, bit 4, 77 kohm / 16
+xrl4p0 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p1 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p2 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p3 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p4 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p5 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p6 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p7 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p8 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p9 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p10 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p11 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p12 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p13 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p14 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4p15 outp lower_p4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n0 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n1 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n2 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n3 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n4 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n5 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n6 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n7 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n8 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n9 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n10 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n11 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n12 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n13 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n14 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl4n15 outn lower_n4 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
 xsl4 lower_p4 lower_on_bar4 lower_n4 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * bit 3 decode
@@ -114,42 +114,42 @@ xdn3pb lower_on_bar3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.
 xdn3na lower_on_bar3 sign_bar lower_mid3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdn3nb lower_mid3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* raise leg, bit 3, 97 kohm / 8
-xrr3p0 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3p1 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3p2 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3p3 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3p4 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3p5 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3p6 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3p7 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3n0 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3n1 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3n2 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3n3 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3n4 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3n5 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3n6 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr3n7 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
+* raise leg, bit 3, 84 kohm / 8
+xrr3p0 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3p1 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3p2 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3p3 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3p4 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3p5 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3p6 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3p7 outp raise_p3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3n0 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3n1 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3n2 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3n3 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3n4 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3n5 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3n6 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr3n7 outn raise_n3 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
 xsr3 raise_p3 raise_off3 raise_n3 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* lower leg, bit 3, 79.5 kohm / 8
-xrl3p0 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3p1 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3p2 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3p3 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3p4 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3p5 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3p6 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3p7 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3n0 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3n1 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3n2 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3n3 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3n4 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3n5 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3n6 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl3n7 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+* lower leg, bit 3, 77 kohm / 8
+xrl3p0 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3p1 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3p2 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3p3 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3p4 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3p5 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3p6 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3p7 outp lower_p3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3n0 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3n1 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3n2 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3n3 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3n4 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3n5 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3n6 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl3n7 outn lower_n3 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
 xsl3 lower_p3 lower_on_bar3 lower_n3 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * bit 2 decode
@@ -164,26 +164,26 @@ xdn2pb lower_on_bar2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.
 xdn2na lower_on_bar2 sign_bar lower_mid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdn2nb lower_mid2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* raise leg, bit 2, 97 kohm / 4
-xrr2p0 outp raise_p2 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr2p1 outp raise_p2 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr2p2 outp raise_p2 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr2p3 outp raise_p2 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr2n0 outn raise_n2 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr2n1 outn raise_n2 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr2n2 outn raise_n2 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr2n3 outn raise_n2 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
+* raise leg, bit 2, 84 kohm / 4
+xrr2p0 outp raise_p2 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr2p1 outp raise_p2 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr2p2 outp raise_p2 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr2p3 outp raise_p2 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr2n0 outn raise_n2 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr2n1 outn raise_n2 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr2n2 outn raise_n2 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr2n3 outn raise_n2 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
 xsr2 raise_p2 raise_off2 raise_n2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* lower leg, bit 2, 79.5 kohm / 4
-xrl2p0 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl2p1 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl2p2 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl2p3 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl2n0 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl2n1 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl2n2 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl2n3 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+* lower leg, bit 2, 77 kohm / 4
+xrl2p0 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl2p1 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl2p2 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl2p3 outp lower_p2 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl2n0 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl2n1 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl2n2 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl2n3 outn lower_n2 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
 xsl2 lower_p2 lower_on_bar2 lower_n2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bit 1 decode
@@ -198,18 +198,18 @@ xdn1pb lower_on_bar1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.
 xdn1na lower_on_bar1 sign_bar lower_mid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdn1nb lower_mid1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* raise leg, bit 1, 97 kohm / 2
-xrr1p0 outp raise_p1 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr1p1 outp raise_p1 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr1n0 outn raise_n1 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr1n1 outn raise_n1 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
+* raise leg, bit 1, 84 kohm / 2
+xrr1p0 outp raise_p1 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr1p1 outp raise_p1 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr1n0 outn raise_n1 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr1n1 outn raise_n1 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
 xsr1 raise_p1 raise_off1 raise_n1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* lower leg, bit 1, 79.5 kohm / 2
-xrl1p0 outp lower_p1 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl1p1 outp lower_p1 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl1n0 outn lower_n1 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl1n1 outn lower_n1 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+* lower leg, bit 1, 77 kohm / 2
+xrl1p0 outp lower_p1 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl1p1 outp lower_p1 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl1n0 outn lower_n1 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl1n1 outn lower_n1 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
 xsl1 lower_p1 lower_on_bar1 lower_n1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bit 0 decode
@@ -224,14 +224,14 @@ xdn0pb lower_on_bar0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.
 xdn0na lower_on_bar0 sign_bar lower_mid0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdn0nb lower_mid0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* raise leg, bit 0, 97 kohm / 1
-xrr0p0 outp raise_p0 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
-xrr0n0 outn raise_n0 vss sky130_fd_pr__res_high_po w=0.35 l=47.7
+* raise leg, bit 0, 84 kohm / 1
+xrr0p0 outp raise_p0 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
+xrr0n0 outn raise_n0 vss sky130_fd_pr__res_high_po w=0.35 l=41.2
 xsr0 raise_p0 raise_off0 raise_n0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* lower leg, bit 0, 79.5 kohm / 1
-xrl0p0 outp lower_p0 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
-xrl0n0 outn lower_n0 vss sky130_fd_pr__res_high_po w=0.35 l=38.9
+* lower leg, bit 0, 77 kohm / 1
+xrl0p0 outp lower_p0 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
+xrl0n0 outn lower_n0 vss sky130_fd_pr__res_high_po w=0.35 l=37.7
 xsl0 lower_p0 lower_on_bar0 lower_n0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ifload

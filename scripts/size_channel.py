@@ -58,27 +58,40 @@ show("R drain offset (0.20 V)", 0.20 / i_switch / 1e3, "kohm")
 show("  l at w=0.35", res_high_po(0.35, 0.20 / i_switch), "um")
 
 # PMOS loads and the cmfb diode that they mirror
-i_load = 3 * i13 / 2
-gm_id_p = 10
-w_load = width_for("pfet", 0.5, gm_id_p, i_load)
-show("W(PMOS load) L=0.5", w_load, "um")
+# L = 1 um keeps about 37 kohm of ro on each pin, so that little stays across the pins at code +31
+# M2 carries about 2.3 times M3 in simulation, because it sits at the higher VDS
+i_load = (1 + 2.3) * i13 / 2
+gm_id_p = 8
+w_load = width_for("pfet", 1, gm_id_p, i_load)
+ro_load = at_gm_id("pfet", 1, gm_id_p)["gm_gds"] / (gm_id_p * i_load)
+show("W(PMOS load) L=1", w_load, "um")
+show("ro of each load", ro_load / 1e3, "kohm")
 ratio = 5
 show("W(cmfb diode)", w_load / ratio, "um")
 show("diode current", i_load / ratio * 1e6, "uA")
 
-# Differential load and trim legs
-r_l = 6e3
-g_base = 1e-3 + 1 / r_l + 30e-6
-step_pos, step_neg = 0.0068, 0.0083
-g_zero = g_base / (1 - 31 * step_pos)
-show("G at code zero", g_zero * 1e3, "mS")
-for name, fraction in (("positive", step_pos), ("negative", step_neg)):
-    r_unit = 1 / (fraction * g_zero)
-    show(f"unit leg, {name}", r_unit / 1e3, "kohm")
-    show(f"  half-leg l at w=0.35", res_high_po(0.35, r_unit / 2), "um")
-    first = 20 * math.log10(1 + fraction) if name == "negative" else -20 * math.log10(1 - fraction)
-    show(f"  first step", first, "dB")
-show("R_L half l at w=1.41", res_high_po(1.41, r_l / 2), "um")
+# Differential load and trim legs.
+# The raise legs are sized so that the last step before code +31 stays at 0.1 dB, the lower
+# legs so that their first step stays under 0.1 dB and their last above 0.05 dB.
+r_sense = 80e3
+g_fixed = 1 / r_sense + 1 / (2 * ro_load)
+g_pins = 1e-3 + g_fixed
+show("R_fixed (sense and loads)", 1 / g_fixed / 1e3, "kohm")
+g_raise = 10 ** (0.1 / 20) * g_pins - g_pins
+g_zero = g_pins + 31 * g_raise
+g_lower = 13e-6
+show("R_L0 (code zero)", 1 / (g_fixed + 31 * g_raise) / 1e3, "kohm")
+for name, unit, first, last in (
+        ("raise", g_raise, 20 * math.log10(g_zero / (g_zero - g_raise)), 20 * math.log10((g_pins + g_raise) / g_pins)),
+        ("lower", g_lower, 20 * math.log10((g_zero + g_lower) / g_zero),
+         20 * math.log10((g_zero + 31 * g_lower) / (g_zero + 30 * g_lower)))):
+    show(f"unit leg, {name}", 1 / unit / 1e3, "kohm")
+    show("  half-leg l at w=0.35", res_high_po(0.35, 1 / unit / 2), "um")
+    show("  first and last step", first, "dB")
+    show("  ", last, "dB")
+show("raise range", 20 * math.log10(g_zero / g_pins), "dB")
+show("lower range", 20 * math.log10((g_zero + 31 * g_lower) / g_zero), "dB")
+show("R_L half l at w=0.7", res_high_po(0.7, r_sense / 2), "um")
 show("gain estimate code 0", 20 * math.log10(2 / math.pi * 15e-3 / g_zero / 2), "dB")
 
 # CMFB: pair at 50 uA each, steering current out of a fixed sink under the load-mirror diode
@@ -88,8 +101,8 @@ show("W(pair) L=0.5", width_for("nfet", 0.5, 10, i_pair), "um")
 show("W(steering PMOS) L=0.18", width_for("pfet", 0.18, 10, i_pair), "um")
 i_sink = i_load / ratio + i_pair
 show("sink current (nominal)", i_sink * 1e6, "uA")
-# 2 kohm of degeneration was chosen in simulation: it trades loop gain for crossover
-r_deg = 2e3
+# 4 kohm of degeneration was chosen in simulation: it trades loop gain for phase margin
+r_deg = 4e3
 gm_pair = at_gm_id("nfet", 0.5, 10)["gm_id"] * i_pair
 gm_loop = 1 / (2 / gm_pair + r_deg)
 show("pair Gm", gm_loop * 1e6, "uS")
