@@ -34,8 +34,8 @@ Mixer and IF channel
 
 Switch threshold with body effect
    With the switch bodies at vss, 167 uA per switch needed a gate at 1.72 V at tt, which the replica cannot
-   reach. The switches sit in an isolated p-well with the body at the tail, which the plan allows when the
-   first cut misses its headroom. The deep n-well's junction capacitance is not modelled yet.
+   reach. The switches sat in an isolated p-well with the body at the tail in the first release. The second
+   release lowers the RF node instead and puts the switches back on the substrate (see below).
 
 CMFB pair in triode
    With the pair's drain on the PMOS load gates (about 0.65 V, because the loads need VSG near 1.15 V) the
@@ -53,9 +53,108 @@ Smallest gain step just under 0.05 dB
 
 Mixer bias out of supply at ss_cold
    The CG gate needs the RF node voltage plus VGS1 with body effect, about 1.54 V at tt, which a PMOS
-   source from 1.62 V cannot deliver at ss_cold. The channel's gain falls to -6.8 dB there. This is open.
-   The next levers are M1 with its body at its source, a lower current density in M1, and M3 further into
-   weak inversion.
+   source from 1.62 V cannot deliver at ss_cold. The channel's gain fell to -6.8 dB there. The second
+   release closes this with the AC-coupled mirror below.
+
+Mixer in the second release
+---------------------------
+
+The mirror of the micromixer is AC-coupled. M3 and M2 take their gate bias (vmir) from a replica
+through Rb (20 kohm), and Cc (1.57 pF) ties their gate to the RF node at RF only, so M3 still acts
+as a diode at 2.45 GHz while the RF node sits near 0.2 V instead of a VGS. M1 keeps its body at vss,
+because at 0.2 V of source voltage the body effect costs little. The switches sit on the substrate, and
+pair B is two units of pair A's 7 um switch, because it carries twice the current. Every bias comes
+from a replica in mixer_bias (M3 for vmir, M1 over 8 kohm for vcg, one switch finger over 5.14 kohm
+with 2.29 kohm in its drain for vg and vcm), fed by 25 uA copies from a 1 um long NMOS mirror and a
+weak-inversion PMOS mirror.
+
+The table holds the headroom of the channel bench, schematic, from ``signoff sim signoff/onaquad.toml
+channel --corner ss_cold --samples 0`` and ``--corner ff_hot``. Each row gives the least VDS (VSD for
+PMOS) and the largest VDSAT over the 50 ns window of the worst of the three gate swings (0.2, 0.4 and
+0.6 V peak), and the least difference between the two, all in mV. The switches count at the LO crossover only
+(gate difference under 0.1 V). The bias sources carry no LO and are read at the operating point.
+
+==============================  ===========  =============  ==============  ==========  ============  =============  ======
+Device                          ss_cold VDS  ss_cold VDSAT  ss_cold margin  ff_hot VDS  ff_hot VDSAT  ff_hot margin  Needed
+==============================  ===========  =============  ==============  ==========  ============  =============  ======
+M1, common gate                 247          84             163             250         102           149            100
+M2, mirror output               418          87             331             417         97            320            100
+M3, mirror diode                184          87             96              191         97            94             50
+Switch, pair A, at crossover    494          36             459             418         54            364            50
+Switch, pair B, at crossover    516          171            345             463         222           242            50
+PMOS load (VSD)                 450          189            261             863         223           640            100
+vg source in mixer_bias (VSD)   214          73             141             720         100           621            100
+vcg source in mixer_bias (VSD)  528          73             455             1023        100           923            100
+cmfb steering output (VSD)      1334         151            1183            1129        217           912            100
+==============================  ===========  =============  ==============  ==========  ============  =============  ======
+
+The tails ride between 0.42 and 0.86 V at ss_cold at 0.6 V of gate swing. Their least value falls at the
+crossover and moves by less than 10 mV across the three swings, so M1 and M2 keep their margins at every
+instant. The vg source is the tightest bias PMOS, with 106 mV at ss_hot (channel bench at ss_hot).
+
+The same runs give the IF phase and gain per volt of gate swing (peak per side). The phase moves by
+at most 12.4 degrees per volt (ss_cold), against 54 in the first release. The gain moves by 8.1 dB per
+volt at ss_cold and 10.0 at ff_hot, mostly between 0.2 and 0.4 V, where the switches do not steer their
+whole tail current. That figure misses the 1 dB per volt of the plan and is listed below.
+
+Diode-connected mirror does not fit 1.62 V
+   The stack under the switch gate bias is VGS3, then M1's VDS, then the switch VGS at the crossover.
+   An operating point at ss_cold (schematic, the kit's ss models at 1.62 V and -40 C) gave 0.73 V for M3
+   at 250 uA in 128 um and 0.80 to 0.84 V for a 20 um switch at 125 to 250 uA, so with 0.15 V for M1 the
+   gate bias would need 1.72 V. Weak inversion and bleeding save tens of millivolts, not the 0.3 V that
+   is missing. The mirror is now AC-coupled (Cc and Rb above), which frees the RF node from VGS3.
+
+Replica copies ran low
+   The first replica copies came from a 0.18 um NMOS whose drain sat at 0.52 V against its diode's 0.84 V,
+   and gave 18 uA instead of 25 at ss_cold (operating point of the cmfb bench at ss_cold). The reference
+   and its copy are now 1 um long.
+
+M3 below its replica
+   M3 sits at about 0.2 V of VDS and carried 243 uA against 325 uA at tt (operating point of the cmfb
+   bench), because its diode replica sits at 0.8 V. The replica's width is scaled by 0.75 to match.
+
+The kit's p-well diode stalls the transient
+   With sky130_fd_pr__model__parasitic__diode_pw2dn on each tail, the downconvert bench stopped with
+   "Timestep too small" at ss_hot (0.1 ps) and at ss_cold (42 ns). The kit's rs of 9e-10 ohm is divided
+   by the area in um^2, which leaves about 1e-11 ohm (a forward sweep of the diode read that slope), and
+   such a conductance on the supply defeats ngspice. A copy of the card without rs ran. The diode left the
+   design with the p-wells (next note), so the copy is no longer used.
+
+The p-well junction sets the phase slope
+   With the switches in isolated p-wells and the pw2dn junction on each tail (about 28 and 37 fF), the
+   IF phase moved 32.7 degrees per volt of gate swing at tt (channel bench). Without the wells it moved
+   7.5 degrees per volt. With the RF node at 0.2 V the tails sit near 0.45 V, so the body effect costs
+   about 0.1 V of switch gate bias, which fits. The switches are on the substrate, and the tails carry
+   no well junction. The drawn core needs no deep n-well for the quads.
+
+Switch gates over the budget
+   Switches of 40 um on each gate node loaded it with 51 to 53 fF at tt (channel bench, gate current at
+   the LO), before the trim's 18 fF. With 21 um on each node (pair A 7 um, pair B two 7 um units) the
+   node carries 30 to 34 fF at the four corners, of which 8 fF is the wiring estimate.
+
+Switch units in different model bins
+   Pair A as one 7 um device (two fingers) and pair B as one 14 um device (four fingers) fell into
+   different bins of the kit's model, so tail a sat below tail b and M1 kept only 80 mV above VDSAT at
+   ss_cold (channel bench). Pair B is now two instances of pair A's unit, and the switch replica is one
+   3.5 um finger of that unit.
+
+CMFB phase margin with the long loads
+   The 1 um PMOS loads put about 4.6 pF on the control node, and the CM loop kept only 50.5 degrees at
+   ff_hot (cmfb bench) with 2 kohm of degeneration. With 4 kohm it keeps 57.6 degrees at ff_hot and 58.8
+   to 64.9 at the other corners.
+
+Runs outside signoff
+   Decks run by hand from a run folder, without the start-up file that signoff writes (it sets
+   ngbehavior=hsa for the kit), gave 3 dB more conversion gain than the same deck under signoff. Hand
+   runs must set SPICE_USERINIT_DIR to the run's spice folder.
+
+Gain per volt of gate swing
+   The conversion gain rises by 1.5 to 2 dB between 0.2 and 0.4 V of gate swing and by 0.6 dB between
+   0.4 and 0.6 V (channel bench, every corner), so the figure is 8 to 12 dB per volt against 1. Switches
+   twice as wide halve it (5.2 dB per volt at ss_cold) but break the 50 fF gate budget. Moving the LO
+   3 dB down and up moves the I/Q gain ratio by 0.012 and 0.007 dB at tt but by 0.078 and 0.137 dB at
+   ss_cold (downconvert deck with the LO's EMF scaled by 10^(-3/20) and 10^(3/20)), so the LO-drive
+   target is missed at ss_cold. This is open.
 
 Phase trim
 ----------
@@ -130,4 +229,5 @@ Mixer phase moves with LO amplitude
    while the switches commutate, which depends on the switch conductance and so on the gate swing. The
    fix is the second release's: less tail capacitance at the quad (narrower switches at a higher current
    density, a shorter M2 drain) or a gate swing that holds with the code (bank capacitance absorbed into
-   both sides, or a stiffer network). Nothing has been tried yet.
+   both sides, or a stiffer network). The second release's figures are under Mixer in the second
+   release.
