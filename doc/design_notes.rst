@@ -151,10 +151,20 @@ Runs outside signoff
 Gain per volt of gate swing
    The conversion gain rises by 1.5 to 2 dB between 0.2 and 0.4 V of gate swing and by 0.6 dB between
    0.4 and 0.6 V (channel bench, every corner), so the figure is 8 to 12 dB per volt against 1. Switches
-   twice as wide halve it (5.2 dB per volt at ss_cold) but break the 50 fF gate budget. Moving the LO
-   3 dB down and up moves the I/Q gain ratio by 0.012 and 0.007 dB at tt but by 0.078 and 0.137 dB at
-   ss_cold (downconvert deck with the LO's EMF scaled by 10^(-3/20) and 10^(3/20)), so the LO-drive
-   target is missed at ss_cold. This is open.
+   twice as wide halve it (5.2 dB per volt at ss_cold) but break the 50 fF gate budget. Because the I
+   and Q gates differ by 1.1 to 2.1 dB in swing, the I/Q gain ratio follows the LO drive at every corner
+   but tt. The table gives the change from LO 0 dBm for the downconvert deck with the LO's EMF scaled by
+   10^(-3/20) and 10^(3/20), schematic, codes zero. The phase error holds within 1 degree everywhere, and
+   the gain ratio misses its 0.05 dB at ss_cold, ss_hot and ff_hot. This is open.
+
+   =======  ================  ================  ===================  ===================
+   Corner   Ratio, -3 dB LO   Ratio, +3 dB LO   Phase, -3 dB LO      Phase, +3 dB LO
+   =======  ================  ================  ===================  ===================
+   tt       +0.012 dB         -0.030 dB         +0.32 degree         -0.14 degree
+   ss_cold  -0.109 dB         +0.191 dB         +0.71 degree         +0.25 degree
+   ss_hot   +0.119 dB         -0.103 dB         +0.38 degree         -0.23 degree
+   ff_hot   +0.380 dB         -0.147 dB         -0.07 degree         -0.38 degree
+   =======  ================  ================  ===================  ===================
 
 Phase trim
 ----------
