@@ -7,18 +7,18 @@ xm1 taila vcg rf vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd
 
 * mirror diode and output, AC-coupled
 * The mirror gate is held by vmir through Rb and tied to the RF node by Cc at RF only, so the
-* RF node sits near 0.3 V instead of a VGS. A DC diode left the stack about 0.15 V over 1.62 V.
+* RF node sits near 0.2 V instead of a VGS. A DC diode needed a switch gate bias of 1.72 V at ss_cold.
 * W from gm/ID = 15 at 325 uA, L = 0.18 um for ro (M3 and M2 sit at different VDS)
 xm3 rf mirror vss vss sky130_fd_pr__nfet_01v8 w=39 l=0.18 nf=13 ad=6.09 as=6.09 pd=46.06 ps=46.06
 * twice M3 for Gm near 15 mS
 xm2 tailb mirror vss vss sky130_fd_pr__nfet_01v8 w=78 l=0.18 nf=26 ad=11.31 as=12.18 pd=85.54 ps=92.12
-* Cc about 12 times the mirror gate load
+* Cc about 15 times the mirror gate load
 xcc rf mirror sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * Rb 20 kohm, corner near 5 MHz
 xrb vmir mirror vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
 * switching quad
-* Bodies at vss. With the RF node near 0.3 V the tails sit near 0.5 V, so the body effect costs about
+* Bodies at vss. With the RF node near 0.2 V the tails sit near 0.45 V, so the body effect costs about
 * 0.1 V of gate bias, which fits, and the tails carry no p-well junction (about 30 fF each).
 * 21 um of switch gate on each gate node for about 23 fF, which leaves room for the trim and wiring
 * pair A, one unit of 7 um: two 3.5 um fingers round the tail diffusion
