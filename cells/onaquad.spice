@@ -21,12 +21,13 @@ xldn drain_n VDD inductor l=5n
 xlrp lop ip inductor l=13.2n
 xlrn lon in inductor l=13.2n
 
-xcore rf_in lop lon ip in IFI_P IFI_N IFQ_P IFQ_N vcgi vcgq vmiri vmirq vg taili_a taili_b tailq_a tailq_b
+xcore rf_in lop lon ip in IFI_P IFI_N IFQ_P IFQ_N vcg vcg vmir vmir vg taili_a taili_b tailq_a tailq_b
 + PHASE_S PHASE4 PHASE3 PHASE2 PHASE1 PHASE0 VDD VSS core
 
-* mixer bias replicas, both driving the shared switch gate bias so the two halves stay alike
-xbiasi ib_mixi vcgi vmiri vg vcmi VDD VSS mixer_bias
-xbiasq ib_mixq vcgq vmirq vg vcmq VDD VSS mixer_bias
+* mixer bias replicas, both driving the shared mirror gate, CG gate and switch gate bias so the two
+* halves stay alike; a replica of its own for each mixer put the replicas' mismatch between I and Q
+xbiasi ib_mixi vcg vmir vg vcmi VDD VSS mixer_bias
+xbiasq ib_mixq vcg vmir vg vcmq VDD VSS mixer_bias
 
 * IF loads, the Q trim tied to code zero
 xloadi IFI_P IFI_N cmi vctli GAIN_S GAIN4 GAIN3 GAIN2 GAIN1 GAIN0 VDD VSS ifload
