@@ -66,7 +66,8 @@ because at 0.2 V of source voltage the body effect costs little. The switches si
 pair B is two units of pair A's 7 um switch, because it carries twice the current. Every bias comes
 from a replica in mixer_bias (M3 for vmir, M1 over 8 kohm for vcg, one switch finger over 5.14 kohm
 with 2.29 kohm in its drain for vg and vcm), fed by 25 uA copies from a 1 um long NMOS mirror and a
-weak-inversion PMOS mirror.
+weak-inversion PMOS mirror. The two mixer_bias blocks drive one vmir, one vcg and one vg, which both
+mixers share.
 
 The table holds the headroom of the channel bench, schematic, from ``signoff sim signoff/onaquad.toml
 channel --corner ss_cold --samples 0`` and ``--corner ff_hot``. Each row gives the least VDS (VSD for
@@ -142,6 +143,14 @@ CMFB phase margin with the long loads
    The 1 um PMOS loads put about 4.6 pF on the control node, and the CM loop kept only 50.5 degrees at
    ff_hot (cmfb bench) with 2 kohm of degeneration. With 4 kohm it keeps 57.6 degrees at ff_hot and 58.8
    to 64.9 at the other corners.
+
+Replicas of their own spread the I/Q gain
+   With a mixer_bias of its own for each mixer, the mirror gate and the CG gate of I and Q came from
+   small replicas (2.25 by 0.18 um for M3), whose mismatch set each mixer's current. Over the 8 mismatch
+   seeds at tt (``signoff sim signoff/onaquad.toml downconvert --corner tt --samples 8``, schematic) the
+   untrimmed gain imbalance spread from -1.08 to +1.44 dB and the phase error from -1.9 to +4.2 degrees.
+   Both replicas now drive one vmir and one vcg, as they already drove one vg, so the mixers differ only
+   by their own large devices. The same run then reads 0.24 to 0.43 dB and 1.14 to 1.68 degrees.
 
 Runs outside signoff
    Decks run by hand from a run folder, without the start-up file that signoff writes (it sets
