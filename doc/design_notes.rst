@@ -169,10 +169,10 @@ Gain per volt of gate swing
    =======  ================  ================  ===================  ===================
    Corner   Ratio, -3 dB LO   Ratio, +3 dB LO   Phase, -3 dB LO      Phase, +3 dB LO
    =======  ================  ================  ===================  ===================
-   tt       +0.012 dB         -0.030 dB         +0.32 degree         -0.14 degree
-   ss_cold  -0.109 dB         +0.191 dB         +0.71 degree         +0.25 degree
-   ss_hot   +0.119 dB         -0.103 dB         +0.38 degree         -0.23 degree
-   ff_hot   +0.380 dB         -0.147 dB         -0.07 degree         -0.38 degree
+   tt       +0.011 dB         -0.030 dB         +0.33 degree         -0.15 degree
+   ss_cold  -0.108 dB         +0.189 dB         +0.74 degree         +0.22 degree
+   ss_hot   +0.119 dB         -0.103 dB         +0.40 degree         -0.24 degree
+   ff_hot   +0.380 dB         -0.146 dB         -0.07 degree         -0.37 degree
    =======  ================  ================  ===================  ===================
 
 Phase trim
