@@ -10,8 +10,9 @@ xm1 taila vcg rf vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd
 * RF node sits near 0.2 V instead of a VGS. A DC diode needed a switch gate bias of 1.72 V at ss_cold.
 * W from gm/ID = 15 at 325 uA, L = 0.18 um for ro (M3 and M2 sit at different VDS)
 xm3 rf mirror vss vss sky130_fd_pr__nfet_01v8 w=39 l=0.18 nf=13 ad=6.09 as=6.09 pd=46.06 ps=46.06
-* twice M3 for Gm near 15 mS
-xm2 tailb mirror vss vss sky130_fd_pr__nfet_01v8 w=78 l=0.18 nf=26 ad=11.31 as=12.18 pd=85.54 ps=92.12
+* 22 fingers against M3's 13, because at the tail's higher VDS each carries more; current and gm
+* twice M3's, Gm near 13 mS
+xm2 tailb mirror vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.18 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
 * Cc about 15 times the mirror gate load
 xcc rf mirror sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * Rb 20 kohm, corner near 5 MHz

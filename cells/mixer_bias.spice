@@ -13,8 +13,8 @@ xmpc cg_replica pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 
 xmpg vg pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=1 nf=42 ad=60.9 as=63.8 pd=431.6 ps=452.2
 
 * mirror gate, M3 at 25 uA
-* W = 0.75 * 39 um / 13, because M3 runs at about 0.2 V of VDS against the diode's 0.8 V
-xm3r mirror_replica mirror_replica vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.18 nf=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
+* W = 0.68 * 39 um / 13, because M3 runs at about 0.2 V of VDS against the diode's 0.8 V
+xm3r mirror_replica mirror_replica vss vss sky130_fd_pr__nfet_01v8 w=2.05 l=0.18 nf=1 ad=0.59 as=0.59 pd=4.68 ps=4.68
 * RC filter on the mirror gate line
 xrmir mirror_replica vmir vss sky130_fd_pr__res_high_po w=0.35 l=2
 xcmir vmir vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -25,7 +25,8 @@ gm_id_mirror = 15
 mirror = at_gm_id("nfet", 0.18, gm_id_mirror)
 w3 = i13 / mirror["id_per_um"]
 show("W(M3) L=0.18 gm/ID=15", w3, "um")
-show("W(M2)", 2 * w3, "um")
+# M2 sits at the higher VDS, so 22 fingers against 13 give twice the current
+show("W(M2), 22 of 13 fingers", w3 * 22 / 13, "um")
 show("gm(M1) + gm(M3)", (gm_id_cg + gm_id_mirror) * i13 * 1e3, "mS")
 show("Gm = gm(M1) + gm(M2)", (gm_id_cg + 2 * gm_id_mirror) * i13 * 1e3, "mS")
 c_mirror = 3 * gm_id_mirror * i13 / (2 * math.pi * mirror["ft"])
@@ -46,7 +47,8 @@ show("pair B switch (two units)", 14, "um")
 show("density at crossover, pair B", 2 * i13 / 2 / 14 * 1e6, "uA/um")
 
 # Replicas in mixer_bias, 25 uA copies from long-channel mirrors
-show("W(M3 replica), 0.75 for VDS", 0.75 * w3 * IB / i13, "um")
+# M3 and M2 carry 1.0 mA in all at tt with 0.68, found in simulation
+show("W(M3 replica), 0.68 for VDS", 0.68 * w3 * IB / i13, "um")
 show("W(M1 replica)", w1 * IB / i13, "um")
 i_switch = 3.5 * IB
 show("switch replica current (3.5 copies)", i_switch * 1e6, "uA")
