@@ -1,23 +1,35 @@
 * Micromixer: CG/CS transconductor and double-balanced NMOS quad
-.subckt mixer rf gp gn outp outn taila tailb vcg vss
+.subckt mixer rf gp gn outp outn taila tailb vcg vmir vss
 
 * common-gate input
-* W from gm/ID = 15 at 333 uA, gm about 5 mS
-xm1 taila vcg rf vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.2 as=16.2 pd=112.6 ps=112.6
+* W from gm/ID = 12 at 325 uA, narrow to keep drain area off taila
+xm1 taila vcg rf vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
-* mirror diode, W as M1 so both share 333 uA
-xm3 rf rf vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.2 as=16.2 pd=112.6 ps=112.6
-
-* mirror output, twice M3 for Gm near 15 mS
-xm2 tailb rf vss vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=16 ad=32.5 as=32.5 pd=224.6 ps=224.6
+* mirror diode and output, AC-coupled
+* The mirror gate is held by vmir through Rb and tied to the RF node by Cc at RF only, so the
+* RF node sits near 0.2 V instead of a VGS. A DC diode needed a switch gate bias of 1.72 V at ss_cold.
+* W from gm/ID = 15 at 325 uA, L = 0.18 um for ro (M3 and M2 sit at different VDS)
+xm3 rf mirror vss vss sky130_fd_pr__nfet_01v8 w=39 l=0.18 nf=13 ad=6.09 as=6.09 pd=46.06 ps=46.06
+* 22 fingers against M3's 13, because at the tail's higher VDS each carries more; current and gm
+* twice M3's, Gm near 13 mS
+xm2 tailb mirror vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.18 nf=22 ad=9.57 as=10.44 pd=72.38 ps=78.96
+* Cc about 15 times the mirror gate load
+xcc rf mirror sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* Rb 20 kohm, corner near 5 MHz
+xrb vmir mirror vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
 * switching quad
-* Body at the tail in an isolated p-well (deep n-well), because with the body at vss
-* the switch threshold puts the gate bias above the supply. W = 20 um keeps each gate near 16 fF.
-xs1 outp gp taila taila sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xs2 outn gn taila taila sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xs3 outp gn tailb tailb sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xs4 outn gp tailb tailb sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* Bodies at vss. With the RF node near 0.2 V the tails sit near 0.45 V, so the body effect costs about
+* 0.1 V of gate bias, which fits, and the tails carry no p-well junction (about 30 fF each).
+* 21 um of switch gate on each gate node for about 23 fF, which leaves room for the trim and wiring
+* pair A, one unit of 7 um: two 3.5 um fingers round the tail diffusion
+xs1 outp gp taila vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 pd=15.16 ps=7.58
+xs2 outn gn taila vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 pd=15.16 ps=7.58
+* pair B, two units for twice the current of pair A
+xs3a outp gn tailb vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 pd=15.16 ps=7.58
+xs3b outp gn tailb vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 pd=15.16 ps=7.58
+xs4a outn gp tailb vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 pd=15.16 ps=7.58
+xs4b outn gp tailb vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 pd=15.16 ps=7.58
 
 * wire load estimates
 xwgp gp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
