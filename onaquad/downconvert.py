@@ -15,25 +15,37 @@ GATES = ["gate_ip", "gate_in", "gate_qp", "gate_qn"]
 COLUMNS = ["v(rf)", "v(rf_source)", "ifi", "ifq", "supply"] + GATES
 
 
-def figures(path):
-    """Conversion gain, imbalance, supply current and gate swings from a wrdata file."""
-    time, wave = sinefit.read_waveform(Path(path), COLUMNS)
-    if time[-1] < STOP * (1 - 1e-6):
-        raise sinefit.WaveformError(f"{path}: transient ends at {time[-1]:.3g} s, before {STOP:.3g} s")
+def figures(path, rf_hz=RF_HZ, start=START, stop=STOP):
+    """Conversion gain, imbalance, supply current and gate swings from a wrdata file.
 
-    rf = sinefit.fit_tone(time, wave["v(rf)"], RF_HZ, START, STOP)
-    source = sinefit.fit_tone(time, wave["v(rf_source)"], RF_HZ, START, STOP)
-    ifi = sinefit.fit_tone(time, wave["ifi"], IF_HZ, START, STOP)
-    ifq = sinefit.fit_tone(time, wave["ifq"], IF_HZ, START, STOP)
+    The IF is rf_hz - LO_HZ. The window from start to stop must hold a whole number of
+    IF, RF and LO periods.
+    """
+    if_hz = rf_hz - LO_HZ
+    if if_hz <= 0:
+        raise ValueError(f"RF at {rf_hz:.6g} Hz is not above the LO")
+    for name, frequency in (("IF", if_hz), ("RF", rf_hz), ("LO", LO_HZ)):
+        periods = (stop - start) * frequency
+        if round(periods) < 1 or abs(periods - round(periods)) > 1e-6 * periods:
+            raise ValueError(f"the window {start:.4g} to {stop:.4g} s holds {periods:.4f} {name} periods")
+
+    time, wave = sinefit.read_waveform(Path(path), COLUMNS)
+    if time[-1] < stop * (1 - 1e-6):
+        raise sinefit.WaveformError(f"{path}: transient ends at {time[-1]:.3g} s, before {stop:.3g} s")
+
+    rf = sinefit.fit_tone(time, wave["v(rf)"], rf_hz, start, stop)
+    source = sinefit.fit_tone(time, wave["v(rf_source)"], rf_hz, start, stop)
+    ifi = sinefit.fit_tone(time, wave["ifi"], if_hz, start, stop)
+    ifq = sinefit.fit_tone(time, wave["ifq"], if_hz, start, stop)
     gain_i = 20 * math.log10(abs(ifi) / abs(rf))
     gain_q = 20 * math.log10(abs(ifq) / abs(rf))
     imbalance_db, phase_deg = sinefit.imbalance(ifi, ifq)
 
-    window = (time >= START) & (time <= STOP)
+    window = (time >= start) & (time <= stop)
     supply = np.trapezoid(wave["supply"][window], time[window]) / (time[window][-1] - time[window][0])
 
-    # fundamental of each gate over the last 10 ns
-    gates = {name: sinefit.fit_tone(time, wave[name], LO_HZ, STOP - 10e-9, STOP) for name in GATES}
+    # fundamental of each gate over the last 25 LO periods (about 10 ns)
+    gates = {name: sinefit.fit_tone(time, wave[name], LO_HZ, stop - 25 / LO_HZ, stop) for name in GATES}
     _, swing = sinefit.smallest_amplitude(gates)
     gate_i = gates["gate_ip"] - gates["gate_in"]
     gate_q = gates["gate_qp"] - gates["gate_qn"]

@@ -62,7 +62,8 @@ def fit_tone(time, values, frequency, start=None, stop=None):
     if inside[0] - low > step or high - inside[-1] > step:
         raise WaveformError(f"samples cover {inside[0]:.4g} to {inside[-1]:.4g} s of the window "
                             f"{low:.4g} to {high:.4g} s")
-    if (high - low) * frequency < 1.0:
+    # a relative 1e-9 absorbs the rounding of start + period, no more
+    if (high - low) * frequency < 1.0 - 1e-9:
         raise WaveformError(f"fit window holds {(high - low) * frequency:.2f} periods, at least one is needed")
     angle = 2 * np.pi * frequency * time[window]
     basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(angle)])
