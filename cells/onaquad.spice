@@ -16,10 +16,9 @@ xldp drain_p VDD inductor l=5n
 xldn drain_n VDD inductor l=5n
 
 * LR branch inductors
-* 13.2 nH centres the untrimmed phase error in the tt transient; 11.3 nH, shortened for the
-* gate capacitance alone, left -6.5 degrees once the quad's large-signal load was in place
-xlrp lop ip inductor l=13.2n
-xlrn lon in inductor l=13.2n
+* 11.6 nH puts the gates in quadrature with 67 fF on each I node and the inductor's own loss
+xlrp lop ip inductor l=11.6n
+xlrn lon in inductor l=11.6n
 
 xcore rf_in lop lon ip in IFI_P IFI_N IFQ_P IFQ_N vcgi vcgq vg taili_a taili_b tailq_a tailq_b
 + PHASE_S PHASE4 PHASE3 PHASE2 PHASE1 PHASE0 VDD VSS core

@@ -1,4 +1,4 @@
-* Phase trim, sign and 5 bits of switched MIM on the four gate nodes
+* Phase trim, sign and 5 bits of switched MIM units on the four gate nodes
 .subckt phase_trim ip in qp qn s b4 b3 b2 b1 b0 vdd vss
 
 * sign decode
@@ -14,38 +14,110 @@ xaq2 eq2 sn b2 vdd vss phase_trim_and
 xaq1 eq1 sn b1 vdd vss phase_trim_and
 xaq0 eq0 sn b0 vdd vss phase_trim_and
 
-* I nodes, 4.3 fF unit
-* capacitance on the I node peaks with the shortened L and expands the phase
-xbip ip ei4 ei3 ei2 ei1 ei0 vss phase_trim_bank unit=4.3
-xbin in ei4 ei3 ei2 ei1 ei0 vss phase_trim_bank unit=4.3
+* I nodes
+xbip ip ei4 ei3 ei2 ei1 ei0 vss phase_trim_bank_i
+xbin in ei4 ei3 ei2 ei1 ei0 vss phase_trim_bank_i
 
-* Q nodes, 13 fF unit
-* capacitance on the Q node divides with the drawn C and compresses the phase
-xbqp qp eq4 eq3 eq2 eq1 eq0 vss phase_trim_bank unit=13
-xbqn qn eq4 eq3 eq2 eq1 eq0 vss phase_trim_bank unit=13
-
-* off-state balance
-* the larger Q switches leave more off-state capacitance on the Q nodes, so the I nodes get the difference
-xdip ip vss sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29
-xdin in vss sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29
+* Q nodes
+xbqp qp eq4 eq3 eq2 eq1 eq0 vss phase_trim_bank_q
+xbqn qn eq4 eq3 eq2 eq1 eq0 vss phase_trim_bank_q
 .ends phase_trim
 
-* binary bank on one node, unit in fF
-* switches at 0.05 um per fF keep Ron near a seventh of the reactance at 2.44 GHz
-* while halving their off-state capacitance against wider ones
-.subckt phase_trim_bank node e4 e3 e2 e1 e0 vss unit=5
-xl4 node e4 vss phase_trim_leg cap={16*unit} width={max(0.42, 0.8*unit)}
-xl3 node e3 vss phase_trim_leg cap={8*unit} width={max(0.42, 0.4*unit)}
-xl2 node e2 vss phase_trim_leg cap={4*unit} width={max(0.42, 0.2*unit)}
-xl1 node e1 vss phase_trim_leg cap={2*unit} width={max(0.42, 0.1*unit)}
-xl0 node e0 vss phase_trim_leg cap={unit} width={max(0.42, 0.05*unit)}
-.ends phase_trim_bank
+* Both units share one switch, so the off-state units load the I and Q nodes alike at code zero
+* (16.0 and 16.4 fF per node) and need no separate dummy. W = 0.6 um rather than the minimum
+* cuts the on-resistance to 1.6 kohm, whose loss on the Q node works against the trim.
 
-* one switched capacitor, MIM at 2 fF/um^2 as a square
-.subckt phase_trim_leg node enable vss cap=5 width=0.42
-xc node drain sky130_fd_pr__cap_mim_m3_1 w={sqrt(cap/2)} l={sqrt(cap/2)}
-xs drain enable vss vss sky130_fd_pr__nfet_01v8 w={width} l=0.15 ad={0.29*width} as={0.29*width} pd={2*width+0.58} ps={2*width+0.58}
-.ends phase_trim_leg
+* I-node unit, 6.5 fF
+* Capacitance on the I node peaks with the LR branch and expands the phase, so its unit is the smaller.
+.subckt phase_trim_unit_i node enable vss
+xc node drain sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
+xs drain enable vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+.ends phase_trim_unit_i
+
+* Q-node unit, 9 fF
+* Capacitance on the Q node divides with the drawn C and compresses the phase.
+.subckt phase_trim_unit_q node enable vss
+xc node drain sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97
+xs drain enable vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+.ends phase_trim_unit_q
+
+.subckt phase_trim_bank_i node e4 e3 e2 e1 e0 vss
+* bit 4, 16 units
+xu4_0 node e4 vss phase_trim_unit_i
+xu4_1 node e4 vss phase_trim_unit_i
+xu4_2 node e4 vss phase_trim_unit_i
+xu4_3 node e4 vss phase_trim_unit_i
+xu4_4 node e4 vss phase_trim_unit_i
+xu4_5 node e4 vss phase_trim_unit_i
+xu4_6 node e4 vss phase_trim_unit_i
+xu4_7 node e4 vss phase_trim_unit_i
+xu4_8 node e4 vss phase_trim_unit_i
+xu4_9 node e4 vss phase_trim_unit_i
+xu4_10 node e4 vss phase_trim_unit_i
+xu4_11 node e4 vss phase_trim_unit_i
+xu4_12 node e4 vss phase_trim_unit_i
+xu4_13 node e4 vss phase_trim_unit_i
+xu4_14 node e4 vss phase_trim_unit_i
+xu4_15 node e4 vss phase_trim_unit_i
+* bit 3, 8 units
+xu3_0 node e3 vss phase_trim_unit_i
+xu3_1 node e3 vss phase_trim_unit_i
+xu3_2 node e3 vss phase_trim_unit_i
+xu3_3 node e3 vss phase_trim_unit_i
+xu3_4 node e3 vss phase_trim_unit_i
+xu3_5 node e3 vss phase_trim_unit_i
+xu3_6 node e3 vss phase_trim_unit_i
+xu3_7 node e3 vss phase_trim_unit_i
+* bit 2, 4 units
+xu2_0 node e2 vss phase_trim_unit_i
+xu2_1 node e2 vss phase_trim_unit_i
+xu2_2 node e2 vss phase_trim_unit_i
+xu2_3 node e2 vss phase_trim_unit_i
+* bit 1, 2 units
+xu1_0 node e1 vss phase_trim_unit_i
+xu1_1 node e1 vss phase_trim_unit_i
+* bit 0, 1 unit
+xu0_0 node e0 vss phase_trim_unit_i
+.ends phase_trim_bank_i
+
+.subckt phase_trim_bank_q node e4 e3 e2 e1 e0 vss
+* bit 4, 16 units
+xu4_0 node e4 vss phase_trim_unit_q
+xu4_1 node e4 vss phase_trim_unit_q
+xu4_2 node e4 vss phase_trim_unit_q
+xu4_3 node e4 vss phase_trim_unit_q
+xu4_4 node e4 vss phase_trim_unit_q
+xu4_5 node e4 vss phase_trim_unit_q
+xu4_6 node e4 vss phase_trim_unit_q
+xu4_7 node e4 vss phase_trim_unit_q
+xu4_8 node e4 vss phase_trim_unit_q
+xu4_9 node e4 vss phase_trim_unit_q
+xu4_10 node e4 vss phase_trim_unit_q
+xu4_11 node e4 vss phase_trim_unit_q
+xu4_12 node e4 vss phase_trim_unit_q
+xu4_13 node e4 vss phase_trim_unit_q
+xu4_14 node e4 vss phase_trim_unit_q
+xu4_15 node e4 vss phase_trim_unit_q
+* bit 3, 8 units
+xu3_0 node e3 vss phase_trim_unit_q
+xu3_1 node e3 vss phase_trim_unit_q
+xu3_2 node e3 vss phase_trim_unit_q
+xu3_3 node e3 vss phase_trim_unit_q
+xu3_4 node e3 vss phase_trim_unit_q
+xu3_5 node e3 vss phase_trim_unit_q
+xu3_6 node e3 vss phase_trim_unit_q
+xu3_7 node e3 vss phase_trim_unit_q
+* bit 2, 4 units
+xu2_0 node e2 vss phase_trim_unit_q
+xu2_1 node e2 vss phase_trim_unit_q
+xu2_2 node e2 vss phase_trim_unit_q
+xu2_3 node e2 vss phase_trim_unit_q
+* bit 1, 2 units
+xu1_0 node e1 vss phase_trim_unit_q
+xu1_1 node e1 vss phase_trim_unit_q
+* bit 0, 1 unit
+xu0_0 node e0 vss phase_trim_unit_q
+.ends phase_trim_bank_q
 
 * decode gates, minimum size
 .subckt phase_trim_inverter y a vdd vss

@@ -1,21 +1,103 @@
 #!/usr/bin/env python3
-"""R, L and C of the LR-CR network with the gate capacitance absorbed."""
+"""R, L and C of the LR-CR network with the gate load and the inductor's loss absorbed."""
 import math
+
+import numpy as np
+from scipy.optimize import brentq, fsolve
 
 from gmid import res_high_po
 
 F0 = 2.44175e9
 W0 = 2 * math.pi * F0
+LO_HZ = 2.44e9          # the LO of the downconvert bench
 R = 200.0
-GATE = 50e-15   # switch gates, trim off-state and wiring on each node
+Q_INDUCTOR = 10.0
+RESISTOR_WIDTH = 5.73   # keeps the head resistance near 59 ohm
 
-k = W0 * R * GATE
-print(f"R = {R:.0f} ohm, k = w0 R Cg = {k:.3f}")
-print(f"ideal L = R/w0 = {R / W0 * 1e9:.2f} nH, ideal C = 1/(w0 R) = {1 / (W0 * R) * 1e15:.0f} fF")
-drawn = 1 / (W0 * R) - GATE
-side = math.sqrt(drawn * 1e15 / 2)
-print(f"drawn C = {drawn * 1e15:.0f} fF, MIM {side:.1f} um square")
-# the I node is R parallel Cg; keep the LR branch's phase at 45 degrees below the Q branch's
-print(f"Q gate share (1 - k)/sqrt(2) = {(1 - k) / math.sqrt(2):.3f} of the split node")
-poly = res_high_po(5.73, R)
-print(f"R as res_high_po w = 5.73 um: l = {poly:.2f} um")
+
+def mim(side):
+    """cap_mim_m3_1 of a square side in um, at tt."""
+    return 2e-15 * (side + 0.15) ** 2
+
+
+def mim_side(cap):
+    return math.sqrt(cap / 2e-15) - 0.15
+
+
+def poly(width, length):
+    """res_high_po in ohm at tt, the inverse of gmid.res_high_po."""
+    effective = width - 0.001 - 0.0672 * max(0.69 - width, 0)
+    return 345.8 / (effective + 0.1558) + 325 * (length + 0.247) / effective
+
+
+def gates(f, inductance, cap, resistance, load_i, load_q, extra_i=0, extra_q=0):
+    """Phasors of one LO side's I and Q gates against its split node.
+
+    LR branch: L with its series loss, into R parallel load_i. CR branch: C into R parallel load_q.
+    extra_i and extra_q are further admittances on the gate nodes (trim units that are on).
+    """
+    w = 2 * math.pi * f
+    loss = W0 * inductance / Q_INDUCTOR
+    node_i = 1 / (1 / resistance + 1j * w * load_i + extra_i)
+    node_q = 1 / (1 / resistance + 1j * w * load_q + extra_q)
+    return node_i / (node_i + loss + 1j * w * inductance), node_q / (node_q + 1 / (1j * w * cap))
+
+
+def quadrature(f, *network, **extra):
+    """Q against I phase less 90 degrees, and the I over Q amplitude in dB."""
+    i, q = gates(f, *network, **extra)
+    return math.degrees(np.angle(q / i)) - 90, 20 * math.log10(abs(i / q))
+
+
+# Gate load per node. The switch gates move between off and on over the LO cycle, so their load is
+# what the LO fundamental sees, not a small-signal figure. We solve it from the gate quadrature and
+# gate ratio that the downconvert bench reads at tt, codes zero, on the network of that run. The load
+# then holds the mixer's switch gates, its wire estimate, the trim's off-state units and the
+# resistors' substrate capacitance.
+RUN_INDUCTANCE, RUN_SIDE, RUN_RESISTANCE = 11.6e-9, 11.2, poly(RESISTOR_WIDTH, 2.24)
+RUN_QUADRATURE, RUN_RATIO = 0.0115, 2.8974   # deg, dB: schematic, trim bench at tt, codes zero
+
+
+def solve_load():
+    def error(loads):
+        network = (RUN_INDUCTANCE, mim(RUN_SIDE), RUN_RESISTANCE, loads[0] * 1e-15, loads[1] * 1e-15)
+        quad, ratio = quadrature(LO_HZ, *network)
+        return [quad - RUN_QUADRATURE, ratio - RUN_RATIO]
+    load_i, load_q = fsolve(error, [50.0, 50.0])
+    return load_i * 1e-15, load_q * 1e-15
+
+
+def design():
+    """L, drawn C, R and the gate loads per node."""
+    load_i, load_q = solve_load()
+
+    # The CR branch takes C + Cg = 1/(w0 R), so it sits at 45 degrees, and L sets the LR branch
+    # against it with the inductor's loss included. The loads differ a little between I and Q
+    # because the switch gates' large-signal load follows their swing.
+    # drawn on a 0.05 um grid, and L to 0.1 nH, each worth under 0.1 degree
+    resistance = poly(RESISTOR_WIDTH, round(res_high_po(RESISTOR_WIDTH, R), 2))
+    cap = mim(round(20 * mim_side(1 / (W0 * resistance) - load_q)) / 20)
+    inductance = brentq(lambda value: quadrature(F0, value, cap, resistance, load_i, load_q)[0], 5e-9, 30e-9)
+    return round(inductance * 1e10) / 1e10, cap, resistance, load_i, load_q
+
+
+def main():
+    inductance, cap, resistance, load_i, load_q = design()
+    length = round(res_high_po(RESISTOR_WIDTH, R), 2)
+    side = mim_side(cap)
+    k = W0 * resistance * load_q
+    print(f"gate load from the run: I {load_i * 1e15:.1f} fF, Q {load_q * 1e15:.1f} fF per node")
+    print(f"R = {R:.0f} ohm as res_high_po w = {RESISTOR_WIDTH} um, l = {length:.2f} um "
+          f"({resistance:.1f} ohm), k = w0 R Cg = {k:.3f}")
+    print(f"drawn C = {cap * 1e15:.1f} fF, MIM {side:.2f} um square")
+    print(f"L = {inductance * 1e9:.2f} nH with a series loss of {W0 * inductance / Q_INDUCTOR:.1f} ohm")
+    for f in (2.4e9, LO_HZ, F0, 2.4835e9):
+        network = (inductance, cap, resistance, load_i, load_q)
+        i, q = gates(f, *network)
+        quad, ratio = quadrature(f, *network)
+        print(f"  {f / 1e9:.4f} GHz: quadrature {quad:+.3f} deg, I/Q {ratio:.2f} dB, "
+              f"gates {abs(i):.3f} and {abs(q):.3f} of the split node")
+
+
+if __name__ == "__main__":
+    main()
