@@ -69,13 +69,64 @@ Off-state capacitance over budget
    gates is over the 50 fF that the network absorbs. At 0.05 um per fF the Q nodes carry 18 fF, and a
    fixed 10.5 fF MIM on each I node matches them at code zero.
 
+Q-node trim held back by its switches
+   The banks are now built from one unit cell per node side, a binary leg being repeated units. With
+   minimum switches (0.42 um, about 2.3 kohm on) and a 7 fF Q unit, code -31 moved the gates by only
+   -8.3 degrees (the trim bench's deck at tt on the first-cut network, schematic), against -13.3 degrees
+   that the capacitance alone gives in the sizing script's network equations. The switches' resistance
+   puts conductance on the Q node, and conductance advances the Q phase against the capacitance. Both
+   units now use one 0.6 um switch (1.6 kohm). Because the switch is the same, the off-state units load
+   the I and Q nodes alike (16.0 and 16.4 fF per node, by the .ac of the unit cells in the sizing
+   script), so the fixed dummy MIM on the I nodes is gone. A MIM dummy would not follow the switches'
+   junctions over the corners anyway.
+
+Q side saturates
+   Capacitance on the Q node turns the CR branch by 90 - atan(w R (C + Cq)) degrees, so each unit moves
+   it less than the one before. In the trim bench at tt (schematic) the negative steps fall from 0.92
+   degree next to code zero to 0.40 degree at -31, while the positive steps grow from 0.49 to 0.81. The
+   range of the negative side is about 21 times its first step, so with steps held under 1 degree it
+   cannot reach much past 20 degrees. The units were chosen to bring the first negative step near 0.9
+   degree (9 fF) and the positive side to about the same range (6.5 fF). This gives +20.7 and -19.1
+   degrees at the IF and +22.8 and -11.2 degrees at the gates, the difference being the first-cut
+   mixers' conversion of gate amplitude into phase.
+
+Negative side short of the cover rule
+   With the gates centred, the untrimmed IF phase error at 1.8 V and 27 C, where production trims, is
+   -4.2 degrees at tt, -15.9 degrees on the ss process with res and cap high and +6.7 degrees on ff with
+   res and cap low (downconvert bench, schematic, ``--corner ss_hot --at temp=27 --at vdd=1.8`` and
+   the same for ff_hot). The positive side covers ff with 14 degrees left for mismatch and margin. The
+   negative side leaves only 3.2 degrees, so it covers three standard deviations plus 2 degrees only if
+   the rebuilt mixers' spread stays under 0.4 degree (the first cut's reached -4.0 to +5.2 degrees over
+   8 seeds). The mixers' own -4.2 degrees at tt is what pushes the need onto the side that saturates.
+   This is open. Since the Q side cannot go much further at 1 degree a step, the next lever is a part
+   of the I bank that is on at code zero, so that negative codes also take capacitance off the I nodes.
+
 Quadrature network
 ------------------
 
 LR inductor too short
    11.3 nH, shortened for the gate capacitance alone, left a phase error of -6.5 degrees at tt in the
    downconvert transient, although the .ac of the network read 87.5 degrees. The quad's large-signal load
-   differs from its small-signal one. 13.2 nH centres the error at tt.
+   differs from its small-signal one. 13.2 nH centred the error at tt.
+
+Phase centred through the mixers
+   The 13.2 nH of the first cut centred the IF phase error and not the gates, which sat 2.13 degrees off
+   quadrature and 1.95 dB apart (downconvert at tt, first release). The mixers took the 2.1 degrees back
+   at tt only, and their part differed by up to 5 degrees at the other corners. The network is now sized
+   at the gates. The sizing script solves the gate load that the LO fundamental sees on each node from
+   the gate quadrature and gate ratio of a transient at tt, because the switch gates move between off and
+   on over the cycle and no small-signal figure describes them. The load came out at 66.7 fF on the I
+   nodes and 68.9 fF on the Q nodes. With C + Cg = 1/(w0 R) on the CR branch, and the inductor's series
+   loss (17.8 ohm at Q = 10) counted in the LR branch, we get L = 11.6 nH and a drawn C of 257.6 fF
+   (11.2 um square). The downconvert bench at tt now reads -0.005 degree of gate quadrature and 2.90 dB of
+   gate ratio (schematic). The IF phase error at codes zero is -4.2 degrees, which is the mixers' own.
+
+Gate load over its budget
+   The plan (section Quadrature network) holds each gate node to 50 fF. The solved load is 67 to 69 fF, made of the switch gates and
+   their wire estimate (about 50 fF), the off-state trim units (16 fF) and the resistors' substrate
+   capacitance. The I gates therefore sit 2.9 dB above the Q gates instead of 2.2 dB, and the Q gates
+   swing 0.38 V at tt, codes zero, and 0.28 V at code -31 (trim bench). This is open. The switch gates
+   are set by the mixer, and minimum trim switches would save 4 fF per node at the cost of Q-side range.
 
 Bias and top level
 ------------------
@@ -106,13 +157,30 @@ Fit window one period short
    period. That eased the check. The fit now measures the asked window, which holds one whole period,
    and fails when the samples stop short of either edge by more than their longest step.
 
+Trim figures from transients
+   The .ac sweep of every code missed the transient by 11 degrees at phase code -31 and by 0.08 dB at gain
+   code -31, because it linearises the quad with all four switches half on. The trim bench now runs every
+   code of both trims as a whole-circuit transient at tt, 125 runs with RF 20 MHz above the LO, 20 ns of
+   settling and one IF period as the fit window. The locked range and step rows read these. Nothing rests
+   on the .ac sweep any more, so it was dropped with its agreement rows (trim_ac_phase and trim_ac_gain).
+   The model fits the network and the banks over frequency from its own runs, and the LO-drive row moves
+   to a bench of its own. The bench takes 52 CPU minutes (26 minutes on 2 workers, ``TRIM_WORKERS=2``).
+
+Slow settling of the IF outputs
+   The absolute figures of one transient move with the fit window. At codes zero the phase error read
+   -3.6, -4.1 and -4.4 degrees for windows starting at 10, 15 and 20 ns, and in a 170 ns run it wandered
+   by 0.4 degree either way up to 120 ns, with no sign of settling. A slow drift of about 1 mV in the IF
+   outputs leaks into the fit, and a ramp term in the fit does not remove it. The differences between
+   codes agree within 0.1 degree over those windows, so the trim's ranges and steps hold, while its code
+   zero figures carry about 0.4 degree and 0.05 dB.
+
+Runs outside signoff
+   A deck that signoff wrote, run again with plain ngspice, read the IF phase 0.8 degree away from
+   signoff's run (-3.6 against -4.4 degrees), because signoff selects ngspice's HSPICE compatibility mode
+   and the bare run did not. The gates agreed within 0.01 degree. Every figure here comes from signoff.
+
 Open at the end of the first release
 ------------------------------------
-
-Small-signal trim sweep against transients
-   The .ac sweep of the phase code predicts -12.5 degrees at code -31 while the transient moves -23.6
-   degrees, and the gain code's .ac misses the transient by 0.08 dB at code -31. The .ac linearises the
-   quad with all four switches half on, while in operation they commutate. The agreement rows stay open.
 
 LO-drive sensitivity
    Moving the LO 3 dB either way moves the I/Q gain ratio by up to 0.107 dB and the phase error by -0.7 and
