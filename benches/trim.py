@@ -104,6 +104,8 @@ def main():
     figures["gain_code_phase_shift_max_deg"] = max(
         abs(r["phase_error_deg"] - base["phase_error_deg"]) for r in gain.values())
     figures["gate_swing_min_v"] = sinefit.lower(r["gate_swing_min_v"] for r in results.values())
+    figures["gate_swing_min_pos_v"] = sinefit.lower(r["gate_swing_min_v"] for code, r in phase.items() if code > 0)
+    figures["gate_swing_min_neg_v"] = sinefit.lower(r["gate_swing_min_v"] for code, r in phase.items() if code < 0)
     for name in ("conversion_gain_db", "gain_imbalance_db", "phase_error_deg", "gate_quadrature_deg",
                  "gate_ratio_db", "gate_swing_min_v"):
         figures[f"code_zero_{name}"] = base[name]

@@ -60,3 +60,11 @@ def test_an_rf_below_the_lo_fails(tmp_path):
     path = write(tmp_path / "run.dat")
     with pytest.raises(ValueError):
         downconvert.figures(path, rf_hz=downconvert.LO_HZ - 20e6, start=START, stop=STOP)
+
+
+@pytest.mark.parametrize("start", [10e-9, 15e-9, 20e-9])
+def test_a_whole_period_window_survives_rounding(tmp_path, start):
+    # start + 50 ns lands a few ulps short of a whole IF period for some starts
+    path = write(tmp_path / "run.dat", error_deg=2.0)
+    result = downconvert.figures(path, rf_hz=RF_HZ, start=start, stop=start + 50e-9)
+    assert result["phase_error_deg"] == pytest.approx(2.0, abs=0.02)
