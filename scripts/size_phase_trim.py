@@ -20,6 +20,9 @@ W = 2 * np.pi * LO_HZ
 # Both units share one switch, so their off-state loads match to within 0.4 fF per node and the
 # nodes carry equal capacitance at code zero without a separate dummy. W = 0.6 um halves the loss
 # of a minimum switch on the Q side, where the switch's resistance works against the trim.
+# The Q side saturates, so its range is about 21 times its first step. The 9 fF Q unit puts that step
+# near 0.9 degree at the IF, as much as the 1 degree limit leaves, and the 6.5 fF I unit gives the
+# positive side about the same range (+20.7 and -19.1 degrees in the trim bench at tt).
 UNITS = {"i": 6.5e-15, "q": 9e-15}
 
 
