@@ -78,24 +78,24 @@ PMOS) and the largest VDSAT over the 50 ns window of the worst of the three gate
 ==============================  ===========  =============  ==============  ==========  ============  =============  ======
 Device                          ss_cold VDS  ss_cold VDSAT  ss_cold margin  ff_hot VDS  ff_hot VDSAT  ff_hot margin  Needed
 ==============================  ===========  =============  ==============  ==========  ============  =============  ======
-M1, common gate                 247          84             163             250         102           149            100
-M2, mirror output               418          87             331             417         97            320            100
-M3, mirror diode                184          87             96              191         97            94             50
-Switch, pair A, at crossover    494          36             459             418         54            364            50
-Switch, pair B, at crossover    516          171            345             463         222           242            50
-PMOS load (VSD)                 450          189            261             863         223           640            100
+M1, common gate                 245          88             157             251         105           146            100
+M2, mirror output               424          92             332             425         102           323            100
+M3, mirror diode                177          91             86              184         101           83             50
+Switch, pair A, at crossover    524          35             489             460         54            406            50
+Switch, pair B, at crossover    526          167            359             486         213           273            50
+PMOS load (VSD)                 448          189            260             843         220           623            100
 vg source in mixer_bias (VSD)   214          73             141             720         100           621            100
 vcg source in mixer_bias (VSD)  528          73             455             1023        100           923            100
-cmfb steering output (VSD)      1334         151            1183            1129        217           912            100
+cmfb steering output (VSD)      1334         151            1182            1126        220           906            100
 ==============================  ===========  =============  ==============  ==========  ============  =============  ======
 
-The tails ride between 0.42 and 0.86 V at ss_cold at 0.6 V of gate swing. Their least value falls at the
+The tails ride between 0.43 and 0.84 V at ss_cold at 0.6 V of gate swing. Their least value falls at the
 crossover and moves by less than 10 mV across the three swings, so M1 and M2 keep their margins at every
 instant. The vg source is the tightest bias PMOS, with 106 mV at ss_hot (channel bench at ss_hot).
 
 The same runs give the IF phase and gain per volt of gate swing (peak per side). The phase moves by
-at most 12.4 degrees per volt (ss_cold), against 54 in the first release. The gain moves by 8.1 dB per
-volt at ss_cold and 10.0 at ff_hot, mostly between 0.2 and 0.4 V, where the switches do not steer their
+at most 10.4 degrees per volt (ss_cold), against 54 in the first release. The gain moves by 7.9 to
+11.7 dB per volt (ss_cold to ss_hot), mostly between 0.2 and 0.4 V, where the switches do not steer their
 whole tail current. That figure misses the 1 dB per volt of the plan and is listed below.
 
 Diode-connected mirror does not fit 1.62 V
@@ -110,9 +110,11 @@ Replica copies ran low
    and gave 18 uA instead of 25 at ss_cold (operating point of the cmfb bench at ss_cold). The reference
    and its copy are now 1 um long.
 
-M3 below its replica
-   M3 sits at about 0.2 V of VDS and carried 243 uA against 325 uA at tt (operating point of the cmfb
-   bench), because its diode replica sits at 0.8 V. The replica's width is scaled by 0.75 to match.
+M3 below its replica, M2 above twice M3
+   M3 sits at about 0.2 V of VDS while its diode replica sits at 0.8 V, and M2 sits at the tail's 0.45 V.
+   With the replica at 0.75 of M3's width ratio and M2 at twice M3, each mixer drew 1.1 mA at tt and M2
+   carried 2.4 times M3 (operating point of the channel deck at tt). The replica is now at 0.68 and M2 has
+   22 fingers against M3's 13, which gives 325 and 678 uA, and gm of 4.3 and 8.8 mS, in the same run.
 
 The kit's p-well diode stalls the transient
    With sky130_fd_pr__model__parasitic__diode_pw2dn on each tail, the downconvert bench stopped with
@@ -141,8 +143,8 @@ Switch units in different model bins
 
 CMFB phase margin with the long loads
    The 1 um PMOS loads put about 4.6 pF on the control node, and the CM loop kept only 50.5 degrees at
-   ff_hot (cmfb bench) with 2 kohm of degeneration. With 4 kohm it keeps 57.6 degrees at ff_hot and 58.8
-   to 64.9 at the other corners.
+   ff_hot (cmfb bench) with 2 kohm of degeneration. With 4 kohm it keeps 57.3 degrees at ff_hot and 58.8
+   to 64.8 at the other corners.
 
 Replicas of their own spread the I/Q gain
    With a mixer_bias of its own for each mixer, the mirror gate and the CG gate of I and Q came from
@@ -150,7 +152,7 @@ Replicas of their own spread the I/Q gain
    seeds at tt (``signoff sim signoff/onaquad.toml downconvert --corner tt --samples 8``, schematic) the
    untrimmed gain imbalance spread from -1.08 to +1.44 dB and the phase error from -1.9 to +4.2 degrees.
    Both replicas now drive one vmir and one vcg, as they already drove one vg, so the mixers differ only
-   by their own large devices. The same run then reads 0.24 to 0.43 dB and 1.14 to 1.68 degrees.
+   by their own large devices. The same run then reads 0.22 to 0.42 dB and 1.25 to 1.76 degrees.
 
 Runs outside signoff
    Decks run by hand from a run folder, without the start-up file that signoff writes (it sets
@@ -169,10 +171,10 @@ Gain per volt of gate swing
    =======  ================  ================  ===================  ===================
    Corner   Ratio, -3 dB LO   Ratio, +3 dB LO   Phase, -3 dB LO      Phase, +3 dB LO
    =======  ================  ================  ===================  ===================
-   tt       +0.011 dB         -0.030 dB         +0.33 degree         -0.15 degree
-   ss_cold  -0.108 dB         +0.189 dB         +0.74 degree         +0.22 degree
-   ss_hot   +0.119 dB         -0.103 dB         +0.40 degree         -0.24 degree
-   ff_hot   +0.380 dB         -0.146 dB         -0.07 degree         -0.37 degree
+   tt       +0.018 dB         -0.025 dB         +0.28 degree         -0.16 degree
+   ss_cold  -0.085 dB         +0.157 dB         +0.69 degree         +0.02 degree
+   ss_hot   +0.114 dB         -0.095 dB         +0.33 degree         -0.24 degree
+   ff_hot   +0.334 dB         -0.146 dB         -0.06 degree         -0.34 degree
    =======  ================  ================  ===================  ===================
 
 Phase trim
