@@ -55,7 +55,7 @@ def quadrature(f, *network, **extra):
 # then holds the mixer's switch gates, its wire estimate, the trim's off-state units and the
 # resistors' substrate capacitance.
 RUN_INDUCTANCE, RUN_SIDE, RUN_RESISTANCE = 11.6e-9, 11.2, poly(RESISTOR_WIDTH, 2.24)
-RUN_QUADRATURE, RUN_RATIO = 0.0115, 2.8974   # deg, dB: schematic, trim bench at tt, codes zero
+RUN_QUADRATURE, RUN_RATIO = 0.0509, 2.3949   # deg, dB: schematic, downconvert bench at tt, codes zero
 
 
 def solve_load():
