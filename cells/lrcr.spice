@@ -10,7 +10,8 @@ xrqn qn vg vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 
 * CR branch capacitors
 * 1/(w0 R) = 326 fF less about 50 fF of gate and trim load on the Q node
-xcq lop qp sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-xcqn lon qn sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
+* Top plate on the gate node, so the bottom plate's substrate capacitance loads the driven LO side
+xcq qp lop sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
+xcqn qn lon sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
 
 .ends lrcr

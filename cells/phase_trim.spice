@@ -16,13 +16,13 @@ xaq0 eq0 sn b0 vdd vss phase_trim_and
 
 * I nodes, 4.3 fF unit
 * capacitance on the I node peaks with the shortened L and expands the phase
-xbip ip ei4 ei3 ei2 ei1 ei0 vss phase_trim_bank unit=4.3
-xbin in ei4 ei3 ei2 ei1 ei0 vss phase_trim_bank unit=4.3
+xbip ip ei4 ei3 ei2 ei1 ei0 vss phase_trim_bank_i
+xbin in ei4 ei3 ei2 ei1 ei0 vss phase_trim_bank_i
 
 * Q nodes, 13 fF unit
 * capacitance on the Q node divides with the drawn C and compresses the phase
-xbqp qp eq4 eq3 eq2 eq1 eq0 vss phase_trim_bank unit=13
-xbqn qn eq4 eq3 eq2 eq1 eq0 vss phase_trim_bank unit=13
+xbqp qp eq4 eq3 eq2 eq1 eq0 vss phase_trim_bank_q
+xbqn qn eq4 eq3 eq2 eq1 eq0 vss phase_trim_bank_q
 
 * off-state balance
 * the larger Q switches leave more off-state capacitance on the Q nodes, so the I nodes get the difference
@@ -30,22 +30,91 @@ xdip ip vss sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29
 xdin in vss sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29
 .ends phase_trim
 
-* binary bank on one node, unit in fF
-* switches at 0.05 um per fF keep Ron near a seventh of the reactance at 2.44 GHz
-* while halving their off-state capacitance against wider ones
-.subckt phase_trim_bank node e4 e3 e2 e1 e0 vss unit=5
-xl4 node e4 vss phase_trim_leg cap={16*unit} width={max(0.42, 0.8*unit)}
-xl3 node e3 vss phase_trim_leg cap={8*unit} width={max(0.42, 0.4*unit)}
-xl2 node e2 vss phase_trim_leg cap={4*unit} width={max(0.42, 0.2*unit)}
-xl1 node e1 vss phase_trim_leg cap={2*unit} width={max(0.42, 0.1*unit)}
-xl0 node e0 vss phase_trim_leg cap={unit} width={max(0.42, 0.05*unit)}
-.ends phase_trim_bank
+* I-node bank, each binary leg built from repeated units
+.subckt phase_trim_bank_i node e4 e3 e2 e1 e0 vss
+* legs of 16, 8, 4, 2 and 1 units
+xc4 node d4 phase_trim_units16_i
+xc3 node d3 phase_trim_units8_i
+xc2 node d2 phase_trim_units4_i
+xc1 node d1 phase_trim_units2_i
+xc0 node d0 phase_trim_unit_i
 
-* one switched capacitor, MIM at 2 fF/um^2 as a square
-.subckt phase_trim_leg node enable vss cap=5 width=0.42
-xc node drain sky130_fd_pr__cap_mim_m3_1 w={sqrt(cap/2)} l={sqrt(cap/2)}
-xs drain enable vss vss sky130_fd_pr__nfet_01v8 w={width} l=0.15 ad={0.29*width} as={0.29*width} pd={2*width+0.58} ps={2*width+0.58}
-.ends phase_trim_leg
+* switches at 0.05 um per fF of leg (0.42 um at least) keep Ron near a seventh of the
+* reactance at 2.44 GHz while halving their off-state capacitance against wider ones
+xs4 d4 e4 vss vss sky130_fd_pr__nfet_01v8 w=3.44 l=0.15 nf=2 ad=0.5676 as=1.1352 pd=4.1 ps=8.2
+xs3 d3 e3 vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 nf=2 ad=0.2838 as=0.5676 pd=2.38 ps=4.76
+xs2 d2 e2 vss vss sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 nf=2 ad=0.1419 as=0.2838 pd=1.52 ps=3.04
+xs1 d1 e1 vss vss sky130_fd_pr__nfet_01v8 w=0.43 l=0.15 nf=1 ad=0.1419 as=0.1419 pd=1.52 ps=1.52
+xs0 d0 e0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1386 as=0.1386 pd=1.5 ps=1.5
+.ends phase_trim_bank_i
+
+* Q-node bank, each binary leg built from repeated units
+.subckt phase_trim_bank_q node e4 e3 e2 e1 e0 vss
+* legs of 16, 8, 4, 2 and 1 units
+xc4 node d4 phase_trim_units16_q
+xc3 node d3 phase_trim_units8_q
+xc2 node d2 phase_trim_units4_q
+xc1 node d1 phase_trim_units2_q
+xc0 node d0 phase_trim_unit_q
+
+* switches as on the I nodes, 0.05 um per fF of leg
+xs4 d4 e4 vss vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 nf=2 ad=1.716 as=3.432 pd=11.06 ps=22.12
+xs3 d3 e3 vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=0.858 as=1.716 pd=5.86 ps=11.72
+xs2 d2 e2 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 ad=0.429 as=0.858 pd=3.26 ps=6.52
+xs1 d1 e1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.2145 as=0.429 pd=1.96 ps=3.92
+xs0 d0 e0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.2145 as=0.2145 pd=1.96 ps=1.96
+.ends phase_trim_bank_q
+
+* units, squares of 4.3 and 13 fF at 2 fF/um^2
+* I unit
+.subckt phase_trim_unit_i top bottom
+xc top bottom sky130_fd_pr__cap_mim_m3_1 w=1.465 l=1.465
+.ends phase_trim_unit_i
+
+.subckt phase_trim_units2_i top bottom
+xa top bottom phase_trim_unit_i
+xb top bottom phase_trim_unit_i
+.ends phase_trim_units2_i
+
+.subckt phase_trim_units4_i top bottom
+xa top bottom phase_trim_units2_i
+xb top bottom phase_trim_units2_i
+.ends phase_trim_units4_i
+
+.subckt phase_trim_units8_i top bottom
+xa top bottom phase_trim_units4_i
+xb top bottom phase_trim_units4_i
+.ends phase_trim_units8_i
+
+.subckt phase_trim_units16_i top bottom
+xa top bottom phase_trim_units8_i
+xb top bottom phase_trim_units8_i
+.ends phase_trim_units16_i
+
+* Q unit
+.subckt phase_trim_unit_q top bottom
+xc top bottom sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+.ends phase_trim_unit_q
+
+.subckt phase_trim_units2_q top bottom
+xa top bottom phase_trim_unit_q
+xb top bottom phase_trim_unit_q
+.ends phase_trim_units2_q
+
+.subckt phase_trim_units4_q top bottom
+xa top bottom phase_trim_units2_q
+xb top bottom phase_trim_units2_q
+.ends phase_trim_units4_q
+
+.subckt phase_trim_units8_q top bottom
+xa top bottom phase_trim_units4_q
+xb top bottom phase_trim_units4_q
+.ends phase_trim_units8_q
+
+.subckt phase_trim_units16_q top bottom
+xa top bottom phase_trim_units8_q
+xb top bottom phase_trim_units8_q
+.ends phase_trim_units16_q
 
 * decode gates, minimum size
 .subckt phase_trim_inverter y a vdd vss
