@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/onaquad.toml
 SIZING = scripts/size_lo_buffer.py scripts/size_channel.py scripts/size_bias.py scripts/size_phase_trim.py scripts/size_lrcr.py
 
-.PHONY: all tables sizes downconvert test pytest signoff clean
+.PHONY: all tables sizes downconvert layout test pytest signoff clean
 
 all: sizes downconvert
 
@@ -19,6 +19,16 @@ sizes: tables
 downconvert:
 	signoff sim $(CONFIG) downconvert --corner tt --samples 0
 	@cat build/signoff/onaquad.sim.downconvert/spec/table.md
+
+# the drawn core and its picture
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	mkdir -p build/gds
+	$(PYTHON) layout/core.py $@
+
+doc/core_layout.png: build/gds/core.gds layout/plot_core.py
+	$(PYTHON) layout/plot_core.py build/gds/core.gds $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests

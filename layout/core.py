@@ -680,11 +680,10 @@ def side_cell(lib, name, unit, switches, q_side, mixer_info, y_dec):
     hwire(half, M4, X_LINE, hx, hy0, 1.0)
     hwire(half, M1, hx, xc, hy1, 1.0)
 
-    # CR capacitor (Q) or off-state balance (I)
+    # CR capacitor (Q) or off-state balance (I), drawn on each side after the mirror
     y_cap = Y_RES + R_L + 2 * RES_HEAD + 2.0
     side = CR_SIDE if q_side else BALANCE_SIDE
     cx = X_LINE + 1.5
-    mim(half, cx, y_cap, side, side)
     hwire(half, M4, X_LINE, cx + side / 2, y_cap + side / 2, 0.8)
     y_bal = y_cap + side / 2
     if not q_side:
@@ -698,6 +697,8 @@ def side_cell(lib, name, unit, switches, q_side, mixer_info, y_dec):
     for p in half.polygons:
         c.add(p.copy())
     mirrored(c, half, xc)
+    for x in (cx, 2 * xc - cx - side):
+        mim(c, x, y_cap, side, side)
 
     # mixer gate lines to the node lines
     gx, gy = mixer_info["gate_x"], mixer_info["gate_y"]
