@@ -702,8 +702,12 @@ def side_cell(lib, name, unit, switches, q_side, mixer_info, y_dec):
 
     # mixer gate lines to the node lines
     gx, gy = mixer_info["gate_x"], mixer_info["gate_y"]
+    # The n line crosses under the p line in metal 3. A dead-ended run of metal 3 on the
+    # p line, 0.6 of the crossing's length, gives both nodes the same wiring capacitance.
     vwire(c, M4, gx["gp"], gy["gp"], Y_CROSS_P + 0.3, 0.5)
     hwire(c, M4, gx["gp"] - 0.25, X_LINE, Y_CROSS_P, 0.6)
+    via(c, gx["gp"], Y_CROSS_P, "m3", "m4")
+    hwire(c, M3, gx["gp"], gx["gp"] + snap(0.6 * (x_n - gx["gn"])), Y_CROSS_P, 0.5)
     vwire(c, M4, gx["gn"], gy["gn"], Y_CROSS_N, 0.5)
     via(c, gx["gn"], Y_CROSS_N, "m3", "m4")
     hwire(c, M3, gx["gn"], x_n, Y_CROSS_N, 0.5)
