@@ -106,6 +106,86 @@ Fit window one period short
    period. That eased the check. The fit now measures the asked window, which holds one whole period,
    and fails when the samples stop short of either edge by more than their longest step.
 
+Drawn core
+----------
+
+The core is drawn by ``layout/core.py`` (``make layout``) and checked by ``signoff run signoff/core.toml
+--only drc,lvs,pex``. Figures below come from that GDS. Extracted figures are from ``signoff extract
+signoff/core.toml core``, and tail capacitances from ``python3 scripts/core_tail_caps.py 7.95 9.32`` at tt,
+which holds every MOS off and the tails at 0.9 V.
+
+Tail risers crossing
+   The CG and mirror row takes its tails up in metal 2 to metal 3 tracks, and the switch wells brought
+   theirs down to the same tracks, so the two sets of risers overlapped between the tracks. The switch
+   tails now have their own tracks above, joined to the row's tracks by one riser at each end.
+
+Risers on both sides of a dummy
+   A dummy has its tail on both sides, and both strips carried a riser to the same track, 0.48 um apart,
+   which broke metal 2 spacing. One riser now serves both strips, which are joined in metal 1.
+
+Gate bar tapped off the bar
+   The via of each well's gn bar sat at the first tail strip, left of the bar, so the bar floated and LVS
+   found two switch gates on an unnamed net. The via now sits on a tail strip inside the bar's span, where
+   no riser passes the bar.
+
+Mirror line off the grid
+   Halves mirrored about a line at a 2.5 nm position put their copies off the 5 nm grid, and Magic read
+   slivers of contact and poly. Mirror lines and band centres are now snapped to the grid.
+
+Cut arrays rounded apart
+   Each cut was snapped on its own, so two via3 cuts of a unit could land 0.195 um apart, and the kit's
+   KLayout deck refused them. An array is now laid from one snapped origin at an exact pitch.
+
+Implant gaps in the decode
+   Each gate row had its own n and p implants, 0.05 to 0.25 um apart, under the 0.38 um spacing rule. One
+   implant band now runs along each row of the decode.
+
+Trim switches far from a tap
+   The leg switches sat more than 15 um from any substrate tap (Magic's LU.2). Each switch's vss line is
+   now a tap strip.
+
+Unequal wiring on the p and n gate nodes
+   The n line of each LO side crosses under the p line in metal 3, which left in 1.5 fF and qn 2.3 fF
+   above their p nodes in extraction. A dead-ended run of metal 3 on each p line, 0.6 of the crossing's
+   length, brings the pairs within 0.2 fF (ip 32.3, in 32.1, qp 61.2, qn 61.4 fF of wiring).
+
+Trim legs as repeated units
+   The legs are now 16, 8, 4, 2 and 1 units, where the schematic had one square MIM per leg. The kit's MIM
+   model adds 0.19 fF per um of perimeter at tt, so the units give more capacitance than one square of the
+   same area. By that model the I leg 4 grows from 73 to 87 fF, and the whole I bank by 15 % and the Q bank
+   by 9 %, while the legs become exactly binary. The trim's range and steps need a new run of the trim bench
+   before the units are resized.
+
+Junctions of the tails lost in extraction
+   Magic gives the whole diffusion area of a net to one device on it. On each tail that device is a dummy
+   in the isolated p-well, whose body is the tail, so the drains of M1 (9.24 um^2) and M2 (18.48 um^2),
+   which sit in the substrate, lose their junction to vss. In the schematic these junctions are 8.9 fF on
+   tail A and 17.6 fF on tail B. The extracted tails still carry more than the schematic in total, because
+   of wiring (table below). This is not mended yet. The project's own extracted netlist could move the
+   areas back to M1 and M2.
+
+MIM plates counted twice in extraction
+   Magic adds metal 4 over metal 3 capacitance under each MIM's top-plate metal, although the MIM's own
+   plate lies between them. The extracted core carries 12.4 fF from each CR capacitor's top plate to its
+   LO plate, and 12.7 fF (I) and 27.9 fF (Q) from each gate node to its own trim legs' bottom plates. That
+   is 4 % more CR capacitance and 6 % more trim capacitance than the silicon will have, and most of the gap
+   in gate-node wiring between I and Q. This is not mended yet either. The kit's own MIM layout covers the
+   plate with metal 4 in the same way.
+
+The table compares each tail's capacitance to everything else held at AC ground.
+
+=========  =============================  =========================
+Tail       Schematic, without p-well (fF)  Extracted, Magic (fF)
+=========  =============================  =========================
+A (I, Q)   83.5                           141.4
+B (I, Q)   113.9                          187.5
+=========  =============================  =========================
+
+Each tail's isolated p-well is drawn 7.95 by 9.32 um (74.09 um^2, 34.54 um perimeter). The kit's pw2dn
+diode of that size gives 30.9 fF at 0.9 V, against about 13 fF from tail to vdd that Magic extracts as area
+capacitance. Of the extra extracted capacitance, 17.1 fF on each tail A is coupling to rf along the CG
+fingers and 8.2 fF couples tail A to tail B.
+
 Open at the end of the first release
 ------------------------------------
 

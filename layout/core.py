@@ -461,6 +461,7 @@ def mixer_cell(lib):
     for net, y in ytop.items():
         x0 = 0.0 if net == "vdd" else 0.3
         hwire(c, M3, x0, xend, y, track_w)
+    info["pwell"] = (hole_w, hole_h)
     info["tracks"] = dict(ytr, **ytop)
     info["width"] = xend
     info["height"] = ytop["on"] + 0.25
@@ -775,6 +776,9 @@ def port(top, text, layer, x, y):
 def build():
     lib = gdstk.Library("onaquad_core")
     mixer, mi = mixer_cell(lib)
+    w, h = mi["pwell"]
+    print("p-well of each tail: %.2f x %.2f um, area %.2f um^2, perimeter %.2f um"
+          % (w, h, w * h, 2 * (w + h)))
     y_cap = Y_RES + R_L + 2 * RES_HEAD + 2.0
     y_bank = y_cap + CR_SIDE + 2.2
     y_dec = y_bank + leg_rows(UNIT_Q)[1] + 4.2
