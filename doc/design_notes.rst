@@ -174,12 +174,12 @@ MIM plates counted twice in extraction
 
 The table compares each tail's capacitance to everything else held at AC ground.
 
-=========  =============================  =========================
-Tail       Schematic, without p-well (fF)  Extracted, Magic (fF)
-=========  =============================  =========================
-A (I, Q)   83.5                           141.4
-B (I, Q)   113.9                          187.5
-=========  =============================  =========================
+=========  ================================  =======================
+Tail       Schematic, without p-well (fF)    Extracted by Magic (fF)
+=========  ================================  =======================
+A (I, Q)   83.5                              141.4
+B (I, Q)   113.9                             187.5
+=========  ================================  =======================
 
 Each tail's isolated p-well is drawn 7.95 by 9.32 um (74.09 um^2, 34.54 um perimeter). The kit's pw2dn
 diode of that size gives 30.9 fF at 0.9 V, against about 13 fF from tail to vdd that Magic extracts as area

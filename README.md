@@ -110,6 +110,19 @@ downconverter at tt with its results table. `make test` runs pytest on the sine 
 `make test`. While working, one bench at one corner runs with
 `signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0`.
 
+## Layout
+
+The core (both mixers, the network's resistors and capacitors, and both phase trim banks with their decode)
+is drawn by one gdstk script, `layout/core.py`, and `make layout` writes `build/gds/core.gds`. The I half
+mirrors the Q half about the I/Q axis. Each mixer interleaves its CG device with the mirror pair in one row
+between dummies, and puts each tail's switch pair, ABBA between dummies, in its own isolated p-well with a
+tail tap ring inside a deep n-well ring tied to vdd. Each trim leg is repeated units of its bank's MIM.
+`signoff run signoff/core.toml --only drc,lvs,pex` checks it with Magic's full rules, the kit's KLayout deck,
+netgen and the capacitance extraction, and `--only faults` shows that LVS catches a CR capacitor drawn 10 %
+large on one side.
+
+![Drawn core](doc/core_layout.png)
+
 ## Files
 
 | Path | What |
@@ -117,7 +130,8 @@ downconverter at tt with its results table. `make test` runs pytest on the sine 
 | `cells/` | one block a file: bias, lo_buffer, lrcr, phase_trim, mixer, ifload, cmfb, core, onaquad, inductor |
 | `benches/` | ngspice decks and their post scripts: downconvert, match, startup, cmfb, trim, linearity, lo_buffer, and channel (one IF channel over gain codes and LO amplitude), which no row reads |
 | `onaquad/` | sine fitting and the downconvert figures (product code) |
-| `scripts/` | gm/ID tables and one sizing script per block |
+| `scripts/` | gm/ID tables, one sizing script per block, and the core's tail capacitance against extraction |
+| `layout/` | the core's drawing script and the script that draws its picture |
 | `signoff/` | the configuration, the specification's limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/design_review.rst` | the review of the plan: failing cases, fixes and the runs that cover them |
