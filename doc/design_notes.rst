@@ -136,6 +136,11 @@ Cut arrays rounded apart
    Each cut was snapped on its own, so two via3 cuts of a unit could land 0.195 um apart, and the kit's
    KLayout deck refused them. An array is now laid from one snapped origin at an exact pitch.
 
+Tail coupling along full-length risers
+   Each drain strip first carried via1 cuts and metal 2 along its whole length, so the tail strips coupled
+   to their neighbours in two metals. With vias only at the end where the riser leaves, the extracted
+   tails fell from 141.4 to 131.8 fF (A) and from 187.5 to 172.5 fF (B).
+
 Implant gaps in the decode
    Each gate row had its own n and p implants, 0.05 to 0.25 um apart, under the 0.38 um spacing rule. One
    implant band now runs along each row of the decode.
@@ -177,14 +182,15 @@ The table compares each tail's capacitance to everything else held at AC ground.
 =========  ================================  =======================
 Tail       Schematic, without p-well (fF)    Extracted by Magic (fF)
 =========  ================================  =======================
-A (I, Q)   83.5                              141.4
-B (I, Q)   113.9                             187.5
+A (I, Q)   83.5                              131.8
+B (I, Q)   113.9                             172.5
 =========  ================================  =======================
 
 Each tail's isolated p-well is drawn 7.95 by 9.32 um (74.09 um^2, 34.54 um perimeter). The kit's pw2dn
 diode of that size gives 30.9 fF at 0.9 V, against about 13 fF from tail to vdd that Magic extracts as area
-capacitance. Of the extra extracted capacitance, 17.1 fF on each tail A is coupling to rf along the CG
-fingers and 8.2 fF couples tail A to tail B.
+capacitance. Of the extra extracted capacitance, 11.8 fF on each tail A is coupling to rf along the CG
+fingers, 22.7 fF on each tail B is coupling to vss along the mirror output's fingers, and 8.1 fF couples
+tail A to tail B.
 
 Open at the end of the first release
 ------------------------------------

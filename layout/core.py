@@ -188,9 +188,17 @@ def mos_row(cell, x0, y0, w, sd, gates, pmos=False, bars=None, ties=None,
             # strips on both sides of a dummy: one riser, metal 1 joined
             box(cell, M1, row.sd_x(j - 1), y0, xc, y0 + 0.29)
         if net in risers and not (j + 1 < len(sd) and sd[j + 1] == net):
+            # Vias only at the strip's end where the riser leaves: metal 2 along the whole
+            # strip would add to the drain's coupling to its neighbours.
             ytop = risers[net]
-            cuts(cell, VIA1, 0.15, 0.17, xc - 0.075, y0 + 0.085, xc + 0.075, y0 + w - 0.085)
-            box(cell, M2, xc - 0.14, min(y0, ytop - 0.25), xc + 0.14, max(y0 + w, ytop + 0.25))
+            reach = min(w, 0.6)
+            if ytop > y0 + w / 2:
+                ya, yb = y0 + w - reach, y0 + w
+                box(cell, M2, xc - 0.14, ya, xc + 0.14, ytop + 0.25)
+            else:
+                ya, yb = y0, y0 + reach
+                box(cell, M2, xc - 0.14, ytop - 0.25, xc + 0.14, yb)
+            cuts(cell, VIA1, 0.15, 0.17, xc - 0.075, ya + 0.085, xc + 0.075, yb - 0.085)
             via(cell, xc, ytop, "m2", "m3")
 
     # gates
