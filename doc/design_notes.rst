@@ -175,7 +175,11 @@ MIM plates counted twice in extraction
    LO plate, and 12.7 fF (I) and 27.9 fF (Q) from each gate node to its own trim legs' bottom plates. That
    is 4 % more CR capacitance and 6 % more trim capacitance than the silicon will have, and most of the gap
    in gate-node wiring between I and Q. This is not mended yet either. The kit's own MIM layout covers the
-   plate with metal 4 in the same way.
+   plate with metal 4 in the same way. In the downconvert transient at tt with the extracted core in place of
+   its schematic (``signoff sim`` on a copy of ``signoff/onaquad.toml`` that gives the core its layout), the
+   gates sit 1.33 degrees from quadrature, and 2.24 degrees once these plate-to-plate capacitances are taken
+   out of the extracted netlist, against 2.12 degrees on the schematic. The same runs read a conversion gain
+   of 7.72 dB and 7.70 dB, against 8.70 dB on the schematic.
 
 The table compares each tail's capacitance to everything else held at AC ground.
 
