@@ -5,15 +5,16 @@ import sys
 import gdstk
 
 # mixer sizes (cells/mixer.spice)
-CG_FINGERS = 8            # M1, 7 um fingers
+# M1, M3 and M2 share one row and one finger width, M1 and M3 in equal even counts
+CG_FINGERS = 8            # M1
 MIRROR_FINGERS = 8        # M3
 OUTPUT_FINGERS = 16       # M2, twice M3
 GM_FINGER_W = 7.0
-SWITCH_FINGERS = 4        # each of S1 to S4
+SWITCH_FINGERS = 4        # each of S1 to S4, a multiple of 4 for ABBA
 SWITCH_FINGER_W = 5.0
 
 # network sizes (cells/lrcr.spice)
-R_W = 5.73
+R_W = 5.73                # one of the kit's res_high_po widths
 R_L = 2.25
 CR_SIDE = 11.7
 
@@ -315,9 +316,12 @@ def gm_sequence():
 
     X = M3 M1 M1 M3 around a tail-A drain, Y = M2 M2 around a tail-B drain.
     """
+    assert CG_FINGERS == MIRROR_FINGERS and CG_FINGERS % 2 == 0 and OUTPUT_FINGERS % 2 == 0
+    nx, ny = CG_FINGERS // 2, OUTPUT_FINGERS // 2
+    xpos = {int((k + 0.5) * (nx + ny) / nx) for k in range(nx)}
+    blocks = ["X" if i in xpos else "Y" for i in range(nx + ny)]
     sd, gates = ["vss"], ["dummy"]
     sd.append("vss")
-    blocks = "YXYYXYYXYYXY"
     for b in blocks:
         if b == "Y":
             gates += ["rf", "rf"]
@@ -334,6 +338,7 @@ def gm_sequence():
 
 def switch_sequence(gp_drain, gn_drain):
     """ABBA of the two switches of one tail, dummies at the ends."""
+    assert SWITCH_FINGERS % 4 == 0, "each half of ABBA needs whole pairs of fingers"
     half = SWITCH_FINGERS // 2
     gates = ["dummy"] + ["gp"] * half + ["gn"] * SWITCH_FINGERS + ["gp"] * half + ["dummy"]
     sd = ["t", "t"]
