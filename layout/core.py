@@ -21,8 +21,9 @@ CR_SIDE = 11.7
 # phase trim sizes (cells/phase_trim.spice)
 UNIT_I = 1.465            # 4.3 fF unit on the I nodes
 UNIT_Q = 2.55             # 13 fF unit on the Q nodes
-SWITCH_W_I = [0.42, 0.43, 0.86, 1.72, 3.44]     # legs 0 to 4
-SWITCH_W_Q = [0.65, 1.3, 2.6, 5.2, 10.4]
+# leg: (fingers, finger width), two fingers around one drain where the width allows
+SWITCHES_I = {4: (2, 1.72), 3: (2, 0.86), 2: (2, 0.43), 1: (1, 0.43), 0: (1, 0.42)}
+SWITCHES_Q = {4: (2, 5.2), 3: (2, 2.6), 2: (2, 1.3), 1: (2, 0.65), 0: (1, 0.65)}
 BALANCE_SIDE = 2.29       # off-state balance MIM on the I nodes
 LOGIC_NW = 0.84
 LOGIC_PW = 0.84
@@ -68,7 +69,7 @@ def box(cell, layer, x0, y0, x1, y1):
 
 
 def hwire(cell, layer, x0, x1, y, width):
-    box(cell, layer, min(x0, x1) - 0, y - width / 2, max(x0, x1), y + width / 2)
+    box(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
 
 
 def vwire(cell, layer, x, y0, y1, width):
@@ -173,7 +174,6 @@ def mos_row(cell, x0, y0, w, sd, gates, pmos=False, bars=None, ties=None,
     box(cell, implant, x0 - 0.125, y0 - 0.125, row.x1 + 0.125, y0 + w + 0.125)
 
     # diffusion strips
-    nc = max(1, int((w - 0.12 + 0.17) // 0.34))
     for j, net in enumerate(sd):
         if net is None:
             continue
@@ -449,7 +449,6 @@ def mixer_cell(lib):
         xv = sw.sd_x(1 + SWITCH_FINGERS)
         via(c, xv, yb, "m1", "m3")
         glines.setdefault("gn", [yb, []]).__getitem__(1).append(xv)
-        rows_drawn = sw
     # gate lines in metal 3 out to the left, then up in metal 4
     xout = {"gp": dn_x0 - 0.6, "gn": dn_x0 - 1.6}
     for net, (yb, xvs) in glines.items():
@@ -477,7 +476,6 @@ def mixer_cell(lib):
     info["pwell"] = (hole_w, hole_h)
     info["tracks"] = dict(ytr, **ytop)
     info["width"] = xend
-    info["height"] = ytop["on"] + 0.25
     return c, info
 
 
@@ -770,10 +768,6 @@ def side_cell(lib, name, unit, switches, q_side, mixer_info, y_dec):
 
 # ---------------------------------------------------------------------------
 # top cell
-
-SWITCHES_I = {4: (2, 1.72), 3: (2, 0.86), 2: (2, 0.43), 1: (1, 0.43), 0: (1, 0.42)}
-SWITCHES_Q = {4: (2, 5.2), 3: (2, 2.6), 2: (2, 1.3), 1: (2, 0.65), 0: (1, 0.65)}
-
 
 def mirror_ref(cell):
     return gdstk.Reference(cell, (0, 0), rotation=math.pi, x_reflection=True)
