@@ -156,10 +156,11 @@ Unequal wiring on the p and n gate nodes
 
 Trim legs as repeated units
    The legs are now 16, 8, 4, 2 and 1 units, where the schematic had one square MIM per leg. The kit's MIM
-   model adds 0.19 fF per um of perimeter at tt, so the units give more capacitance than one square of the
-   same area. By that model the I leg 4 grows from 73 to 87 fF, and the whole I bank by 15 % and the Q bank
-   by 9 %, while the legs become exactly binary. The trim's range and steps need a new run of the trim bench
-   before the units are resized.
+   model adds capacitance along the perimeter, so the units give more than one square of the same area. In
+   a .ac of the kit's MIM model at tt, one unit of the I bank is 5.22 fF and of the Q bank 14.58 fF, and the
+   I leg 4 grows from 72.4 to 83.5 fF. The whole I bank grows by 13 % and the Q bank by 7.5 %, while the
+   legs become exactly binary. The trim's range and steps need a new run of the trim bench before the units
+   are resized.
 
 Junctions of the tails lost in extraction
    Magic gives the whole diffusion area of a net to one device on it. On each tail that device is a dummy
