@@ -1,9 +1,4 @@
-"""Capacitance of each mixer tail in the core, schematic against Magic's extraction, at tt.
-
-Every MOS is held off (gates at 0 V), the tails at 0.9 V, so the figures are junction,
-overlap and wiring capacitance. The p-well diode of the drawn well is printed apart,
-because neither netlist carries it.
-"""
+"""Capacitance of each mixer tail in the core, schematic against Magic's extraction, at tt."""
 import os
 import re
 import subprocess
@@ -26,6 +21,8 @@ FREQ = 10e6
 
 
 def deck(netlists, well):
+    # Every MOS is held off and the tails sit at 0.9 V, so what is read is junction, overlap
+    # and wiring. The drawn p-well's diode is read apart, because neither netlist carries it.
     lines = ["core tails"] + [".param %s" % p for p in PARAMS]
     lines += [".include %s" % os.path.join(KIT, m) for m in MODELS]
     lines += [".include %s" % n for n in netlists]
