@@ -89,7 +89,7 @@ def cuts(cell, layer, size, space, x0, y0, x1, y1):
             box(cell, layer, cx, cy, cx + size, cy + size)
 
 
-# via stack pads: cut size, cut space, pad below, pad above
+# via stacks: metals in order, landing pads, and cut size and space between each pair
 STACK = ["li", "m1", "m2", "m3", "m4"]
 METAL = {"li": LI, "m1": M1, "m2": M2, "m3": M3, "m4": M4}
 PAD = {"li": 0.33, "m1": 0.32, "m2": 0.37, "m3": 0.5, "m4": 0.5}
@@ -113,16 +113,6 @@ def via(cell, x, y, low, high, wide=0.0, tall=0.0):
         w = max(p, wide + 2 * grow) if wide else p
         h = max(p, tall + 2 * grow) if tall else p
         box(cell, METAL[m], x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-
-
-def poly_contact(cell, x, y, high="m1"):
-    """Poly pad with licon, li and a stack up to metal high."""
-    box(cell, POLY, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-    box(cell, LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    box(cell, NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    box(cell, LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-    if high != "li":
-        via(cell, x, y, "li", high)
 
 
 def label(cell, text, layer, x, y):
