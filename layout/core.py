@@ -145,7 +145,7 @@ class Row:
 
 
 def mos_row(cell, x0, y0, w, sd, gates, pmos=False, bars=None, ties=None,
-            risers=None, pitch=PITCH, strip=True):
+            risers=None, pitch=PITCH):
     """Fingers with shared diffusion.
 
     sd: net of each diffusion strip (None leaves it without contacts).
@@ -170,12 +170,9 @@ def mos_row(cell, x0, y0, w, sd, gates, pmos=False, bars=None, ties=None,
         xc = row.sd_x(j)
         cuts(cell, LICON, 0.17, 0.17, xc - 0.085, y0 + 0.08, xc + 0.085, y0 + w - 0.08)
         box(cell, LI, xc - 0.085, y0, xc + 0.085, y0 + w)
-        if not strip:
-            continue
         cuts(cell, MCON, 0.17, 0.19, xc - 0.085, y0 + 0.08, xc + 0.085, y0 + w - 0.08)
         box(cell, M1, xc - 0.13, y0, xc + 0.13, y0 + w)
-        twin = j > 0 and sd[j - 1] == net
-        if twin:
+        if j > 0 and sd[j - 1] == net:
             # strips on both sides of a dummy: one riser, metal 1 joined
             box(cell, M1, row.sd_x(j - 1), y0, xc, y0 + 0.29)
         if net in risers and not (j + 1 < len(sd) and sd[j + 1] == net):
@@ -221,7 +218,6 @@ def mos_row(cell, x0, y0, w, sd, gates, pmos=False, bars=None, ties=None,
                 box(cell, LI, xs - 0.085, yt - 0.085, xs + 0.085, y0 + 0.2)
             else:
                 box(cell, LI, xs - 0.085, y0 + w - 0.2, xs + 0.085, yt + 0.085)
-            box(cell, LI, min(xs, xg) - 0.085, yt - 0.085, max(xs, xg) + 0.085, yt + 0.085)
     bar_ends = {}
     for net, side in bars.items():
         idx = [i for i, g in enumerate(gates) if g == net]
@@ -245,15 +241,14 @@ def mos_row(cell, x0, y0, w, sd, gates, pmos=False, bars=None, ties=None,
 # ---------------------------------------------------------------------------
 # taps, resistor, capacitor
 
-def tap_strip(cell, x0, y0, x1, y1, ntype=False, metal=True):
+def tap_strip(cell, x0, y0, x1, y1, ntype=False):
     """Tap strip with contacts up to metal 1 (0.41 um or wider)."""
     box(cell, TAP, x0, y0, x1, y1)
     box(cell, NSDM if ntype else PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     cuts(cell, LICON, 0.17, 0.17, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
     box(cell, LI, x0, y0, x1, y1)
-    if metal:
-        cuts(cell, MCON, 0.17, 0.19, x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
-        box(cell, M1, x0, y0, x1, y1)
+    cuts(cell, MCON, 0.17, 0.19, x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+    box(cell, M1, x0, y0, x1, y1)
 
 
 def tap_ring(cell, x0, y0, x1, y1, width=0.41, ntype=False):
