@@ -182,7 +182,20 @@ MIM plates counted twice in extraction
    out of the extracted netlist, against 2.12 degrees on the schematic. The same runs read a conversion gain
    of 7.72 dB and 7.70 dB, against 8.70 dB on the schematic.
 
-The table compares each tail's capacitance to everything else held at AC ground.
+The downconvert transient at codes zero, run with the schematic core and then with Magic's extracted core in
+its place (the same copy of ``signoff/onaquad.toml`` as above), reads as follows. The extracted core costs
+0.8 to 1.2 dB of gain, and at ss_hot it moves the untrimmed phase error by 5 degrees.
+
+=======  ====================  ====================  ======================  ======================
+Corner   Gain, schematic (dB)  Gain, extracted (dB)  Phase, schematic (deg)  Phase, extracted (deg)
+=======  ====================  ====================  ======================  ======================
+tt       8.70                  7.72                  0.99                    -2.09
+ss_cold  -2.85                 -4.00                 -6.43                   -5.64
+ss_hot   7.13                  5.93                  -10.89                  -16.14
+ff_hot   9.36                  8.60                  11.83                   10.48
+=======  ====================  ====================  ======================  ======================
+
+The table below compares each tail's capacitance to everything else held at AC ground.
 
 =========  ================================  =======================
 Tail       Schematic, without p-well (fF)    Extracted by Magic (fF)
