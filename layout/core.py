@@ -344,7 +344,8 @@ def mixer_cell(lib):
     # CG and mirror row
     sd, gates = gm_sequence()
     gx0, gy0 = 1.5, 2.2
-    ytr = {"vss": 10.6, "rf": 11.5, "vcg": 12.4, "ta": 13.3, "tb": 14.2}
+    # tails at the two ends of the stack, rf between quiet tracks
+    ytr = {"ta": 10.6, "vss": 11.5, "rf": 12.4, "vcg": 13.3, "tb": 14.2}
     row = mos_row(c, gx0, gy0, GM_FINGER_W, sd, gates, bars={"vcg": "top", "rf": "bottom"},
                   ties={0: "bottom", len(gates) - 1: "bottom"},
                   risers={k: ytr[k] for k in ("vss", "rf", "ta", "tb")})
@@ -373,8 +374,8 @@ def mixer_cell(lib):
     # switch wells in one deep n-well, one isolated p-well per tail
     dn_x0, dn_y0 = 3.2, 15.4
     inset = 1.1                      # p-well edge inside the deep n-well edge
-    ring_gap = 0.4                   # p-well edge to the tail's tap ring
-    clear_side, clear_bottom, clear_top = 0.6, 1.7, 1.0
+    ring_gap = 0.2                   # p-well edge to the tail's tap ring
+    clear_side, clear_bottom, clear_top = 0.35, 1.7, 1.0
     stripe = 1.6
     n_sw = 2 * SWITCH_FINGERS + 2
     row_w = PITCH - GATE_L + n_sw * PITCH
@@ -403,8 +404,8 @@ def mixer_cell(lib):
     tap_strip(c, xs - 0.205, dn_y0 + 0.52, xs + 0.205, dn_y1 - 0.52, ntype=True)
 
     # switch tails meet their own tracks, joined to the CG and mirror tracks at the ends
-    ysw = {"ta": 15.2, "tb": 16.1}
-    for net, x in (("ta", 0.9), ("tb", dn_x1 + 0.5)):
+    ysw = {"tb": 15.2, "ta": 16.4}
+    for net, x in (("ta", 1.15), ("tb", dn_x1 + 0.5)):
         via(c, x, ytr[net], "m2", "m3")
         vwire(c, M2, x, ytr[net], ysw[net], 0.37)
         via(c, x, ysw[net], "m2", "m3")
