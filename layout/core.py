@@ -350,6 +350,7 @@ def mixer_cell(lib):
                   ties={0: "bottom", len(gates) - 1: "bottom"},
                   risers={k: ytr[k] for k in ("vss", "rf", "ta", "tb")})
     xright = row.x1 + 2.0
+    gm_x = {net: [row.sd_x(j) for j, n in enumerate(sd) if n == net] for net in ("ta", "tb")}
 
     # substrate taps below, tied to the vss track at the right
     tap_strip(c, 0.6, 0, xright, 0.41)
@@ -405,16 +406,19 @@ def mixer_cell(lib):
 
     # switch tails meet their own tracks, joined to the CG and mirror tracks at the ends
     ysw = {"tb": 15.2, "ta": 16.4}
-    for net, x in (("ta", 1.15), ("tb", dn_x1 + 0.5)):
+    jumper = {"ta": 1.15, "tb": dn_x1 + 0.5}
+    for net, x in jumper.items():
         via(c, x, ytr[net], "m2", "m3")
         vwire(c, M2, x, ytr[net], ysw[net], 0.37)
         via(c, x, ysw[net], "m2", "m3")
 
     ytop = {"vdd": dn_y1 + 1.0, "op": dn_y1 + 1.9, "on": dn_y1 + 2.8}
     glines = {}
+    sw_x = {}
     for tail, gp_drain, gn_drain, rx0, ry0 in rows:
         sd, gates = switch_sequence(gp_drain, gn_drain)
         sd = [tail if s == "t" else s for s in sd]
+        sw_x[tail] = [rx0 + (PITCH - GATE_L) / 2 + j * PITCH for j, n in enumerate(sd) if n == tail]
         sw = mos_row(c, rx0, ry0, SWITCH_FINGER_W, sd, gates, bars={"gp": "bottom", "gn": "top"},
                      ties={0: "bottom", len(gates) - 1: "bottom"},
                      risers={tail: ysw[tail], gp_drain: ytop[gp_drain], gn_drain: ytop[gn_drain]})
@@ -451,16 +455,22 @@ def mixer_cell(lib):
 
     # tracks
     xend = max(xright, dn_x1 + 1.0)
+    # tail tracks only as long as their risers need, to keep the tails light
+    spans = {}
+    for net in ("ta", "tb"):
+        xs = gm_x[net] + [jumper[net]]
+        spans[net] = (min(xs) - 0.25, max(xs) + 0.25)
+        xs = sw_x[net] + [jumper[net]]
+        hwire(c, M3, min(xs) - 0.25, max(xs) + 0.25, ysw[net], track_w)
     for net, y in ytr.items():
-        x0 = 0.0 if net in ("vss", "rf") else 0.3
-        hwire(c, M3, x0, xend, y, track_w)
-    for net, y in ysw.items():
-        hwire(c, M3, 0.3, xend, y, track_w)
+        x0, x1 = spans.get(net, (0.0 if net in ("vss", "rf") else 0.3, xend))
+        hwire(c, M3, x0, x1, y, track_w)
     for net, y in ytop.items():
         x0 = 0.0 if net == "vdd" else 0.3
         hwire(c, M3, x0, xend, y, track_w)
     info["pwell"] = (hole_w, hole_h)
     info["tracks"] = dict(ytr, **ytop)
+    info["spans"] = spans
     info["width"] = xend
     return c, info
 
@@ -808,8 +818,8 @@ def build():
         port(top, "out%sp" % tag, "m3", sign * xe, t["op"])
         port(top, "out%sn" % tag, "m3", sign * xe, t["on"])
         port(top, "vcg%s" % tag, "m3", sign * xe, t["vcg"])
-        port(top, "tail%s_a" % tag, "m3", sign * xe, t["ta"])
-        port(top, "tail%s_b" % tag, "m3", sign * xe, t["tb"])
+        port(top, "tail%s_a" % tag, "m3", sign * (mi["spans"]["ta"][1] - 0.25), t["ta"])
+        port(top, "tail%s_b" % tag, "m3", sign * (mi["spans"]["tb"][1] - 0.25), t["tb"])
     port(top, "ip", "m4", -X_LINE, Y_CROSS_P + 1.0)
     port(top, "in", "m4", -ii["x_n"], Y_CROSS_P + 1.0)
     port(top, "lop", "m3", X_LINE + 1.4, y_cap + CR_SIDE / 2)
