@@ -111,7 +111,7 @@ Drawn core
 
 The core is drawn by ``layout/core.py`` (``make layout``) and checked by ``signoff run signoff/core.toml
 --only drc,lvs,pex``. Figures below come from that GDS. Extracted figures are from ``signoff extract
-signoff/core.toml core``, and tail capacitances from ``python3 scripts/core_tail_caps.py 7.95 9.32`` at tt,
+signoff/core.toml core``, and tail capacitances from ``python3 scripts/core_tail_caps.py 7.05 8.92`` at tt,
 which holds every MOS off and the tails at 0.9 V.
 
 Tail risers crossing
@@ -140,6 +140,17 @@ Tail coupling along full-length risers
    Each drain strip first carried via1 cuts and metal 2 along its whole length, so the tail strips coupled
    to their neighbours in two metals. With vias only at the end where the riser leaves, the extracted
    tails fell from 141.4 to 131.8 fF (A) and from 187.5 to 172.5 fF (B).
+
+Tails beside each other and beside rf
+   The track stack put tail A between rf and vcg and next to tail B's track, the switch tails' tracks ran
+   side by side over the whole mixer, and every track spanned the mixer's full width. Tail A coupled 8.1 fF
+   to tail B. The tails now sit at the two ends of the stack with rf between quiet tracks, each tail track
+   is only as long as its risers need, and the extracted tails fell to 122.1 fF (A) and 166.3 fF (B).
+
+Isolated p-wells larger than the rules need
+   The tail tap ring sat 0.6 um from the switches and 0.4 um inside the p-well edge. At 0.35 um and 0.2 um
+   (the rules ask 0.27 and 0.13) each p-well is 7.05 by 8.92 um instead of 7.95 by 9.32 um, and its pw2dn
+   diode falls from 30.9 to 27.0 fF at 0.9 V.
 
 Implant gaps in the decode
    Each gate row had its own n and p implants, 0.05 to 0.25 um apart, under the 0.38 um spacing rule. One
@@ -179,20 +190,20 @@ MIM plates counted twice in extraction
    plate with metal 4 in the same way. In the downconvert transient at tt with the extracted core in place of
    its schematic (``signoff sim`` on a copy of ``signoff/onaquad.toml`` that gives the core its layout), the
    gates sit 1.33 degrees from quadrature, and 2.24 degrees once these plate-to-plate capacitances are taken
-   out of the extracted netlist, against 2.12 degrees on the schematic. The same runs read a conversion gain
-   of 7.72 dB and 7.70 dB, against 8.70 dB on the schematic.
+   out of the extracted netlist, against 2.12 degrees on the schematic. The IF phase error moves from -2.21
+   to -1.66 degrees with them.
 
 The downconvert transient at codes zero, run with the schematic core and then with Magic's extracted core in
 its place (the same copy of ``signoff/onaquad.toml`` as above), reads as follows. The extracted core costs
-0.8 to 1.2 dB of gain, and at ss_hot it moves the untrimmed phase error by 5 degrees.
+0.6 to 1.0 dB of gain, and at ss_hot it moves the untrimmed phase error by 5.3 degrees.
 
 =======  ====================  ====================  ======================  ======================
 Corner   Gain, schematic (dB)  Gain, extracted (dB)  Phase, schematic (deg)  Phase, extracted (deg)
 =======  ====================  ====================  ======================  ======================
-tt       8.70                  7.72                  0.99                    -2.09
-ss_cold  -2.85                 -4.00                 -6.43                   -5.64
-ss_hot   7.13                  5.93                  -10.89                  -16.14
-ff_hot   9.36                  8.60                  11.83                   10.48
+tt       8.70                  7.93                  0.99                    -2.21
+ss_cold  -2.85                 -3.78                 -6.43                   -5.90
+ss_hot   7.13                  6.13                  -10.89                  -16.22
+ff_hot   9.36                  8.81                  11.83                   10.35
 =======  ====================  ====================  ======================  ======================
 
 The table below compares each tail's capacitance to everything else held at AC ground.
@@ -200,15 +211,15 @@ The table below compares each tail's capacitance to everything else held at AC g
 =========  ================================  =======================
 Tail       Schematic, without p-well (fF)    Extracted by Magic (fF)
 =========  ================================  =======================
-A (I, Q)   83.5                              131.8
-B (I, Q)   113.9                             172.5
+A (I, Q)   83.5                              122.1
+B (I, Q)   113.9                             166.3
 =========  ================================  =======================
 
-Each tail's isolated p-well is drawn 7.95 by 9.32 um (74.09 um^2, 34.54 um perimeter). The kit's pw2dn
-diode of that size gives 30.9 fF at 0.9 V, against about 13 fF from tail to vdd that Magic extracts as area
-capacitance. Of the extra extracted capacitance, 11.8 fF on each tail A is coupling to rf along the CG
-fingers, 22.7 fF on each tail B is coupling to vss along the mirror output's fingers, and 8.1 fF couples
-tail A to tail B.
+Each tail's isolated p-well is drawn 7.05 by 8.92 um (62.89 um^2, 31.94 um perimeter), as ``make layout``
+prints. The kit's pw2dn diode of that size gives 27.0 fF at 0.9 V, against about 11 fF from tail to vdd that
+Magic extracts as area capacitance. Of the extra extracted capacitance, 11.7 fF on each tail A is coupling
+to rf along the CG fingers, and 23.7 fF on each tail B is capacitance to vss along the mirror output's
+fingers and their risers.
 
 Open at the end of the first release
 ------------------------------------
