@@ -299,6 +299,121 @@ Runs outside signoff
    signoff's run (-3.6 against -4.4 degrees), because signoff selects ngspice's HSPICE compatibility mode
    and the bare run did not. The gates agreed within 0.01 degree. Every figure here comes from signoff.
 
+Drawn core
+----------
+
+The core is drawn by ``layout/core.py`` (``make layout``) and checked by ``signoff run signoff/core.toml
+--only drc,lvs,pex``. Figures below come from that GDS. Extracted figures are from ``signoff extract
+signoff/core.toml core``, and tail capacitances from ``python3 scripts/core_tail_caps.py 7.05 8.92`` at tt,
+which holds every MOS off and the tails at 0.9 V.
+
+Tail risers crossing
+   The CG and mirror row takes its tails up in metal 2 to metal 3 tracks, and the switch wells brought
+   theirs down to the same tracks, so the two sets of risers overlapped between the tracks. The switch
+   tails now have their own tracks above, joined to the row's tracks by one riser at each end.
+
+Risers on both sides of a dummy
+   A dummy has its tail on both sides, and both strips carried a riser to the same track, 0.48 um apart,
+   which broke metal 2 spacing. One riser now serves both strips, which are joined in metal 1.
+
+Gate bar tapped off the bar
+   The via of each well's gn bar sat at the first tail strip, left of the bar, so the bar floated and LVS
+   found two switch gates on an unnamed net. The via now sits on a tail strip inside the bar's span, where
+   no riser passes the bar.
+
+Mirror line off the grid
+   Halves mirrored about a line at a 2.5 nm position put their copies off the 5 nm grid, and Magic read
+   slivers of contact and poly. Mirror lines and band centres are now snapped to the grid.
+
+Cut arrays rounded apart
+   Each cut was snapped on its own, so two via3 cuts of a unit could land 0.195 um apart, and the kit's
+   KLayout deck refused them. An array is now laid from one snapped origin at an exact pitch.
+
+Tail coupling along full-length risers
+   Each drain strip first carried via1 cuts and metal 2 along its whole length, so the tail strips coupled
+   to their neighbours in two metals. With vias only at the end where the riser leaves, the extracted
+   tails fell from 141.4 to 131.8 fF (A) and from 187.5 to 172.5 fF (B).
+
+Tails beside each other and beside rf
+   The track stack put tail A between rf and vcg and next to tail B's track, the switch tails' tracks ran
+   side by side over the whole mixer, and every track spanned the mixer's full width. Tail A coupled 8.1 fF
+   to tail B. The tails now sit at the two ends of the stack with rf between quiet tracks, each tail track
+   is only as long as its risers need, and the extracted tails fell to 122.1 fF (A) and 166.3 fF (B).
+
+Isolated p-wells larger than the rules need
+   The tail tap ring sat 0.6 um from the switches and 0.4 um inside the p-well edge. At 0.35 um and 0.2 um
+   (the rules ask 0.27 and 0.13) each p-well is 7.05 by 8.92 um instead of 7.95 by 9.32 um, and its pw2dn
+   diode falls from 30.9 to 27.0 fF at 0.9 V.
+
+Implant gaps in the decode
+   Each gate row had its own n and p implants, 0.05 to 0.25 um apart, under the 0.38 um spacing rule. One
+   implant band now runs along each row of the decode.
+
+Trim switches far from a tap
+   The leg switches sat more than 15 um from any substrate tap (Magic's LU.2). Each switch's vss line is
+   now a tap strip.
+
+Unequal wiring on the p and n gate nodes
+   The n line of each LO side crosses under the p line in metal 3, which left in 1.5 fF and qn 2.3 fF
+   above their p nodes in extraction. A dead-ended run of metal 3 on each p line, 0.6 of the crossing's
+   length, brings the pairs within 0.2 fF (ip 32.3, in 32.1, qp 61.2, qn 61.4 fF of wiring).
+
+Trim legs as repeated units
+   The legs are now 16, 8, 4, 2 and 1 units, where the schematic had one square MIM per leg. The kit's MIM
+   model adds capacitance along the perimeter, so the units give more than one square of the same area. In
+   a .ac of the kit's MIM model at tt, one unit of the I bank is 5.22 fF and of the Q bank 14.58 fF, and the
+   I leg 4 grows from 72.4 to 83.5 fF. The whole I bank grows by 13 % and the Q bank by 7.5 %, while the
+   legs become exactly binary. The trim's range and steps need a new run of the trim bench before the units
+   are resized.
+
+Junctions of the tails lost in extraction
+   Magic gives the whole diffusion area of a net to one device on it. On each tail that device is a dummy
+   in the isolated p-well, whose body is the tail, so the drains of M1 (9.24 um^2) and M2 (18.48 um^2),
+   which sit in the substrate, lose their junction to vss. In the schematic these junctions are 8.9 fF on
+   tail A and 17.6 fF on tail B. The extracted tails still carry more than the schematic in total, because
+   of wiring (table below). This is not mended yet. The project's own extracted netlist could move the
+   areas back to M1 and M2.
+
+MIM plates counted twice in extraction
+   Magic adds metal 4 over metal 3 capacitance under each MIM's top-plate metal, although the MIM's own
+   plate lies between them. The extracted core carries 12.4 fF from each CR capacitor's top plate to its
+   LO plate, and 12.7 fF (I) and 27.9 fF (Q) from each gate node to its own trim legs' bottom plates. That
+   is 4 % more CR capacitance and 6 % more trim capacitance than the silicon will have, and most of the gap
+   in gate-node wiring between I and Q. This is not mended yet either. The kit's own MIM layout covers the
+   plate with metal 4 in the same way. In the downconvert transient at tt with the extracted core in place of
+   its schematic (``signoff sim`` on a copy of ``signoff/onaquad.toml`` that gives the core its layout), the
+   gates sit 1.33 degrees from quadrature, and 2.24 degrees once these plate-to-plate capacitances are taken
+   out of the extracted netlist, against 2.12 degrees on the schematic. The IF phase error moves from -2.21
+   to -1.66 degrees with them.
+
+The downconvert transient at codes zero, run with the schematic core and then with Magic's extracted core in
+its place (the same copy of ``signoff/onaquad.toml`` as above), reads as follows. The extracted core costs
+0.6 to 1.0 dB of gain, and at ss_hot it moves the untrimmed phase error by 5.3 degrees.
+
+=======  ====================  ====================  ======================  ======================
+Corner   Gain, schematic (dB)  Gain, extracted (dB)  Phase, schematic (deg)  Phase, extracted (deg)
+=======  ====================  ====================  ======================  ======================
+tt       8.70                  7.93                  0.99                    -2.21
+ss_cold  -2.85                 -3.78                 -6.43                   -5.90
+ss_hot   7.13                  6.13                  -10.89                  -16.22
+ff_hot   9.36                  8.81                  11.83                   10.35
+=======  ====================  ====================  ======================  ======================
+
+The table below compares each tail's capacitance to everything else held at AC ground.
+
+=========  ================================  =======================
+Tail       Schematic, without p-well (fF)    Extracted by Magic (fF)
+=========  ================================  =======================
+A (I, Q)   83.5                              122.1
+B (I, Q)   113.9                             166.3
+=========  ================================  =======================
+
+Each tail's isolated p-well is drawn 7.05 by 8.92 um (62.89 um^2, 31.94 um perimeter), as ``make layout``
+prints. The kit's pw2dn diode of that size gives 27.0 fF at 0.9 V, against about 11 fF from tail to vdd that
+Magic extracts as area capacitance. Of the extra extracted capacitance, 11.7 fF on each tail A is coupling
+to rf along the CG fingers, and 23.7 fF on each tail B is capacitance to vss along the mirror output's
+fingers and their risers.
+
 Open at the end of the first release
 ------------------------------------
 
