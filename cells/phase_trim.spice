@@ -23,22 +23,22 @@ xbqp qp eq4 eq3 eq2 eq1 eq0 vss phase_trim_bank_q
 xbqn qn eq4 eq3 eq2 eq1 eq0 vss phase_trim_bank_q
 .ends phase_trim
 
-* Both units share one switch, so the off-state units load the I and Q nodes alike at code zero
-* (16.0 and 16.4 fF per node) and need no separate dummy. W = 0.6 um rather than the minimum
-* cuts the on-resistance to 1.6 kohm, whose loss on the Q node works against the trim.
+* The off-state units load each I node with 15.6 fF and each Q node with 32 fF at code zero, and the
+* network is centred with those loads in place, so no dummy is needed. The Q switch is twice the I
+* switch (0.67 against 1.6 kohm on), because its loss on the Q node works against the trim.
 
-* I-node unit, 6.5 fF
+* I-node unit, 5 fF
 * Capacitance on the I node peaks with the LR branch and expands the phase, so its unit is the smaller.
 .subckt phase_trim_unit_i node enable vss
-xc node drain sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
+xc node drain sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 xs drain enable vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 .ends phase_trim_unit_i
 
-* Q-node unit, 9 fF
+* Q-node unit, 15 fF
 * Capacitance on the Q node divides with the drawn C and compresses the phase.
 .subckt phase_trim_unit_q node enable vss
-xc node drain sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97
-xs drain enable vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xc node drain sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+xs drain enable vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 .ends phase_trim_unit_q
 
 .subckt phase_trim_bank_i node e4 e3 e2 e1 e0 vss

@@ -10,7 +10,7 @@ from gmid import res_high_po
 F0 = 2.44175e9
 W0 = 2 * math.pi * F0
 LO_HZ = 2.44e9          # the LO of the downconvert bench
-R = 200.0
+R = 190.0
 Q_INDUCTOR = 10.0
 RESISTOR_WIDTH = 5.73   # keeps the head resistance near 59 ohm
 
@@ -30,16 +30,16 @@ def poly(width, length):
     return 345.8 / (effective + 0.1558) + 325 * (length + 0.247) / effective
 
 
-def gates(f, inductance, cap, resistance, load_i, load_q, extra_i=0, extra_q=0):
+def gates(f, inductance, cap, resistance_i, resistance_q, load_i, load_q, extra_i=0, extra_q=0):
     """Phasors of one LO side's I and Q gates against its split node.
 
-    LR branch: L with its series loss, into R parallel load_i. CR branch: C into R parallel load_q.
+    LR branch: L with its series loss, into R_I parallel load_i. CR branch: C into R_Q parallel load_q.
     extra_i and extra_q are further admittances on the gate nodes (trim units that are on).
     """
     w = 2 * math.pi * f
     loss = W0 * inductance / Q_INDUCTOR
-    node_i = 1 / (1 / resistance + 1j * w * load_i + extra_i)
-    node_q = 1 / (1 / resistance + 1j * w * load_q + extra_q)
+    node_i = 1 / (1 / resistance_i + 1j * w * load_i + extra_i)
+    node_q = 1 / (1 / resistance_q + 1j * w * load_q + extra_q)
     return node_i / (node_i + loss + 1j * w * inductance), node_q / (node_q + 1 / (1j * w * cap))
 
 
@@ -54,13 +54,15 @@ def quadrature(f, *network, **extra):
 # gate ratio that the downconvert bench reads at tt, codes zero, on the network of that run. The load
 # then holds the mixer's switch gates, its wire estimate, the trim's off-state units and the
 # resistors' substrate capacitance.
-RUN_INDUCTANCE, RUN_SIDE, RUN_RESISTANCE = 11.6e-9, 11.2, poly(RESISTOR_WIDTH, 2.24)
-RUN_QUADRATURE, RUN_RATIO = 0.0509, 2.3949   # deg, dB: schematic, downconvert bench at tt, codes zero
+RUN_INDUCTANCE, RUN_SIDE = 15.1e-9, 11.65
+RUN_RESISTANCE_I, RUN_RESISTANCE_Q = poly(RESISTOR_WIDTH, 2.24), poly(RESISTOR_WIDTH, 3.07)
+RUN_QUADRATURE, RUN_RATIO = -1.2362, 0.2365   # deg, dB: schematic, downconvert bench at tt, codes zero
 
 
 def solve_load():
     def error(loads):
-        network = (RUN_INDUCTANCE, mim(RUN_SIDE), RUN_RESISTANCE, loads[0] * 1e-15, loads[1] * 1e-15)
+        network = (RUN_INDUCTANCE, mim(RUN_SIDE), RUN_RESISTANCE_I, RUN_RESISTANCE_Q,
+                   loads[0] * 1e-15, loads[1] * 1e-15)
         quad, ratio = quadrature(LO_HZ, *network)
         return [quad - RUN_QUADRATURE, ratio - RUN_RATIO]
     load_i, load_q = fsolve(error, [50.0, 50.0])
@@ -68,31 +70,40 @@ def solve_load():
 
 
 def design():
-    """L, drawn C, R and the gate loads per node."""
+    """L, drawn C, R_I, R_Q and the gate loads per node."""
     load_i, load_q = solve_load()
 
-    # The CR branch takes C + Cg = 1/(w0 R), so it sits at 45 degrees, and L sets the LR branch
-    # against it with the inductor's loss included. The loads differ a little between I and Q
-    # because the switch gates' large-signal load follows their swing.
-    # drawn on a 0.05 um grid, and L to 0.1 nH, each worth under 0.1 degree
-    resistance = poly(RESISTOR_WIDTH, round(res_high_po(RESISTOR_WIDTH, R), 2))
-    cap = mim(round(20 * mim_side(1 / (W0 * resistance) - load_q)) / 20)
-    inductance = brentq(lambda value: quadrature(F0, value, cap, resistance, load_i, load_q)[0], 5e-9, 30e-9)
-    return round(inductance * 1e10) / 1e10, cap, resistance, load_i, load_q
+    # The CR branch takes C + Cg = 1/(w0 R_I). With equal resistors the gate load leaves the Q gates
+    # about 1.8 dB under the I gates, and the mixers' gain then follows the LO drive differently on
+    # I and Q. So R_Q is raised until both gates carry the same swing, and L sets the quadrature, with
+    # the inductor's loss included. Both resistors are res_high_po and track each other.
+    # drawn on a 0.05 um grid (C) and a 0.01 um grid (R), and L to 0.1 nH, each worth under 0.1 degree
+    resistance_i = poly(RESISTOR_WIDTH, round(res_high_po(RESISTOR_WIDTH, R), 2))
+    cap = mim(round(20 * mim_side(1 / (W0 * resistance_i) - load_q)) / 20)
+
+    def error(values):
+        network = (values[0] * 1e-9, cap, resistance_i, values[1], load_i, load_q)
+        return list(quadrature(F0, *network))
+    inductance, resistance_q = fsolve(error, [12.0, 1.2 * R])
+    resistance_q = poly(RESISTOR_WIDTH, round(res_high_po(RESISTOR_WIDTH, resistance_q), 2))
+    inductance = brentq(lambda value: quadrature(F0, value, cap, resistance_i, resistance_q, load_i, load_q)[0],
+                        5e-9, 30e-9)
+    return round(inductance * 1e10) / 1e10, cap, resistance_i, resistance_q, load_i, load_q
 
 
 def main():
-    inductance, cap, resistance, load_i, load_q = design()
-    length = round(res_high_po(RESISTOR_WIDTH, R), 2)
+    inductance, cap, resistance_i, resistance_q, load_i, load_q = design()
     side = mim_side(cap)
-    k = W0 * resistance * load_q
+    k = W0 * resistance_q * load_q
     print(f"gate load from the run: I {load_i * 1e15:.1f} fF, Q {load_q * 1e15:.1f} fF per node")
-    print(f"R = {R:.0f} ohm as res_high_po w = {RESISTOR_WIDTH} um, l = {length:.2f} um "
-          f"({resistance:.1f} ohm), k = w0 R Cg = {k:.3f}")
+    for name, resistance in (("R_I", resistance_i), ("R_Q", resistance_q)):
+        print(f"{name} = {resistance:.1f} ohm as res_high_po w = {RESISTOR_WIDTH} um, "
+              f"l = {res_high_po(RESISTOR_WIDTH, resistance):.2f} um")
+    print(f"k = w0 R_Q Cg = {k:.3f}")
     print(f"drawn C = {cap * 1e15:.1f} fF, MIM {side:.2f} um square")
     print(f"L = {inductance * 1e9:.2f} nH with a series loss of {W0 * inductance / Q_INDUCTOR:.1f} ohm")
     for f in (2.4e9, LO_HZ, F0, 2.4835e9):
-        network = (inductance, cap, resistance, load_i, load_q)
+        network = (inductance, cap, resistance_i, resistance_q, load_i, load_q)
         i, q = gates(f, *network)
         quad, ratio = quadrature(f, *network)
         print(f"  {f / 1e9:.4f} GHz: quadrature {quad:+.3f} deg, I/Q {ratio:.2f} dB, "

@@ -23,7 +23,7 @@ W = 2 * np.pi * LO_HZ
 # The Q side saturates, so its range is about 21 times its first step. The 9 fF Q unit puts that step
 # near 0.9 degree at the IF, as much as the 1 degree limit leaves, and the 6.5 fF I unit gives the
 # positive side about the same range (+20.7 and -19.1 degrees in the trim bench at tt).
-UNITS = {"i": 6.5e-15, "q": 9e-15}
+UNITS = {"i": 5e-15, "q": 15e-15}
 
 
 def unit_admittance():
@@ -53,8 +53,7 @@ def unit_admittance():
 
 
 def main():
-    inductance, cap, resistance, load_i, load_q = design()
-    network = (inductance, cap, resistance, load_i, load_q)
+    network = design()
     admittance = unit_admittance()
     for side, unit in UNITS.items():
         on, off = admittance[f"{side}on"], admittance[f"{side}off"]
