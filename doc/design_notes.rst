@@ -202,24 +202,16 @@ Q-node trim held back by its switches
 
 Q side saturates
    Capacitance on the Q node turns the CR branch by 90 - atan(w R (C + Cq)) degrees, so each unit moves
-   it less than the one before. In the trim bench at tt (schematic) the negative steps fall from 0.92
-   degree next to code zero to 0.40 degree at -31, while the positive steps grow from 0.49 to 0.81. The
-   range of the negative side is about 21 times its first step, so with steps held under 1 degree it
-   cannot reach much past 20 degrees. The units were chosen to bring the first negative step near 0.9
-   degree (9 fF) and the positive side to about the same range (6.5 fF). This gives +20.7 and -19.1
-   degrees at the IF and +22.8 and -11.2 degrees at the gates, the difference being the first-cut
-   mixers' conversion of gate amplitude into phase.
-
-Negative side short of the cover rule
-   With the gates centred, the untrimmed IF phase error at 1.8 V and 27 C, where production trims, is
-   -4.2 degrees at tt, -15.9 degrees on the ss process with res and cap high and +6.7 degrees on ff with
-   res and cap low (downconvert bench, schematic, ``--corner ss_hot --at temp=27 --at vdd=1.8`` and
-   the same for ff_hot). The positive side covers ff with 14 degrees left for mismatch and margin. The
-   negative side leaves only 3.2 degrees, so it covers three standard deviations plus 2 degrees only if
-   the rebuilt mixers' spread stays under 0.4 degree (the first cut's reached -4.0 to +5.2 degrees over
-   8 seeds). The mixers' own -4.2 degrees at tt is what pushes the need onto the side that saturates.
-   This is open. Since the Q side cannot go much further at 1 degree a step, the next lever is a part
-   of the I bank that is on at code zero, so that negative codes also take capacitance off the I nodes.
+   it less than the one before, while the I side's steps grow. The range of the negative side is about
+   17 to 21 times its first step, so with steps held under 1 degree it cannot reach much past 16 to 20
+   degrees. With the first-cut mixers the IF range was about twice the gates' range, because those
+   mixers turned the Q gates' lost swing into phase. The rebuilt mixers do much less of that, so the Q
+   unit had to grow. A 15 fF unit behind a minimum switch moved the gates only -8.8 degrees at code -31
+   (sizing script), because the switch's 1.6 kohm puts conductance on the node. The Q switch is now
+   1.2 um (0.67 kohm) with a 15 fF unit, and the I unit 5 fF. The trim bench at tt (``TRIM_WORKERS=5
+   signoff sim signoff/onaquad.toml trim --corner tt --samples 0``, schematic) reads +17.3 and -15.8
+   degrees, steps from 0.26 to 0.95 degree, and +2.34 and -1.98 dB of gain trim in steps of 0.057 to
+   0.086 dB.
 
 Quadrature network
 ------------------
@@ -239,14 +231,28 @@ Phase centred through the mixers
    nodes and 68.9 fF on the Q nodes. With C + Cg = 1/(w0 R) on the CR branch, and the inductor's series
    loss (17.8 ohm at Q = 10) counted in the LR branch, we get L = 11.6 nH and a drawn C of 257.6 fF
    (11.2 um square). The downconvert bench at tt now reads -0.005 degree of gate quadrature and 2.90 dB of
-   gate ratio (schematic). The IF phase error at codes zero is -4.2 degrees, which is the mixers' own.
+   gate ratio (schematic). The IF phase error at codes zero is -4.2 degrees, which is the mixers' own. That
+   centring used the first-cut mixers; the network was sized again for the rebuilt mixers (below).
 
 Gate load over its budget
-   The plan (section Quadrature network) holds each gate node to 50 fF. The solved load is 67 to 69 fF, made of the switch gates and
-   their wire estimate (about 50 fF), the off-state trim units (16 fF) and the resistors' substrate
-   capacitance. The I gates therefore sit 2.9 dB above the Q gates instead of 2.2 dB, and the Q gates
-   swing 0.38 V at tt, codes zero, and 0.28 V at code -31 (trim bench). This is open. The switch gates
-   are set by the mixer, and minimum trim switches would save 4 fF per node at the cost of Q-side range.
+   The plan (section Quadrature network) holds each gate node to 50 fF. The solved load is 47 fF on the
+   I nodes and 64 fF on the Q nodes: switch gates and their wire estimate about 31 fF, the off-state trim
+   units 16 fF on I and 32 fF on Q, and the resistors' substrate capacitance. The Q nodes are over the
+   budget because the Q switch doubled. The network absorbs the load, and the Q resistor below makes up
+   the swing the load costs.
+
+Gates unequal in swing
+   With one R on both branches the gate load leaves the Q gates about 2 dB under the I gates, as the plan
+   expects. The rebuilt mixers still lose 8 to 12 dB of gain per volt of gate swing between 0.2 and
+   0.4 V (channel bench), so the two channels followed the LO level differently, and the I/Q gain ratio
+   moved 0.40 dB for LO 3 dB down at ff_hot (lo_drive bench, schematic, gates 1.8 dB apart). The
+   network's two branches only need equal time constants for quadrature (L/R_I = R_Q C with no gate
+   load), so R_I and R_Q need not be equal. The sizing script now solves L and R_Q for quadrature and
+   equal swings at 2.44175 GHz with the measured gate load, and R_I was lowered to 190 ohm to keep R_Q
+   inside 250 ohm: R_I 190 ohm, R_Q 245 ohm, C 278.5 fF, L 15.0 nH. The downconvert bench at tt reads
+   -0.04 degree of gate quadrature and 0.01 dB of gate ratio, and the I/Q gain ratio at ff_hot moved
+   0.04 dB instead of 0.40 dB for the LO 3 dB down (lo_drive, schematic, with R_Q 247 ohm and 15.1 nH
+   before the trim units were resized).
 
 Bias and top level
 ------------------

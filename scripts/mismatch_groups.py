@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLES = 8
-CORES = "4"
+CORES = "5"
 # cell file and instance names whose mismatch stays on; every other kit device gets a huge mult,
 # which divides its mismatch draw by a million and leaves its nominal values alone
 GROUPS = {
