@@ -42,10 +42,10 @@ the part that a row guards is not built yet, the row says which release brings i
      - One capacitor unit on both sides gives a last I step of 1.25 degrees and unequal ranges, because
        capacitance on the I node expands the phase and on the Q node compresses it.
      - serious
-     - Units sized apart (4.3 fF on the I nodes, 13 fF on the Q nodes) with a fixed dummy on the I nodes so
-       both carry the same off-state capacitance at code zero.
+     - Units sized apart (5 fF on the I nodes, 15 fF on the Q nodes), each a MIM with its own switch, and
+       the network centred with their off-state load in place.
      - ``phase_trim_pos``, ``phase_trim_neg``, ``phase_step_max`` and ``phase_trim_monotonic`` rows (trim
-       bench, .ac over every code).
+       bench, every code by transient at tt).
    * - 5
      - Matching the LO input with the common-gate device alone needs 6.3 mA peak in it and as much in its
        common-source twin, about 20 mA in all.
@@ -68,8 +68,9 @@ the part that a row guards is not built yet, the row says which release brings i
    * - 8
      - 126 trim codes at 2 minutes a transient is 252 CPU minutes.
      - serious
-     - Every code by .ac with alterparam, tied to transients at codes -31, 0 and +31.
-     - ``trim_ac_phase`` and ``trim_ac_gain`` rows (trim bench).
+     - First every code by .ac tied to transients at three codes. The .ac missed the transient by 11 degrees
+       (R5), so every code now runs as a whole-circuit transient at a 20 MHz IF, 70 ns long, in parallel.
+     - Trim bench at tt: 125 transients, about 57 CPU minutes, printed in its log.
    * - 9
      - The row label and the port table gave the phase code opposite signs, so a procedure built from both
        moves the error the wrong way.
@@ -119,3 +120,109 @@ the part that a row guards is not built yet, the row says which release brings i
      - serious
      - For a tone below the LO the error is -(phi_I - phi_Q) - 90, wrapped the same way.
      - pytest case in which the wanted and the image tone report the same non-zero error.
+
+Review of the first release and of the revised plan
+---------------------------------------------------
+
+The first release was read as a design review, and the plan revised after it was read again (findings
+R1 to R9 and P1 to P5). Each row gives the failing case, what we changed, and the run or test that now
+shows it. Figures are from the schematic unless the row says extracted, by the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The mixer stack did not fit 1.62 V. At ss_cold the gain fell to -3.2 dB, S11 to -5.4 dB and the CM
+       loop lost its gain.
+     - serious
+     - The mirror is AC-coupled, so the RF node sits near 0.19 V instead of a VGS, and every bias voltage
+       (CG gate, mirror gate, switch gate, IF common mode) comes from a replica of the stack. The margin
+       table at ss_cold and ff_hot is in the design notes.
+     - ``conversion_gain``, ``rf_match`` and ``cmfb_stability`` at every corner (signoff run), the channel
+       bench's margins at every corner.
+   * - R2
+     - The untrimmed spread under mismatch lay in the mixers (-4.0 to +5.2 degrees over 8 seeds).
+     - serious
+     - Both mixers share one replica output for the CG gate and one for the mirror gate, and the switches
+       left their p-wells. The spread is now -0.08 to +0.60 degree and -0.02 to +0.20 dB.
+     - ``untrimmed_phase_mismatch``, ``untrimmed_gain_mismatch`` and the cover rows under mismatch;
+       ``make mismatch-groups`` varies one device group at a time (document "Mismatch by device group").
+   * - R3
+     - Soft commutation: the IF phase moved 54 degrees per volt of gate swing, and LO 3 dB up moved the
+       phase error by 3.8 degrees and the gain ratio by 0.107 dB.
+     - serious
+     - Switches on the substrate without the p-well junction, and a network that gives the I and Q gates
+       the same swing, so both channels follow the LO level alike. The phase now moves 3.6 to 10.4
+       degrees per volt. The gain still moves 8 to 12 dB per volt, against 1, and the LO-drive rows miss
+       at some corners; both stand in ``signoff/pending`` with their attempts in the design notes.
+     - ``channel_phase_per_volt``, ``channel_gain_per_volt`` (channel bench), ``lo_drive_ratio`` and
+       ``lo_drive_phase`` (lo_drive bench), every corner.
+   * - R4
+     - The phase was centred by two errors that cancel: gates 2.13 degrees off quadrature, taken back by
+       the mixers at tt only.
+     - serious
+     - The network is sized at the gates from the gate load that a transient measures; no element is
+       tuned against the IF phase. The gates read -0.04 degree at tt.
+     - ``gate_quadrature`` row at tt (downconvert bench).
+   * - R5
+     - The trim rows read an .ac sweep that missed the transient by 11 degrees at code -31.
+     - serious
+     - Every code of both trims by whole-circuit transient; the .ac sweep and its agreement rows are gone.
+     - Trim bench at tt, the seven locked trim rows and ``phase_trim_monotonic``.
+   * - R6
+     - The trims did not cover the corners and the mismatch (-13.4 degrees at ss_hot against -12.5 of range).
+     - serious
+     - Units resized: +17.3 and -15.8 degrees, +2.34 and -1.98 dB. The worst corner (-10.1 degrees at
+       ss_hot, +9.7 at ff_hot) plus three standard deviations (0.25 degree, 0.08 dB) plus the margin fits
+       on each side.
+     - ``untrimmed_phase_cover`` and ``untrimmed_gain_cover`` at every corner and under mismatch.
+   * - R7
+     - The isolated p-well's junction was missing from the tails in the schematic.
+     - serious
+     - With the junction modelled the phase moved 32.7 degrees per volt, so the switches left their p-wells
+       and sit on the substrate with their bodies at vss; the tails carry no well junction.
+     - Channel bench at every corner; the drawn core has no deep n-well.
+   * - R8
+     - The after-trim budget fails on paper when its terms add linearly (31 dB).
+     - serious
+     - A part is trimmed on each process at 1.8 V and 27 C by transistor transients, its codes held, and its
+       image rejection measured at both temperatures, both supplies and three frequencies.
+     - ``make crossings``, recorded in the document "Crossings".
+   * - R9
+     - The match was known only with the LO idle.
+     - minor
+     - S11 at 2.45 GHz from the downconvert transient, beside the .ac figure.
+     - ``rf_match_running`` (reported) and ``rf_match``.
+   * - P1
+     - A straight-line code solve misses the curved trim by up to 5 codes.
+     - serious
+     - The production procedure inverts the measured code-to-figure curves.
+     - Third release (production bench, pytest with a curved trim). Listed in ``signoff/pending``.
+   * - P2
+     - The gain code's IF pole shift reaches the image with the opposite sign.
+     - serious
+     - The procedure solves from image-tone captures. The trimmed part of the crossings already trims on the
+       image tone.
+     - Third release (production bench). ``make crossings`` for the trimmed part.
+   * - P3
+     - The raise side of the gain trim has a ceiling set by the load left at code +31.
+     - serious
+     - An 80 kohm sense load and long PMOS loads leave about 41 kohm across the I pins at code +31.
+     - ``gain_trim_pos`` by transient: +2.34 dB at tt.
+   * - P4
+     - Extraction drops most of the p-well junction on the tails.
+     - serious
+     - The switches no longer sit in p-wells, so there is no junction to drop. The design notes compare
+       the extracted node capacitances with the schematic's.
+     - The drawn core (signoff/core.toml) and the models configuration, which simulate the extraction.
+   * - P5
+     - The CI estimate left out the fault reruns.
+     - serious
+     - The trim bench runs its transients in parallel and the faults aim at short benches.
+     - ``.ci/run`` prints its time.
