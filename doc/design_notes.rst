@@ -441,3 +441,43 @@ Mixer phase moves with LO amplitude
    density, a shorter M2 drain) or a gate swing that holds with the code (bank capacitance absorbed into
    both sides, or a stiffer network). The second release's figures are under Mixer in the second
    release.
+
+Rows open at the end of the second release
+------------------------------------------
+
+Three rows of the project's own are still missed on the schematic after three recorded attempts each.
+Their figures are from ``signoff sim signoff/onaquad.toml downconvert lo_drive channel cmfb match startup
+lo_buffer --corner tt,ss_cold,ss_hot,ff_hot --samples 0``, schematic, and they stand in ``signoff/pending``.
+
+Gain per volt of gate swing (``channel_gain_per_volt``, at most 1 dB per volt)
+   Best figure 7.9 dB per volt (ss_cold), worst 11.7 dB per volt (ss_hot). The three attempts were:
+
+   1. The first release's quad in isolated p-wells read 4.7 dB per volt of LO amplitude over 0.26 to
+      0.4 V, but 54 degrees per volt of phase (channel bench of the first release).
+   2. The rebuilt quad in p-wells with the pw2dn junction on its tails read 32.7 degrees per volt, and on
+      the substrate 7.5 degrees per volt, with the gain moving 8 to 12 dB per volt.
+   3. Switches twice as wide halved the gain figure (5.2 dB per volt at ss_cold) but put 62 fF of switch
+      gate on each node, over the gate budget.
+
+   Most of the change lies between 0.2 and 0.4 V of swing, where a switch pair with about 0.15 V of
+   overdrive still shares its tail current for a good part of each cycle; between 0.4 and 0.6 V it is
+   about 3 dB per volt. Holding 1 dB per volt down to 0.2 V needs switches at a far lower current density,
+   which the gate budget does not allow. We no longer rely on this figure for image rejection: the
+   network gives both gates the same swing (Gates unequal in swing, above), so the two channels move
+   together with the LO level, which is what the lo_drive rows measure.
+
+LO drive (``lo_drive_ratio``, at most 0.05 dB, and ``lo_drive_phase``, at most 1 degree)
+   Best figures 0.018 dB and 0.14 degree (ss_hot), worst 0.068 dB and 1.06 degrees (ss_cold, LO 3 dB up),
+   and 0.063 dB at tt. The attempts:
+
+   1. First release: 0.107 dB and 3.8 degrees at tt.
+   2. Rebuilt mixers on the first centred network (gates 2.9 dB apart): 0.025 dB at tt, 0.16 dB at
+      ss_cold, 0.11 dB at ss_hot and 0.33 dB at ff_hot, the phase within 0.7 degree. Recentred for the
+      new gate load (gates 1.8 dB apart): 0.40 dB at ff_hot.
+   3. The network with equal gate swings: 0.040 dB at ff_hot and 0.018 dB at ss_hot, 0.063 dB at tt and
+      0.068 dB at ss_cold; the phase within 0.21 degree except at ss_cold, 1.06 degrees for LO 3 dB up.
+
+   The gates are equal only at tt. At ss_cold the res and cap corners turn the network by -8 degrees and
+   leave the gates' swings 0.41 to 0.51 V apart per side, and at +3 dBm the switch gates' load changes
+   with swing, so the balance moves with the LO level. Image rejection after trim depends on the LO
+   level only through these figures, so the crossings' trimmed parts, which run at 0 dBm, do not show it.
