@@ -442,6 +442,18 @@ Mixer phase moves with LO amplitude
    both sides, or a stiffer network). The second release's figures are under Mixer in the second
    release.
 
+Mismatch by device group
+   ``make mismatch-groups`` runs the downconvert bench with 8 fixed seeds at tt, once with every device
+   varying and once for each group alone (the document "Mismatch by device group", schematic). Over all
+   devices the untrimmed error spreads by 0.25 degree and 0.084 dB (one standard deviation). The three
+   largest contributors to the phase are the CG device and the mirror (0.16 degree), the LR-CR network
+   (0.13 degree) and the mixer bias replicas (0.07 degree); to the gain, the CG device and the mirror
+   (0.073 dB), the IF loads with their CMFB (0.030 dB) and the LO buffer with the bias (0.016 dB). The
+   first cut spread by -4.0 to +5.2 degrees and -0.57 to +1.34 dB. Two cuts at the source brought it
+   down: one replica output for both mixers' CG gates and mirror gates instead of one each (the replicas
+   alone had spread the gain from -1.08 to +1.44 dB), and the switches out of their p-wells. The spread
+   left is below a tenth of the trim's cover margin, so nothing more was cut.
+
 Rows open at the end of the second release
 ------------------------------------------
 

@@ -44,7 +44,7 @@ def spread(name, keep):
     for part in ("cells", "benches", "onaquad", "signoff"):
         shutil.copytree(ROOT / part, folder / part)
     freeze(folder, keep)
-    command = ["signoff", "sim", "signoff/onaquad.toml", "downconvert", "--corner", "tt",
+    command = ["signoff", "sim", "signoff/onaquad.toml", "downconvert", "--corner", "tt", "--schematic",
                "--samples", str(SAMPLES), "-j", CORES, "--out", "out"]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / "sim.log").write_text(done.stdout + done.stderr)
@@ -76,7 +76,7 @@ def main():
              f"The downconvert bench ran on the schematic at tt with {SAMPLES} fixed mismatch seeds, once with every",
              "device varying and once for each group with only that group varying (every other kit device was",
              "given a large mult, which removes its mismatch and keeps its nominal values). The command in each",
-             "copy of the project was::", "", "    signoff sim signoff/onaquad.toml downconvert --corner tt "
+             "copy of the project was::", "", "    signoff sim signoff/onaquad.toml downconvert --corner tt --schematic "
              f"--samples {SAMPLES} -j {CORES} --out out", "", rule,
              "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
     lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in body] + [rule, ""]
