@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Runs each block's shortest bench at the crossings and a trimmed part on each process, and writes doc/crossings.rst."""
+import csv
 import os
 import re
 import subprocess
@@ -12,18 +13,24 @@ CROSSINGS = ["ss_cold_rc_typical", "ss_hot_rc_typical", "ff_hot_low_supply", "ff
              "ss_rc_low", "ff_rc_high", "tt_cold", "tt_hot"]
 BENCHES = ["startup", "cmfb", "lo_buffer", "match", "channel", "downconvert", "lo_drive"]
 TRIM_CORNERS = ["tt", "trim_ss", "trim_ff"]
-ROW = re.compile(r"^row (\S+), (met|missed|measured)[^:]*: (\S+) (.*?) at (\S+)$")
+ROW = re.compile(r"^row (\S+), (met|missed|measured)[^:]*: (\S+) (.*?) at (\S+?)(?:; (.*))?$")
 BENCH_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
 CORES = os.environ.get("CROSSINGS_CORES", "6")
 
 
 def simulate(benches, corners, out):
+    """One signoff sim over the corners; with --from-logs, the log and exit code of the last such run."""
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0",
                "-j", CORES, "--out", out]
+    log = ROOT / out / "crossings.log"
+    if "--from-logs" in sys.argv:
+        lines = log.read_text().splitlines()
+        return " ".join(command), int(lines[0].split()[-1]), lines[1:]
     print(" ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (ROOT / out).mkdir(parents=True, exist_ok=True)
-    (ROOT / out / "crossings.log").write_text(done.stdout + done.stderr)
+    log.write_text(f"exit code {done.returncode}\n" + done.stdout)
+    (ROOT / out / "crossings.err").write_text(done.stderr)
     return " ".join(command), done.returncode, done.stdout.splitlines()
 
 
@@ -40,7 +47,7 @@ def parse(lines):
         match = BENCH_LINE.match(line)
         if match:
             bench, corner, text = match.groups()
-            if re.search(r"error|failed|found nothing|not available", text, re.IGNORECASE):
+            if re.search(r"ngspice:|failed|found nothing|not available|timed out|exit", text, re.IGNORECASE):
                 failures.append((bench, corner, text))
             else:
                 figures[(bench, corner)] = text
@@ -69,12 +76,18 @@ def main():
             "outside CI, with every row of the whole configuration judged there, rows held at typical included",
             "(those are for information at a crossing). The run was::", "", f"    {block_command}", "",
             f"It ended with exit code {block_code}.", ""]
-    corners = {corner: [] for corner in CROSSINGS}
-    for name, status, value, unit, corner in rows:
-        corners.setdefault(corner, []).append((name, value, unit.split(" (")[0], status))
-    for corner, entries in corners.items():
-        text += [corner, "-" * len(corner), ""]
-        text += table(("Row", "Value", "Unit", "Status"), entries) if entries else ["No row was judged here.", ""]
+    summary = [(name, status, f"{value} {limit.split(' (')[0]}", limit.split(" (", 1)[-1].rstrip(")"), corner,
+                (spread or "").split(", ")[-1] if spread and "outside" in spread else "")
+               for name, status, value, limit, corner, spread in rows]
+    text += ["Each row's worst value over the crossings:", ""]
+    text += table(("Row", "Status", "Worst", "Limit", "Where", "Outside"), summary)
+    values = {}
+    with open(ROOT / "build/crossings/blocks/spec/values.csv") as listing:
+        for entry in csv.DictReader(listing):
+            values.setdefault(entry["row"], {})[entry["where"]] = f"{float(entry['value']):.4g}"
+    text += ["Every value, by crossing (unit as above):", ""]
+    text += table(("Row",) + tuple(CROSSINGS),
+                  [(name,) + tuple(found.get(corner, "") for corner in CROSSINGS) for name, found in values.items()])
     text += ["Failed runs", "-----------", ""]
     text += table(("Bench", "Corner", "What signoff said"), failures) if failures else ["None.", ""]
 
@@ -109,7 +122,8 @@ def main():
                                                  for found in values.values())]
         body += [("27 C, 1.8 V, 2441.75 MHz",) + tuple(found.get("trimmed_irr_nominal_db", "?")
                                                       for found in values.values())]
-        body += [(name[4:-3].replace("m40c", "-40 C").replace("85c", "85 C").replace("_", ", "),)
+        body += [(re.sub(r"^irr_(m40|85)c_1v(\d+)_(\d+)mhz_db$",
+                         lambda m: f"{m[1].replace('m', '-')} C, 1.{m[2]} V, {m[3]} MHz", name),)
                  + tuple(found.get(name, "?") for found in values.values()) for name in names]
         body += [("worst",) + tuple(found.get("trimmed_irr_min_db", "?") for found in values.values())]
         text += table(header, body)
