@@ -1,10 +1,9 @@
 * Drawn core: both micromixers, the LR-CR network and the phase trim
-.subckt core rf lop lon ip in outip outin outqp outqn vcgi vcgq vmiri vmirq vg taili_a taili_b tailq_a tailq_b
-+ ps p4 p3 p2 p1 p0 vdd vss
+.subckt core rf lop lon ip in outip outin outqp outqn vcg vmir vg ps p4 p3 p2 p1 p0 vdd vss
 
 * mixers
-xmixi rf ip in outip outin taili_a taili_b vcgi vmiri vss mixer
-xmixq rf qp qn outqp outqn tailq_a tailq_b vcgq vmirq vss mixer
+xmixi rf ip in outip outin taili_a taili_b vcg vmir vss mixer
+xmixq rf qp qn outqp outqn tailq_a tailq_b vcg vmir vss mixer
 
 * quadrature network and trim
 xnetwork lop lon ip in qp qn vg vss lrcr

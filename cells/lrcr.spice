@@ -8,9 +8,9 @@ xrin in vg vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xrq qp vg vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xrqn qn vg vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 
-* CR branch capacitors
+* CR branch capacitors, top plate on the gate node
 * 1/(w0 R) = 326 fF less the 48 fF that the switch gates, wiring and trim units load each Q node with
-xcq lop qp sky130_fd_pr__cap_mim_m3_1 w=11.65 l=11.65
-xcqn lon qn sky130_fd_pr__cap_mim_m3_1 w=11.65 l=11.65
+xcq qp lop sky130_fd_pr__cap_mim_m3_1 w=11.65 l=11.65
+xcqn qn lon sky130_fd_pr__cap_mim_m3_1 w=11.65 l=11.65
 
 .ends lrcr

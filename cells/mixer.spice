@@ -31,10 +31,4 @@ xs3b outp gn tailb vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 p
 xs4a outn gp tailb vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 pd=15.16 ps=7.58
 xs4b outn gp tailb vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=1.02 pd=15.16 ps=7.58
 
-* wire load estimates
-xwgp gp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xwgn gn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xwta taila vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xwtb tailb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-
 .ends mixer

@@ -20,7 +20,7 @@ xldn drain_n VDD inductor l=5n
 xlrp lop ip inductor l=12.3n
 xlrn lon in inductor l=12.3n
 
-xcore rf_in lop lon ip in IFI_P IFI_N IFQ_P IFQ_N vcg vcg vmir vmir vg taili_a taili_b tailq_a tailq_b
+xcore rf_in lop lon ip in IFI_P IFI_N IFQ_P IFQ_N vcg vmir vg
 + PHASE_S PHASE4 PHASE3 PHASE2 PHASE1 PHASE0 VDD VSS core
 
 * mixer bias replicas, both driving the shared mirror gate, CG gate and switch gate bias so the two
