@@ -5,33 +5,32 @@ import sys
 import gdstk
 
 # mixer sizes (cells/mixer.spice)
-# M1, M3 and M2 share one row and one finger width, M1 and M3 in equal even counts
-CG_FINGERS = 8            # M1
-MIRROR_FINGERS = 8        # M3
-OUTPUT_FINGERS = 16       # M2, twice M3
-GM_FINGER_W = 7.0
-SWITCH_FINGERS = 4        # each of S1 to S4, a multiple of 4 for ABBA
-SWITCH_FINGER_W = 5.0
+CG_FINGERS = 4            # M1, 24 um
+CG_FINGER_W = 6.0
+MIRROR_L = 0.18           # M3 and M2
+MIRROR_FINGER_W = 3.0
+M3_FINGERS = 13           # 39 um
+M2_FINGERS = 22           # 66 um
+SWITCH_FINGER_W = 3.5     # one 7 um unit is two fingers
+CC_SIDE = 28.0
+RB_W = 0.35
+RB_L = 19.1
 
 # network sizes (cells/lrcr.spice)
-R_W = 5.73                # one of the kit's res_high_po widths
-R_L = 2.25
-CR_SIDE = 11.7
+R_W = 5.73
+R_L = 2.24
+CR_SIDE = 11.65
 
 # phase trim sizes (cells/phase_trim.spice)
-UNIT_I = 1.465            # 4.3 fF unit on the I nodes
-UNIT_Q = 2.55             # 13 fF unit on the Q nodes
-# leg: (fingers, finger width), two fingers around one drain where the width allows
-SWITCHES_I = {4: (2, 1.72), 3: (2, 0.86), 2: (2, 0.43), 1: (1, 0.43), 0: (1, 0.42)}
-SWITCHES_Q = {4: (2, 5.2), 3: (2, 2.6), 2: (2, 1.3), 1: (2, 0.65), 0: (1, 0.65)}
-BALANCE_SIDE = 2.29       # off-state balance MIM on the I nodes
+UNIT_I = 1.65             # 6.5 fF
+UNIT_Q = 1.97             # 9 fF
+UNIT_SWITCH_W = 0.6
 LOGIC_NW = 0.84
 LOGIC_PW = 0.84
 INVERTER_NW = 0.42
 
 # layers
 NWELL = (64, 20)
-DNWELL = (64, 18)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -125,15 +124,15 @@ def label(cell, text, layer, x, y):
 class Row:
     """Positions of a drawn row, for wiring outside it."""
 
-    def __init__(self, x0, y0, w, n, pitch):
-        self.x0, self.y0, self.w, self.n, self.pitch = x0, y0, w, n, pitch
-        self.sd_width = pitch - GATE_L
+    def __init__(self, x0, y0, w, n, pitch, l=GATE_L):
+        self.x0, self.y0, self.w, self.n, self.pitch, self.l = x0, y0, w, n, pitch, l
+        self.sd_width = pitch - l
 
     def sd_x(self, j):
         return self.x0 + self.sd_width / 2 + j * self.pitch
 
     def gate_x(self, i):
-        return self.x0 + self.sd_width + GATE_L / 2 + i * self.pitch
+        return self.x0 + self.sd_width + self.l / 2 + i * self.pitch
 
     @property
     def x1(self):
@@ -145,7 +144,7 @@ class Row:
 
 
 def mos_row(cell, x0, y0, w, sd, gates, pmos=False, bars=None, ties=None,
-            risers=None, pitch=PITCH):
+            risers=None, pitch=PITCH, l=GATE_L):
     """Fingers with shared diffusion.
 
     sd: net of each diffusion strip (None leaves it without contacts).
@@ -158,7 +157,7 @@ def mos_row(cell, x0, y0, w, sd, gates, pmos=False, bars=None, ties=None,
     ties = ties or {}
     risers = risers or {}
     n = len(gates)
-    row = Row(x0, y0, w, n, pitch)
+    row = Row(x0, y0, w, n, pitch, l)
     box(cell, DIFF, x0, y0, row.x1, y0 + w)
     implant = PSDM if pmos else NSDM
     box(cell, implant, x0 - 0.125, y0 - 0.125, row.x1 + 0.125, y0 + w + 0.125)
@@ -205,7 +204,7 @@ def mos_row(cell, x0, y0, w, sd, gates, pmos=False, bars=None, ties=None,
             ylo = ytie["bottom"]
         elif tie == "top":
             yhi = ytie["top"]
-        box(cell, POLY, xg - GATE_L / 2, ylo, xg + GATE_L / 2, yhi)
+        box(cell, POLY, xg - l / 2, ylo, xg + l / 2, yhi)
         if tie:
             yt = ytie[tie]
             box(cell, POLY, xg - 0.165, yt - 0.165, xg + 0.165, yt + 0.165)
@@ -251,14 +250,6 @@ def tap_strip(cell, x0, y0, x1, y1, ntype=False):
     box(cell, M1, x0, y0, x1, y1)
 
 
-def tap_ring(cell, x0, y0, x1, y1, width=0.41, ntype=False):
-    """Ring whose inner edge is the box (x0, y0, x1, y1)."""
-    tap_strip(cell, x0 - width, y0 - width, x1 + width, y0, ntype)
-    tap_strip(cell, x0 - width, y1, x1 + width, y1 + width, ntype)
-    tap_strip(cell, x0 - width, y0, x0, y1, ntype)
-    tap_strip(cell, x1, y0, x1 + width, y1, ntype)
-
-
 RES_HEAD = 2.08           # contact slot 2 um and poly end
 
 
@@ -270,7 +261,7 @@ def res_high_po(cell, xc, yc, w=R_W, l=R_L):
     box(cell, PSDM, xc - w / 2 - 0.11, yc - half - 0.11, xc + w / 2 + 0.11, yc + half + 0.11)
     box(cell, NPC, xc - w / 2 - 0.095, yc - half - 0.095, xc + w / 2 + 0.095, yc + half + 0.095)
     box(cell, RPM, xc - w / 2 - 0.2, yc - half - 0.2, xc + w / 2 + 0.2, yc + half + 0.2)
-    slots = int((w - 0.19 - 0.285 * 2) // 0.71) + 1
+    slots = max(1, int((w - 0.19 - 0.285 * 2) // 0.71) + 1)
     first = xc - (slots - 1) * 0.71 / 2 - 0.095
     heads = []
     for sign in (-1, 1):
@@ -296,182 +287,151 @@ def mim(cell, x0, y0, w, l, plate=0.2):
 # ---------------------------------------------------------------------------
 # micromixer, drawn for the right-hand (Q) half with the I/Q axis at x = 0
 
-def gm_sequence():
-    """CG, mirror diode and mirror output interdigitated, dummies at the ends.
+# ---------------------------------------------------------------------------
+# micromixer, drawn for the right-hand (Q) half with the I/Q axis at x = 0
 
-    X = M3 M1 M1 M3 around a tail-A drain, Y = M2 M2 around a tail-B drain.
+def mirror_sequence():
+    """M3 and M2 interdigitated by drain strip with vss between, dummies at the ends.
+
+    Each drain strip has a finger on both sides; M3's odd finger sits at the right end.
     """
-    assert CG_FINGERS == MIRROR_FINGERS and CG_FINGERS % 2 == 0 and OUTPUT_FINGERS % 2 == 0
-    nx, ny = CG_FINGERS // 2, OUTPUT_FINGERS // 2
-    xpos = {int((k + 0.5) * (nx + ny) / nx) for k in range(nx)}
-    blocks = ["X" if i in xpos else "Y" for i in range(nx + ny)]
-    sd, gates = ["vss"], ["dummy"]
-    sd.append("vss")
-    for b in blocks:
-        if b == "Y":
-            gates += ["rf", "rf"]
-            sd += ["tb", "vss"]
-        else:
-            gates += ["rf", "vcg", "vcg", "rf"]
-            sd += ["rf", "ta", "rf", "vss"]
-    gates.append("dummy")
-    sd.append("vss")
-    assert gates.count("vcg") == CG_FINGERS
-    assert gates.count("rf") == MIRROR_FINGERS + OUTPUT_FINGERS
+    assert M3_FINGERS % 2 == 1 and M2_FINGERS % 2 == 0
+    n3, pairs = M3_FINGERS // 2, M3_FINGERS // 2 + M2_FINGERS // 2
+    rf_at = {round((k + 0.5) * pairs / n3 - 0.5) for k in range(n3)}
+    sd, gates = ["vss", "vss"], ["dummy"]
+    for k in range(pairs):
+        gates += ["mirror", "mirror"]
+        sd += ["rf" if k in rf_at else "tb", "vss"]
+    gates += ["mirror", "dummy"]
+    sd += ["rf", "rf"]
     return sd, gates
 
 
-def switch_sequence(gp_drain, gn_drain):
-    """ABBA of the two switches of one tail, dummies at the ends."""
-    assert SWITCH_FINGERS % 4 == 0, "each half of ABBA needs whole pairs of fingers"
-    half = SWITCH_FINGERS // 2
-    gates = ["dummy"] + ["gp"] * half + ["gn"] * SWITCH_FINGERS + ["gp"] * half + ["dummy"]
-    sd = ["t", "t"]
-    for i in range(1, len(gates) - 1):
-        if i % 2 == 1:
-            sd.append(gp_drain if gates[i] == "gp" else gn_drain)
-        else:
-            sd.append("t")
-    sd.append("t")
-    return sd, gates
+def cg_sequence():
+    """CG fingers between rf sources, dummies tied to rf at the ends."""
+    sd = ["rf", "rf"] + ["ta", "rf"] * (CG_FINGERS // 2) + ["rf"]
+    return sd, ["dummy"] + ["vcg"] * CG_FINGERS + ["dummy"]
+
+
+# switch rows: pair A is S1 S2 S2 S1, pair B is S3 S3 S4 S4 S4 S4 S3 S3, dummies at the ends
+PAIR_A = (["op", "op", "ta", "on", "ta", "op", "op"], ["dummy", "gp", "gn", "gn", "gp", "dummy"])
+PAIR_B = (["tb", "tb", "op", "tb", "on", "tb", "on", "tb", "op", "tb", "tb"],
+          ["dummy", "gn", "gn", "gp", "gp", "gp", "gp", "gn", "gn", "dummy"])
+
+# rows and metal 3 tracks, from the bottom up
+MIRROR_Y0 = 2.2
+TRACKS_LOW = {"tb": 6.2, "vss": 7.1, "rf": 8.0, "ta": 8.9, "tb2": 9.8}
+CG_Y0 = 10.4
+SWITCH_Y0 = 11.6
+TRACKS_HIGH = {"op": 16.8, "on": 17.7, "vcg": 18.6}
+TOP_TAP_Y = 19.4
+CC_Y0 = -29.0
+VMIR_Y = -30.5
+
+
+def riser_x(row, sd, net):
+    return [row.sd_x(j) for j, n in enumerate(sd) if n == net and not (j + 1 < len(sd) and sd[j + 1] == net)]
 
 
 def mixer_cell(lib):
     c = lib.new_cell("mixer")
-    info = {}
-    track_w = 0.5
+    ytr = dict(TRACKS_LOW, **TRACKS_HIGH)
+    rx = {}
 
-    # CG and mirror row
-    sd, gates = gm_sequence()
-    gx0, gy0 = 1.5, 2.2
-    # tails at the two ends of the stack, rf between quiet tracks
-    ytr = {"ta": 10.6, "vss": 11.5, "rf": 12.4, "vcg": 13.3, "tb": 14.2}
-    row = mos_row(c, gx0, gy0, GM_FINGER_W, sd, gates, bars={"vcg": "top", "rf": "bottom"},
-                  ties={0: "bottom", len(gates) - 1: "bottom"},
-                  risers={k: ytr[k] for k in ("vss", "rf", "ta", "tb")})
-    xright = row.x1 + 2.0
-    gm_x = {net: [row.sd_x(j) for j, n in enumerate(sd) if n == net] for net in ("ta", "tb")}
+    # mirror row: M3 and M2, l = 0.18 um
+    sd, gates = mirror_sequence()
+    mrow = mos_row(c, 1.5, MIRROR_Y0, MIRROR_FINGER_W, sd, gates, bars={"mirror": "bottom"},
+                   ties={0: "bottom", len(gates) - 1: "bottom"},
+                   risers={"vss": ytr["vss"], "rf": ytr["rf"], "tb": ytr["tb"]}, l=MIRROR_L)
+    for net in ("vss", "rf", "tb"):
+        rx.setdefault(net, []).extend(riser_x(mrow, sd, net))
+    # substrate tap below, joined to the dummy's vss strip
+    xt1 = mrow.x1 + 0.5
+    tap_strip(c, 0.6, 0, xt1, 0.41)
+    box(c, M1, mrow.sd_x(0) - 0.13, 0.2, mrow.sd_x(0) + 0.13, MIRROR_Y0 + 0.3)
 
-    # substrate taps below, tied to the vss track at the right
-    tap_strip(c, 0.6, 0, xright, 0.41)
-    via(c, row.x1 + 1.6, 0.205, "m1", "m2")
-    vwire(c, M2, row.x1 + 1.6, 0.205, ytr["vss"], 0.37)
-    via(c, row.x1 + 1.6, ytr["vss"], "m2", "m3")
+    # CG row
+    sd, gates = cg_sequence()
+    cg = mos_row(c, 1.5, CG_Y0, CG_FINGER_W, sd, gates, bars={"vcg": "top"},
+                 ties={0: "top", len(gates) - 1: "top"}, risers={"rf": ytr["rf"], "ta": ytr["ta"]})
+    for net in ("rf", "ta"):
+        rx.setdefault(net, []).extend(riser_x(cg, sd, net))
+    xa, xb, yb = cg.bars["vcg"]
+    xv = cg.x1 + 0.6
+    hwire(c, M1, xb, xv, yb, 0.29)
+    via(c, xv, yb, "m1", "m2")
+    vwire(c, M2, xv, yb, ytr["vcg"], 0.37)
+    via(c, xv, ytr["vcg"], "m2", "m3")
 
-    # rf gate bar to the rf track at the left
-    xa, xb, yb = row.bars["rf"]
-    hwire(c, M1, 0.5, xb, yb, 0.29)
-    via(c, 0.5, yb, "m1", "m2")
-    vwire(c, M2, 0.5, yb, ytr["rf"], 0.37)
-    via(c, 0.5, ytr["rf"], "m2", "m3")
+    # switch rows, tails down and drains up; each gate bar goes to metal 3 at a strip whose riser
+    # goes the other way
+    gate_vias = {"gp": [], "gn": []}
+    rows = {}
+    for name, (sd, gates), x0, tail, tap_at in (("a", PAIR_A, 6.5, "ta", {"gp": 3, "gn": 4}),
+                                                ("b", PAIR_B, 10.5, "tb2", {"gp": 4, "gn": 3})):
+        sd = ["tb2" if s == "tb" else s for s in sd]
+        row = mos_row(c, x0, SWITCH_Y0, SWITCH_FINGER_W, sd, gates, bars={"gp": "bottom", "gn": "top"},
+                      ties={0: "bottom", len(gates) - 1: "bottom"},
+                      risers={tail: ytr[tail], "op": ytr["op"], "on": ytr["on"]})
+        for net in (tail, "op", "on"):
+            rx.setdefault(net, []).extend(riser_x(row, sd, net))
+        for g, j in tap_at.items():
+            xa, xb, yb = row.bars[g]
+            xs = row.sd_x(j)
+            hwire(c, M1, min(xa, xs), max(xb, xs), yb, 0.29)
+            via(c, xs, yb, "m1", "m3")
+            gate_vias[g].append((xs, yb))
+        rows[name] = row
+    xout = {"gp": 2.6, "gn": 1.6}
+    for g, vias in gate_vias.items():
+        yb = vias[0][1]
+        hwire(c, M3, xout[g] - 0.25, max(x for x, _ in vias) + 0.25, yb, 0.5)
+        via(c, xout[g], yb, "m3", "m4")
 
-    # CG gate bar to the vcg track at the right
-    xa, xb, yb = row.bars["vcg"]
-    hwire(c, M1, xa, row.x1 + 1.0, yb, 0.29)
-    via(c, row.x1 + 1.0, yb, "m1", "m2")
-    vwire(c, M2, row.x1 + 1.0, yb, ytr["vcg"], 0.37)
-    via(c, row.x1 + 1.0, ytr["vcg"], "m2", "m3")
+    # tail B: the mirror row's track and the switches' track joined at the right
+    xj = snap(max(mrow.x1, rows["b"].x1) + 0.7)
+    via(c, xj, ytr["tb"], "m2", "m3")
+    vwire(c, M2, xj, ytr["tb"], ytr["tb2"], 0.37)
+    via(c, xj, ytr["tb2"], "m2", "m3")
+    rx["tb"].append(xj)
+    rx["tb2"].append(xj)
+    xend = xj + 0.8
 
-    # switch wells in one deep n-well, one isolated p-well per tail
-    dn_x0, dn_y0 = 3.2, 15.4
-    inset = 1.1                      # p-well edge inside the deep n-well edge
-    ring_gap = 0.2                   # p-well edge to the tail's tap ring
-    clear_side, clear_bottom, clear_top = 0.35, 1.7, 1.0
-    stripe = 1.6
-    n_sw = 2 * SWITCH_FINGERS + 2
-    row_w = PITCH - GATE_L + n_sw * PITCH
-    ring_in_w = row_w + 2 * clear_side
-    hole_w = ring_in_w + 2 * 0.41 + 2 * ring_gap
-    hole_h = SWITCH_FINGER_W + clear_bottom + clear_top + 2 * 0.41 + 2 * ring_gap
-    holes = []
-    rows = []
-    hy0 = dn_y0 + inset
-    for k, (tail, gp_drain, gn_drain) in enumerate((("ta", "op", "on"), ("tb", "on", "op"))):
-        hx0 = dn_x0 + inset + k * (hole_w + stripe)
-        holes.append((hx0, hy0, hx0 + hole_w, hy0 + hole_h))
-        rx0 = hx0 + ring_gap + 0.41 + clear_side
-        ry0 = hy0 + ring_gap + 0.41 + clear_bottom
-        rows.append((tail, gp_drain, gn_drain, rx0, ry0))
-    dn_x1 = holes[-1][2] + inset
-    dn_y1 = hy0 + hole_h + inset
-    box(c, DNWELL, dn_x0, dn_y0, dn_x1, dn_y1)
-    outer = gdstk.rectangle((dn_x0 - 0.4, dn_y0 - 0.4), (dn_x1 + 0.4, dn_y1 + 0.4))
-    cut = [gdstk.rectangle(h[:2], h[2:]) for h in holes]
-    for p in gdstk.boolean(outer, cut, "not", layer=NWELL[0], datatype=NWELL[1]):
-        c.add(p)
-    # n-well ring taps, to vdd
-    tap_ring(c, dn_x0 + 0.52, dn_y0 + 0.52, dn_x1 - 0.52, dn_y1 - 0.52, ntype=True)
-    xs = holes[0][2] + stripe / 2
-    tap_strip(c, xs - 0.205, dn_y0 + 0.52, xs + 0.205, dn_y1 - 0.52, ntype=True)
+    # Cc under the rows: top plate on rf, bottom plate on the mirror gate
+    mim(c, 1.0, CC_Y0, CC_SIDE, CC_SIDE)
+    x_rf = 5.5
+    vwire(c, M4, x_rf, CC_Y0 + CC_SIDE - 1.0, ytr["rf"] + 0.25, 0.6)
+    via(c, x_rf, ytr["rf"], "m3", "m4")
+    rx["rf"].append(x_rf)
+    xa, xb, yb = mrow.bars["mirror"]
+    via(c, xb - 0.5, yb, "m1", "m3")
+    vwire(c, M3, xb - 0.5, yb, CC_Y0 + CC_SIDE, 0.5)
 
-    # switch tails meet their own tracks, joined to the CG and mirror tracks at the ends
-    ysw = {"tb": 15.2, "ta": 16.4}
-    jumper = {"ta": 1.15, "tb": dn_x1 + 0.5}
-    for net, x in jumper.items():
-        via(c, x, ytr[net], "m2", "m3")
-        vwire(c, M2, x, ytr[net], ysw[net], 0.37)
-        via(c, x, ysw[net], "m2", "m3")
+    # Rb beside Cc, from vmir below to the mirror gate
+    xr = 1.0 + CC_SIDE + 1.4
+    (hx, hy0), (_, hy1) = res_high_po(c, xr, CC_Y0 + CC_SIDE / 2, RB_W, RB_L)
+    via(c, hx, hy1, "m1", "m3")
+    hwire(c, M3, 1.0 + CC_SIDE, hx, hy1, 0.5)
+    via(c, hx, hy0, "m1", "m2")
+    vwire(c, M2, hx, VMIR_Y, hy0, 0.37)
+    hwire(c, M2, 0.0, hx + 0.185, VMIR_Y, 0.37)
 
-    ytop = {"vdd": dn_y1 + 1.0, "op": dn_y1 + 1.9, "on": dn_y1 + 2.8}
-    glines = {}
-    sw_x = {}
-    for tail, gp_drain, gn_drain, rx0, ry0 in rows:
-        sd, gates = switch_sequence(gp_drain, gn_drain)
-        sd = [tail if s == "t" else s for s in sd]
-        sw_x[tail] = [rx0 + (PITCH - GATE_L) / 2 + j * PITCH for j, n in enumerate(sd) if n == tail]
-        sw = mos_row(c, rx0, ry0, SWITCH_FINGER_W, sd, gates, bars={"gp": "bottom", "gn": "top"},
-                     ties={0: "bottom", len(gates) - 1: "bottom"},
-                     risers={tail: ysw[tail], gp_drain: ytop[gp_drain], gn_drain: ytop[gn_drain]})
-        # tail tap ring, tied to the tail risers where they cross it
-        ix0, iy0 = rx0 - clear_side, ry0 - clear_bottom
-        ix1, iy1 = sw.x1 + clear_side, sw.y1 + clear_top
-        tap_ring(c, ix0, iy0, ix1, iy1)
-        for j, net in enumerate(sd):
-            if net == tail and not (j + 1 < len(sd) and sd[j + 1] == net):
-                xc = sw.sd_x(j)
-                cuts(c, VIA1, 0.15, 0.17, xc - 0.075, iy0 - 0.28, xc + 0.075, iy0 - 0.13)
-        # gate bars up to metal 3, at strips whose risers go the other way
-        xa, xb, yb = sw.bars["gp"]
-        xv = sw.sd_x(2)
-        via(c, xv, yb, "m1", "m3")
-        glines.setdefault("gp", [yb, []]).__getitem__(1).append(xv)
-        xa, xb, yb = sw.bars["gn"]
-        xv = sw.sd_x(1 + SWITCH_FINGERS)
-        via(c, xv, yb, "m1", "m3")
-        glines.setdefault("gn", [yb, []]).__getitem__(1).append(xv)
-    # gate lines in metal 3 out to the left, then up in metal 4
-    xout = {"gp": dn_x0 - 0.6, "gn": dn_x0 - 1.6}
-    for net, (yb, xvs) in glines.items():
-        hwire(c, M3, xout[net] - 0.25, max(xvs) + 0.25, yb, 0.5)
-        via(c, xout[net], yb, "m3", "m4")
-    info["gate_x"] = xout
-    info["gate_y"] = {k: v[0] for k, v in glines.items()}
+    # substrate tap above the switches
+    tap_strip(c, 0.6, TOP_TAP_Y, xend, TOP_TAP_Y + 0.41)
 
-    # vdd to the n-well ring
-    xv = dn_x1 - 0.315
-    via(c, xv, dn_y1 - 0.315, "m1", "m2")
-    vwire(c, M2, xv, dn_y1 - 0.315, ytop["vdd"], 0.37)
-    via(c, xv, ytop["vdd"], "m2", "m3")
-
-    # tracks
-    xend = max(xright, dn_x1 + 1.0)
-    # tail tracks only as long as their risers need, to keep the tails light
-    spans = {}
-    for net in ("ta", "tb"):
-        xs = gm_x[net] + [jumper[net]]
-        spans[net] = (min(xs) - 0.25, max(xs) + 0.25)
-        xs = sw_x[net] + [jumper[net]]
-        hwire(c, M3, min(xs) - 0.25, max(xs) + 0.25, ysw[net], track_w)
+    # tracks; rf, vss and vcg reach the axis to meet the other mixer's
     for net, y in ytr.items():
-        x0, x1 = spans.get(net, (0.0 if net in ("vss", "rf") else 0.3, xend))
-        hwire(c, M3, x0, x1, y, track_w)
-    for net, y in ytop.items():
-        x0 = 0.0 if net == "vdd" else 0.3
-        hwire(c, M3, x0, xend, y, track_w)
-    info["pwell"] = (hole_w, hole_h)
-    info["tracks"] = dict(ytr, **ytop)
-    info["spans"] = spans
-    info["width"] = xend
+        if net in ("rf", "vss", "vcg"):
+            x0, x1 = 0.0, max(rx.get(net, [xend - 0.25])) + 0.25
+            if net == "vcg":
+                x1 = xend
+        elif net in ("op", "on"):
+            x0, x1 = 0.3, xend
+        else:
+            x0, x1 = min(rx[net]) - 0.25, max(rx[net]) + 0.25
+        hwire(c, M3, x0, x1, y, 0.5)
+    info = {"gate_x": xout, "gate_y": {g: v[0][1] for g, v in gate_vias.items()},
+            "tracks": ytr, "width": xend, "top_tap": TOP_TAP_Y + 0.205, "vmir_y": VMIR_Y}
     return c, info
 
 
@@ -486,88 +446,53 @@ def mirrored(cell, src, xc):
         cell.add(q)
 
 
-def leg_rows(unit):
-    """Row y offsets of the units of each leg, leg 4 at the bottom."""
-    pitch = unit + 0.84
-    rows, y = {}, 0.0
-    for leg, count in ((4, 4), (3, 2), (2, 1), (1, 1), (0, 1)):
-        rows[leg] = [y + k * pitch for k in range(count)]
-        y += count * pitch + 0.7
-    return rows, y - 0.7 - 0.84
+# units of each row of a bank, leg 4 at the bottom
+BANK_ROWS = [(4, 4)] * 4 + [(3, 4)] * 2 + [(2, 4), (1, 2), (0, 1)]
 
 
-def trim_switch(cell, x0, yd, fingers, w):
-    """Leg switch: drain strip in the middle (two fingers) or at the left.
+def unit_pitch(unit):
+    """Column and row pitch: the unit's switch beside it, a tap above the switch."""
+    return unit + 1.35, snap(max(2.2, unit + 0.84))
 
-    Returns the drain via point height, the gate line and the vss line heights.
+
+def bank_height(unit):
+    return (len(BANK_ROWS) - 1) * unit_pitch(unit)[1] + unit + 0.2
+
+
+def bank_half(cell, unit, x_line, x_edge, y0):
+    """Units with their own switches, top-plate straps, and each row's enable and vss lines.
+
+    Returns the enable line and vss line heights of each leg's rows.
     """
-    yd = snap(yd)
-    y1 = yd - 0.45
-    y0 = y1 - w
-    if fingers == 2:
-        sd, gates = ["vss", "d", "vss"], ["en", "en"]
-    else:
-        sd, gates = ["d", "vss"], ["en"]
-    row = mos_row(cell, x0, y0, w, sd, gates, bars={"en": "bottom"})
-    yv = y0 - 1.1
-    for j, net in enumerate(sd):
-        xc = row.sd_x(j)
-        cuts(cell, VIA1, 0.15, 0.17, xc - 0.075, y0 + 0.085, xc + 0.075, max(y0 + 0.235, y1 - 0.085))
-        if net == "d":
-            box(cell, M2, xc - 0.14, y0, xc + 0.14, yd)
-        else:
-            box(cell, M2, xc - 0.14, yv, xc + 0.14, y1)
-            via(cell, xc, yv, "m1", "m2")
-    return row, yd, row.bars["en"][2], yv
-
-
-def bank_half(cell, unit, switches, x_line, x_edge, y0):
-    """Units, plates, top-plate straps and leg switches of one node.
-
-    x_line: node line in metal 4. x_edge: channel edge, where the gate and vss lines stop.
-    Returns the heights of each leg's gate line and of its vss line.
-    """
-    rows, height = leg_rows(unit)
-    pitch = unit + 0.84
-    xb0 = x_line + 1.5
-    cols = [xb0 + c * pitch for c in range(4)]
-    bank_x1 = cols[-1] + unit
-    x_sw = bank_x1 + 0.2 + 1.8
+    cp, rp = unit_pitch(unit)
+    cols = [x_line + 1.5 + k * cp for k in range(4)]
+    ys0 = snap(y0 - 0.3 + unit / 2)
     lines = {}
-    for leg in (4, 3, 2, 1, 0):
-        count = 2 ** leg
-        ys = rows[leg]
-        units = []
-        for r, yr in enumerate(ys):
-            for c in range(4):
-                if len(units) < count:
-                    units.append((cols[3 - c], y0 + yr))
-        for (ux, uy) in units:
+    tops = {}
+    for r, (leg, count) in enumerate(BANK_ROWS):
+        ys = ys0 + r * rp
+        first = None
+        for ux in cols[4 - count:]:
+            uy = ys + 0.3 - unit / 2
             mim(cell, ux, uy, unit, unit)
-        ylo = min(u[1] for u in units)
-        yhi = max(u[1] for u in units) + unit
-        xlo = min(u[0] for u in units)
-        box(cell, M3, xlo - 0.2, ylo - 0.2, bank_x1 + 0.2, yhi + 0.2)
-        # switch at the band centre, drain into the plate extension
-        fingers, w = switches[leg]
-        yd = (ylo + yhi) / 2
-        row, yd, yg, yv = trim_switch(cell, x_sw, yd, fingers, w)
-        xd = row.sd_x(1 if fingers == 2 else 0)
-        xpv = bank_x1 + 1.2
-        box(cell, M3, bank_x1, yd - 0.25, xpv + 0.25, yd + 0.25)
-        via(cell, xpv, yd, "m2", "m3")
-        hwire(cell, M2, xpv, xd, yd, 0.37)
-        xa, xb, _ = row.bars["en"]
-        hwire(cell, M1, xa, x_edge, yg, 0.29)
-        tap_strip(cell, row.sd_x(0) - 0.2, yv - 0.205, x_edge, yv + 0.205)
-        lines[leg] = (yg, yv)
+            tops[ux] = uy + unit
+            x0 = ux + unit + 0.35
+            sw = mos_row(cell, x0, ys, UNIT_SWITCH_W, ["d", "vss"], ["en"], bars={"en": "bottom"})
+            first = first or sw
+            xd, xs = sw.sd_x(0), sw.sd_x(1)
+            box(cell, M3, ux + unit, ys + 0.05, xd + 0.25, ys + 0.55)
+            via(cell, xd, ys + 0.3, "m1", "m3")
+            box(cell, M1, xs - 0.13, ys + 0.3, xs + 0.13, ys + 1.0)
+        yg = ys - 0.505
+        hwire(cell, M1, first.bars["en"][0] - 0.145, x_edge, yg, 0.29)
+        tap_strip(cell, first.x0 - 0.2, ys + 0.95, x_edge, ys + 1.36)
+        lines.setdefault(leg, []).append((yg, ys + 1.155))
     # top-plate straps: one per column, joined below the bank and run to the node line
     ybot = y0 - 0.9
-    for c in cols:
-        top = max(y0 + r for leg in rows for r in rows[leg]) + unit
-        vwire(cell, M4, c + unit / 2, ybot, top - 0.2, 0.5)
+    for ux, top in tops.items():
+        vwire(cell, M4, ux + unit / 2, ybot, top - 0.2, 0.5)
     hwire(cell, M4, x_line, cols[-1] + unit / 2 + 0.25, ybot, 0.6)
-    return lines, bank_x1, x_sw, y0 + height
+    return lines
 
 
 DECODE_PITCH = 0.9
@@ -659,25 +584,25 @@ def decode_row(cell, x0, x1, y0):
 
 
 X_LINE = 5.0              # p-node line; the n-node line is its mirror
-Y_CROSS_N, Y_CROSS_P = 32.0, 33.0
-Y_RES = 35.0
+Y_CROSS_N, Y_CROSS_P = 22.0, 23.0
+Y_RES = 25.0
 CHANNEL = 2.4             # half width of the enable channel
 COLUMN = {4: -1.8, 3: -1.2, 2: -0.6, 1: 0.6, 0: 1.2}
 LINES = ["s", "sn", "b4", "b3", "b2", "b1", "b0"]
 
 
 def side_geometry(unit):
-    bank_x1 = X_LINE + 1.5 + 3 * (unit + 0.84) + unit
-    x_edge = bank_x1 + 2.0 + (PITCH - GATE_L + 2 * PITCH) + 0.6
-    x_edge = snap(x_edge)
-    return bank_x1, x_edge, x_edge + CHANNEL
+    cp, _ = unit_pitch(unit)
+    bank_x1 = X_LINE + 1.5 + 3 * cp + unit + 0.35 + PITCH + (PITCH - GATE_L)
+    x_edge = snap(bank_x1 + 0.6)
+    return x_edge, x_edge + CHANNEL
 
 
-def side_cell(lib, name, unit, switches, q_side, mixer_info, y_dec):
+def side_cell(lib, name, unit, q_side, mixer_info, y_dec):
     """One half of the network and trim, with the I/Q axis at x = 0."""
     c = lib.new_cell(name)
     half = gdstk.Cell("half")
-    bank_x1, x_edge, xc = side_geometry(unit)
+    x_edge, xc = side_geometry(unit)
     x_n = 2 * xc - X_LINE
 
     # gate returns
@@ -688,25 +613,23 @@ def side_cell(lib, name, unit, switches, q_side, mixer_info, y_dec):
     hwire(half, M4, X_LINE, hx, hy0, 1.0)
     hwire(half, M1, hx, xc, hy1, 1.0)
 
-    # CR capacitor (Q) or off-state balance (I), drawn on each side after the mirror
+    # CR capacitor on the Q side, top plate on the gate node
     y_cap = Y_RES + R_L + 2 * RES_HEAD + 2.0
-    side = CR_SIDE if q_side else BALANCE_SIDE
     cx = X_LINE + 1.5
-    hwire(half, M4, X_LINE, cx + side / 2, y_cap + side / 2, 0.8)
-    y_bal = y_cap + side / 2
-    if not q_side:
-        box(half, M3, cx + side, y_bal - 0.25, xc, y_bal + 0.25)
+    if q_side:
+        hwire(half, M4, X_LINE, cx + CR_SIDE / 2, y_cap + CR_SIDE / 2, 0.8)
 
     # bank and switches
     y_bank = y_cap + CR_SIDE + 2.2
-    lines, _, _, bank_top = bank_half(half, unit, switches, X_LINE, x_edge, y_bank)
+    lines = bank_half(half, unit, X_LINE, x_edge, y_bank)
     vwire(half, M4, X_LINE, Y_CROSS_P, y_bank - 0.9, 0.8)
 
     for p in half.polygons:
         c.add(p.copy())
     mirrored(c, half, xc)
-    for x in (cx, 2 * xc - cx - side):
-        mim(c, x, y_cap, side, side)
+    if q_side:
+        for x in (cx, 2 * xc - cx - CR_SIDE):
+            mim(c, x, y_cap, CR_SIDE, CR_SIDE)
 
     # mixer gate lines to the node lines
     gx, gy = mixer_info["gate_x"], mixer_info["gate_y"]
@@ -725,15 +648,13 @@ def side_cell(lib, name, unit, switches, q_side, mixer_info, y_dec):
     # vg to the axis
     hwire(c, M1, 0.0, hx, hy1, 1.0)
 
-    # channel: leg lines across, vss spine, enable columns
-    y_low = y_bal if not q_side else min(v for _, v in lines.values())
-    for leg, (yg, yv) in lines.items():
+    # channel: each row's enable and vss lines across, vss spine, enable columns
+    rows = [r for leg in lines for r in lines[leg]]
+    for yg, yv in rows:
         hwire(c, M1, xc - CHANNEL, xc + CHANNEL, yg, 0.29)
-        tap_strip(c, xc - CHANNEL, yv - 0.205, xc + CHANNEL, yv + 0.205)
+        hwire(c, M1, xc - CHANNEL, xc + CHANNEL, yv, 0.41)
         via(c, xc, yv, "m1", "m4")
-    if not q_side:
-        via(c, xc, y_bal, "m3", "m4")
-    vwire(c, M4, xc, y_low, y_dec + 0.205, 0.6)
+    vwire(c, M4, xc, min(yv for _, yv in rows), y_dec + 0.205, 0.6)
     via(c, xc, y_dec + 0.205, "m1", "m4")
 
     # decode: one AND per leg, the sign inverter on the Q side
@@ -748,8 +669,10 @@ def side_cell(lib, name, unit, switches, q_side, mixer_info, y_dec):
         via(c, xo, level, "m1", "m2")
         hwire(c, M1, xo, xcol, level, 0.32)
         via(c, xcol, level, "m1", "m2")
-        vwire(c, M2, xcol, lines[leg][0], level, 0.28)
-        via(c, xcol, lines[leg][0], "m1", "m2")
+        ygs = [yg for yg, _ in lines[leg]]
+        vwire(c, M2, xcol, min(ygs), level, 0.28)
+        for yg in ygs:
+            via(c, xcol, yg, "m1", "m2")
     if q_side:
         inverter_gate(c, xc - 18.0, y_dec, "s", "sn", lines_y)
     for n, y in lines_y.items():
@@ -757,8 +680,7 @@ def side_cell(lib, name, unit, switches, q_side, mixer_info, y_dec):
             continue
         x0 = 0.0 if n != "sn" else xc - 18.5
         hwire(c, M3, x0, x_end, y, 0.5)
-    info = {"xc": xc, "x_n": x_n, "lines_y": lines_y, "vg": (hx, hy1), "y_cap": y_cap,
-            "bank_top": bank_top, "x_end": x_end}
+    info = {"xc": xc, "x_n": x_n, "lines_y": lines_y, "vg": (hx, hy1), "y_cap": y_cap, "x_end": x_end}
     return c, info
 
 
@@ -776,57 +698,55 @@ def port(top, text, layer, x, y):
     label(top, text, layer, x, y)
 
 
+def y_decode():
+    y_cap = Y_RES + R_L + 2 * RES_HEAD + 2.0
+    y_bank = y_cap + CR_SIDE + 2.2
+    return snap(y_bank + bank_height(UNIT_Q) + 4.2)
+
+
 def build():
     lib = gdstk.Library("onaquad_core")
     mixer, mi = mixer_cell(lib)
-    w, h = mi["pwell"]
-    print("p-well of each tail: %.2f x %.2f um, area %.2f um^2, perimeter %.2f um"
-          % (w, h, w * h, 2 * (w + h)))
-    y_cap = Y_RES + R_L + 2 * RES_HEAD + 2.0
-    y_bank = y_cap + CR_SIDE + 2.2
-    y_dec = y_bank + leg_rows(UNIT_Q)[1] + 4.2
-    side_q, qi = side_cell(lib, "half_q", UNIT_Q, SWITCHES_Q, True, mi, y_dec)
-    side_i, ii = side_cell(lib, "half_i", UNIT_I, SWITCHES_I, False, mi, y_dec)
+    y_dec = y_decode()
+    side_q, qi = side_cell(lib, "half_q", UNIT_Q, True, mi, y_dec)
+    side_i, ii = side_cell(lib, "half_i", UNIT_I, False, mi, y_dec)
     top = lib.new_cell("core")
     top.add(gdstk.Reference(mixer), mirror_ref(mixer))
     top.add(gdstk.Reference(side_q), mirror_ref(side_i))
 
-    # supplies along the axis
+    # vss spine along the axis
     t = mi["tracks"]
     via(top, 0, t["vss"], "m3", "m4")
+    via(top, 0, mi["top_tap"], "m1", "m4")
     vwire(top, M4, 0, t["vss"], y_dec + 0.205, 0.6)
     hwire(top, M4, -1.0, 1.0, y_dec + 0.205, 0.6)
     for x in (-1.0, 1.0):
         via(top, x, y_dec + 0.205, "m1", "m4")
-    via(top, 0, t["vdd"], "m2", "m3")
-    vwire(top, M2, 0, t["vdd"], y_dec + VDD_RAIL[0] + 0.205, 0.28)
-    via(top, 0, y_dec + VDD_RAIL[0] + 0.205, "m1", "m2")
 
-    # decode rails across the axis, without cuts near the joints
-    for (ya, yb), implant in ((VSS_RAIL, PSDM), (VDD_RAIL, NSDM)):
+    # taps and decode rails across the axis, without cuts near the joints
+    bridges = [(0.0, 0.41, PSDM, None), (mi["top_tap"] - 0.205, mi["top_tap"] + 0.205, PSDM, None)]
+    bridges += [(y_dec + VSS_RAIL[0], y_dec + VSS_RAIL[1], PSDM, None),
+                (y_dec + VDD_RAIL[0], y_dec + VDD_RAIL[1], NSDM, None)]
+    for ya, yb, implant, _ in bridges:
         for layer in (TAP, LI, M1):
-            box(top, layer, -0.6, y_dec + ya, 0.6, y_dec + yb)
-        box(top, implant, -0.725, y_dec + ya - 0.125, 0.725, y_dec + yb + 0.125)
+            box(top, layer, -0.6, ya, 0.6, yb)
+        box(top, implant, -0.725, ya - 0.125, 0.725, yb + 0.125)
     box(top, NWELL, -0.9, y_dec + NWELL_Y[0], 0.9, y_dec + NWELL_Y[1])
-    for layer in (TAP, LI, M1):
-        box(top, layer, -0.6, 0, 0.6, 0.41)
-    box(top, PSDM, -0.725, -0.125, 0.725, 0.535)
 
     # ports
     xe = mi["width"] - 0.5
     for sign, tag in ((1, "q"), (-1, "i")):
         port(top, "out%sp" % tag, "m3", sign * xe, t["op"])
         port(top, "out%sn" % tag, "m3", sign * xe, t["on"])
-        port(top, "vcg%s" % tag, "m3", sign * xe, t["vcg"])
-        port(top, "tail%s_a" % tag, "m3", sign * (mi["spans"]["ta"][1] - 0.25), t["ta"])
-        port(top, "tail%s_b" % tag, "m3", sign * (mi["spans"]["tb"][1] - 0.25), t["tb"])
+    port(top, "vcg", "m3", 0.5, t["vcg"])
+    port(top, "vmir", "m2", 0.5, mi["vmir_y"])
     port(top, "ip", "m4", -X_LINE, Y_CROSS_P + 1.0)
     port(top, "in", "m4", -ii["x_n"], Y_CROSS_P + 1.0)
-    port(top, "lop", "m3", X_LINE + 1.4, y_cap + CR_SIDE / 2)
-    port(top, "lon", "m3", 2 * qi["xc"] - X_LINE - 1.4, y_cap + CR_SIDE / 2)
+    port(top, "lop", "m3", X_LINE + 1.4, qi["y_cap"] + CR_SIDE / 2)
+    port(top, "lon", "m3", 2 * qi["xc"] - X_LINE - 1.4, qi["y_cap"] + CR_SIDE / 2)
     port(top, "rf", "m3", 0, t["rf"])
     port(top, "vss", "m3", 0.5, t["vss"])
-    port(top, "vdd", "m3", 0.5, t["vdd"])
+    port(top, "vdd", "m1", 0.0, y_dec + (VDD_RAIL[0] + VDD_RAIL[1]) / 2)
     port(top, "vg", "m1", 0.5, qi["vg"][1])
     ly = qi["lines_y"]
     port(top, "ps", "m3", 0.5, ly["s"])
