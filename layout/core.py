@@ -260,7 +260,8 @@ def res_high_po(cell, xc, yc, w=R_W, l=R_L):
     box(cell, POLYRES, xc - w / 2, yc - l / 2, xc + w / 2, yc + l / 2)
     box(cell, PSDM, xc - w / 2 - 0.11, yc - half - 0.11, xc + w / 2 + 0.11, yc + half + 0.11)
     box(cell, NPC, xc - w / 2 - 0.095, yc - half - 0.095, xc + w / 2 + 0.095, yc + half + 0.095)
-    box(cell, RPM, xc - w / 2 - 0.2, yc - half - 0.2, xc + w / 2 + 0.2, yc + half + 0.2)
+    rw = max(w / 2 + 0.2, 0.635)        # rpm at least 1.27 um wide
+    box(cell, RPM, xc - rw, yc - half - 0.2, xc + rw, yc + half + 0.2)
     slots = max(1, int((w - 0.19 - 0.285 * 2) // 0.71) + 1)
     first = xc - (slots - 1) * 0.71 / 2 - 0.095
     heads = []
@@ -276,7 +277,7 @@ def res_high_po(cell, xc, yc, w=R_W, l=R_L):
     return heads
 
 
-def mim(cell, x0, y0, w, l, plate=0.2):
+def mim(cell, x0, y0, w, l, plate=0.14):
     """cap_mim_m3_1: top plate in metal 4, bottom plate the metal 3 around it."""
     box(cell, CAPM, x0, y0, x0 + w, y0 + l)
     box(cell, M3, x0 - plate, y0 - plate, x0 + w + plate, y0 + l + plate)
@@ -352,7 +353,8 @@ def mixer_cell(lib):
 
     # CG row
     sd, gates = cg_sequence()
-    cg = mos_row(c, 1.5, CG_Y0, CG_FINGER_W, sd, gates, bars={"vcg": "top"},
+    # strips over the mirror row's, so that risers of one net line up
+    cg = mos_row(c, 1.5 + (GATE_L - MIRROR_L) / 2, CG_Y0, CG_FINGER_W, sd, gates, bars={"vcg": "top"},
                  ties={0: "top", len(gates) - 1: "top"}, risers={"rf": ytr["rf"], "ta": ytr["ta"]})
     for net in ("rf", "ta"):
         rx.setdefault(net, []).extend(riser_x(cg, sd, net))
@@ -419,6 +421,13 @@ def mixer_cell(lib):
     # substrate tap above the switches
     tap_strip(c, 0.6, TOP_TAP_Y, xend, TOP_TAP_Y + 0.41)
 
+    # risers of two rows that land on one track at neighbouring strips share their via pads
+    for net, xs in rx.items():
+        xs = sorted(set(xs))
+        for xl, xh in zip(xs, xs[1:]):
+            if xh - xl < 0.6:
+                box(c, M2, xl, ytr[net] - 0.185, xh, ytr[net] + 0.185)
+
     # tracks; rf, vss and vcg reach the axis to meet the other mixer's
     for net, y in ytr.items():
         if net in ("rf", "vss", "vcg"):
@@ -451,8 +460,11 @@ BANK_ROWS = [(4, 4)] * 4 + [(3, 4)] * 2 + [(2, 4), (1, 2), (0, 1)]
 
 
 def unit_pitch(unit):
-    """Column and row pitch: the unit's switch beside it, a tap above the switch."""
-    return unit + 1.35, snap(max(2.2, unit + 0.84))
+    """Column and row pitch: the unit's switch beside it, a tap above the switch.
+
+    Bottom plates of different units stand 1.2 um apart, and 1.34 um from another unit's MIM.
+    """
+    return unit + 1.9, snap(max(2.2, unit + 1.48))
 
 
 def bank_height(unit):
@@ -476,7 +488,7 @@ def bank_half(cell, unit, x_line, x_edge, y0):
             uy = ys + 0.3 - unit / 2
             mim(cell, ux, uy, unit, unit)
             tops[ux] = uy + unit
-            x0 = ux + unit + 0.35
+            x0 = ux + unit + 0.135      # drain via 0.2 um clear of the MIM
             sw = mos_row(cell, x0, ys, UNIT_SWITCH_W, ["d", "vss"], ["en"], bars={"en": "bottom"})
             first = first or sw
             xd, xs = sw.sd_x(0), sw.sd_x(1)
@@ -593,7 +605,7 @@ LINES = ["s", "sn", "b4", "b3", "b2", "b1", "b0"]
 
 def side_geometry(unit):
     cp, _ = unit_pitch(unit)
-    bank_x1 = X_LINE + 1.5 + 3 * cp + unit + 0.35 + PITCH + (PITCH - GATE_L)
+    bank_x1 = X_LINE + 1.5 + 3 * cp + unit + 0.135 + PITCH + (PITCH - GATE_L)
     x_edge = snap(bank_x1 + 0.6)
     return x_edge, x_edge + CHANNEL
 
