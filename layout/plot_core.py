@@ -9,7 +9,6 @@ from matplotlib.collections import PolyCollection
 
 # layer, colour, opacity, drawn from the bottom up
 LAYERS = [
-    ((64, 18), "#c8c8ff", 0.5),   # deep n-well
     ((64, 20), "#9fd39f", 0.35),  # n-well
     ((65, 20), "#2e8b57", 0.8),   # diffusion
     ((65, 44), "#6b8e23", 0.8),   # tap
