@@ -41,7 +41,8 @@ mismatch-groups:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the models configuration simulates the extracted core, so its GDS comes first
+signoff: layout
 	signoff run $(CONFIG)
 
 test: pytest signoff
