@@ -1,4 +1,8 @@
 * Drawn core: both micromixers, the LR-CR network and the phase trim
+.include mixer.spice
+.include lrcr.spice
+.include phase_trim.spice
+
 .subckt core rf lop lon ip in outip outin outqp outqn vcg vmir vg ps p4 p3 p2 p1 p0 vdd vss
 
 * mixers
