@@ -143,18 +143,17 @@ class Row:
         return self.y0 + self.w
 
 
-def mos_row(cell, x0, y0, w, sd, gates, pmos=False, bars=None, ties=None,
+def mos_row(cell, x0, y0, w, sd, gates, pmos=False, bars=None, dummies=False,
             risers=None, pitch=PITCH, l=GATE_L):
     """Fingers with shared diffusion.
 
     sd: net of each diffusion strip (None leaves it without contacts).
     gates: net of each finger.
     bars: net -> "top" or "bottom", a poly bar strapped in metal 1 over the fingers of that net.
-    ties: finger index -> "top" or "bottom", a dummy whose gate goes by li to the outer strip.
+    dummies: a poly line beyond each end of the diffusion.
     risers: net -> y, metal 2 from each strip of that net to y.
     """
     bars = bars or {}
-    ties = ties or {}
     risers = risers or {}
     n = len(gates)
     row = Row(x0, y0, w, n, pitch, l)
@@ -171,9 +170,6 @@ def mos_row(cell, x0, y0, w, sd, gates, pmos=False, bars=None, ties=None,
         box(cell, LI, xc - 0.085, y0, xc + 0.085, y0 + w)
         cuts(cell, MCON, 0.17, 0.19, xc - 0.085, y0 + 0.08, xc + 0.085, y0 + w - 0.08)
         box(cell, M1, xc - 0.13, y0, xc + 0.13, y0 + w)
-        if j > 0 and sd[j - 1] == net:
-            # strips on both sides of a dummy: one riser, metal 1 joined
-            box(cell, M1, row.sd_x(j - 1), y0, xc, y0 + 0.29)
         if net in risers and not (j + 1 < len(sd) and sd[j + 1] == net):
             # Vias only at the strip's end where the riser leaves: metal 2 along the whole
             # strip would add to the drain's coupling to its neighbours.
@@ -190,7 +186,6 @@ def mos_row(cell, x0, y0, w, sd, gates, pmos=False, bars=None, ties=None,
 
     # gates
     ybar = {"top": y0 + w + 0.505, "bottom": y0 - 0.505}
-    ytie = {"top": y0 + w + 1.2, "bottom": y0 - 1.2}
     for i, g in enumerate(gates):
         xg = row.gate_x(i)
         ylo, yhi = y0 - 0.13, y0 + w + 0.13
@@ -199,24 +194,12 @@ def mos_row(cell, x0, y0, w, sd, gates, pmos=False, bars=None, ties=None,
             ylo = ybar["bottom"]
         elif side == "top":
             yhi = ybar["top"]
-        tie = ties.get(i)
-        if tie == "bottom":
-            ylo = ytie["bottom"]
-        elif tie == "top":
-            yhi = ytie["top"]
         box(cell, POLY, xg - l / 2, ylo, xg + l / 2, yhi)
-        if tie:
-            yt = ytie[tie]
-            box(cell, POLY, xg - 0.165, yt - 0.165, xg + 0.165, yt + 0.165)
-            box(cell, LICON, xg - 0.085, yt - 0.085, xg + 0.085, yt + 0.085)
-            box(cell, NPC, xg - 0.185, yt - 0.185, xg + 0.185, yt + 0.185)
-            outer = 0 if i == 0 else n
-            xs = row.sd_x(outer)
-            box(cell, LI, min(xs, xg) - 0.085, yt - 0.165, max(xs, xg) + 0.085, yt + 0.165)
-            if tie == "bottom":
-                box(cell, LI, xs - 0.085, yt - 0.085, xs + 0.085, y0 + 0.2)
-            else:
-                box(cell, LI, xs - 0.085, y0 + w - 0.2, xs + 0.085, yt + 0.085)
+    if dummies:
+        # Poly-only dummies: a dummy transistor shorted to a signal net would take that net's
+        # whole diffusion area once more in Magic's extraction.
+        for xd in (x0 - 0.1 - l / 2, row.x1 + 0.1 + l / 2):
+            box(cell, POLY, xd - l / 2, y0 - 0.13, xd + l / 2, y0 + w + 0.13)
     bar_ends = {}
     for net, side in bars.items():
         idx = [i for i, g in enumerate(gates) if g == net]
@@ -292,32 +275,30 @@ def mim(cell, x0, y0, w, l, plate=0.14):
 # micromixer, drawn for the right-hand (Q) half with the I/Q axis at x = 0
 
 def mirror_sequence():
-    """M3 and M2 interdigitated by drain strip with vss between, dummies at the ends.
+    """M3 and M2 interdigitated by drain strip with vss between.
 
     Each drain strip has a finger on both sides; M3's odd finger sits at the right end.
     """
     assert M3_FINGERS % 2 == 1 and M2_FINGERS % 2 == 0
     n3, pairs = M3_FINGERS // 2, M3_FINGERS // 2 + M2_FINGERS // 2
     rf_at = {round((k + 0.5) * pairs / n3 - 0.5) for k in range(n3)}
-    sd, gates = ["vss", "vss"], ["dummy"]
+    sd, gates = ["vss"], []
     for k in range(pairs):
         gates += ["mirror", "mirror"]
         sd += ["rf" if k in rf_at else "tb", "vss"]
-    gates += ["mirror", "dummy"]
-    sd += ["rf", "rf"]
+    gates += ["mirror"]
+    sd += ["rf"]
     return sd, gates
 
 
 def cg_sequence():
-    """CG fingers between rf sources, dummies tied to rf at the ends."""
-    sd = ["rf", "rf"] + ["ta", "rf"] * (CG_FINGERS // 2) + ["rf"]
-    return sd, ["dummy"] + ["vcg"] * CG_FINGERS + ["dummy"]
+    """CG fingers between rf sources."""
+    return ["rf"] + ["ta", "rf"] * (CG_FINGERS // 2), ["vcg"] * CG_FINGERS
 
 
-# switch rows: pair A is S1 S2 S2 S1, pair B is S3 S3 S4 S4 S4 S4 S3 S3, dummies at the ends
-PAIR_A = (["op", "op", "ta", "on", "ta", "op", "op"], ["dummy", "gp", "gn", "gn", "gp", "dummy"])
-PAIR_B = (["tb", "tb", "op", "tb", "on", "tb", "on", "tb", "op", "tb", "tb"],
-          ["dummy", "gn", "gn", "gp", "gp", "gp", "gp", "gn", "gn", "dummy"])
+# switch rows: pair A is S1 S2 S2 S1, pair B is S3 S3 S4 S4 S4 S4 S3 S3
+PAIR_A = (["op", "ta", "on", "ta", "op"], ["gp", "gn", "gn", "gp"])
+PAIR_B = (["tb", "op", "tb", "on", "tb", "on", "tb", "op", "tb"], ["gn", "gn", "gp", "gp", "gp", "gp", "gn", "gn"])
 
 # rows and metal 3 tracks, from the bottom up
 MIRROR_Y0 = 2.2
@@ -342,20 +323,20 @@ def mixer_cell(lib):
     # mirror row: M3 and M2, l = 0.18 um
     sd, gates = mirror_sequence()
     mrow = mos_row(c, 1.5, MIRROR_Y0, MIRROR_FINGER_W, sd, gates, bars={"mirror": "bottom"},
-                   ties={0: "bottom", len(gates) - 1: "bottom"},
-                   risers={"vss": ytr["vss"], "rf": ytr["rf"], "tb": ytr["tb"]}, l=MIRROR_L)
+                   dummies=True, risers={"vss": ytr["vss"], "rf": ytr["rf"], "tb": ytr["tb"]}, l=MIRROR_L)
     for net in ("vss", "rf", "tb"):
         rx.setdefault(net, []).extend(riser_x(mrow, sd, net))
-    # substrate tap below, joined to the dummy's vss strip
-    xt1 = mrow.x1 + 0.5
-    tap_strip(c, 0.6, 0, xt1, 0.41)
-    box(c, M1, mrow.sd_x(0) - 0.13, 0.2, mrow.sd_x(0) + 0.13, MIRROR_Y0 + 0.3)
+    # substrate tap below, up to the vss track left of the row
+    tap_strip(c, 0.6, 0, mrow.x1 + 0.5, 0.41)
+    via(c, 0.9, 0.205, "m1", "m2")
+    vwire(c, M2, 0.9, 0.205, ytr["vss"], 0.37)
+    via(c, 0.9, ytr["vss"], "m2", "m3")
 
     # CG row
     sd, gates = cg_sequence()
     # strips over the mirror row's, so that risers of one net line up
     cg = mos_row(c, 1.5 + (GATE_L - MIRROR_L) / 2, CG_Y0, CG_FINGER_W, sd, gates, bars={"vcg": "top"},
-                 ties={0: "top", len(gates) - 1: "top"}, risers={"rf": ytr["rf"], "ta": ytr["ta"]})
+                 dummies=True, risers={"rf": ytr["rf"], "ta": ytr["ta"]})
     for net in ("rf", "ta"):
         rx.setdefault(net, []).extend(riser_x(cg, sd, net))
     xa, xb, yb = cg.bars["vcg"]
@@ -369,11 +350,11 @@ def mixer_cell(lib):
     # goes the other way
     gate_vias = {"gp": [], "gn": []}
     rows = {}
-    for name, (sd, gates), x0, tail, tap_at in (("a", PAIR_A, 6.5, "ta", {"gp": 3, "gn": 4}),
-                                                ("b", PAIR_B, 10.5, "tb2", {"gp": 4, "gn": 3})):
+    for name, (sd, gates), x0, tail, tap_at in (("a", PAIR_A, 6.5, "ta", {"gp": 2, "gn": 3}),
+                                                ("b", PAIR_B, 10.5, "tb2", {"gp": 3, "gn": 2})):
         sd = ["tb2" if s == "tb" else s for s in sd]
         row = mos_row(c, x0, SWITCH_Y0, SWITCH_FINGER_W, sd, gates, bars={"gp": "bottom", "gn": "top"},
-                      ties={0: "bottom", len(gates) - 1: "bottom"},
+                      dummies=True,
                       risers={tail: ytr[tail], "op": ytr["op"], "on": ytr["on"]})
         for net in (tail, "op", "on"):
             rx.setdefault(net, []).extend(riser_x(row, sd, net))
