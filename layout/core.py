@@ -260,12 +260,20 @@ def res_high_po(cell, xc, yc, w=R_W, l=R_L):
     return heads
 
 
-def mim(cell, x0, y0, w, l, plate=0.14):
-    """cap_mim_m3_1: top plate in metal 4, bottom plate the metal 3 around it."""
+def mim(cell, x0, y0, w, l, plate=0.14, stripe=None):
+    """cap_mim_m3_1: top plate in metal 4, bottom plate the metal 3 around it.
+
+    stripe: width of a metal 4 stripe down the middle in place of metal 4 over the whole plate.
+    Magic counts metal 4 over the bottom plate as capacitance besides the MIM's own, although the
+    top plate lies between them.
+    """
     box(cell, CAPM, x0, y0, x0 + w, y0 + l)
     box(cell, M3, x0 - plate, y0 - plate, x0 + w + plate, y0 + l + plate)
-    cuts(cell, VIA3, 0.2, 0.2, x0 + 0.3, y0 + 0.3, x0 + w - 0.3, y0 + l - 0.3)
-    box(cell, M4, x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
+    xa, xb = x0 + 0.195, x0 + w - 0.195
+    if stripe:
+        xa, xb = x0 + (w - stripe) / 2, x0 + (w + stripe) / 2
+    cuts(cell, VIA3, 0.2, 0.2, max(xa + 0.1, x0 + 0.3), y0 + 0.3, min(xb - 0.1, x0 + w - 0.3), y0 + l - 0.3)
+    box(cell, M4, xa, y0 + 0.195, xb, y0 + l - 0.195)
 
 
 # ---------------------------------------------------------------------------
@@ -467,7 +475,7 @@ def bank_half(cell, unit, x_line, x_edge, y0):
         first = None
         for ux in cols[4 - count:]:
             uy = ys + 0.3 - unit / 2
-            mim(cell, ux, uy, unit, unit)
+            mim(cell, ux, uy, unit, unit, stripe=0.5)
             tops[ux] = uy + unit
             x0 = ux + unit + 0.135      # drain via 0.2 um clear of the MIM
             sw = mos_row(cell, x0, ys, UNIT_SWITCH_W, ["d", "vss"], ["en"], bars={"en": "bottom"})
@@ -622,7 +630,7 @@ def side_cell(lib, name, unit, q_side, mixer_info, y_dec):
     mirrored(c, half, xc)
     if q_side:
         for x in (cx, 2 * xc - cx - CR_SIDE):
-            mim(c, x, y_cap, CR_SIDE, CR_SIDE)
+            mim(c, x, y_cap, CR_SIDE, CR_SIDE, stripe=2.0)
 
     # mixer gate lines to the node lines
     gx, gy = mixer_info["gate_x"], mixer_info["gate_y"]
