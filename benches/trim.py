@@ -26,6 +26,13 @@ def pins(code):
     return " ".join("vdd" if bit else "0" for bit in trim.code_pins(code))
 
 
+def top_level():
+    """The top level without its core, which signoff's netlist carries (extracted or schematic)."""
+    text = (ROOT / "cells" / "onaquad.spice").read_text()
+    text = re.sub(r"^\.include core\.spice$", "", text, flags=re.MULTILINE)
+    return text.replace(".include inductor.spice", f".include {ROOT}/cells/inductor.spice")
+
+
 def transient_deck(phase_code, gain_code):
     """The downconvert deck at the trim bench's RF, length and codes."""
     deck = (ROOT / "benches" / "downconvert.sp").read_text()
@@ -36,8 +43,7 @@ def transient_deck(phase_code, gain_code):
         (r"^tran 10p 130n 0 10p$", f"tran 10p {STOP * 1e9:.0f}n 0 10p"),
         (r"^xdut .*onaquad$", f"xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n {pins(gain_code)} {pins(phase_code)} onaquad"),
         (r"^\.include \$ROOT/cells/onaquad\.spice$",
-         f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-         f".include {ROOT}/cells/onaquad.spice"),
+         f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n" + top_level()),
     ]
     for pattern, text in edits:
         deck, count = re.subn(pattern, lambda _: text, deck, flags=re.MULTILINE)

@@ -303,116 +303,87 @@ Drawn core
 ----------
 
 The core is drawn by ``layout/core.py`` (``make layout``) and checked by ``signoff run signoff/core.toml
---only drc,lvs,pex``. Figures below come from that GDS. Extracted figures are from ``signoff extract
-signoff/core.toml core``, and tail capacitances from ``python3 scripts/core_tail_caps.py 7.05 8.92`` at tt,
-which holds every MOS off and the tails at 0.9 V.
+--only lock,drc,lvs,pex,faults``. Every whole-circuit bench now simulates Magic's capacitance-only extraction
+of it, in ``signoff/onaquad.toml`` and in ``signoff/core.toml``. Each mixer has three rows. The mirror row
+interleaves M3 and M2 by drain strip (l = 0.18 um, 3 um fingers), with M3's odd finger at its right end. The
+CG row above it holds M1's four 6 um fingers, and beside it stand the two switch rows, S1 S2 S2 S1 for tail A
+and S3 S3 S4 S4 S4 S4 S3 S3 for tail B. The switches sit on the substrate with their bodies at vss, so the
+core has no p-well and no deep n-well any more. The tails reach metal 3 tracks between the rows, Cc lies under
+the rows with its top plate on rf, and Rb runs beside it. Each trim unit has its MIM with its own 0.6 um
+switch beside it and a tap strip above, and each leg is one to four rows of four units. The I half mirrors the
+Q half about the I/Q axis.
 
-Tail risers crossing
-   The CG and mirror row takes its tails up in metal 2 to metal 3 tracks, and the switch wells brought
-   theirs down to the same tracks, so the two sets of risers overlapped between the tracks. The switch
-   tails now have their own tracks above, joined to the row's tracks by one riser at each end.
+Node capacitances come from ``python3 scripts/core_node_caps.py`` at tt, which holds every MOS off (gates
+and tails at 0.9 V, trim codes zero) and reads each node's capacitance to everything else at 10 MHz, once on
+the schematic and once on ``build/extracted/core.spice`` from ``signoff extract signoff/core.toml core``.
 
-Risers on both sides of a dummy
-   A dummy has its tail on both sides, and both strips carried a riser to the same track, 0.48 um apart,
-   which broke metal 2 spacing. One riser now serves both strips, which are joined in metal 1.
+=========  ==============  ==============
+Node       Schematic (fF)  Extracted (fF)
+=========  ==============  ==============
+tail A     20.0            30.7
+tail B     49.5            79.8
+ip         33.7            65.9
+in         33.7            67.9
+qp         312.3           352.5
+qn         312.3           354.4
+=========  ==============  ==============
 
-Gate bar tapped off the bar
-   The via of each well's gn bar sat at the first tail strip, left of the bar, so the bar floated and LVS
-   found two switch gates on an unnamed net. The via now sits on a tail strip inside the bar's span, where
-   no riser passes the bar.
+The schematic has lost its wire-load MIMs, so every figure the extraction adds is wiring. On each gate node
+about 11 fF goes to vss along the gate lines, 3.3 fF to the other node of its pair where the lines cross,
+about 9 fF to the trim units' own bottom plates under the metal 4 straps, and 1.6 fF to the tails. The Q nodes
+carry 5 fF more to lop under the CR capacitor's metal 4 stripe. Tail B gains its track, the jumper to the
+switches' track and the coupling of the mirror row's risers to vss.
 
-Mirror line off the grid
-   Halves mirrored about a line at a 2.5 nm position put their copies off the 5 nm grid, and Magic read
-   slivers of contact and poly. Mirror lines and band centres are now snapped to the grid.
+The downconvert transient at codes zero reads as follows, from ``signoff sim signoff/onaquad.toml downconvert
+--corner CORNER --samples 0``, with ``--schematic`` for the schematic column. The tool names the core among
+the schematics only in the schematic runs. The phase is the IF phase error, the gate figures are the gate
+quadrature and the I/Q gate swing ratio.
 
-Cut arrays rounded apart
-   Each cut was snapped on its own, so two via3 cuts of a unit could land 0.195 um apart, and the kit's
-   KLayout deck refused them. An array is now laid from one snapped origin at an exact pitch.
+=================  ===========  ===========  ==============  ==============
+Figure             tt, schem.   tt, extr.    ss_cold, schem.  ss_cold, extr.
+=================  ===========  ===========  ==============  ==============
+Gain (dB)          8.51         8.09         8.00            6.88
+Phase (deg)        -0.16        -1.59        -9.49           -12.75
+Quadrature (deg)   -0.08        -0.29        -8.79           -8.45
+Gate ratio (dB)    1.53         2.39         1.02            2.01
+=================  ===========  ===========  ==============  ==============
 
-Tail coupling along full-length risers
-   Each drain strip first carried via1 cuts and metal 2 along its whole length, so the tail strips coupled
-   to their neighbours in two metals. With vias only at the end where the riser leaves, the extracted
-   tails fell from 141.4 to 131.8 fF (A) and from 187.5 to 172.5 fF (B).
+The extracted core costs 0.4 dB of gain at tt and 1.1 dB at ss_cold, most likely through tail B's added
+capacitance, which takes more of the RF current where the switches are weak. The gates stay within 0.4 degree
+of the schematic's quadrature, but the gate ratio grows by 0.9 dB at tt and 1.0 dB at ss_cold, because the
+added wiring loads the Q nodes more than the I nodes (40 fF against 33 fF). ``signoff sim signoff/core.toml downconvert --corner CORNER
+--samples 0`` gives the same figures for the locked row core_conversion_gain at tt (8.09 dB) and ss_cold
+(6.88 dB), and 7.40 and 7.94 dB at ss_hot and ff_hot, all above the 4 dB limit.
 
-Tails beside each other and beside rf
-   The track stack put tail A between rf and vcg and next to tail B's track, the switch tails' tracks ran
-   side by side over the whole mixer, and every track spanned the mixer's full width. Tail A coupled 8.1 fF
-   to tail B. The tails now sit at the two ends of the stack with rf between quiet tracks, each tail track
-   is only as long as its risers need, and the extracted tails fell to 122.1 fF (A) and 166.3 fF (B).
+Risers of two rows on one via pad
+   The CG row's strips stood 0.015 um off the mirror row's, and a CG rf riser and a mirror rf riser met the
+   rf track at neighbouring strips, whose via pads stood 0.095 um apart (m2.2). The CG row is now placed so
+   that its strips line up with the mirror row's, and pads of one net closer than 0.6 um are joined.
 
-Isolated p-wells larger than the rules need
-   The tail tap ring sat 0.6 um from the switches and 0.4 um inside the p-well edge. At 0.35 um and 0.2 um
-   (the rules ask 0.27 and 0.13) each p-well is 7.05 by 8.92 um instead of 7.95 by 9.32 um, and its pw2dn
-   diode falls from 30.9 to 27.0 fF at 0.9 V.
+Separate trim bottom plates too close
+   With one switch per unit, each unit's bottom plate is a net of its own, and at the old pitch (0.44 um
+   between plates) both decks refused them (capm.2b asks 1.2 um between bottom plates, capm.11 1.34 um from a
+   MIM to unrelated metal 3). The plates now stand 1.2 um apart, with the margin round each MIM cut to
+   0.14 um.
 
-Implant gaps in the decode
-   Each gate row had its own n and p implants, 0.05 to 0.25 um apart, under the 0.38 um spacing rule. One
-   implant band now runs along each row of the decode.
+Narrow resistor's implant mask
+   Rb at w = 0.35 um got an rpm box 0.75 um wide, under the 1.27 um minimum (rpm.1a). The box is now at
+   least 1.27 um wide.
 
-Trim switches far from a tap
-   The leg switches sat more than 15 um from any substrate tap (Magic's LU.2). Each switch's vss line is
-   now a tap strip.
+Shorted dummies counted twice
+   The first redrawing kept dummy transistors at the row ends with both strips and the gate on the
+   neighbouring net. Magic gave each such dummy the whole diffusion of its net once more (as = 34.2 um^2 on
+   rf, 18.0 um^2 on each tail B, 6.9 um^2 on each output), while the real fingers kept their own shares. In
+   the first extracted downconvert run the core lost 0.7 dB at tt and 1.6 dB at ss_cold. The dummies are now
+   poly lines beyond each end of the diffusion, tail B fell from 106.6 to 79.8 fF, and the gain at tt rose
+   from 7.81 to 8.10 dB (extracted).
 
-Unequal wiring on the p and n gate nodes
-   The n line of each LO side crosses under the p line in metal 3, which left in 1.5 fF and qn 2.3 fF
-   above their p nodes in extraction. A dead-ended run of metal 3 on each p line, 0.6 of the crossing's
-   length, brings the pairs within 0.2 fF (ip 32.3, in 32.1, qp 61.2, qn 61.4 fF of wiring).
-
-Trim legs as repeated units
-   The legs are now 16, 8, 4, 2 and 1 units, where the schematic had one square MIM per leg. The kit's MIM
-   model adds capacitance along the perimeter, so the units give more than one square of the same area. In
-   a .ac of the kit's MIM model at tt, one unit of the I bank is 5.22 fF and of the Q bank 14.58 fF, and the
-   I leg 4 grows from 72.4 to 83.5 fF. The whole I bank grows by 13 % and the Q bank by 7.5 %, while the
-   legs become exactly binary. The trim's range and steps need a new run of the trim bench before the units
-   are resized.
-
-Junctions of the tails lost in extraction
-   Magic gives the whole diffusion area of a net to one device on it. On each tail that device is a dummy
-   in the isolated p-well, whose body is the tail, so the drains of M1 (9.24 um^2) and M2 (18.48 um^2),
-   which sit in the substrate, lose their junction to vss. In the schematic these junctions are 8.9 fF on
-   tail A and 17.6 fF on tail B. The extracted tails still carry more than the schematic in total, because
-   of wiring (table below). This is not mended yet. The project's own extracted netlist could move the
-   areas back to M1 and M2.
-
-MIM plates counted twice in extraction
-   Magic adds metal 4 over metal 3 capacitance under each MIM's top-plate metal, although the MIM's own
-   plate lies between them. The extracted core carries 12.4 fF from each CR capacitor's top plate to its
-   LO plate, and 12.7 fF (I) and 27.9 fF (Q) from each gate node to its own trim legs' bottom plates. That
-   is 4 % more CR capacitance and 6 % more trim capacitance than the silicon will have, and most of the gap
-   in gate-node wiring between I and Q. This is not mended yet either. The kit's own MIM layout covers the
-   plate with metal 4 in the same way. In the downconvert transient at tt with the extracted core in place of
-   its schematic (``signoff sim`` on a copy of ``signoff/onaquad.toml`` that gives the core its layout), the
-   gates sit 1.33 degrees from quadrature, and 2.24 degrees once these plate-to-plate capacitances are taken
-   out of the extracted netlist, against 2.12 degrees on the schematic. The IF phase error moves from -2.21
-   to -1.66 degrees with them.
-
-The downconvert transient at codes zero, run with the schematic core and then with Magic's extracted core in
-its place (the same copy of ``signoff/onaquad.toml`` as above), reads as follows. The extracted core costs
-0.6 to 1.0 dB of gain, and at ss_hot it moves the untrimmed phase error by 5.3 degrees.
-
-=======  ====================  ====================  ======================  ======================
-Corner   Gain, schematic (dB)  Gain, extracted (dB)  Phase, schematic (deg)  Phase, extracted (deg)
-=======  ====================  ====================  ======================  ======================
-tt       8.70                  7.93                  0.99                    -2.21
-ss_cold  -2.85                 -3.78                 -6.43                   -5.90
-ss_hot   7.13                  6.13                  -10.89                  -16.22
-ff_hot   9.36                  8.81                  11.83                   10.35
-=======  ====================  ====================  ======================  ======================
-
-The table below compares each tail's capacitance to everything else held at AC ground.
-
-=========  ================================  =======================
-Tail       Schematic, without p-well (fF)    Extracted by Magic (fF)
-=========  ================================  =======================
-A (I, Q)   83.5                              122.1
-B (I, Q)   113.9                             166.3
-=========  ================================  =======================
-
-Each tail's isolated p-well is drawn 7.05 by 8.92 um (62.89 um^2, 31.94 um perimeter), as ``make layout``
-prints. The kit's pw2dn diode of that size gives 27.0 fF at 0.9 V, against about 11 fF from tail to vdd that
-Magic extracts as area capacitance. Of the extra extracted capacitance, 11.7 fF on each tail A is coupling
-to rf along the CG fingers, and 23.7 fF on each tail B is capacitance to vss along the mirror output's
-fingers and their risers.
+Metal 4 over MIM plates counted as wiring
+   Magic adds metal 4 over metal 3 capacitance under a MIM's top-plate metal, although the top plate lies
+   between them. With metal 4 over the whole plate the extracted qp carried 12.1 fF to lop, and the gates
+   sat 0.85 degree from quadrature at tt (extracted), outside the half-degree row. Each CR capacitor and each
+   trim unit now has a metal 4 stripe down its middle (2 um and 0.5 um wide), so qp carries 5.1 fF to lop and
+   the gates sit 0.29 degree from quadrature.
 
 Open at the end of the first release
 ------------------------------------

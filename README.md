@@ -115,12 +115,13 @@ when the variable is unset. `.ci/run` installs what it needs and calls
 
 The core (both mixers, the network's resistors and capacitors, and both phase trim banks with their decode)
 is drawn by one gdstk script, `layout/core.py`, and `make layout` writes `build/gds/core.gds`. The I half
-mirrors the Q half about the I/Q axis. Each mixer interleaves its CG device with the mirror pair in one row
-between dummies, and puts each tail's switch pair, ABBA between dummies, in its own isolated p-well with a
-tail tap ring inside a deep n-well ring tied to vdd. Each trim leg is repeated units of its bank's MIM.
-`signoff run signoff/core.toml --only drc,lvs,pex` checks it with Magic's full rules, the kit's KLayout deck,
-netgen and the capacitance extraction, and `--only faults` shows that LVS catches a CR capacitor drawn 10 %
-large on one side.
+mirrors the Q half about the I/Q axis. Each mixer interleaves M3 and M2 in one row, puts M1 in a row of its
+own, and holds each tail's switches common-centroid in a row between poly dummies, on the substrate with
+their bodies at vss. Cc lies under the mixer with Rb beside it. Each trim unit has its own switch, and each
+leg is repeated units. `signoff run signoff/core.toml --only lock,drc,lvs,pex,faults` checks it with Magic's
+full rules, the kit's KLayout deck, netgen and the capacitance extraction, and shows that LVS catches a CR
+capacitor drawn 10 % large on one side. The whole-circuit benches simulate the extracted core, so `make test`
+builds the layout before signoff. The design notes, section Drawn core, compare it with the schematic.
 
 ![Drawn core](doc/core_layout.png)
 
