@@ -31,7 +31,7 @@ doc/core_layout.png: build/gds/core.gds layout/plot_core.py
 	$(PYTHON) layout/plot_core.py build/gds/core.gds $@
 
 # each block's shortest bench at the crossings and a trimmed part on each process, outside CI
-crossings:
+crossings: layout
 	$(PYTHON) scripts/crossings.py
 
 # untrimmed spread with one device group varying at a time, outside CI
@@ -44,6 +44,7 @@ pytest:
 # the models configuration simulates the extracted core, so its GDS comes first
 signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 test: pytest signoff
 

@@ -18,13 +18,16 @@ RB_L = 19.1
 
 # network sizes (cells/lrcr.spice)
 R_W = 5.73
-R_L = 2.24
+R_L_I = 2.07             # 190 ohm
+R_L_Q = 3.04             # 245 ohm
+R_L = max(R_L_I, R_L_Q)   # the resistors share their vg end, so rows line up on the longer
 CR_SIDE = 11.65
 
 # phase trim sizes (cells/phase_trim.spice)
-UNIT_I = 1.65             # 6.5 fF
-UNIT_Q = 1.97             # 9 fF
-UNIT_SWITCH_W = 0.6
+UNIT_I = 1.43             # 5 fF
+UNIT_Q = 2.59             # 15 fF
+SWITCH_I = 0.6
+SWITCH_Q = 1.2
 LOGIC_NW = 0.84
 LOGIC_PW = 0.84
 INVERTER_NW = 0.42
@@ -460,7 +463,7 @@ def bank_height(unit):
     return (len(BANK_ROWS) - 1) * unit_pitch(unit)[1] + unit + 0.2
 
 
-def bank_half(cell, unit, x_line, x_edge, y0):
+def bank_half(cell, unit, x_line, x_edge, y0, switch_w):
     """Units with their own switches, top-plate straps, and each row's enable and vss lines.
 
     Returns the enable line and vss line heights of each leg's rows.
@@ -478,16 +481,16 @@ def bank_half(cell, unit, x_line, x_edge, y0):
             mim(cell, ux, uy, unit, unit, stripe=0.5)
             tops[ux] = uy + unit
             x0 = ux + unit + 0.135      # drain via 0.2 um clear of the MIM
-            sw = mos_row(cell, x0, ys, UNIT_SWITCH_W, ["d", "vss"], ["en"], bars={"en": "bottom"})
+            sw = mos_row(cell, x0, ys, switch_w, ["d", "vss"], ["en"], bars={"en": "bottom"})
             first = first or sw
             xd, xs = sw.sd_x(0), sw.sd_x(1)
             box(cell, M3, ux + unit, ys + 0.05, xd + 0.25, ys + 0.55)
             via(cell, xd, ys + 0.3, "m1", "m3")
-            box(cell, M1, xs - 0.13, ys + 0.3, xs + 0.13, ys + 1.0)
+            box(cell, M1, xs - 0.13, ys + 0.3, xs + 0.13, ys + switch_w + 0.4)
         yg = ys - 0.505
         hwire(cell, M1, first.bars["en"][0] - 0.145, x_edge, yg, 0.29)
-        tap_strip(cell, first.x0 - 0.2, ys + 0.95, x_edge, ys + 1.36)
-        lines.setdefault(leg, []).append((yg, ys + 1.155))
+        tap_strip(cell, first.x0 - 0.2, ys + switch_w + 0.35, x_edge, ys + switch_w + 0.76)
+        lines.setdefault(leg, []).append((yg, ys + switch_w + 0.555))
     # top-plate straps: one per column, joined below the bank and run to the node line
     ybot = y0 - 0.9
     for ux, top in tops.items():
@@ -608,7 +611,8 @@ def side_cell(lib, name, unit, q_side, mixer_info, y_dec):
 
     # gate returns
     rx = X_LINE + 1.5 + R_W / 2
-    heads = res_high_po(half, rx, Y_RES + R_L / 2 + RES_HEAD)
+    r_l = R_L_Q if q_side else R_L_I
+    heads = res_high_po(half, rx, Y_RES + R_L - r_l / 2 + RES_HEAD, l=r_l)
     (hx, hy0), (_, hy1) = heads
     via(half, hx, hy0, "m1", "m4", wide=2.0, tall=1.0)
     hwire(half, M4, X_LINE, hx, hy0, 1.0)
@@ -622,7 +626,7 @@ def side_cell(lib, name, unit, q_side, mixer_info, y_dec):
 
     # bank and switches
     y_bank = y_cap + CR_SIDE + 2.2
-    lines = bank_half(half, unit, X_LINE, x_edge, y_bank)
+    lines = bank_half(half, unit, X_LINE, x_edge, y_bank, SWITCH_Q if q_side else SWITCH_I)
     vwire(half, M4, X_LINE, Y_CROSS_P, y_bank - 0.9, 0.8)
 
     for p in half.polygons:
