@@ -1,5 +1,8 @@
 * IF channel: one mixer with its load and common-mode loop, IF phase and gain against gate swing
 
+* the mixer is drawn inside the core; this block bench takes its schematic
+.include $ROOT/cells/mixer.spice
+
 .param alo=0.5
 
 vsup vdd 0 {vdd}

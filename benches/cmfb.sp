@@ -1,5 +1,8 @@
 * IF common-mode loop gain of one channel at gain codes -31, 0 and +31
 
+* the mixer is drawn inside the core; this block bench takes its schematic
+.include $ROOT/cells/mixer.spice
+
 .param code=0
 .param magnitude={abs(code)}
 .param sign_bit={code > 0 ? 1 : 0}

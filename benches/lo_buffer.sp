@@ -1,5 +1,7 @@
 LO buffer into the LR-CR network: split-node swing, third harmonic, input match, supply current
 .include $ROOT/cells/inductor.spice
+* the network is drawn inside the core; this block bench takes its schematic
+.include $ROOT/cells/lrcr.spice
 
 .param lo_emf = 0.6325
 
