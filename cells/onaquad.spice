@@ -16,9 +16,9 @@ xldp drain_p VDD inductor l=5n
 xldn drain_n VDD inductor l=5n
 
 * LR branch inductors
-* 15.0 nH puts the gates in quadrature with 47 fF on each I node, R_Q and the inductor's own loss
-xlrp lop ip inductor l=15n
-xlrn lon in inductor l=15n
+* 15.3 nH puts the gates in quadrature with the extracted core's gate load (68 fF on I, 101 fF on Q), R_Q and the inductor's own loss
+xlrp lop ip inductor l=15.3n
+xlrn lon in inductor l=15.3n
 
 xcore rf_in lop lon ip in IFI_P IFI_N IFQ_P IFQ_N vcg vmir vg
 + PHASE_S PHASE4 PHASE3 PHASE2 PHASE1 PHASE0 VDD VSS core

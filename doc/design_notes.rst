@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each design failure met while building the first cut is kept here with its cause and its fix. Figures are
-from the schematic, by the bench of the block in question (lo_buffer, channel, cmfb, trim, downconvert or
-match) run with ``signoff sim signoff/onaquad.toml <bench> --corner tt``, or the corner named. A figure
-before a fix was read from the circuit as it stood then; those runs were not kept.
+Each design failure met while building the first and second releases is kept here with its cause and its
+fix. Figures are from the schematic, by the bench of the block in question (lo_buffer, channel, cmfb, trim,
+downconvert, lo_drive or match) run with ``signoff sim signoff/onaquad.toml <bench> --corner tt``, or the
+corner named, unless a note says extracted. A figure before a fix was read from the circuit as it stood
+then; those runs were not kept.
 
 LO buffer
 ---------
@@ -390,6 +391,14 @@ Metal 4 over MIM plates counted as wiring
    sat 0.85 degree from quadrature at tt (extracted), outside the half-degree row. Each CR capacitor and each
    trim unit now has a metal 4 stripe down its middle (2 um and 0.5 um wide), so qp carries 5.1 fF to lop and
    the gates sit 0.29 degree from quadrature.
+
+Last resize after the drawing
+   The node capacitances and the downconvert table above were read on the drawing before the network got
+   its Q resistor and the trim units their last sizes (R 200 ohm on both branches, 12.3 nH, units of 6.5
+   and 9 fF behind 0.6 um switches). The drawing now follows the final schematic (R_I 190 ohm, R_Q 245 ohm,
+   units of 5 and 15 fF, the Q switch 1.2 um wide), and the resistors share their vg end, so the shorter I
+   resistor leaves a gap at its gate end. DRC, LVS and extraction pass on it (``signoff run
+   signoff/core.toml --only lock,drc,lvs,pex``). The README's results come from the whole run on it.
 
 Open at the end of the first release
 ------------------------------------

@@ -52,31 +52,34 @@ def quadrature(f, *network, **extra):
 # Gate load per node. The switch gates move between off and on over the LO cycle, so their load is
 # what the LO fundamental sees, not a small-signal figure. We solve it from the gate quadrature and
 # gate ratio that the downconvert bench reads at tt, codes zero, on the network of that run. The load
-# then holds the mixer's switch gates, its wire estimate, the trim's off-state units and the
-# resistors' substrate capacitance.
-RUN_INDUCTANCE, RUN_SIDE = 15.1e-9, 11.65
-RUN_RESISTANCE_I, RUN_RESISTANCE_Q = poly(RESISTOR_WIDTH, 2.24), poly(RESISTOR_WIDTH, 3.07)
-RUN_QUADRATURE, RUN_RATIO = -1.2362, 0.2365   # deg, dB: schematic, downconvert bench at tt, codes zero
+# then holds the mixer's switch gates, the trim's off-state units and the resistors' substrate
+# capacitance, and in the extracted run the core's wiring too.
+# Each run: L, CR capacitor side, R_I, R_Q, gate quadrature (deg), gate ratio (dB).
+SCHEMATIC_RUN = (15.1e-9, 11.65, poly(RESISTOR_WIDTH, 2.24), poly(RESISTOR_WIDTH, 3.07), -1.2362, 0.2365)
+EXTRACTED_RUN = (15.0e-9, 11.65, poly(RESISTOR_WIDTH, 2.07), poly(RESISTOR_WIDTH, 3.04), -0.5227, 0.8036)
 
 
-def solve_load():
+def solve_load(run):
+    inductance, side, resistance_i, resistance_q, run_quadrature, run_ratio = run
+
     def error(loads):
-        network = (RUN_INDUCTANCE, mim(RUN_SIDE), RUN_RESISTANCE_I, RUN_RESISTANCE_Q,
-                   loads[0] * 1e-15, loads[1] * 1e-15)
+        network = (inductance, mim(side), resistance_i, resistance_q, loads[0] * 1e-15, loads[1] * 1e-15)
         quad, ratio = quadrature(LO_HZ, *network)
-        return [quad - RUN_QUADRATURE, ratio - RUN_RATIO]
+        return [quad - run_quadrature, ratio - run_ratio]
     load_i, load_q = fsolve(error, [50.0, 50.0])
     return load_i * 1e-15, load_q * 1e-15
 
 
 def design():
-    """L, drawn C, R_I, R_Q and the gate loads per node."""
-    load_i, load_q = solve_load()
+    """L, drawn C, R_I, R_Q and the gate loads per node of the extracted core."""
+    load_i, load_q = solve_load(SCHEMATIC_RUN)
 
     # The CR branch takes C + Cg = 1/(w0 R_I). With equal resistors the gate load leaves the Q gates
-    # about 1.8 dB under the I gates, and the mixers' gain then follows the LO drive differently on
+    # about 2 dB under the I gates, and the mixers' gain then follows the LO drive differently on
     # I and Q. So R_Q is raised until both gates carry the same swing, and L sets the quadrature, with
-    # the inductor's loss included. Both resistors are res_high_po and track each other.
+    # the inductor's loss included. Both resistors are res_high_po and track each other. C and the
+    # resistors are drawn in the core and sized on the schematic's load; L, outside the core, then
+    # takes the quadrature on the extracted core's load, which the wiring raises.
     # drawn on a 0.05 um grid (C) and a 0.01 um grid (R), and L to 0.1 nH, each worth under 0.1 degree
     resistance_i = poly(RESISTOR_WIDTH, round(res_high_po(RESISTOR_WIDTH, R), 2))
     cap = mim(round(20 * mim_side(1 / (W0 * resistance_i) - load_q)) / 20)
@@ -84,8 +87,10 @@ def design():
     def error(values):
         network = (values[0] * 1e-9, cap, resistance_i, values[1], load_i, load_q)
         return list(quadrature(F0, *network))
-    inductance, resistance_q = fsolve(error, [12.0, 1.2 * R])
+    _, resistance_q = fsolve(error, [12.0, 1.2 * R])
     resistance_q = poly(RESISTOR_WIDTH, round(res_high_po(RESISTOR_WIDTH, resistance_q), 2))
+
+    load_i, load_q = solve_load(EXTRACTED_RUN)
     inductance = brentq(lambda value: quadrature(F0, value, cap, resistance_i, resistance_q, load_i, load_q)[0],
                         5e-9, 30e-9)
     return round(inductance * 1e10) / 1e10, cap, resistance_i, resistance_q, load_i, load_q
@@ -95,7 +100,7 @@ def main():
     inductance, cap, resistance_i, resistance_q, load_i, load_q = design()
     side = mim_side(cap)
     k = W0 * resistance_q * load_q
-    print(f"gate load from the run: I {load_i * 1e15:.1f} fF, Q {load_q * 1e15:.1f} fF per node")
+    print(f"gate load of the extracted core: I {load_i * 1e15:.1f} fF, Q {load_q * 1e15:.1f} fF per node")
     for name, resistance in (("R_I", resistance_i), ("R_Q", resistance_q)):
         print(f"{name} = {resistance:.1f} ohm as res_high_po w = {RESISTOR_WIDTH} um, "
               f"l = {res_high_po(RESISTOR_WIDTH, resistance):.2f} um")

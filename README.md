@@ -95,21 +95,25 @@ from the complex ratio of the fitted IF phasors. For an image tone below the LO 
 
 ## Set-up and use
 
-The tools are ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages below, and
-`signoff`, the project's sign-off command, which must be installed on the path. Only a last line of
-SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the pending
-list, which is where this release stands.
+The tools are ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Magic, netgen and KLayout, Python 3 with
+the packages in `requirements.txt`, and `signoff`, the project's sign-off command, which must be installed
+on the path. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that
+every failure is on the pending list, which is where this release stands.
 
     python3 -m pip install -r requirements.txt
     make test
 
 `make` writes the gm/ID tables into `build/gmid`, prints each block's sizing, and runs the whole
-downconverter at tt with its results table. `make test` runs pytest on the sine fitting and then
-`signoff run signoff/onaquad.toml` (about 10 minutes on 8 cores, plus the trim bench's 52 CPU minutes). The trim
-bench runs its transients on `TRIM_WORKERS` workers, never more than the cores it may use, and on all of them
-when the variable is unset. `.ci/run` installs what it needs and calls
-`make test`. While working, one bench at one corner runs with
-`signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0`.
+downconverter at tt with its results table. `make test` runs pytest, draws the core (`make layout`), and
+runs `signoff run signoff/onaquad.toml` and `signoff run signoff/core.toml`. The trim bench runs its
+transients on `TRIM_WORKERS` workers, never more than the cores it may use, and on all of them when the
+variable is unset. `.ci/run` installs what it needs, calls `make test` and prints its time. While working,
+one bench at one corner runs with `signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0`.
+
+Two longer runs stay outside CI and are recorded: `make crossings` (each block's shortest bench at the
+crossings of the specification's ranges and a trimmed part on each process, written to
+`doc/crossings.rst`) and `make mismatch-groups` (the untrimmed spread with one device group varying at a
+time, written to `doc/mismatch_groups.rst`).
 
 ## Layout
 
@@ -129,15 +133,16 @@ builds the layout before signoff. The design notes, section Drawn core, compare 
 
 | Path | What |
 |---|---|
-| `cells/` | one block a file: bias, lo_buffer, lrcr, phase_trim, mixer, ifload, cmfb, core, onaquad, inductor |
-| `benches/` | ngspice decks and their post scripts: downconvert, match, startup, cmfb, trim, linearity, lo_buffer, and channel (one IF channel over gain codes and LO amplitude), which no row reads |
-| `onaquad/` | sine fitting and the downconvert figures (product code) |
-| `scripts/` | gm/ID tables, one sizing script per block, and the core's tail capacitance against extraction |
+| `cells/` | one block a file: bias, lo_buffer, lrcr, phase_trim, mixer, mixer_bias, ifload, cmfb, core, onaquad, inductor |
+| `benches/` | ngspice decks and their post scripts: downconvert, lo_drive, match, startup, cmfb, channel, lo_buffer, trim, linearity, and the crossings' configuration with its trimmed-part bench |
+| `onaquad/` | sine fitting, the downconvert figures and the trim table figures (product code) |
+| `scripts/` | gm/ID tables, one sizing script per block, the crossings and mismatch studies, and the core's node capacitances against extraction |
 | `layout/` | the core's drawing script and the script that draws its picture |
-| `signoff/` | the configuration, the specification's limits and the pending list |
+| `signoff/` | the two configurations, the specification's limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/design_review.rst` | the review of the plan: failing cases, fixes and the runs that cover them |
+| `doc/design_review.rst` | the reviews of the plan and of the first release: failing cases, fixes and the runs that cover them |
 | `doc/design_notes.rst` | each design failure met on the way, with its cause and fix |
+| `doc/crossings.rst`, `doc/mismatch_groups.rst` | the recorded crossings and mismatch studies (generated) |
 
 The plan is the architecture document "onaquad architecture", and the requirements are the customer's
 "onaquad specification".
