@@ -7,75 +7,95 @@ phase trims, set by production test through pins, null the I/Q imbalance, since 
 macro corrects none. Its main figure is image rejection of at least 32 dB after trim across 2.400 to
 2.4835 GHz, 1.62 to 1.98 V and -40 to 85 C.
 
-This is the first release: every block as first-cut transistors in hand-written SPICE, sized from gm/ID
-tables, with a bench for every transistor row of the specification. Corners are measured; the slow corners
-and layout are the next release's work, and the model, the production procedure and the trim search come
-after. What is not met or not built stands in `signoff/pending`.
+This is the second release. Every block is hand-written SPICE sized from gm/ID tables, every transistor
+row of the specification has its bench and holds at every corner and under mismatch, and the core (both
+mixers, the LR-CR network's resistors and capacitors, and the phase trim) is drawn by one gdstk script,
+clean in DRC and LVS, and simulated from its extraction in every whole-circuit row. The Verilog-A model,
+the production procedure, the trim search and the datasheet come in the third release. What is not met or
+not built stands in `signoff/pending`.
 
 ```
-                 +--------- core ------------------------------------------+
-  RF o--Cdc--+---|--> mixer I (CG/CS gm, quad) ------------------------------|--> ifload + cmfb --o IFI_P/N
-             |   |      ^ gates I+/I-                                        |    (gain trim, sign+5)
-             +---|--> mixer Q (CG/CS gm, quad) ------------------------------|--> ifload + cmfb --o IFQ_P/N
-                 |      ^ gates Q+/Q-                                        |    (code tied to zero)
-                 |   lrcr: R and C of both LO sides; phase_trim banks         |
-                 +-----^---------------^--------------------------------------+
-  LO o--Cdc--> lo_buffer (poly shunt, CG/CS balun, tanks) LO+/LO- --> L (11.6 nH, Q=10) --> I gates
+                 +--------- core (drawn) -------------------------------------+
+  RF o--Cdc--+---|--> mixer I (CG + AC-coupled mirror, quad) ---------------|--> ifload + cmfb --o IFI_P/N
+             |   |      ^ gates I+/I-                                       |    (gain trim, sign+5)
+             +---|--> mixer Q (CG + AC-coupled mirror, quad) ---------------|--> ifload + cmfb --o IFQ_P/N
+                 |      ^ gates Q+/Q-                                       |    (code tied to zero)
+                 |   lrcr: R_I 190 ohm, R_Q 245 ohm, C; phase_trim banks    |
+                 +-----^---------------^------------------------------------+
+  LO o--Cdc--> lo_buffer (poly shunt, CG/CS balun, tanks) LO+/LO- --> L (15.3 nH, Q=10) --> I gates
                                                                   \--> C ------------------> Q gates
-  bias: beta multiplier + start-up --> 25 uA to each block, replica voltages inside the mixers
+  bias: beta multiplier + start-up --> 25 uA to each block; mixer_bias: replicas for CG gate, mirror gate,
+  switch gate and IF common mode, shared by both mixers
 ```
+
+The micromixer's mirror is AC-coupled (its gate bias comes from a replica through 20 kohm, and 1.6 pF ties
+it to the RF node), so the RF node sits near 0.19 V and the stack fits 1.62 V at -40 C. The switches sit on
+the substrate. The network's two branches have equal time constants and unequal resistors, so that the I
+and Q gates carry about the same LO swing and both channels follow the LO level alike.
 
 ## Results
 
-All figures come from `signoff run signoff/onaquad.toml` on the schematic (no layout is drawn yet), at tt
-(1.8 V, 27 C) unless a corner is named; the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) is
-given for rows that hold at every corner. The trim rows and gate_quadrature come from the second release's
-network and phase trim, by `signoff sim signoff/onaquad.toml trim --corner tt --samples 0` (every code of
-both trims as a whole-circuit transient) and the downconvert bench at tt. That network centres the gates,
-so the untrimmed IF phase error at tt is now the mixers' own, -4.19 degrees (downconvert at tt).
-The other rows are the first release's.
+The figures below come from the whole run `signoff run signoff/onaquad.toml` of the commit before this
+README (schematics of every block with the drawn core extracted, capacitance only), at tt (1.8 V, 27 C)
+unless a corner is named. The worst of the four corners (tt, ss_cold, ss_hot, ff_hot) is given for rows
+that hold at every corner, and the mismatch rows use 8 fixed seeds at tt. That run had the LR inductors at
+15.0 nH; they are now 15.3 nH, which moves the gate quadrature at tt from -0.52 to +0.10 degree (downconvert
+bench, extracted core). The CI run of this commit prints every figure again.
 
 | Row | Limit | tt | Worst corner | Met |
 |---|---|---|---|---|
-| conversion_gain | at least 4 dB | 8.15 dB | -3.20 dB at ss_cold | tt yes, ss_cold no |
-| iq_gain_tt | within 1.5 dB | 0.32 dB | tt only | yes |
-| iq_phase_tt | within 12 degrees | -0.03 degrees | tt only | yes |
-| supply_current | at most 16 mA | 9.10 mA | tt only | yes |
-| rf_match | at most -8 dB | -10.25 dB | -5.42 dB at ss_cold | tt yes, ss_cold no |
-| bias_startup | at most 2 % | 0.0002 % | 0.0003 % at ss_hot | yes |
-| cmfb_stability | at least 45 degrees | 85.7 degrees | no loop gain at ss_cold, ss_hot | tt yes, slow corners no |
-| gain_trim_pos, gain_trim_neg | at least 1.5 dB | +1.81, -1.79 dB | tt only | yes |
-| phase_trim_pos, phase_trim_neg | at least 12 degrees | +20.7, -19.1 degrees | tt only | yes |
-| gain_step_min, gain_step_max | 0.05 to 0.1 dB | 0.052 to 0.065 dB | tt only | yes |
-| phase_step_max | at most 1 degree | 0.92 degrees | tt only | yes |
-| iip3 (stretch) | at least -5 dBm | -3.18 dBm | tt only | yes |
-| untrimmed gain, phase (reported) | none | 0.32 dB, -0.03 degrees | 1.16 dB at ss_cold, -13.4 degrees at ss_hot | reported |
+| conversion_gain | at least 4 dB | 8.29 dB | 7.05 dB at ss_cold | yes |
+| core_conversion_gain (core configuration) | at least 4 dB | 8.29 dB | 7.06 dB at ss_cold | met, but see `signoff/pending` |
+| iq_gain_tt, iq_phase_tt | within 1.5 dB, 12 degrees | 0.20 dB, -0.88 degrees | tt only | yes |
+| untrimmed gain, phase (reported) | none | 0.20 dB, -0.88 degrees | 0.25 dB at ss_cold, -10.8 degrees at ss_hot, +8.5 at ff_hot | reported |
+| untrimmed gain, phase under mismatch (reported) | none | -0.01 to +0.41 dB, -2.04 to -0.42 degrees | tt only | reported |
+| supply_current | at most 16 mA | 9.36 mA | tt only | yes |
+| rf_match (.ac, LO idle) | at most -8 dB | -11.9 dB | -10.2 dB at ss_cold | yes |
+| rf_match_running (transient, reported) | none | -12.0 dB | -10.5 dB at ss_cold | reported |
+| bias_startup | at most 2 % | 0.0002 % | 0.0003 % at ss_cold | yes |
+| cmfb_stability | at least 45 degrees | 58.8 degrees | 57.3 degrees at ff_hot | yes |
+| gain_trim_pos, gain_trim_neg | at least 1.5 dB | +2.33, -1.98 dB | tt only | yes |
+| phase_trim_pos, phase_trim_neg | at least 12 degrees | +17.3, -14.2 degrees | tt only | yes |
+| gain_step_min, gain_step_max | 0.05 to 0.1 dB | 0.057 to 0.086 dB | tt only | yes |
+| phase_step_max | at most 1 degree | 0.83 degree | tt only | yes |
+| iip3 (stretch) | at least -5 dBm | +0.67 dBm | tt only | yes |
 | production_irr, image_rejection, model_agreement | 32 dB, 32 dB, 0.5 dB | not built | | pending |
 | search rows | | not built | | pending |
 
-The project's own rows, from the design review of the plan:
+The project's own rows, from the design reviews:
 
 | Row | Limit | tt | Worst corner | Met |
 |---|---|---|---|---|
-| gate_swing (codes zero) | at least 0.2 V peak | 0.41 V | 0.36 V at ss_cold | yes |
+| gate_swing (codes zero) | at least 0.2 V peak | 0.46 V | 0.40 V at ss_cold | yes |
 | gate_swing_codes (every code) | at least 0.2 V peak | 0.28 V | tt only | yes |
-| gate_quadrature (codes zero) | within 0.5 degree | -0.005 degrees | tt only | yes |
-| lo_hd3 (LO -3, 0, +3 dBm) | at most -40 dBc | -43.6 dBc | -42.4 dBc at ff_hot | yes |
-| phase_trim_monotonic | smallest step above 0 | 0.40 degrees | tt only | yes |
+| gate_quadrature (codes zero) | within 0.5 degree | -0.52 degree (+0.10 at 15.3 nH) | tt only | see above |
+| lo_hd3 (LO -3, 0, +3 dBm) | at most -40 dBc | -43.7 dBc | -42.2 dBc at ff_hot | yes |
+| lo_drive_ratio | at most 0.05 dB | 0.039 dB | 0.164 dB at ff_hot | no, pending |
+| lo_drive_phase | at most 1 degree | 0.36 degree | 1.11 degrees at ss_cold | no, pending |
+| channel_phase_per_volt | at most 15 degrees per volt | 3.1 | 5.1 at ss_cold | yes |
+| channel_gain_per_volt | at most 1 dB per volt | 8.4 | 11.6 at ss_hot | no, pending |
+| untrimmed_phase_cover, untrimmed_gain_cover | within 12 degrees, 1.5 dB | -0.88 degrees, 0.20 dB | -10.8 degrees at ss_hot, 0.25 dB at ss_cold | yes |
+| the same under mismatch | within 12 degrees, 1.5 dB | -2.04 degrees, 0.41 dB | tt only | yes |
+| phase_trim_monotonic | smallest step above 0 | 0.23 degree | tt only | yes |
 
-The slow-corner misses share one cause, the micromixer's stack at 1.62 V; `signoff/pending` gives each
-one's reason and `doc/design_notes.rst` the design failures behind them. The LO-drive sensitivity, which
-moves to a bench of its own, has a cause of its own: the mixer's IF phase moves 54 degrees per volt of LO
-amplitude (channel bench, `signoff sim signoff/onaquad.toml channel --corner tt --samples 0`, schematic).
+The channel, cmfb and lo_buffer benches are block benches: they simulate the schematics of the mixer and of
+the network, which are drawn inside the core, with no wire-load estimate. Every other row simulates the
+extracted core. The three project rows still missed, and the negative phase trim's cover, are in
+`signoff/pending` with their reasons, and their attempts are in `doc/design_notes.rst`.
+
+Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges and trimmed a
+part on each process at 1.8 V and 27 C (schematic, before the core was drawn). With the codes held, the
+trimmed parts' image rejection stays at 34.7 dB or more at -40 and 85 C, 1.62 and 1.98 V, and 2.400,
+2.44175 and 2.4835 GHz (document "Crossings"), above the 33 dB at which the plan asks for temperature
+compensation, so none was built.
 
 ### Gain budget against the transient
 
 The IF differential voltage is (2/pi) Gm (R_L parallel 1 kohm)/2 times the RF port voltage. The mixer's
-sizing gives Gm = gm1 + 2 gm3 = 15 mS (M2 twice M3, each gm near 5 mS) and R_L = 6 kohm differential, so
-6 k parallel 1 k = 857 ohm and the budget reads 4.1, or 12.2 dB, before losses. The downconvert transient
-of the same run reads 8.15 dB (I 8.47 dB, Q 8.15 dB), so commutation, tail capacitance, the mirror pole and
-the RF coupling cost about 4 dB, twice the plan's allowance of 2 dB. The loss is not yet broken down by
-contributor.
+sizing gives Gm near 13 mS (M1 at 4.3 mS, M2 at 8.8 mS) and R_L0 about 2.5 kohm differential, so 2.5 k
+parallel 1 k = 714 ohm and the budget reads 2.95, or 9.4 dB, before losses. The downconvert transient with
+the core extracted reads 8.29 dB at tt, so commutation, tail capacitance, the mirror's coupling and the RF
+coupling cost about 1.1 dB, inside the plan's allowance of 2 dB.
 
 ## Ports
 
