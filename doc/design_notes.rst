@@ -214,6 +214,17 @@ Q side saturates
    degrees, steps from 0.26 to 0.95 degree, and +2.34 and -1.98 dB of gain trim in steps of 0.057 to
    0.086 dB.
 
+Negative side short of the cover rule
+   With the first-cut mixers the untrimmed error at 1.8 V and 27 C reached -15.9 degrees on the ss
+   process, against -19.1 degrees of range. With the rebuilt mixers and the drawn core the worst corner is
+   -10.8 degrees (ss_hot) and +8.5 degrees (ff_hot), and the mismatch spread is 0.54 degree (one standard
+   deviation over 8 seeds), from the whole run ``signoff run signoff/onaquad.toml`` with the core
+   extracted. The rule asks -10.8 - 3 x 0.54 - 2 = -14.5 degrees of the negative side, and the trim bench
+   on the extracted core reads -14.2 degrees, so the negative side is 0.3 degree short. The positive side
+   (+17.3 against +12.2) and the gain trim (+2.33 and -1.98 dB against 0.92 dB) cover theirs. This is open
+   and listed. The next lever is a larger Q unit with its first step held under 1 degree by a thinner
+   first leg, or part of the I bank on at code zero.
+
 Quadrature network
 ------------------
 
