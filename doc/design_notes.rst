@@ -155,9 +155,9 @@ Replicas of their own spread the I/Q gain
    Both replicas now drive one vmir and one vcg, as they already drove one vg, so the mixers differ only
    by their own large devices. The same run then reads 0.22 to 0.42 dB and 1.25 to 1.76 degrees.
 
-Runs outside signoff
-   Decks run by hand from a run folder, without the start-up file that signoff writes (it sets
-   ngbehavior=hsa for the kit), gave 3 dB more conversion gain than the same deck under signoff. Hand
+Decks run without signoff's start-up file
+   Decks run with plain ngspice from a run folder, without the start-up file that signoff writes (it sets
+   ngbehavior=hsa for the kit), gave 3 dB more conversion gain than the same deck under signoff. Such
    runs must set SPICE_USERINIT_DIR to the run's spice folder.
 
 Gain per volt of gate swing
