@@ -214,16 +214,16 @@ Q side saturates
    degrees, steps from 0.26 to 0.95 degree, and +2.34 and -1.98 dB of gain trim in steps of 0.057 to
    0.086 dB.
 
-Negative side short of the cover rule
+Negative side of the phase trim against the cover rule
    With the first-cut mixers the untrimmed error at 1.8 V and 27 C reached -15.9 degrees on the ss
-   process, against -19.1 degrees of range. With the rebuilt mixers and the drawn core the worst corner is
-   -10.8 degrees (ss_hot) and +8.5 degrees (ff_hot), and the mismatch spread is 0.54 degree (one standard
-   deviation over 8 seeds), from the whole run ``signoff run signoff/onaquad.toml`` with the core
-   extracted. The rule asks -10.8 - 3 x 0.54 - 2 = -14.5 degrees of the negative side, and the trim bench
-   on the extracted core reads -14.2 degrees, so the negative side is 0.3 degree short. The positive side
-   (+17.3 against +12.2) and the gain trim (+2.33 and -1.98 dB against 0.92 dB) cover theirs. This is open
-   and listed. The next lever is a larger Q unit with its first step held under 1 degree by a thinner
-   first leg, or part of the I bank on at code zero.
+   process, against -19.1 degrees of range. With the rebuilt mixers and the drawn core the worst corner
+   is -10.1 degrees (ss_hot) and +9.1 degrees (ff_hot), and the mismatch spread is 0.54 degree (one
+   standard deviation over 8 seeds), from the CI run of commit dcc5de3 with the core extracted. The rule
+   asks -10.1 - 3 x 0.54 - 2 = -13.7 degrees of the negative side, against -14.2 degrees from the trim
+   bench, so the negative side covers it with 0.5 degree to spare. The run before, with 15.0 nH LR
+   inductors, read -10.8 degrees at ss_hot and left the side 0.3 degree short. This is the tightest
+   margin of the trims. The next lever, should it be needed, is a larger Q unit with its first step held
+   under 1 degree by a thinner first leg.
 
 Quadrature network
 ------------------

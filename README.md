@@ -35,27 +35,26 @@ and Q gates carry about the same LO swing and both channels follow the LO level 
 
 ## Results
 
-The figures below come from the whole run `signoff run signoff/onaquad.toml` of the commit before this
-README (schematics of every block with the drawn core extracted, capacitance only), at tt (1.8 V, 27 C)
-unless a corner is named. The worst of the four corners (tt, ss_cold, ss_hot, ff_hot) is given for rows
-that hold at every corner, and the mismatch rows use 8 fixed seeds at tt. That run had the LR inductors at
-15.0 nH; they are now 15.3 nH, which moves the gate quadrature at tt from -0.52 to +0.10 degree (downconvert
-bench, extracted core). The CI run of this commit prints every figure again.
+The figures below come from the CI run of commit dcc5de3 (`.ci/run` on a clean clone, 952 s on 8 cores):
+`signoff run signoff/onaquad.toml`, with every block a schematic and the drawn core extracted
+(capacitance only), and `signoff run signoff/core.toml`. They are at tt (1.8 V, 27 C) unless a corner is
+named; the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) is given for rows that hold at every
+corner, and the mismatch rows use 8 fixed seeds at tt. Both runs end SIGNOFF OPEN.
 
 | Row | Limit | tt | Worst corner | Met |
 |---|---|---|---|---|
-| conversion_gain | at least 4 dB | 8.29 dB | 7.05 dB at ss_cold | yes |
+| conversion_gain | at least 4 dB | 8.29 dB | 7.06 dB at ss_cold | yes |
 | core_conversion_gain (core configuration) | at least 4 dB | 8.29 dB | 7.06 dB at ss_cold | met, but see `signoff/pending` |
-| iq_gain_tt, iq_phase_tt | within 1.5 dB, 12 degrees | 0.20 dB, -0.88 degrees | tt only | yes |
-| untrimmed gain, phase (reported) | none | 0.20 dB, -0.88 degrees | 0.25 dB at ss_cold, -10.8 degrees at ss_hot, +8.5 at ff_hot | reported |
-| untrimmed gain, phase under mismatch (reported) | none | -0.01 to +0.41 dB, -2.04 to -0.42 degrees | tt only | reported |
-| supply_current | at most 16 mA | 9.36 mA | tt only | yes |
+| iq_gain_tt, iq_phase_tt | within 1.5 dB, 12 degrees | 0.18 dB, -0.19 degree | tt only | yes |
+| untrimmed gain, phase (reported) | none | 0.18 dB, -0.19 degree | 0.23 dB at ss_cold, -10.1 degrees at ss_hot, +9.1 at ff_hot | reported |
+| untrimmed gain, phase under mismatch (reported) | none | -0.02 to +0.40 dB, -1.32 to +0.29 degrees (sigma 0.155 dB, 0.54 degree) | tt only | reported |
+| supply_current | at most 16 mA | 9.35 mA | tt only | yes |
 | rf_match (.ac, LO idle) | at most -8 dB | -11.9 dB | -10.2 dB at ss_cold | yes |
 | rf_match_running (transient, reported) | none | -12.0 dB | -10.5 dB at ss_cold | reported |
 | bias_startup | at most 2 % | 0.0002 % | 0.0003 % at ss_cold | yes |
 | cmfb_stability | at least 45 degrees | 58.8 degrees | 57.3 degrees at ff_hot | yes |
 | gain_trim_pos, gain_trim_neg | at least 1.5 dB | +2.33, -1.98 dB | tt only | yes |
-| phase_trim_pos, phase_trim_neg | at least 12 degrees | +17.3, -14.2 degrees | tt only | yes |
+| phase_trim_pos, phase_trim_neg | at least 12 degrees | +17.4, -14.2 degrees | tt only | yes |
 | gain_step_min, gain_step_max | 0.05 to 0.1 dB | 0.057 to 0.086 dB | tt only | yes |
 | phase_step_max | at most 1 degree | 0.83 degree | tt only | yes |
 | iip3 (stretch) | at least -5 dBm | +0.67 dBm | tt only | yes |
@@ -68,20 +67,24 @@ The project's own rows, from the design reviews:
 |---|---|---|---|---|
 | gate_swing (codes zero) | at least 0.2 V peak | 0.46 V | 0.40 V at ss_cold | yes |
 | gate_swing_codes (every code) | at least 0.2 V peak | 0.28 V | tt only | yes |
-| gate_quadrature (codes zero) | within 0.5 degree | -0.52 degree (+0.10 at 15.3 nH) | tt only | see above |
+| gate_quadrature (codes zero) | within 0.5 degree | +0.10 degree | tt only | yes |
 | lo_hd3 (LO -3, 0, +3 dBm) | at most -40 dBc | -43.7 dBc | -42.2 dBc at ff_hot | yes |
-| lo_drive_ratio | at most 0.05 dB | 0.039 dB | 0.164 dB at ff_hot | no, pending |
-| lo_drive_phase | at most 1 degree | 0.36 degree | 1.11 degrees at ss_cold | no, pending |
+| lo_drive_ratio | at most 0.05 dB | 0.046 dB | 0.147 dB at ss_cold | no, pending |
+| lo_drive_phase | at most 1 degree | 0.32 degree | 1.03 degrees at ss_cold | no, pending |
 | channel_phase_per_volt | at most 15 degrees per volt | 3.1 | 5.1 at ss_cold | yes |
 | channel_gain_per_volt | at most 1 dB per volt | 8.4 | 11.6 at ss_hot | no, pending |
-| untrimmed_phase_cover, untrimmed_gain_cover | within 12 degrees, 1.5 dB | -0.88 degrees, 0.20 dB | -10.8 degrees at ss_hot, 0.25 dB at ss_cold | yes |
-| the same under mismatch | within 12 degrees, 1.5 dB | -2.04 degrees, 0.41 dB | tt only | yes |
+| untrimmed_phase_cover, untrimmed_gain_cover | within 12 degrees, 1.5 dB | -0.19 degree, 0.18 dB | -10.1 degrees at ss_hot, 0.23 dB at ss_cold | yes |
+| the same under mismatch | within 12 degrees, 1.5 dB | -1.32 degrees, 0.40 dB | tt only | yes |
 | phase_trim_monotonic | smallest step above 0 | 0.23 degree | tt only | yes |
+
+With these figures each trim covers the worst corner plus three standard deviations of the mismatch spread
+plus the plan's margin: -10.1 - 3 x 0.54 - 2 = -13.7 against -14.2 degrees, +9.1 + 1.6 + 2 = +12.7
+against +17.4 degrees, and 0.23 + 0.47 + 0.2 = 0.90 against +2.33 and -1.98 dB.
 
 The channel, cmfb and lo_buffer benches are block benches: they simulate the schematics of the mixer and of
 the network, which are drawn inside the core, with no wire-load estimate. Every other row simulates the
-extracted core. The three project rows still missed, and the negative phase trim's cover, are in
-`signoff/pending` with their reasons, and their attempts are in `doc/design_notes.rst`.
+extracted core. The three project rows still missed are in `signoff/pending` with their reasons, and their
+three attempts each are in `doc/design_notes.rst`.
 
 Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges and trimmed a
 part on each process at 1.8 V and 27 C (schematic, before the core was drawn). With the codes held, the
