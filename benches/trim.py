@@ -33,17 +33,19 @@ def top_level():
     return text.replace(".include inductor.spice", f".include {ROOT}/cells/inductor.spice")
 
 
-def transient_deck(phase_code, gain_code):
-    """The downconvert deck at the trim bench's RF, length and codes."""
+def transient_deck(phase_code, gain_code, rf_hz=RF_HZ, lo_hz=downconvert.LO_HZ, stop=STOP, header=None):
+    """The downconvert deck at another RF, LO, length and codes; header defaults to signoff's."""
     deck = (ROOT / "benches" / "downconvert.sp").read_text()
+    header = header or os.environ["SIGNOFF_HEADER"]
     edits = [
-        (r"\A[^\n]*", f"trim: whole onaquad, RF {RF_HZ / 1e9:.2f} GHz, phase code {phase_code:+d}, "
-                      f"gain code {gain_code:+d}"),
-        (r"sin\(0 20m 2\.45g\)", f"sin(0 20m {RF_HZ:.6g})"),
-        (r"^tran 10p 130n 0 10p$", f"tran 10p {STOP * 1e9:.0f}n 0 10p"),
+        (r"\A[^\n]*", f"whole onaquad, RF {rf_hz / 1e9:.5f} GHz, LO {lo_hz / 1e9:.5f} GHz, "
+                      f"phase code {phase_code:+d}, gain code {gain_code:+d}"),
+        (r"sin\(0 20m 2\.45g\)", f"sin(0 20m {rf_hz:.8g})"),
+        (r"sin\(0 0\.6325 2\.44g\)", f"sin(0 0.6325 {lo_hz:.8g})"),
+        (r"^tran 10p 130n 0 10p$", f"tran 10p {stop * 1e9:.0f}n 0 10p"),
         (r"^xdut .*onaquad$", f"xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n {pins(gain_code)} {pins(phase_code)} onaquad"),
         (r"^\.include \$ROOT/cells/onaquad\.spice$",
-         f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n" + top_level()),
+         f".include {header}\n.include {os.environ['SIGNOFF_NETLIST']}\n" + top_level()),
     ]
     for pattern, text in edits:
         deck, count = re.subn(pattern, lambda _: text, deck, flags=re.MULTILINE)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Trims a part at 1.8 V and 27 C by transistor transients, then holds its codes over temperature, supply and band."""
-import math
+import importlib.util
 import os
 import re
 import subprocess
@@ -12,6 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from onaquad import sinefit  # noqa: E402
+
+# the trim bench's deck, which takes the core from signoff's netlist (extracted or schematic)
+_spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+trim_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(trim_bench)
 
 IF_HZ = 10e6
 CENTRE_HZ = 2.44175e9
@@ -25,13 +30,6 @@ SEARCH_RUNS = 4
 WORKERS = int(os.environ.get("TRIMMED_WORKERS", "2"))
 
 
-def code_pins(code):
-    magnitude = abs(code)
-    bits = ["vdd" if code > 0 else "0"]
-    bits += ["vdd" if magnitude >> bit & 1 else "0" for bit in range(4, -1, -1)]
-    return " ".join(bits)
-
-
 def header(temperature, supply):
     text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     text, temps = re.subn(r"^\.temp .*$", f".temp {temperature}", text, flags=re.MULTILINE)
@@ -41,32 +39,15 @@ def header(temperature, supply):
     return text
 
 
-def deck(temperature, supply, lo_hz, gain_code, phase_code, folder):
-    """The downconvert bench with an image tone 10 MHz below the LO and the codes on the pins."""
-    text = (ROOT / "benches" / "downconvert.sp").read_text()
-    replacements = [
-        (r"sin\(0 20m 2\.45g\)", f"sin(0 20m {lo_hz - IF_HZ:.6g})"),
-        (r"sin\(0 0\.6325 2\.44g\)", f"sin(0 0.6325 {lo_hz:.6g})"),
-        (r"^xdut .*onaquad$",
-         f"xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n {code_pins(gain_code)} {code_pins(phase_code)} onaquad"),
-    ]
-    for pattern, new in replacements:
-        text, count = re.subn(pattern, new, text, flags=re.MULTILINE)
-        if count != 1:
-            raise RuntimeError(f"the downconvert deck has no single match for {pattern}")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(temperature, supply))
-    include = (f".include {folder / 'header.spice'}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-               f".include {ROOT}/cells/onaquad.spice")
-    return text.replace(".include $ROOT/cells/onaquad.spice", include).replace("$ROOT", str(ROOT))
-
-
 def measure(temperature, supply, lo_hz, gain_code, phase_code):
     """Gain imbalance and phase error seen by the image tone, from one transient."""
     name = f"t{temperature}_v{supply}_lo{lo_hz / 1e6:.2f}_g{gain_code:+d}_p{phase_code:+d}"
     folder = WORK / name
-    text = deck(temperature, supply, lo_hz, gain_code, phase_code, folder)
-    (folder / "run.sp").write_text(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(temperature, supply))
+    deck = trim_bench.transient_deck(phase_code, gain_code, rf_hz=lo_hz - IF_HZ, lo_hz=lo_hz, stop=STOP,
+                                     header=folder / "header.spice")
+    (folder / "run.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"^Error|fatal", done.stdout + done.stderr, re.MULTILINE):

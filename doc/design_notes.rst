@@ -411,6 +411,22 @@ Last resize after the drawing
    resistor leaves a gap at its gate end. DRC, LVS and extraction pass on it (``signoff run
    signoff/core.toml --only lock,drc,lvs,pex``). The README's results come from the whole run on it.
 
+Gate quadrature off after extraction
+   The network was centred on the schematic's gate load. The whole run with the core extracted
+   (``signoff run signoff/onaquad.toml`` before commit b94163e) read -0.52 degree of gate quadrature at
+   tt, outside the half-degree row, and a gate ratio of 0.80 dB, because the wiring adds about 20 fF on
+   each I node and 37 fF on each Q node. Resizing the drawn C and R_Q for that load would have put R_Q at
+   312 ohm, outside the plan's 150 to 250 ohm, so the LR inductors, which sit outside the core, take the
+   quadrature on the extracted load instead: 15.3 nH. The sizing script now solves the drawn parts on the
+   schematic run and L on the extracted run. The downconvert bench then read +0.10 degree (extracted, at
+   tt), and so did the CI run of dcc5de3.
+
+Block benches lost their cells when the core became a leaf
+   Once the core replaced mixer, lrcr and phase_trim in the cell list, signoff no longer supplied those
+   subcircuits, and the cmfb, channel and lo_buffer benches stopped with "unknown subckt". These block
+   benches now include the schematic of the part they test (cells/mixer.spice, cells/lrcr.spice), which
+   carries no wire-load estimate since the drawing replaced it.
+
 Open at the end of the first release
 ------------------------------------
 
