@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/onaquad.toml
 SIZING = scripts/size_lo_buffer.py scripts/size_channel.py scripts/size_bias.py scripts/size_phase_trim.py scripts/size_lrcr.py
 
-.PHONY: all tables sizes downconvert layout crossings mismatch-groups test pytest signoff clean
+.PHONY: all tables sizes downconvert layout core-bench-table crossings mismatch-groups test pytest signoff clean
 
 all: sizes downconvert
 
@@ -29,6 +29,10 @@ build/gds/core.gds: layout/core.py
 
 doc/core_layout.png: build/gds/core.gds layout/plot_core.py
 	$(PYTHON) layout/plot_core.py build/gds/core.gds $@
+
+# biases and IF load of the core's own bench, from the blocks around the core at each corner
+core-bench-table: layout
+	$(PYTHON) scripts/core_bench_table.py
 
 # each block's shortest bench at the crossings and a trimmed part on each process, outside CI
 crossings: layout

@@ -371,7 +371,24 @@ capacitance, which takes more of the RF current where the switches are weak. The
 of the schematic's quadrature, but the gate ratio grows by 0.9 dB at tt and 1.0 dB at ss_cold, because the
 added wiring loads the Q nodes more than the I nodes (40 fF against 33 fF). ``signoff sim signoff/core.toml downconvert --corner CORNER
 --samples 0`` gives the same figures for the locked row core_conversion_gain at tt (8.09 dB) and ss_cold
-(6.88 dB), and 7.40 and 7.94 dB at ss_hot and ff_hot, all above the 4 dB limit.
+(6.88 dB), and 7.40 and 7.94 dB at ss_hot and ff_hot, all above the 4 dB limit. Those figures came from
+the whole downconverter, whose other blocks are not drawn, and the core's own configuration judges only
+drawn blocks, so the row now has a bench on the core alone.
+
+The core's own bench
+   ``benches/core_alone.py`` simulates the extracted core with everything around it made of ideal
+   elements. The LO drive is a sine of 0.75 V peak per side at each split node behind a 10 pF coupling
+   capacitor, which gives the gates the whole circuit's swing at tt (0.45 V against 0.46 V), and the LR
+   inductors are the same lumped model. The biases vcg, vmir and vg, the IF common mode and the IF load
+   come from ``benches/core_bench.csv``, which ``scripts/core_bench_table.py`` writes from the
+   bias_point bench of the models configuration at each corner (bias blocks and IF loads as schematics).
+   That bench reads the load with the core's output in parallel, so the core's bench first reads the core's
+   own output with the LO idle (5.8 kohm differential at tt, 3.0 kohm at ff_hot) and takes it out of the
+   load. An ideal common-mode loop holds the pins at the IF common mode. ``signoff sim signoff/core.toml
+   downconvert --corner tt,ss_cold,ss_hot,ff_hot --samples 0`` (extracted) read 8.29, 6.89, 7.71 and
+   8.29 dB, against 8.29, 7.06, 7.60 and 8.21 dB for the whole downconverter in the CI run of dcc5de3. The
+   table must be written again after a change to the bias blocks or the IF loads, since no check compares
+   it with them.
 
 Risers of two rows on one via pad
    The CG row's strips stood 0.015 um off the mirror row's, and a CG rf riser and a mirror rf riser met the

@@ -44,7 +44,7 @@ corner, and the mismatch rows use 8 fixed seeds at tt. Both runs end SIGNOFF OPE
 | Row | Limit | tt | Worst corner | Met |
 |---|---|---|---|---|
 | conversion_gain | at least 4 dB | 8.29 dB | 7.06 dB at ss_cold | yes |
-| core_conversion_gain (core configuration) | at least 4 dB | 8.29 dB | 7.06 dB at ss_cold | met, but see `signoff/pending` |
+| core_conversion_gain (core configuration, the core alone) | at least 4 dB | 8.29 dB | 6.89 dB at ss_cold | yes |
 | iq_gain_tt, iq_phase_tt | within 1.5 dB, 12 degrees | 0.18 dB, -0.19 degree | tt only | yes |
 | untrimmed gain, phase (reported) | none | 0.18 dB, -0.19 degree | 0.23 dB at ss_cold, -10.1 degrees at ss_hot, +9.1 at ff_hot | reported |
 | untrimmed gain, phase under mismatch (reported) | none | -0.02 to +0.40 dB, -1.32 to +0.29 degrees (sigma 0.155 dB, 0.54 degree) | tt only | reported |
@@ -149,6 +149,9 @@ leg is repeated units. `signoff run signoff/core.toml --only lock,drc,lvs,pex,fa
 full rules, the kit's KLayout deck, netgen and the capacitance extraction, and shows that LVS catches a CR
 capacitor drawn 10 % large on one side. The whole-circuit benches simulate the extracted core, so `make test`
 builds the layout before signoff. The design notes, section Drawn core, compare it with the schematic.
+The core's own row, core_conversion_gain, runs the extracted core alone (`benches/core_alone.py`) with an
+ideal LO drive and the biases and IF load of the blocks around it at each corner, from
+`benches/core_bench.csv` (`make core-bench-table`).
 
 ![Drawn core](doc/core_layout.png)
 
