@@ -35,11 +35,12 @@ and Q gates carry about the same LO swing and both channels follow the LO level 
 
 ## Results
 
-The figures below come from the CI run of commit dcc5de3 (`.ci/run` on a clean clone, 952 s on 8 cores):
+The figures below come from the CI run of commit db31a0f (`.ci/run` on a clean clone, 984 s on 8 cores):
 `signoff run signoff/onaquad.toml`, with every block a schematic and the drawn core extracted
 (capacitance only), and `signoff run signoff/core.toml`. They are at tt (1.8 V, 27 C) unless a corner is
 named; the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) is given for rows that hold at every
-corner, and the mismatch rows use 8 fixed seeds at tt. Both runs end SIGNOFF OPEN.
+corner, and the mismatch rows use 8 fixed seeds at tt. The models configuration ends SIGNOFF OPEN on the rows in
+`signoff/pending`, and the core's own configuration ends SIGNOFF PASS.
 
 | Row | Limit | tt | Worst corner | Met |
 |---|---|---|---|---|
