@@ -19,5 +19,8 @@ ac lin 31 2.3g 2.6g
 let s11 = db(2*v(rf) - 1)
 meas ac s11_max_db max s11
 meas ac s11_center_db find s11 at=2.45g
+set wr_singlescale
+set wr_vecnames
+wrdata match.dat s11
 .endc
 .end
