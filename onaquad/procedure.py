@@ -224,11 +224,14 @@ class Model:
         gain_code = phase_code = 0.0
         for _ in range(50):
             previous = (gain_code, phase_code)
+            # each cross term at a code that the part can take
+            held = max(-RAIL, min(RAIL, gain_code))
             phase_code = invert(curves.phase_code_phase_deg,
-                                (-self.base.phase_deg - self.gain_scale * at(curves.gain_code_phase_deg, gain_code))
+                                (-self.base.phase_deg - self.gain_scale * at(curves.gain_code_phase_deg, held))
                                 / self.phase_scale)
+            held = max(-RAIL, min(RAIL, phase_code))
             gain_code = invert(curves.gain_code_gain_db,
-                               (-self.base.gain_db - self.phase_scale * at(curves.phase_code_gain_db, phase_code))
+                               (-self.base.gain_db - self.phase_scale * at(curves.phase_code_gain_db, held))
                                / self.gain_scale)
             if max(abs(gain_code - previous[0]), abs(phase_code - previous[1])) < 1e-6:
                 break
