@@ -86,8 +86,9 @@ class Part:
 
     def capture(self, gain_code, phase_code):
         self.count += 1
-        # the third capture verifies the solved codes, so the judge at those codes runs beside it
-        if self.count == 3 and not self.at_trim:
+        # A fourth capture verifies a step from the solved codes, which the procedure keeps unless the
+        # step made things worse, so the judge at the stepped codes runs beside it.
+        if self.count == 4 and not self.at_trim:
             self.judge(gain_code, phase_code)
         folder = self.work / f"capture{self.count}_gain{gain_code:+d}_phase{phase_code:+d}"
         return self.pool.submit(capture, folder, self.trim_header, TRIM_SUPPLY, gain_code, phase_code).result()

@@ -93,7 +93,8 @@ def main():
 
     text += ["Trimmed part", "------------", "",
              "A part is trimmed on each process at 1.8 V and 27 C by transistor transients (an image tone 10 MHz",
-             "below a 2.44175 GHz LO, a secant search of at most four transients), its codes are held, and its",
+             "below a 2.44175 GHz LO, the production procedure's two captures, a verifying capture and at most",
+             "one step), its codes are held, and its",
              "image rejection is measured from the image tone's I/Q phasors at 2.400, 2.44175 and 2.4835 GHz at",
              "-40 and 85 C and at 1.62 and 1.98 V. The run was::", "", f"    {trim_command}", "",
              f"It ended with exit code {trim_code}.", ""]
