@@ -444,6 +444,57 @@ Block benches lost their cells when the core became a leaf
    benches now include the schematic of the part they test (cells/mixer.spice, cells/lrcr.spice), which
    carries no wire-load estimate since the drawing replaced it.
 
+Production procedure
+--------------------
+
+The procedure trims a part at 1.8 V and 27 C from image-tone captures (RF 10 MHz below a 2.44175 GHz LO).
+It captures at codes zero, then at codes of magnitude 16 on the side that each figure calls for, and fits
+one factor to each trim's design curve so that both captures agree with the curves, the cross terms
+included (the phase code moves the gain by up to 0.93 dB at code -31). It then inverts the scaled curves
+for both codes, rounds to the pair of neighbours with the best predicted image rejection and verifies.
+Where the verifying capture leaves more than half a step on a trim, it steps that trim one code, verifies
+again and keeps the better capture. The design curves (``onaquad/trim_curves.csv``) come from the trim
+bench's log at tt by ``scripts/trim_curves.py``. The trim bench measures the wanted tone at a 20 MHz IF, and
+the gain code acts on the IF load only, so its phase is the I pole's lag, which the image tone reports with
+the opposite sign and at half the size at 10 MHz.
+
+The table gives the production bench at each corner (``signoff sim signoff/onaquad.toml production
+--corner CORNER --samples 0``, extracted core, commit 2188bb8). The procedure's figures are at 1.8 V and
+27 C on the corner's process and passives, so ss_cold and ss_hot trim alike, and the judged figure is at
+the corner's own supply and temperature with the codes held.
+
+=========  =============  =============  ==========  ========  ===========  =========  ===========
+Corner     Untrimmed      Untrimmed      Codes       Captures  Trimmed at   Judged at  CPU minutes
+           gain (dB)      phase (deg)    gain/phase            27 C (dB)    corner
+=========  =============  =============  ==========  ========  ===========  =========  ===========
+tt         +0.089         +0.53          -2 / -1     3         48.8         48.8       3.9
+ss_cold    +0.067         -8.36          -2 / +11    3         53.3         46.4       6.0
+ss_hot     +0.067         -8.36          -2 / +11    3         53.3         39.9       5.9
+ff_hot     +0.161         +10.38         -11 / -18   4         53.1         49.6       8.9
+=========  =============  =============  ==========  ========  ===========  =========  ===========
+
+At ss_hot the held codes leave -1.16 degrees at 85 C and 1.62 V, which is the network's temperature drift
+that the plan's phase budget foresees. At ff_hot the first verifying capture read +0.056 dB at gain code
+-10, because the phase code's pull on the gain at code -18 is larger on the ff process than the scaled tt
+curve says, and one gain step brought it to -0.016 dB. The ff_hot run judged the codes of both verifying
+captures, which the bench no longer does, so that corner's time includes one transient too many. The
+positive side of the phase trim moves 1.41 times its tt curve on the ss process, which the fitted factor
+takes up.
+
+IF offset still drifting inside the fit window
+   The first captures fitted one IF period from 30 to 130 ns, as the trimmed-part bench did. A 330 ns run
+   at tt, codes zero (the production bench's deck run with signoff's ngspice settings), reads the image
+   phase error at -0.25 degree in that window against +0.45 degree over 130 to 330 ns, and the gain 0.03 dB
+   high. The differential IF offset drifts by about 1 mV for some 90 ns after the LO starts (the same run
+   without RF, with plain ngspice settings, shows the same drift). From 90 ns on, one-period fits scatter
+   by up to 0.15 degree and 0.02 dB about the long fit. The window now runs from 90 to 190 ns, which costs
+   75 to 90 s a transient.
+
+Cross terms read past the rail
+   For a part 22 degrees off, the gain solve took the phase code's pull on the gain at code -62, where the
+   phase solve had asked to go, and put the gain code at -29 with 0.83 dB left (pytest). The cross terms
+   are now read at the code that the part can take, so the gain code lands at -16 within a step.
+
 Open at the end of the first release
 ------------------------------------
 

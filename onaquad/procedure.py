@@ -299,7 +299,10 @@ def run(part, curves=None, probe=PROBE_CODE):
     captures = []
 
     def take(gain_code, phase_code):
-        gain_db, phase_deg = part.capture(gain_code, phase_code)
+        figures = part.capture(gain_code, phase_code)
+        if figures is None or len(figures) != 2:
+            raise CaptureError(f"the capture at codes {gain_code:+d}, {phase_code:+d} is missing")
+        gain_db, phase_deg = figures
         if not (math.isfinite(gain_db) and math.isfinite(phase_deg)):
             raise CaptureError(f"the capture at codes {gain_code:+d}, {phase_code:+d} is not finite")
         captures.append(Capture(gain_code, phase_code, float(gain_db), float(phase_deg)))

@@ -335,3 +335,12 @@ def test_a_part_whose_capture_fails_stops_the_procedure():
 
     with pytest.raises(CaptureError, match="missing"):
         procedure.run(Broken())
+
+
+def test_a_part_that_returns_no_capture_is_refused():
+    class Silent:
+        def capture(self, gain_code, phase_code):
+            return None
+
+    with pytest.raises(CaptureError, match=r"capture at codes \+0, \+0 is missing"):
+        procedure.run(Silent())
