@@ -20,11 +20,7 @@ _spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / 
 trim_bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(trim_bench)
 
-LO_HZ = 2.44175e9
-IF_HZ = 10e6
-# The IF carries a differential offset that drifts for about 90 ns after the LO starts, which moves a
-# one-period fit by up to 0.6 degree, so the window opens at 90 ns.
-START, STOP = 90e-9, 190e-9
+LO_HZ, IF_HZ, START, STOP = procedure.LO_HZ, procedure.IF_HZ, procedure.START, procedure.STOP
 TRIM_TEMPERATURE, TRIM_SUPPLY = 27.0, 1.8
 PINS = ["v(ifi_p)", "v(ifi_n)", "v(ifq_p)", "v(ifq_n)"]
 

@@ -10,6 +10,13 @@ from onaquad import sinefit, trim
 
 CURVES = Path(__file__).with_name("trim_curves.csv")
 RAIL = 31
+
+# image tone and fit window of a capture on transistors
+LO_HZ = 2.44175e9
+IF_HZ = 10e6
+# The IF carries a differential offset that drifts for about 90 ns after the LO starts, which moves a
+# one-period fit by up to 0.7 degree, so the window opens at 90 ns.
+START, STOP = 90e-9, 190e-9
 # second capture, on the side that the first one calls for
 PROBE_CODE = 16
 
@@ -33,7 +40,7 @@ class ProcedureError(RuntimeError):
     """A part whose trims do not move its figures as the design curves say."""
 
 
-def _wave(name, wave, supply):
+def _wave(name, wave):
     """The differential IF of one channel, from a vector or from a (P, N) pair of pin voltages."""
     if wave is None:
         raise CaptureError(f"the {name} capture is missing")
@@ -57,11 +64,11 @@ def measure(time, ifi, ifq, if_hz, start, stop, supply=None):
     the wanted tone would.
     """
     if time is None:
-        raise CaptureError("the capture has no time axis")
+        raise CaptureError("the capture's time axis is missing")
     time = np.asarray(time, dtype=float)
     channels = {}
     for name, wave in (("IFI", ifi), ("IFQ", ifq)):
-        values, pins = _wave(name, wave, supply)
+        values, pins = _wave(name, wave)
         if values.size == 0:
             raise CaptureError(f"the {name} capture is empty")
         if values.shape != time.shape:
