@@ -459,7 +459,8 @@ the gain code acts on the IF load only, so its phase is the I pole's lag, which 
 the opposite sign and at half the size at 10 MHz.
 
 The table gives the production bench at each corner (``signoff sim signoff/onaquad.toml production
---corner CORNER --samples 0``, extracted core, commit 2188bb8). The procedure's figures are at 1.8 V and
+--corner CORNER --samples 0``, extracted core, commit 2188bb8 at tt and ss_hot and ad8146a at ss_cold and
+ff_hot, which differ only in when the bench starts its judge). The procedure's figures are at 1.8 V and
 27 C on the corner's process and passives, so ss_cold and ss_hot trim alike, and the judged figure is at
 the corner's own supply and temperature with the codes held.
 
@@ -470,16 +471,19 @@ Corner     Untrimmed      Untrimmed      Codes       Captures  Trimmed at   Judg
 tt         +0.089         +0.53          -2 / -1     3         48.8         48.8       3.9
 ss_cold    +0.067         -8.36          -2 / +11    3         53.3         46.4       6.0
 ss_hot     +0.067         -8.36          -2 / +11    3         53.3         39.9       5.9
-ff_hot     +0.161         +10.38         -11 / -18   4         53.1         49.6       8.9
+ff_hot     +0.161         +10.38         -11 / -18   4         53.1         49.6       7.9
 =========  =============  =============  ==========  ========  ===========  =========  ===========
 
 At ss_hot the held codes leave -1.16 degrees at 85 C and 1.62 V, which is the network's temperature drift
 that the plan's phase budget foresees. At ff_hot the first verifying capture read +0.056 dB at gain code
 -10, because the phase code's pull on the gain at code -18 is larger on the ff process than the scaled tt
-curve says, and one gain step brought it to -0.016 dB. The ff_hot run judged the codes of both verifying
-captures, which the bench no longer does, so that corner's time includes one transient too many. The
-positive side of the phase trim moves 1.41 times its tt curve on the ss process, which the fitted factor
-takes up.
+curve says, and one gain step brought it to -0.016 dB. The judge runs beside the second verifying capture
+(two workers, ``PRODUCTION_WORKERS=2``), so that corner took 6.2 minutes of wall time. The positive side
+of the phase trim moves 1.41 times its tt curve on the ss process, which the fitted factor takes up.
+
+The bench takes 3.9 to 7.9 CPU minutes a corner against the plan's 4, because each transient must run
+for 190 ns (see below). The ss corners need one transient more than tt for the judge, and ff_hot one
+more again for its step.
 
 IF offset still drifting inside the fit window
    The first captures fitted one IF period from 30 to 130 ns, as the trimmed-part bench did. A 330 ns run
