@@ -483,7 +483,8 @@ of the phase trim moves 1.41 times its tt curve on the ss process, which the fit
 
 The bench takes 3.9 to 7.9 CPU minutes a corner against the plan's 4, because each transient must run
 for 190 ns (see below). The ss corners need one transient more than tt for the judge, and ff_hot one
-more again for its step.
+more again for its step. The CPU time moves with the machine's load: a repeat at tt (commit c031bb7) gave
+the same figures in 5.4 CPU minutes with other simulations running beside it.
 
 IF offset still drifting inside the fit window
    The first captures fitted one IF period from 30 to 130 ns, as the trimmed-part bench did. A 330 ns run
