@@ -3,7 +3,8 @@ PYTHON ?= python3
 CONFIG = signoff/onaquad.toml
 SIZING = scripts/size_lo_buffer.py scripts/size_channel.py scripts/size_bias.py scripts/size_phase_trim.py scripts/size_lrcr.py
 
-.PHONY: all tables sizes downconvert layout core-bench-table crossings mismatch-groups test pytest signoff clean
+.PHONY: all tables sizes downconvert layout core-bench-table crossings mismatch-groups test pytest signoff clean \
+	search-bench search-reset search-flow
 
 all: sizes downconvert
 
@@ -41,6 +42,23 @@ crossings: layout
 # untrimmed spread with one device group varying at a time, outside CI
 mismatch-groups:
 	$(PYTHON) scripts/mismatch_groups.py
+
+# trim search logic: self-checking bench around the model, reset test, stock OpenROAD flow
+SEARCH_BUILD ?= build/search
+SEARCH_RTL = rtl/search.sv
+
+search-bench:
+	mkdir -p $(SEARCH_BUILD)
+	iverilog -g2012 -o $(SEARCH_BUILD)/search_tb $(SEARCH_RTL) rtl/tb/search_model.sv rtl/tb/search_tb.sv
+	vvp -n $(SEARCH_BUILD)/search_tb
+
+search-reset:
+	mkdir -p $(SEARCH_BUILD)
+	iverilog -g2012 -o $(SEARCH_BUILD)/search_reset_tb $(SEARCH_RTL) rtl/tb/search_reset_tb.sv
+	vvp -n $(SEARCH_BUILD)/search_reset_tb
+
+search-flow:
+	bash flow/search_flow.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests
