@@ -4,7 +4,7 @@ CONFIG = signoff/onaquad.toml
 SIZING = scripts/size_lo_buffer.py scripts/size_channel.py scripts/size_bias.py scripts/size_phase_trim.py scripts/size_lrcr.py
 
 .PHONY: all tables sizes downconvert layout core-bench-table crossings mismatch-groups test pytest signoff clean \
-	search-bench search-reset search-flow
+	search-bench search-reset search-flow search-transistors
 
 all: sizes downconvert
 
@@ -59,6 +59,14 @@ search-reset:
 
 search-flow:
 	bash flow/search_flow.sh
+
+# the detector on transistors with the logic in the loop through d_cosim, at tt, outside CI
+search-transistors:
+	mkdir -p build/search_loop
+	iverilog -g2012 -o build/search_loop/search_cosim.vvp $(SEARCH_RTL) rtl/tb/search_cosim.sv
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/search_loop/kit.spice
+	cd build/search_loop && ngspice -b ../../benches/search_loop.sp > search_loop.log 2>&1 || { tail -20 search_loop.log; exit 1; }
+	grep -E "^(done_us|gain_code|phase_code|gain_left_db|phase_left_deg) " build/search_loop/search_loop.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests
