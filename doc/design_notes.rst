@@ -517,3 +517,112 @@ LO drive (``lo_drive_ratio``, at most 0.05 dB, and ``lo_drive_phase``, at most 1
    leave the gates' swings 0.41 to 0.51 V apart per side, and at +3 dBm the switch gates' load changes
    with swing, so the balance moves with the LO level. Image rejection after trim depends on the LO
    level only through these figures, so the crossings' trimmed parts, which run at 0 dBm, do not show it.
+
+Trim search
+-----------
+
+The trim search finds both codes in the field from a test tone at the RF port. A detector on
+transistors turns the IF pins into two decisions, and a SystemVerilog SAR sets the gain code and then
+the phase code from them, sign first.
+
+Detector
+   Each IF pair drives an NMOS preamplifier (gain about 3, 20 uA), and the preamplifiers' outputs reach
+   four squarers through capacitors, two 150 fF capacitors on each squarer gate. One squarer sees I,
+   one Q, one I + Q and one I - Q. Each squarer is a PMOS pair near weak inversion, whose drain current
+   rises with the amplitude it sees. The amplitude decision compares the I and Q squarers, and the
+   quadrature decision compares I - Q against I + Q, because the two sums have equal amplitude at
+   exactly 90 degrees whatever the gain imbalance. Since the four paths are built alike, any odd
+   distortion of the preamplifiers and any even law of the squarers cancel, and the decisions flip at
+   zero imbalance. Each comparison is three mirror stages in a row. A stage's diode takes the reference
+   side and its output the other side, so a balanced input leaves every output at its diode's voltage,
+   where the next stage's reference side sits, and no stage adds a systematic offset. The 2 pF and
+   1 pF capacitors of the first two stages filter the squarers' ripple at twice the IF. With SEARCH_EN
+   low the reference is cut, both biases go to their off rails and both outputs are low.
+
+   The detector sits on the IF pins and adds 20 fF to each with the search on and 6.7 fF with it off,
+   against the 2 pF of the pin load (.ac at 10 MHz, tt, schematic, a deck of the detector alone).
+
+   The bench drives ideal tones of 40 mV differential at 10 MHz through 375 ohm with the pins' 2 pF,
+   ramps each imbalance slowly through zero and back, and takes the offset as the mean of the two
+   crossings. The decision time is the slowest of four steps, from far on one side (1.5 dB or
+   12 degrees) to half a step on the other and back. These figures are from the schematic, by
+   ``signoff sim signoff/onaquad.toml detector --corner tt,ss_cold,ss_hot,ff_hot --samples 0``.
+
+   =======  ================  ==================  ==================  ================  ===============
+   Corner   Gain offset (dB)  Phase offset (deg)  Decision time (us)  Off current (nA)  On current (uA)
+   =======  ================  ==================  ==================  ================  ===============
+   tt       -0.0036           -0.087              16.6                1.5               77
+   ss_cold  0.0005            -0.017              18.1                0.06              55
+   ss_hot   -0.016            -0.215              21.4                3.9               60
+   ff_hot   -0.0087           -0.162              12.3                241               102
+   =======  ================  ==================  ==================  ================  ===============
+
+   Every decision at 0.3 dB and 3 degrees on either side was right at every corner. The offsets stay
+   under half a trim step (0.04 dB and 0.4 degree) without mismatch. The bench runs no mismatch
+   samples, and a detector of unmatched devices would need trimming or chopping of its own to hold these
+   offsets. The off current is leakage, mostly of the wide squarer and tail devices at ff_hot.
+
+Search logic
+   The SAR waits ``SETTLE_CLOCKS`` (400 clocks of 100 ns, so 40 us against the detector's 21 us) before
+   each of its twelve decisions: the sign at magnitude zero, then bit 4 down to bit 0, for the gain code
+   and then the phase code. A set decision asks for a lower code. The sign is its inverse, and a trial
+   bit stays when the decision still asks to move the same way (decision XOR sign). The decisions pass a
+   two-flop synchroniser. A search takes 12 times 401 clocks, about 0.48 ms at 10 MHz. The codes hold
+   after DONE while SEARCH_EN stays high. With only a sign to go by, the search leaves at most one step,
+   not half a step, on the side the error started from.
+
+   ==================  =========  ====================================================================
+   Port                Direction  Description
+   ==================  =========  ====================================================================
+   CLK                 input      10 MHz, which the settle count assumes
+   RESET               input      synchronous, active high
+   SEARCH_EN           input      the banks take the search's codes while high, the pins while low
+   START               input      begins a search while SEARCH_EN is high and no search runs
+   DONE                output     high from the end of a search until START or SEARCH_EN low
+   I_ABOVE_Q           input      the detector's amplitude decision
+   PHASE_ABOVE_90      input      the detector's quadrature decision
+   GAIN_PIN[5:0]       input      GAIN_S, GAIN4 to GAIN0
+   PHASE_PIN[5:0]      input      PHASE_S, PHASE4 to PHASE0
+   GAIN_CODE[5:0]      output     sign and magnitude to the I channel's gain trim
+   PHASE_CODE[5:0]     output     sign and magnitude to the phase trim banks
+   ==================  =========  ====================================================================
+
+   At the top the detector's IF inputs join the IF pins, its SEARCH_EN and the SAR's join the new
+   SEARCH_EN pin, and its two outputs drive I_ABOVE_Q and PHASE_ABOVE_90. The GAIN and PHASE pins go to
+   the SAR's pin inputs, and GAIN_CODE and PHASE_CODE take their place at the I IF load and the core.
+   The macro's ports do not have CLK, RESET, SEARCH_EN, START or DONE yet, so the two parts stand
+   unjoined, as the pending list says.
+
+   The bench (``make search-bench``) runs the SAR around a model of the downconverter and detector: a
+   known imbalance, the trims' curved steps as the trim bench measured them at tt, 0.4 degree of I lag
+   per dB of gain code, the detector's offsets, and decisions that follow a code only 30 us after it
+   changes. Ten searches cover both signs of both errors, small errors, both rails of both trims, a START
+   during a search and a search aborted by SEARCH_EN. Each code must equal the one the rule gives on the
+   model, and each residual must be within one step away from the rails. It reports ``failures = 0``,
+   and with the planted inverted sign bit ``failures = 30``. The reset test reports
+   ``unknown_outputs = 0``. The flow (``make search-flow``, about 75 s of CPU) synthesises with slang and
+   places and routes 294 cells on sky130hd. With one corner loaded at a time and a 5 % derate it reports
+   no routing violation, setup slack of 57.98 ns and hold slack of 0.841 ns at slow (ss, 100 C, 1.60 V),
+   and 59.33 ns and 0.256 ns at fast (ff, -40 C, 1.95 V), by ``signoff sim signoff/onaquad.toml
+   search_flow --corner tt``.
+
+Detector and logic in one loop
+   ``make search-transistors`` runs the detector on transistors at tt with the SAR through ngspice's
+   d_cosim (Icarus), and IF tones whose imbalance follows the codes with the trims' mean steps. From
+   0.9 dB and 6.2 degrees it reported DONE at 475.5 us, gain code -14 and phase code -14, and left
+   0.0082 dB and 0.145 degree (schematic, 113 s). The whole-circuit transient with the downconverter in
+   the loop was not run, because a search lasts about 0.48 ms and the downconvert bench needs about
+   45 s for 130 ns, which makes some 46 CPU hours.
+
+Off current through the pull-down of a diode-loaded stage
+   The first detector pulled its last stage's output low when off. That output's pair and the PMOS
+   diode of the same stage then carried 175 uA from the supply at tt. The output is now held at the
+   rail that its own mirror cannot reach when off, and the off current is leakage (1.5 nA at tt).
+
+Tailed comparator stages do not fit 1.62 V at ss_cold
+   The first comparators were five-transistor stages, an NMOS pair on a PMOS mirror. At ss_cold a PMOS
+   diode at 4 uA needs a VSG of about 1.09 V and an NMOS about 0.63 V, so a pair, its load and its tail
+   need more than 1.62 V. Both decisions stuck low at ss_cold. The comparators are now tail-less mirror
+   stages, PMOS then NMOS in turn, so no path stacks a PMOS VSG on an NMOS VGS, and the reference
+   moved to an NMOS diode, whose VGS moves less with corners.
+
