@@ -5,12 +5,13 @@
 xenp en_bar search_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xenn en_bar search_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* reference, 10 uA at 1.8 V, NMOS diode because its VGS moves less than a PMOS VSG over corners
+* reference, 8.2 uA at tt, NMOS diode because its VGS moves less than a PMOS VSG over corners
 xrefswitch reference_top en_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrref reference_top nbias vss sky130_fd_pr__res_high_po w=0.35 l=140
 xrefdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* PMOS bias for the squarers, 10 uA into five squarer units, so each squarer device idles at 2 uA
+* PMOS bias for the squarers, one reference current into five squarer units, so each squarer
+* device idles at a fifth of it (1.7 uA at tt)
 xpbiassink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xpbiasdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
@@ -18,8 +19,9 @@ xpbiasdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 
 xoffn nbias en_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffp pbias search_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* preamplifier, I channel, gain about 3
-* W for gm/ID near 18 at 10 uA, about 15 fF on each IF pin
+* preamplifier, I channel, gain 2.6 at tt
+* W for gm/ID = 18.5 at 8.2 uA, which puts 20 fF on each IF pin
+* 17 kohm loads drop 0.14 V, so the pair keeps its VDS at ss_cold
 xtaili tail_i nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpairip amp_i_n ifi_p tail_i vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpairin amp_i_p ifi_n tail_i vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -81,6 +83,7 @@ xsquared2 phase_diode gate_d_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=
 * amplitude, first stage: the I squarer mirrored against the Q squarer
 * The resistor between the mirror's two nodes sets the transimpedance and keeps
 * the output off the rails, so a decision of the other sign follows quickly.
+* 300 kohm span, 2 pF filters for the ripple at twice the IF
 xmirrorgd gain_diode gain_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmirrorgo gain_out gain_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xspang gain_out gain_diode vss sky130_fd_pr__res_high_po w=0.35 l=320

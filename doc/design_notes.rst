@@ -526,7 +526,7 @@ transistors turns the IF pins into two decisions, and a SystemVerilog SAR sets t
 the phase code from them, sign first.
 
 Detector
-   Each IF pair drives an NMOS preamplifier (gain about 3, 20 uA), and the preamplifiers' outputs reach
+   Each IF pair drives an NMOS preamplifier (gain 2.6, 16 uA at tt), and the preamplifiers' outputs reach
    four squarers through capacitors, two 150 fF capacitors on each squarer gate. One squarer sees I,
    one Q, one I + Q and one I - Q. Each squarer is a PMOS pair near weak inversion, whose drain current
    rises with the amplitude it sees. The amplitude decision compares the I and Q squarers, and the
