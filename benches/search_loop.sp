@@ -17,9 +17,9 @@ vsup vdd 0 {supply}
 
 * clock, reset, enable and start, with 1 ns edges
 vclock clock_a 0 pulse(0 {supply} 0 1n 1n 49n 100n)
-vreset reset_a 0 pwl(0 {supply} 0.5u {supply} 0.501u 0)
-venable enable_a 0 pwl(0 0 2u 0 2.001u {supply})
-vstart start_a 0 pwl(0 0 5u 0 5.001u {supply} 5.2u {supply} 5.201u 0)
+vreset reset_a 0 pwl(0 {supply} 0.55u {supply} 0.551u 0)
+venable enable_a 0 pwl(0 0 2.05u 0 2.051u {supply})
+vstart start_a 0 pwl(0 0 5.05u 0 5.051u {supply} 5.25u {supply} 5.251u 0)
 
 * decisions and controls into the logic
 abridge_in [clock_a reset_a enable_a start_a i_above_q phase_above_90]

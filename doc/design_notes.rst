@@ -571,13 +571,20 @@ Search logic
    after DONE while SEARCH_EN stays high. With only a sign to go by, the search leaves at most one step,
    not half a step, on the side the error started from.
 
+   The test tone may sit at the wanted sideband or at the image (RF at LO - 10 MHz). The amplitude
+   decision does not depend on the sideband, and because the image's phase error is taken from
+   -(phi_I - phi_Q) - 90 while I + Q and I - Q compare through the cosine of phi_I - phi_Q, the
+   quadrature decision means the same thing for both tones. The image tone is the one to use, since the
+   gain code's IF pole shift reaches the two sidebands with opposite signs and the image is what the
+   trim must null (the plan, section Model and production procedure).
+
    ==================  =========  ====================================================================
    Port                Direction  Description
    ==================  =========  ====================================================================
    CLK                 input      10 MHz, which the settle count assumes
    RESET               input      synchronous, active high
    SEARCH_EN           input      the banks take the search's codes while high, the pins while low
-   START               input      begins a search while SEARCH_EN is high and no search runs
+   START               input      a rising edge begins a search while SEARCH_EN is high and none runs
    DONE                output     high from the end of a search until START or SEARCH_EN low
    I_ABOVE_Q           input      the detector's amplitude decision
    PHASE_ABOVE_90      input      the detector's quadrature decision
@@ -596,20 +603,20 @@ Search logic
    The bench (``make search-bench``) runs the SAR around a model of the downconverter and detector: a
    known imbalance, the trims' curved steps as the trim bench measured them at tt, 0.4 degree of I lag
    per dB of gain code, the detector's offsets, and decisions that follow a code only 30 us after it
-   changes. Ten searches cover both signs of both errors, small errors, both rails of both trims, a START
-   during a search and a search aborted by SEARCH_EN. Each code must equal the one the rule gives on the
+   changes. Eleven searches cover both signs of both errors, small errors, both rails of both trims, a
+   START during a search, a search aborted by SEARCH_EN and a START held high, which must run one search. Each code must equal the one the rule gives on the
    model, and each residual must be within one step away from the rails. It reports ``failures = 0``,
-   and with the planted inverted sign bit ``failures = 30``. The reset test reports
+   and ``failures = 31`` on a copy with the planted inverted sign bit applied. The reset test reports
    ``unknown_outputs = 0``. The flow (``make search-flow``, about 75 s of CPU) synthesises with slang and
-   places and routes 294 cells on sky130hd. With one corner loaded at a time and a 5 % derate it reports
-   no routing violation, setup slack of 57.98 ns and hold slack of 0.841 ns at slow (ss, 100 C, 1.60 V),
-   and 59.33 ns and 0.256 ns at fast (ff, -40 C, 1.95 V), by ``signoff sim signoff/onaquad.toml
+   places and routes 314 cells on sky130hd. With one corner loaded at a time and a 5 % derate it reports
+   no routing violation, setup slack of 57.91 ns and hold slack of 0.841 ns at slow (ss, 100 C, 1.60 V),
+   and 59.30 ns and 0.256 ns at fast (ff, -40 C, 1.95 V), by ``signoff sim signoff/onaquad.toml
    search_flow --corner tt``.
 
 Detector and logic in one loop
    ``make search-transistors`` runs the detector on transistors at tt with the SAR through ngspice's
    d_cosim (Icarus), and IF tones whose imbalance follows the codes with the trims' mean steps. From
-   0.9 dB and 6.2 degrees it reported DONE at 475.5 us, gain code -14 and phase code -14, and left
+   0.9 dB and 6.2 degrees it reported DONE at 475.7 us, gain code -14 and phase code -14, and left
    0.0082 dB and 0.145 degree (schematic, 113 s). The whole-circuit transient with the downconverter in
    the loop was not run, because a search lasts about 0.48 ms and the downconvert bench needs about
    45 s for 130 ns, which makes some 46 CPU hours.
@@ -626,3 +633,10 @@ Tailed comparator stages do not fit 1.62 V at ss_cold
    stages, PMOS then NMOS in turn, so no path stacks a PMOS VSG on an NMOS VGS, and the reference
    moved to an NMOS diode, whose VGS moves less with corners.
 
+
+START lost when it changed with the clock
+   The first edge detector compared START straight from the pin with a flop that sampled it. In the
+   loop through d_cosim, START and the clock rose in the same instant, the flop took the new START
+   before the comparison saw it, and no search began. START now passes two flops like the decisions,
+   and the edge is taken between them. The loop deck's controls also change half a clock period away
+   from the clock's edges.

@@ -1,5 +1,5 @@
 // Trim search: a successive-approximation register for the gain code and then the phase code.
-// START begins a search while SEARCH_EN is high. Each code is found sign first at magnitude zero,
+// A rising START begins a search while SEARCH_EN is high. Each code is found sign first at magnitude zero,
 // then bit 4 down to bit 0, and each trial waits SETTLE_CLOCKS for the IF path and the detector
 // before its decision is taken. The banks take the pins while SEARCH_EN is low, and the search
 // codes while it is high, which hold after DONE until SEARCH_EN falls or a new START.
@@ -37,19 +37,26 @@ module search #(
     logic [5:0]             gain_search;
     logic [5:0]             phase_search;
 
-    // decisions come from the analog detector, asynchronous to CLK
+    // decisions come from the analog detector, asynchronous to CLK, and START may be too
     logic [1:0] gain_sync;
     logic [1:0] phase_sync;
+    logic [1:0] start_sync;
+    logic       launch;
 
     always_ff @(posedge CLK) begin
         if (RESET) begin
             gain_sync  <= '0;
             phase_sync <= '0;
+            start_sync <= 2'b11;
         end else begin
             gain_sync  <= {gain_sync[0], I_ABOVE_Q};
             phase_sync <= {phase_sync[0], PHASE_ABOVE_90};
+            start_sync <= {start_sync[0], START};
         end
     end
+
+    // START is taken on its rising edge, so one held high runs one search only.
+    assign launch = start_sync[0] && !start_sync[1];
 
     // A set decision asks for a lower code: I too large, or phase error positive.
     logic       lower;
@@ -71,7 +78,7 @@ module search #(
         end else begin
             case (state)
                 IDLE, FINISHED: begin
-                    if (START) begin
+                    if (launch) begin
                         state        <= SETTLE;
                         phase_field  <= 1'b0;
                         bit_index    <= 3'(SIGN);

@@ -186,6 +186,25 @@ module search_tb;
         // a search after the abort starts afresh
         run_case(0.5, 3.0, 1'b0);
 
+        // a START held high runs one search, whose codes then hold
+        gain_untrimmed_db = -0.4;
+        phase_untrimmed_deg = -2.0;
+        search_en = 1'b1;
+        repeat (5) @(posedge clk);
+        @(negedge clk) start = 1'b1;
+        repeat (SEARCH_CLOCKS + 50) @(posedge clk);
+        if (!done) fail("no DONE with START held high");
+        repeat (SEARCH_CLOCKS) begin
+            @(posedge clk);
+            if (!done) begin
+                fail("a START held high began a second search");
+                break;
+            end
+        end
+        if (code_value(gain_code) != code_value(expected_gain(-0.4))) fail("gain code with START held high");
+        @(negedge clk) start = 1'b0;
+        search_en = 1'b0;
+
         $display("failures = %0d", failures);
         $finish;
     end
