@@ -559,8 +559,8 @@ Detector
 
    Every decision at 0.3 dB and 3 degrees on either side was right at every corner. The offsets stay
    under half a trim step (0.04 dB and 0.4 degree) without mismatch. The bench runs no mismatch
-   samples, and a detector of unmatched devices would need trimming or chopping of its own to hold these
-   offsets. The off current is leakage, mostly of the wide squarer and tail devices at ff_hot.
+   samples, and under mismatch the detector misses these offsets by far (Detector offsets under
+   mismatch, below). The off current is leakage, mostly of the wide squarer and tail devices at ff_hot.
 
 Search logic
    The SAR waits ``SETTLE_CLOCKS`` (400 clocks of 100 ns, so 40 us against the detector's 21 us) before
@@ -640,3 +640,18 @@ START lost when it changed with the clock
    before the comparison saw it, and no search began. START now passes two flops like the decisions,
    and the edge is taken between them. The loop deck's controls also change half a clock period away
    from the clock's edges.
+
+Detector offsets under mismatch (open)
+   The rows above hold the detector without mismatch. Two samples at tt with the kit's mismatch
+   switch on (seeds 1 and 2, the detector deck run by ngspice outside signoff, with ramps widened to
+   3 dB and 15 degrees) left the amplitude decision stuck on one side over the whole ramp in both. The
+   quadrature decision stayed stuck in seed 2, and in seed 1 it fell near +2.7 degrees on the way down
+   and rose again only at +15 degrees. The first stage moves by
+   only about 3 mV per dB of imbalance, while its mismatch offset read 27 mV in seed 1. The squarers
+   run in moderate inversion (gm/ID = 17) and see about 30 mV per side, so their rectified current is
+   a few percent of their idle current, whose mismatch then dominates, and the preamplifiers' gain
+   mismatch adds directly to the gain offset. We expect two changes to be needed together: a preamplifier gain near
+   10 so that the squarers are driven hard and their rectified current dominates, and a second pass
+   of the search with the detector's inputs swapped. With IFQ into the I preamplifier and the inverted
+   IFI into the Q preamplifier, both decisions change meaning while every offset keeps its sign, so the
+   mean of the two passes' codes cancels the detector's offset. Neither change is built yet.
