@@ -650,8 +650,11 @@ Detector offsets under mismatch (open)
    only about 3 mV per dB of imbalance, while its mismatch offset read 27 mV in seed 1. The squarers
    run in moderate inversion (gm/ID = 17) and see about 30 mV per side, so their rectified current is
    a few percent of their idle current, whose mismatch then dominates, and the preamplifiers' gain
-   mismatch adds directly to the gain offset. We expect two changes to be needed together: a preamplifier gain near
-   10 so that the squarers are driven hard and their rectified current dominates, and a second pass
-   of the search with the detector's inputs swapped. With IFQ into the I preamplifier and the inverted
-   IFI into the Q preamplifier, both decisions change meaning while every offset keeps its sign, so the
-   mean of the two passes' codes cancels the detector's offset. Neither change is built yet.
+   mismatch adds directly to the gain offset. A trial with three times the preamplifier load, 75 fF
+   coupling capacitors and squarers a quarter as wide (not kept, because its tt offsets were worse
+   at -0.013 dB and -0.19 degree) moved seed 1's amplitude flip only to between +1.1 and +3 dB, so a
+   harder drive alone does not suffice. The lever we expect to work is a second pass of the search with
+   the detector's inputs swapped. With IFQ into the I preamplifier and the inverted IFI into the Q
+   preamplifier, both decisions change meaning while every offset keeps its sign, so the mean of the
+   two passes' codes cancels the detector's offset, as long as the offset stays inside the trims'
+   range. It is not built yet.
