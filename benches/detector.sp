@@ -4,7 +4,7 @@ Trim search detector: decisions, their offsets and the off current, with ideal I
 * the up and down crossings, which cancels most of the filters' lag.
 
 .param if_freq = 10e6
-.param if_amplitude = 0.04
+.param if_amplitude = 0.02
 .param if_cm = 1.15
 
 vsup vdd 0 {vdd}
@@ -18,10 +18,10 @@ vgain gain_db 0 pwl(0 -0.3 20u -0.3 22u -0.06 62u 0.06 64u 0.3 74u 0.3 76u 0.06 
 vphase phase_deg 0 pwl(0 3 125u 3 127u 0.6 167u -0.6 169u -3 179u -3 181u -0.6 221u 0.6 223u 3 250u 3 280u -12 280.01u 0.4 330u 0.4 330.01u -0.4 380u -0.4)
 
 * IF tones: phi_I - phi_Q = 90 degrees plus the phase error
-bip ifi_p_source 0 v = {if_cm} + 0.25*{if_amplitude}*pow(10, v(gain_db)/40)*cos(2*pi*{if_freq}*time)
-bin ifi_n_source 0 v = {if_cm} - 0.25*{if_amplitude}*pow(10, v(gain_db)/40)*cos(2*pi*{if_freq}*time)
-bqp ifq_p_source 0 v = {if_cm} + 0.25*{if_amplitude}*pow(10, -v(gain_db)/40)*sin(2*pi*{if_freq}*time - pi/180*v(phase_deg))
-bqn ifq_n_source 0 v = {if_cm} - 0.25*{if_amplitude}*pow(10, -v(gain_db)/40)*sin(2*pi*{if_freq}*time - pi/180*v(phase_deg))
+bip ifi_p_source 0 v = {if_cm} + 0.5*{if_amplitude}*pow(10, v(gain_db)/40)*cos(2*pi*{if_freq}*time)
+bin ifi_n_source 0 v = {if_cm} - 0.5*{if_amplitude}*pow(10, v(gain_db)/40)*cos(2*pi*{if_freq}*time)
+bqp ifq_p_source 0 v = {if_cm} + 0.5*{if_amplitude}*pow(10, -v(gain_db)/40)*sin(2*pi*{if_freq}*time - pi/180*v(phase_deg))
+bqn ifq_n_source 0 v = {if_cm} - 0.5*{if_amplitude}*pow(10, -v(gain_db)/40)*sin(2*pi*{if_freq}*time - pi/180*v(phase_deg))
 
 * source impedance and the pins' own load
 rip ifi_p_source ifi_p 375

@@ -10,7 +10,7 @@ Trim search loop: detector on transistors and the SAR through d_cosim, IF tones 
 .param gain_untrimmed = 0.9
 .param phase_untrimmed = 6.2
 .param if_freq = 10e6
-.param if_amplitude = 0.04
+.param if_amplitude = 0.02
 .param if_cm = 1.15
 
 vsup vdd 0 {supply}
@@ -44,10 +44,10 @@ bphase_deg phase_deg 0 v = {phase_untrimmed} + (v(phase_value) >= 0 ? 0.562 : 0.
 + - 0.4*(v(gain_db) - {gain_untrimmed})
 
 * IF tones: phi_I - phi_Q = 90 degrees plus the phase error
-bip ifi_p_source 0 v = {if_cm} + 0.25*{if_amplitude}*pow(10, v(gain_db)/40)*cos(2*pi*{if_freq}*time)
-bin ifi_n_source 0 v = {if_cm} - 0.25*{if_amplitude}*pow(10, v(gain_db)/40)*cos(2*pi*{if_freq}*time)
-bqp ifq_p_source 0 v = {if_cm} + 0.25*{if_amplitude}*pow(10, -v(gain_db)/40)*sin(2*pi*{if_freq}*time - pi/180*v(phase_deg))
-bqn ifq_n_source 0 v = {if_cm} - 0.25*{if_amplitude}*pow(10, -v(gain_db)/40)*sin(2*pi*{if_freq}*time - pi/180*v(phase_deg))
+bip ifi_p_source 0 v = {if_cm} + 0.5*{if_amplitude}*pow(10, v(gain_db)/40)*cos(2*pi*{if_freq}*time)
+bin ifi_n_source 0 v = {if_cm} - 0.5*{if_amplitude}*pow(10, v(gain_db)/40)*cos(2*pi*{if_freq}*time)
+bqp ifq_p_source 0 v = {if_cm} + 0.5*{if_amplitude}*pow(10, -v(gain_db)/40)*sin(2*pi*{if_freq}*time - pi/180*v(phase_deg))
+bqn ifq_n_source 0 v = {if_cm} - 0.5*{if_amplitude}*pow(10, -v(gain_db)/40)*sin(2*pi*{if_freq}*time - pi/180*v(phase_deg))
 
 * source impedance and the pins' own load
 rip ifi_p_source ifi_p 375

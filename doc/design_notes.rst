@@ -542,7 +542,8 @@ Detector
    The detector sits on the IF pins and adds 20 fF to each with the search on and 6.7 fF with it off,
    against the 2 pF of the pin load (.ac at 10 MHz, tt, schematic, a deck of the detector alone).
 
-   The bench drives ideal tones of 40 mV differential at 10 MHz through 375 ohm with the pins' 2 pF,
+   The bench drives ideal tones of 20 mV differential amplitude at 10 MHz (about what the IF pins
+   carry for an RF tone of -30 dBm) through 375 ohm with the pins' 2 pF,
    ramps each imbalance slowly through zero and back, and takes the offset as the mean of the two
    crossings. The decision time is the slowest of four steps, from far on one side (1.5 dB or
    12 degrees) to half a step on the other and back. These figures are from the schematic, by
@@ -648,7 +649,8 @@ Detector offsets under mismatch (open)
    quadrature decision stayed stuck in seed 2, and in seed 1 it fell near +2.7 degrees on the way down
    and rose again only at +15 degrees. The first stage moves by
    only about 3 mV per dB of imbalance, while its mismatch offset read 27 mV in seed 1. The squarers
-   run in moderate inversion (gm/ID = 17) and see about 30 mV per side, so their rectified current is
+   run in moderate inversion (gm/ID = 17) and see about 18 mV per side (tt, schematic, a transient
+   of the detector deck), so their rectified current is
    a few percent of their idle current, whose mismatch then dominates, and the preamplifiers' gain
    mismatch adds directly to the gain offset. A trial with three times the preamplifier load, 75 fF
    coupling capacitors and squarers a quarter as wide (not kept, because its tt offsets were worse
