@@ -573,3 +573,146 @@ LO drive (``lo_drive_ratio``, at most 0.05 dB, and ``lo_drive_phase``, at most 1
    leave the gates' swings 0.41 to 0.51 V apart per side, and at +3 dBm the switch gates' load changes
    with swing, so the balance moves with the LO level. Image rejection after trim depends on the LO
    level only through these figures, so the crossings' trimmed parts, which run at 0 dBm, do not show it.
+
+Trim search
+-----------
+
+The trim search finds both codes in the field from a test tone at the RF port. A detector on
+transistors turns the IF pins into two decisions, and a SystemVerilog SAR sets the gain code and then
+the phase code from them, sign first.
+
+Detector
+   Each IF pair drives an NMOS preamplifier (gain 2.6, 16 uA at tt), and the preamplifiers' outputs reach
+   four squarers through capacitors, two 150 fF capacitors on each squarer gate. One squarer sees I,
+   one Q, one I + Q and one I - Q. Each squarer is a PMOS pair near weak inversion, whose drain current
+   rises with the amplitude it sees. The amplitude decision compares the I and Q squarers, and the
+   quadrature decision compares I - Q against I + Q, because the two sums have equal amplitude at
+   exactly 90 degrees whatever the gain imbalance. Since the four paths are built alike, any odd
+   distortion of the preamplifiers and any even law of the squarers cancel, and the decisions flip at
+   zero imbalance. Each comparison is three mirror stages in a row. A stage's diode takes the reference
+   side and its output the other side, so a balanced input leaves every output at its diode's voltage,
+   where the next stage's reference side sits, and no stage adds a systematic offset. The 2 pF and
+   1 pF capacitors of the first two stages filter the squarers' ripple at twice the IF. With SEARCH_EN
+   low the reference is cut, both biases go to their off rails and both outputs are low.
+
+   The detector sits on the IF pins and adds 20 fF to each with the search on and 6.7 fF with it off,
+   against the 2 pF of the pin load (.ac at 10 MHz, tt, schematic, a deck of the detector alone).
+
+   The bench drives ideal tones of 20 mV differential amplitude at 10 MHz (about what the IF pins
+   carry for an RF tone of -30 dBm) through 375 ohm with the pins' 2 pF,
+   ramps each imbalance slowly through zero and back, and takes the offset as the mean of the two
+   crossings. The decision time is the slowest of four steps, from far on one side (1.5 dB or
+   12 degrees) to half a step on the other and back. These figures are from the schematic, by
+   ``signoff sim signoff/onaquad.toml detector --corner tt,ss_cold,ss_hot,ff_hot --samples 0``.
+
+   =======  ================  ==================  ==================  ================  ===============
+   Corner   Gain offset (dB)  Phase offset (deg)  Decision time (us)  Off current (nA)  On current (uA)
+   =======  ================  ==================  ==================  ================  ===============
+   tt       -0.0036           -0.087              16.6                1.5               77
+   ss_cold  0.0005            -0.017              18.1                0.06              55
+   ss_hot   -0.016            -0.215              21.4                3.9               60
+   ff_hot   -0.0087           -0.162              12.3                241               102
+   =======  ================  ==================  ==================  ================  ===============
+
+   Every decision at 0.3 dB and 3 degrees on either side was right at every corner. The offsets stay
+   under half a trim step (0.04 dB and 0.4 degree) without mismatch. The bench runs no mismatch
+   samples, and under mismatch the detector misses these offsets by far (Detector offsets under
+   mismatch, below). The off current is leakage, mostly of the wide squarer and tail devices at ff_hot.
+
+Search logic
+   The SAR waits ``SETTLE_CLOCKS`` (400 clocks of 100 ns, so 40 us against the detector's 21 us) before
+   each of its twelve decisions: the sign at magnitude zero, then bit 4 down to bit 0, for the gain code
+   and then the phase code. A set decision asks for a lower code. The sign is its inverse, and a trial
+   bit stays when the decision still asks to move the same way (decision XOR sign). The decisions pass a
+   two-flop synchroniser. A search takes 12 times 401 clocks, about 0.48 ms at 10 MHz. The codes hold
+   after DONE while SEARCH_EN stays high. With only a sign to go by, the search leaves at most one step,
+   not half a step, on the side the error started from.
+
+   The test tone may sit at the wanted sideband or at the image (RF at LO - 10 MHz). The amplitude
+   decision does not depend on the sideband, and because the image's phase error is taken from
+   -(phi_I - phi_Q) - 90 while I + Q and I - Q compare through the cosine of phi_I - phi_Q, the
+   quadrature decision means the same thing for both tones. The image tone is the one to use, since the
+   gain code's IF pole shift reaches the two sidebands with opposite signs and the image is what the
+   trim must null (the plan, section Model and production procedure).
+
+   ==================  =========  ====================================================================
+   Port                Direction  Description
+   ==================  =========  ====================================================================
+   CLK                 input      10 MHz, which the settle count assumes
+   RESET               input      synchronous, active high
+   SEARCH_EN           input      the banks take the search's codes while high, the pins while low
+   START               input      a rising edge begins a search while SEARCH_EN is high and none runs
+   DONE                output     high from the end of a search until START or SEARCH_EN low
+   I_ABOVE_Q           input      the detector's amplitude decision
+   PHASE_ABOVE_90      input      the detector's quadrature decision
+   GAIN_PIN[5:0]       input      GAIN_S, GAIN4 to GAIN0
+   PHASE_PIN[5:0]      input      PHASE_S, PHASE4 to PHASE0
+   GAIN_CODE[5:0]      output     sign and magnitude to the I channel's gain trim
+   PHASE_CODE[5:0]     output     sign and magnitude to the phase trim banks
+   ==================  =========  ====================================================================
+
+   At the top the detector's IF inputs join the IF pins, its SEARCH_EN and the SAR's join the new
+   SEARCH_EN pin, and its two outputs drive I_ABOVE_Q and PHASE_ABOVE_90. The GAIN and PHASE pins go to
+   the SAR's pin inputs, and GAIN_CODE and PHASE_CODE take their place at the I IF load and the core.
+   The macro's ports do not have CLK, RESET, SEARCH_EN, START or DONE yet, so the two parts stand
+   unjoined, as the pending list says.
+
+   The bench (``make search-bench``) runs the SAR around a model of the downconverter and detector: a
+   known imbalance, the trims' curved steps as the trim bench measured them at tt, 0.4 degree of I lag
+   per dB of gain code, the detector's offsets, and decisions that follow a code only 30 us after it
+   changes. Eleven searches cover both signs of both errors, small errors, both rails of both trims, a
+   START during a search, a search aborted by SEARCH_EN and a START held high, which must run one search. Each code must equal the one the rule gives on the
+   model, and each residual must be within one step away from the rails. It reports ``failures = 0``,
+   and ``failures = 31`` on a copy with the planted inverted sign bit applied. The reset test reports
+   ``unknown_outputs = 0``. The flow (``make search-flow``, about 75 s of CPU) synthesises with slang and
+   places and routes 314 cells on sky130hd. With one corner loaded at a time and a 5 % derate it reports
+   no routing violation, setup slack of 57.91 ns and hold slack of 0.841 ns at slow (ss, 100 C, 1.60 V),
+   and 59.30 ns and 0.256 ns at fast (ff, -40 C, 1.95 V), by ``signoff sim signoff/onaquad.toml
+   search_flow --corner tt``.
+
+Detector and logic in one loop
+   ``make search-transistors`` runs the detector on transistors at tt with the SAR through ngspice's
+   d_cosim (Icarus), and IF tones whose imbalance follows the codes with the trims' mean steps. From
+   0.9 dB and 6.2 degrees it reported DONE at 475.7 us, gain code -14 and phase code -14, and left
+   0.0082 dB and 0.145 degree (schematic, 113 s). The whole-circuit transient with the downconverter in
+   the loop was not run, because a search lasts about 0.48 ms and the downconvert bench needs about
+   45 s for 130 ns, which makes some 46 CPU hours.
+
+Off current through the pull-down of a diode-loaded stage
+   The first detector pulled its last stage's output low when off. That output's pair and the PMOS
+   diode of the same stage then carried 175 uA from the supply at tt. The output is now held at the
+   rail that its own mirror cannot reach when off, and the off current is leakage (1.5 nA at tt).
+
+Tailed comparator stages do not fit 1.62 V at ss_cold
+   The first comparators were five-transistor stages, an NMOS pair on a PMOS mirror. At ss_cold a PMOS
+   diode at 4 uA needs a VSG of about 1.09 V and an NMOS about 0.63 V, so a pair, its load and its tail
+   need more than 1.62 V. Both decisions stuck low at ss_cold. The comparators are now tail-less mirror
+   stages, PMOS then NMOS in turn, so no path stacks a PMOS VSG on an NMOS VGS, and the reference
+   moved to an NMOS diode, whose VGS moves less with corners.
+
+
+START lost when it changed with the clock
+   The first edge detector compared START straight from the pin with a flop that sampled it. In the
+   loop through d_cosim, START and the clock rose in the same instant, the flop took the new START
+   before the comparison saw it, and no search began. START now passes two flops like the decisions,
+   and the edge is taken between them. The loop deck's controls also change half a clock period away
+   from the clock's edges.
+
+Detector offsets under mismatch (open)
+   The rows above hold the detector without mismatch. Two samples at tt with the kit's mismatch
+   switch on (seeds 1 and 2, the detector deck run by ngspice outside signoff, with ramps widened to
+   3 dB and 15 degrees) left the amplitude decision stuck on one side over the whole ramp in both. The
+   quadrature decision stayed stuck in seed 2, and in seed 1 it fell near +2.7 degrees on the way down
+   and rose again only at +15 degrees. The first stage moves by
+   only about 3 mV per dB of imbalance, while its mismatch offset read 27 mV in seed 1. The squarers
+   run in moderate inversion (gm/ID = 17) and see about 18 mV per side (tt, schematic, a transient
+   of the detector deck), so their rectified current is
+   a few percent of their idle current, whose mismatch then dominates, and the preamplifiers' gain
+   mismatch adds directly to the gain offset. A trial with three times the preamplifier load, 75 fF
+   coupling capacitors and squarers a quarter as wide (not kept, because its tt offsets were worse
+   at -0.013 dB and -0.19 degree) moved seed 1's amplitude flip only to between +1.1 and +3 dB, so a
+   harder drive alone does not suffice. The lever we expect to work is a second pass of the search with
+   the detector's inputs swapped. With IFQ into the I preamplifier and the inverted IFI into the Q
+   preamplifier, both decisions change meaning while every offset keeps its sign, so the mean of the
+   two passes' codes cancels the detector's offset, as long as the offset stays inside the trims'
+   range. It is not built yet.
