@@ -4,7 +4,7 @@ CONFIG = signoff/onaquad.toml
 SIZING = scripts/size_lo_buffer.py scripts/size_channel.py scripts/size_bias.py scripts/size_phase_trim.py scripts/size_lrcr.py
 
 .PHONY: all tables sizes downconvert layout core-bench-table crossings mismatch-groups test pytest signoff clean \
-	search-bench search-reset search-flow search-transistors
+	search-bench search-reset search-flow search-transistors macro
 
 all: sizes downconvert
 
@@ -60,6 +60,12 @@ search-reset:
 search-flow:
 	bash flow/search_flow.sh
 
+# the macro as delivered: analog top and trim search joined, elaborated by Icarus and Yosys
+macro:
+	mkdir -p $(SEARCH_BUILD)
+	iverilog -g2012 -o $(SEARCH_BUILD)/onaquad_macro $(SEARCH_RTL) rtl/onaquad_analog.sv rtl/onaquad_macro.sv
+	yosys -q -p "read_slang $(SEARCH_RTL) rtl/onaquad_analog.sv rtl/onaquad_macro.sv --top onaquad_macro; hierarchy -check -top onaquad_macro"
+
 # the detector on transistors with the logic in the loop through d_cosim, at tt, outside CI
 search-transistors:
 	mkdir -p build/search_loop
@@ -76,7 +82,7 @@ signoff: layout
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
-test: pytest signoff
+test: pytest macro signoff
 
 clean:
 	rm -rf build

@@ -43,7 +43,8 @@ def transient_deck(phase_code, gain_code, rf_hz=RF_HZ, lo_hz=downconvert.LO_HZ, 
         (r"sin\(0 20m 2\.45g\)", f"sin(0 20m {rf_hz:.8g})"),
         (r"sin\(0 0\.6325 2\.44g\)", f"sin(0 0.6325 {lo_hz:.8g})"),
         (r"^tran 10p 130n 0 10p$", f"tran 10p {stop * 1e9:.0f}n 0 10p"),
-        (r"^xdut .*onaquad$", f"xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n {pins(gain_code)} {pins(phase_code)} onaquad"),
+        (r"^xdut .*onaquad$", f"xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n {pins(gain_code)} {pins(phase_code)} "
+                              "0 i_above_q phase_above_90 onaquad"),
         (r"^\.include \$ROOT/cells/onaquad\.spice$",
          f".include {header}\n.include {os.environ['SIGNOFF_NETLIST']}\n" + top_level()),
     ]
