@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/onaquad.toml
 SIZING = scripts/size_lo_buffer.py scripts/size_channel.py scripts/size_bias.py scripts/size_phase_trim.py scripts/size_lrcr.py
 
-.PHONY: all tables sizes downconvert layout core-bench-table crossings mismatch-groups test pytest signoff clean
+.PHONY: all tables sizes downconvert layout model core-bench-table crossings mismatch-groups test pytest signoff clean
 
 all: sizes downconvert
 
@@ -30,12 +30,19 @@ build/gds/core.gds: layout/core.py
 doc/core_layout.png: build/gds/core.gds layout/plot_core.py
 	$(PYTHON) layout/plot_core.py build/gds/core.gds $@
 
+# the Verilog-A model, which every ngspice run of the models configuration loads
+model: build/model/onaquad.osdi
+
+build/model/onaquad.osdi: model/onaquad.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # biases and IF load of the core's own bench, from the blocks around the core at each corner
 core-bench-table: layout
 	$(PYTHON) scripts/core_bench_table.py
 
 # each block's shortest bench at the crossings and a trimmed part on each process, outside CI
-crossings: layout
+crossings: layout model
 	$(PYTHON) scripts/crossings.py
 
 # untrimmed spread with one device group varying at a time, outside CI
@@ -45,8 +52,8 @@ mismatch-groups:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the models configuration simulates the extracted core, so its GDS comes first
-signoff: layout
+# the models configuration simulates the extracted core and loads the model, so both come first
+signoff: layout model
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 CROSSINGS = ["ss_cold_rc_typical", "ss_hot_rc_typical", "ff_hot_low_supply", "ff_cold_high_supply",
              "ss_rc_low", "ff_rc_high", "tt_cold", "tt_hot"]
-BENCHES = ["startup", "cmfb", "lo_buffer", "match", "channel", "downconvert", "lo_drive"]
+BENCHES = ["startup", "cmfb", "lo_buffer", "match", "model", "downconvert", "lo_drive"]
 TRIM_CORNERS = ["tt", "trim_ss", "trim_ff"]
 ROW = re.compile(r"^row (\S+), (met|missed|measured)[^:]*: (\S+) (.*?) at (\S+?)(?:; (.*))?$")
 BENCH_LINE = re.compile(r"^(\S+) (\S+): (.*)$")

@@ -1,0 +1,629 @@
+#!/usr/bin/env python3
+"""Model bench: fits the Verilog-A model from block simulations, trims it with the production procedure and judges it."""
+import importlib.util
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from onaquad import downconvert, sinefit, trim  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+trim_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(trim_bench)
+
+OSDI = ROOT / "build" / "model" / "onaquad.osdi"
+TRIM_CONDITION = (27.0, 1.8)
+CENTRE_HZ = 2.44175e9
+BAND_HZ = [2.400e9, 2.44175e9, 2.4835e9]
+CHECK_HZ = 2.4835e9
+IF_HZ = 10e6
+# image-tone captures: 30 ns of settling, then one IF period
+START, STOP = 30e-9, 130e-9
+
+# network sweep and the trim codes that the block fits use: code zero, each bit alone on each side,
+# and the full codes as a check of the bitwise sum
+NETWORK_HZ = np.arange(2.3e9, 2.6e9 + 1, 25e6)
+BITS = [1, 2, 4, 8, 16]
+PHASE_CODES = [0] + BITS + [-bit for bit in BITS] + [31, -31]
+GAIN_CODES = BITS + [-bit for bit in BITS] + [31, -31]
+
+# channel: RF 20 MHz above a 2.44 GHz LO, 20 ns of settling and a 50 ns window
+CHANNEL_LO_HZ, CHANNEL_RF_HZ = 2.44e9, 2.46e9
+CHANNEL_START, CHANNEL_STOP = 20e-9, 70e-9
+SWINGS = [0.2, 0.4, 0.6]
+A_REF = 0.4
+# the CR branch passes about this share of the split node to the Q gate; the fit uses the swing measured
+CR_SHARE = 0.63
+
+# external IF load per pair, as benches/if_loads.sp
+EXTERNAL_G, EXTERNAL_C_PIN = 1e-3, 2e-12
+WORKERS = 2
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or wrote nothing."""
+
+
+def inductor():
+    """L, and its series loss, of the LR branch as the top level draws it."""
+    top = (ROOT / "cells" / "onaquad.spice").read_text()
+    model = (ROOT / "cells" / "inductor.spice").read_text()
+    found = re.search(r"^xlrp \S+ \S+ inductor l=(\S+)n$", top, re.MULTILINE)
+    q = re.search(r"\bq=(\S+)", model)
+    f0 = re.search(r"\bf0=(\S+)", model)
+    if not (found and q and f0):
+        raise RuntimeError("cannot read the LR inductor from the top level")
+    inductance = float(found[1]) * 1e-9
+    return inductance, 2 * math.pi * float(f0[1]) * inductance / float(q[1])
+
+
+def header(folder, temperature, supply):
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    text, temps = re.subn(r"^\.temp .*$", f".temp {temperature:g}", text, flags=re.MULTILINE)
+    text, vdds = re.subn(r"^\.param vdd=.*$", f".param vdd={supply:g}", text, flags=re.MULTILINE)
+    if temps != 1 or vdds != 1:
+        raise RuntimeError("the signoff header has no single .temp and .param vdd line")
+    path = folder / "header.spice"
+    path.write_text(text)
+    return path
+
+
+def simulate(folder, deck, outputs):
+    """Run one deck in its folder; fail on an ngspice error or a missing output file."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b|Timestep too small|fatal", log, re.MULTILINE):
+        raise SimulationError(f"ngspice failed in {folder}")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise SimulationError(f"{folder}: ngspice wrote no {name}")
+    return log
+
+
+def read_complex(path):
+    """An .ac wrdata table: frequency and the complex columns by name."""
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()], ndmin=2)
+    if data.shape[1] != len(names):
+        raise sinefit.WaveformError(f"{path}: {data.shape[1]} columns under {len(names)} names")
+    columns = {names[index]: data[:, index] + 1j * data[:, index + 1] for index in range(1, len(names), 2)}
+    return data[:, 0], columns
+
+
+def pin_lines(code, prefix):
+    return [f".param {prefix}{index}={bit}" for index, bit in enumerate(trim.code_pins(code))]
+
+
+def alter_code(code, prefix):
+    return "\n".join(f"alterparam {prefix}{index}={bit}" for index, bit in enumerate(trim.code_pins(code)))
+
+
+# Transistor decks
+
+def top_level():
+    return trim_bench.top_level()
+
+
+def network_deck(head):
+    """Whole top level at its operating point: the network and trim by .ac from the LO pin, the IF loads by current."""
+    top = top_level().replace("xcore rf_in lop lon ip in",
+                              "vsense_p lop lop_core 0\nvsense_n lon lon_core 0\nxcore rf_in lop_core lon_core ip in")
+    lines = [
+        "model bench: network, phase trim and IF loads by .ac at the operating point",
+        f".include {head}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        top,
+        "vsupply vdd 0 {vdd}",
+        *pin_lines(0, "g"), *pin_lines(0, "p"),
+        *[f"vg{index} g{index} 0 {{g{index}*vdd}}" for index in range(6)],
+        *[f"vp{index} p{index} 0 {{p{index}*vdd}}" for index in range(6)],
+        "vrf rf_source 0 dc 0",
+        "rrf rf_source rf 50",
+        "vlo lo_source 0 dc 0 ac 1",
+        "rlo lo_source lo 50",
+        f".include {ROOT}/benches/if_loads.sp",
+        "iifi ifi_n ifi_p dc 0 ac 0",
+        "iifq ifq_n ifq_p dc 0 ac 0",
+        "xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n g0 g1 g2 g3 g4 g5 p0 p1 p2 p3 p4 p5 onaquad",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    sweep = f"ac lin {len(NETWORK_HZ)} {NETWORK_HZ[0]:.6g} {NETWORK_HZ[-1]:.6g}"
+    vectors = ("let vs = v(xdut.lop) - v(xdut.lon)\nlet vi = v(xdut.ip) - v(xdut.in)\n"
+               "let vq = v(xdut.xcore.qp) - v(xdut.xcore.qn)\nlet ic = i(v.xdut.vsense_p) - i(v.xdut.vsense_n)")
+    for code in PHASE_CODES:
+        lines += [alter_code(code, "p"), alter_code(0, "g"), "reset",
+                  "alter vlo acmag=1", "alter iifi acmag=0", "alter iifq acmag=0", sweep, vectors,
+                  f"wrdata network_{code:+d}.dat vs vi vq ic"]
+        if code == 0:
+            lines += ["alter vlo acmag=0", "alter iifi acmag=1", f"ac lin 1 {IF_HZ:g} {IF_HZ:g}",
+                      "let zi = v(ifi_p) - v(ifi_n)", "let zq = v(ifq_p) - v(ifq_n)", "wrdata load_+0.dat zi zq",
+                      "alter iifi acmag=0", "alter iifq acmag=1", f"ac lin 1 {IF_HZ:g} {IF_HZ:g}",
+                      "let zi = v(ifi_p) - v(ifi_n)", "let zq = v(ifq_p) - v(ifq_n)", "wrdata load_q.dat zi zq",
+                      "op", "let cm = v(ifi_p)", "echo \"if_common_mode = $&cm\""]
+    for code in GAIN_CODES:
+        lines += [alter_code(0, "p"), alter_code(code, "g"), "reset",
+                  "alter vlo acmag=0", "alter iifi acmag=1", "alter iifq acmag=0", f"ac lin 1 {IF_HZ:g} {IF_HZ:g}",
+                  "let zi = v(ifi_p) - v(ifi_n)", "let zq = v(ifq_p) - v(ifq_n)", f"wrdata load_{code:+d}.dat zi zq"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def channel_deck(head, swing):
+    """Both mixers with their loads, the gates driven by ideal sines: I directly, Q through the CR branch."""
+    top = top_level()
+    edits = [
+        (r"^xlrp .*$", f"vgate_p ip vg dc 0 sin(0 {swing:g} {CHANNEL_LO_HZ:g} 0 0 0)"),
+        (r"^xlrn .*$", f"vgate_n in vg dc 0 sin(0 {swing:g} {CHANNEL_LO_HZ:g} 0 0 180)"),
+        (r"^(xbuffer lo_in drain_p drain_n) lop lon ", r"\1 buffer_p buffer_n "),
+    ]
+    for pattern, text in edits:
+        top, count = re.subn(pattern, text, top, flags=re.MULTILINE)
+        if count != 1:
+            raise RuntimeError(f"the top level has {count} matches of {pattern!r}")
+    drive = swing / CR_SHARE
+    top = top.replace(".ends onaquad", "\n".join([
+        "* idle buffer outputs, a DC path for its output taps",
+        "rbuffer_p buffer_p VSS 200",
+        "rbuffer_n buffer_n VSS 200",
+        "* split nodes driven a quarter period early, so the Q gates come near quadrature",
+        f"vsplit_p lop vg dc 0 sin(0 {drive:g} {CHANNEL_LO_HZ:g} 0 0 90)",
+        f"vsplit_n lon vg dc 0 sin(0 {drive:g} {CHANNEL_LO_HZ:g} 0 0 270)",
+        ".ends onaquad"]))
+    return "\n".join([
+        f"model bench: both channels at {swing:g} V of I gate swing",
+        f".include {head}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        top,
+        "vsupply vdd 0 {vdd}",
+        f"vrf rf_source 0 dc 0 sin(0 20m {CHANNEL_RF_HZ:g})",
+        "rrf rf_source rf 50",
+        "rlo lo 0 50",
+        f".include {ROOT}/benches/if_loads.sp",
+        "xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n 0 0 0 0 0 0 0 0 0 0 0 0 onaquad",
+        ".save v(rf) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(xdut.ip) v(xdut.in) v(xdut.xcore.qp) v(xdut.xcore.qn)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 5p {CHANNEL_STOP * 1e9:.0f}n 0 10p",
+        "let ifi = v(ifi_p) - v(ifi_n)",
+        "let ifq = v(ifq_p) - v(ifq_n)",
+        "let gate_i = (v(xdut.ip) - v(xdut.in))/2",
+        "let gate_q = (v(xdut.xcore.qp) - v(xdut.xcore.qn))/2",
+        "wrdata channel.dat v(rf) ifi ifq gate_i gate_q",
+        ".endc",
+        ".end",
+        ""])
+
+
+def whole_deck(head, phase_code, gain_code, rf_hz, lo_hz):
+    return trim_bench.transient_deck(phase_code, gain_code, rf_hz=rf_hz, lo_hz=lo_hz, stop=STOP, header=head)
+
+
+# Fits
+
+def fit_conductance(admittance, frequency):
+    """G + j w C by least squares over the sweep."""
+    omega = 2 * np.pi * frequency
+    return float(np.mean(admittance.real)), float(np.sum(admittance.imag * omega) / np.sum(omega ** 2))
+
+
+def fit_network(folder):
+    inductance, loss = inductor()
+    result = {"l_lr": inductance, "r_lr": loss}
+    series = {}
+    for code in PHASE_CODES:
+        frequency, columns = read_complex(folder / f"network_{code:+d}.dat")
+        series[code] = columns
+    omega = 2 * np.pi * frequency
+    z_lr = 1j * omega * inductance + loss
+
+    def gate_i(columns):
+        return (columns["vs"] / columns["vi"] - 1) / z_lr
+
+    # CR capacitor and the split node's own load: ic / jw = c_split vs + c_cr (vs - vq)
+    zero = series[0]
+    matrix = np.concatenate([np.column_stack([zero["vs"], zero["vs"] - zero["vq"]]).real,
+                             np.column_stack([zero["vs"], zero["vs"] - zero["vq"]]).imag])
+    target = zero["ic"] / (1j * omega)
+    (c_split, c_cr), *_ = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)
+    result["c_split"], result["c_cr"] = float(c_split), float(c_cr)
+
+    def gate_q(columns):
+        return 1j * omega * c_cr * (columns["vs"] - columns["vq"]) / columns["vq"]
+
+    result["g_gate_i"], result["c_gate_i"] = fit_conductance(gate_i(zero), frequency)
+    result["g_gate_q"], result["c_gate_q"] = fit_conductance(gate_q(zero), frequency)
+    # each bit as a capacitance in series with its switch, one time constant a side; the bits come
+    # from each bit alone and the full code by least squares in relative terms, since the full code
+    # holds about 1 % less than the sum of its bits
+    for side, gate, sign in (("i", gate_i, 1), ("q", gate_q, -1)):
+        codes = BITS + [31]
+        capacitance, delay = [], []
+        for code in codes:
+            impedance = 1 / (gate(series[sign * code]) - gate(zero))
+            capacitance.append(float(np.mean(-1 / (omega * impedance.imag))))
+            delay.append(float(np.mean(impedance.real)) * capacitance[-1])
+        weights = np.array([[code >> index & 1 for index in range(len(BITS))] for code in codes], dtype=float)
+        bits, *_ = np.linalg.lstsq(weights / np.array(capacitance)[:, None], np.ones(len(codes)), rcond=None)
+        for index, value in enumerate(bits):
+            result[f"c_trim_{side}{index}"] = float(value)
+        result[f"tau_trim_{side}"] = float(np.dot(capacitance, delay) / np.sum(capacitance))
+
+    # buffer as a Thevenin source over every code, at the sweep point nearest the band centre
+    point = int(np.argmin(abs(frequency - CENTRE_HZ)))
+    split = np.array([series[code]["vs"][point] for code in PHASE_CODES])
+    drawn = np.array([(series[code]["vs"][point] - series[code]["vi"][point]) / z_lr[point]
+                      + series[code]["ic"][point] for code in PHASE_CODES])
+    (emf, impedance), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(drawn), -drawn]), split, rcond=None)
+    # differential voltage over differential current is the impedance of one side
+    result["r_buffer"] = float(abs(impedance))
+    fit = {"parameters": result, "frequency": frequency, "series": series, "buffer_impedance": impedance,
+           "buffer_emf": emf}
+    return fit
+
+
+def fit_loads(folder, log):
+    omega = 2 * np.pi * IF_HZ
+    external = EXTERNAL_G + 1j * omega * EXTERNAL_C_PIN / 2
+
+    def load(name, column):
+        _, columns = read_complex(folder / f"load_{name}.dat")
+        admittance = 1 / columns[column][0] - external
+        return float(admittance.real), float(2 * admittance.imag / omega)
+
+    result = {}
+    result["g_load_i"], result["c_load_i"] = load("+0", "zi")
+    result["g_load_q"], result["c_load_q"] = load("q", "zq")
+    for index, bit in enumerate(BITS):
+        result[f"g_raise{index}"] = result["g_load_i"] - load(f"+{bit}", "zi")[0]
+        result[f"g_lower{index}"] = load(f"-{bit}", "zi")[0] - result["g_load_i"]
+    found = re.search(r"^if_common_mode = (\S+)", log, re.MULTILINE)
+    if not found:
+        raise SimulationError(f"{folder}: no IF common mode in the log")
+    result["v_cm"] = float(found[1])
+    return result
+
+
+def load_impedance(parameters, frequency, gain_code=0, channel="i"):
+    """Differential IF impedance with the external 1 kohm and 2 pF, as the model computes it."""
+    conductance = model_load_conductance(parameters, gain_code) if channel == "i" else parameters["g_load_q"]
+    capacitance = parameters[f"c_load_{channel}"]
+    omega = 2 * np.pi * frequency
+    return 1 / (conductance + EXTERNAL_G + 1j * omega * (capacitance + EXTERNAL_C_PIN) / 2)
+
+
+def model_load_conductance(parameters, gain_code):
+    bits = trim.code_pins(gain_code)
+    sign, magnitude = bits[0], bits[1:][::-1]
+    raise_sum = sum(bit * parameters[f"g_raise{index}"] for index, bit in enumerate(magnitude))
+    lower_sum = sum(bit * parameters[f"g_lower{index}"] for index, bit in enumerate(magnitude))
+    return parameters["g_load_i"] - sign * raise_sum + (1 - sign) * lower_sum
+
+
+def fit_channel(folders, parameters):
+    """Gain (dB of siemens) and LO-side phase of each mixer at three swings, and their slopes."""
+    points = {"i": [], "q": []}
+    for folder in folders:
+        time_axis, wave = sinefit.read_waveform(folder / "channel.dat", ["v(rf)", "ifi", "ifq", "gate_i", "gate_q"])
+        rf = sinefit.fit_tone(time_axis, wave["v(rf)"], CHANNEL_RF_HZ, CHANNEL_START, CHANNEL_STOP)
+        for channel in ("i", "q"):
+            gate = sinefit.fit_tone(time_axis, wave[f"gate_{channel}"], CHANNEL_LO_HZ,
+                                    CHANNEL_STOP - 25 / CHANNEL_LO_HZ, CHANNEL_STOP)
+            output = sinefit.fit_tone(time_axis, wave[f"if{channel}"], CHANNEL_RF_HZ - CHANNEL_LO_HZ,
+                                      CHANNEL_START, CHANNEL_STOP)
+            impedance = load_impedance(parameters, CHANNEL_RF_HZ - CHANNEL_LO_HZ, channel=channel)
+            # wanted tone: IF = G RF exp(-j (arg gate + psi)) Z
+            transconductance = abs(output) / abs(rf) / abs(impedance)
+            psi = math.degrees(np.angle(rf) - np.angle(gate) - np.angle(output) + np.angle(impedance))
+            points[channel].append((abs(gate), 20 * math.log10(transconductance), psi,
+                                    20 * math.log10(abs(output) / abs(rf)),
+                                    math.degrees(np.angle(output) - np.angle(rf) + np.angle(gate))))
+    result, figures = {}, {}
+    for channel, rows in points.items():
+        swing = np.array([row[0] for row in rows])
+        gain = np.array([row[1] for row in rows])
+        psi = np.degrees(np.unwrap(np.radians([row[2] for row in rows])))
+        psi -= 360 * round(psi[1] / 360)
+        gain_fit = np.polyfit(swing - A_REF, gain, 2)
+        phase_fit = np.polyfit(swing - A_REF, psi, 2)
+        for order in range(3):
+            result[f"gain_{channel}{order}"] = float(gain_fit[2 - order])
+            result[f"phase_{channel}{order}"] = float(phase_fit[2 - order])
+        # the IF phase and gain per volt over 0.2 to 0.4 and 0.4 to 0.6 V, as the channel bench read
+        # them; the Q gates' swings only come near those three, so both channels read their fits there
+        if_gain = np.polyval(np.polyfit(swing, [row[3] for row in rows], 2), SWINGS)
+        if_phase = np.polyval(np.polyfit(swing, np.degrees(np.unwrap(np.radians([row[4] for row in rows]))), 2),
+                              SWINGS)
+        phase_slopes = np.diff(if_phase) / np.diff(SWINGS)
+        gain_slopes = np.diff(if_gain) / np.diff(SWINGS)
+        figures[f"channel_{channel}_phase_per_volt_deg"] = float(max(abs(phase_slopes)))
+        figures[f"channel_{channel}_gain_per_volt_db"] = float(max(abs(gain_slopes)))
+        for index, row in enumerate(rows):
+            print(f"channel {channel.upper()}: swing {row[0]:.4f} V, IF gain {row[3]:+.3f} dB, "
+                  f"IF phase {row[4]:+.3f} deg, mixer {row[1]:+.3f} dBS, LO-side phase {psi[index]:+.3f} deg")
+        figures[f"channel_{channel}_swing_low_v"] = float(swing.min())
+        figures[f"channel_{channel}_swing_high_v"] = float(swing.max())
+    for name in ("phase_per_volt_deg", "gain_per_volt_db"):
+        figures[f"channel_{name}"] = sinefit.highest(figures[f"channel_{channel}_{name}"] for channel in "iq")
+    result["a_ref"] = A_REF
+    return result, figures
+
+
+def split_response(parameters, frequency, phase_code=0):
+    """Gate phasors per side, I and Q, for 1 V of buffer EMF, from the model's network equations."""
+    omega = 2 * np.pi * frequency
+    bits = trim.code_pins(phase_code)
+    sign, magnitude = bits[0], bits[1:][::-1]
+    extra = {}
+    for side in "iq":
+        capacitance = sum(bit * parameters[f"c_trim_{side}{index}"] for index, bit in enumerate(magnitude))
+        extra[side] = 1j * omega * capacitance / (1 + 1j * omega * parameters[f"tau_trim_{side}"])
+    y_i = parameters["g_gate_i"] + 1j * omega * parameters["c_gate_i"] + sign * extra["i"]
+    y_q = parameters["g_gate_q"] + 1j * omega * parameters["c_gate_q"] + (1 - sign) * extra["q"]
+    z_lr = 1j * omega * parameters["l_lr"] + parameters["r_lr"]
+    y_cr = 1j * omega * parameters["c_cr"]
+    h_i = 1 / (1 + z_lr * y_i)
+    h_q = y_cr / (y_cr + y_q)
+    y_split = 1 / (z_lr + 1 / y_i) + 1 / (1 / y_cr + 1 / y_q) + 1j * omega * parameters["c_split"]
+    split = 1 / (1 + parameters["r_buffer"] * y_split)
+    return split * h_i, split * h_q
+
+
+# Model decks
+
+def model_card(parameters):
+    lines = [".model onaquad_model onaquad"]
+    lines += [f"+ {name}={value:.10g}" for name, value in sorted(parameters.items())]
+    return "\n".join(lines)
+
+
+def model_deck(parameters, phase_code, gain_code, rf_hz, lo_hz, title):
+    return "\n".join([
+        f"onaquad model: {title}",
+        model_card(parameters),
+        "vsupply vdd 0 1.8",
+        f"vrf rf_source 0 dc 0 sin(0 20m {rf_hz:.10g})",
+        "rrf rf_source rf 50",
+        f"vlo lo_source 0 dc 0 sin(0 0.6325 {lo_hz:.10g})",
+        "rlo lo_source lo 50",
+        f".include {ROOT}/benches/if_loads.sp",
+        f"nmodel vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n {trim_bench.pins(gain_code)} {trim_bench.pins(phase_code)}"
+        " onaquad_model",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *([] if osdi_preloaded() else [f"pre_osdi {OSDI}"]),
+        f"tran 10p {STOP * 1e9:.0f}n 0 10p",
+        "let ifi = v(ifi_p) - v(ifi_n)",
+        "let ifq = v(ifq_p) - v(ifq_n)",
+        "wrdata model.dat v(rf) ifi ifq",
+        ".endc",
+        ".end",
+        ""])
+
+
+def osdi_preloaded():
+    """Whether signoff's start-up file already loads the compiled model."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    return bool(folder) and "onaquad.osdi" in (Path(folder) / ".spiceinit").read_text(errors="replace") \
+        if folder and (Path(folder) / ".spiceinit").is_file() else False
+
+
+class Model:
+    """The compiled model with one set of parameters, run as a part at any codes and tone."""
+
+    def __init__(self, parameters, folder):
+        self.parameters = dict(parameters)
+        self.folder = folder
+        self.runs = 0
+
+    def run(self, phase_code, gain_code, rf_hz, lo_hz):
+        self.runs += 1
+        folder = self.folder / f"run{self.runs:02d}_lo{lo_hz / 1e6:.2f}_p{phase_code:+d}_g{gain_code:+d}"
+        simulate(folder, model_deck(self.parameters, phase_code, gain_code, rf_hz, lo_hz,
+                                    f"LO {lo_hz / 1e9:.5f} GHz, RF {rf_hz / 1e9:.5f} GHz"), ["model.dat"])
+        time_axis, wave = sinefit.read_waveform(folder / "model.dat", ["v(rf)", "ifi", "ifq"])
+        return time_axis, wave
+
+    def tones(self, phase_code, gain_code, rf_hz, lo_hz):
+        time_axis, wave = self.run(phase_code, gain_code, rf_hz, lo_hz)
+        if_hz = abs(rf_hz - lo_hz)
+        rf = sinefit.fit_tone(time_axis, wave["v(rf)"], rf_hz, START, STOP)
+        ifi = sinefit.fit_tone(time_axis, wave["ifi"], if_hz, START, STOP)
+        ifq = sinefit.fit_tone(time_axis, wave["ifq"], if_hz, START, STOP)
+        return rf, ifi, ifq
+
+
+class ModelPart:
+    """The model at the trim condition, as the production procedure sees a part on the tester."""
+
+    def __init__(self, model, procedure):
+        self.model = model
+        self.procedure = procedure
+
+    def capture(self, gain_code, phase_code):
+        time_axis, wave = self.model.run(phase_code, gain_code, CENTRE_HZ - IF_HZ, CENTRE_HZ)
+        return self.procedure.measure(time_axis, wave["ifi"], wave["ifq"], IF_HZ, START, STOP)
+
+
+def image_figures(rf, ifi, ifq):
+    gain_db, phase_deg = sinefit.imbalance(ifi, ifq, image=True)
+    conversion = sinefit.lower([20 * math.log10(abs(ifi) / abs(rf)), 20 * math.log10(abs(ifq) / abs(rf))])
+    return gain_db, phase_deg, conversion
+
+
+def transistor_image(folder):
+    time_axis, wave = sinefit.read_waveform(folder / "downconvert.dat", ["v(rf)", "ifi", "ifq"])
+    rf_hz = CHECK_HZ - IF_HZ
+    rf = sinefit.fit_tone(time_axis, wave["v(rf)"], rf_hz, START, STOP)
+    ifi = sinefit.fit_tone(time_axis, wave["ifi"], IF_HZ, START, STOP)
+    ifq = sinefit.fit_tone(time_axis, wave["ifq"], IF_HZ, START, STOP)
+    return image_figures(rf, ifi, ifq)
+
+
+def codes_of(result):
+    """Gain and phase codes from what the procedure returns."""
+    if isinstance(result, dict):
+        return int(result["gain_code"]), int(result["phase_code"])
+    if hasattr(result, "gain_code"):
+        return int(result.gain_code), int(result.phase_code)
+    gain_code, phase_code = result[:2]
+    return int(gain_code), int(phase_code)
+
+
+def main():
+    started = time.monotonic()
+    work = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+    corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    conditions = {"trim": TRIM_CONDITION}
+    if corner != TRIM_CONDITION:
+        conditions["corner"] = corner
+    if not OSDI.is_file():
+        raise RuntimeError(f"{OSDI} is missing; make model builds it")
+    from onaquad import procedure
+
+    heads = {}
+    for name, (temperature, supply) in conditions.items():
+        folder = work / name
+        folder.mkdir(parents=True, exist_ok=True)
+        heads[name] = header(folder, temperature, supply)
+
+    # block and whole-circuit simulations
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for name in conditions:
+            folder = work / name
+            jobs[name, "whole"] = pool.submit(simulate, folder / "whole", whole_deck(
+                heads[name], 0, 0, downconvert.RF_HZ, downconvert.LO_HZ), ["downconvert.dat"])
+            jobs[name, "network"] = pool.submit(simulate, folder / "network", network_deck(heads[name]),
+                                                ["load_+0.dat"])
+            for swing in SWINGS:
+                jobs[name, swing] = pool.submit(simulate, folder / f"channel_{swing:g}",
+                                                channel_deck(heads[name], swing), ["channel.dat"])
+        logs = {key: job.result() for key, job in jobs.items()}
+
+    fits, whole, figures = {}, {}, {}
+    for name in conditions:
+        folder = work / name
+        network = fit_network(folder / "network")
+        parameters = dict(network["parameters"])
+        parameters.update(fit_loads(folder / "network", logs[name, "network"]))
+        channel, channel_figures = fit_channel([folder / f"channel_{swing:g}" for swing in SWINGS], parameters)
+        parameters.update(channel)
+        if name == list(conditions)[-1]:
+            figures.update(channel_figures)
+
+        # buffer EMF from the gate swings of the whole circuit at codes zero; the LO pin sees half the EMF
+        result = downconvert.figures(folder / "whole" / "downconvert.dat")
+        whole[name] = result
+        gate_i, gate_q = split_response(parameters, downconvert.LO_HZ)
+        measured = (result["gate_swing_ip_v"] + result["gate_swing_in_v"]
+                    + result["gate_swing_qp_v"] + result["gate_swing_qn_v"]) / 4
+        parameters["a_buffer"] = float(2 * measured / (0.6325 / 2) / (abs(gate_i) + abs(gate_q)))
+        parameters["r_rf"] = float(50 * result["rf_port_mv"] / (20 - result["rf_port_mv"]))
+        parameters["i_supply"] = result["supply_current_ma"] * 1e-3
+        parameters["f_centre"] = CENTRE_HZ
+        parameters["phase_offset"] = 0.0
+        parameters["gain_offset"] = 0.0
+        fits[name] = parameters
+
+        # network check: the fitted equations against the .ac at the full codes
+        for code in (0, 31, -31):
+            columns = network["series"][code]
+            point = int(np.argmin(abs(network["frequency"] - CENTRE_HZ)))
+            simulated = math.degrees(np.angle(columns["vq"][point] / columns["vi"][point])) - 90
+            h_i, h_q = split_response(parameters, network["frequency"][point], code)
+            fitted = math.degrees(np.angle(h_q / h_i)) - 90
+            print(f"{name}: network at phase code {code:+d}, {network['frequency'][point] / 1e9:.3f} GHz: "
+                  f"gate quadrature {simulated:+.3f} deg (.ac), {fitted:+.3f} deg (fitted)")
+        print(f"{name}: buffer output impedance per side {network['buffer_impedance']:.4g} ohm")
+
+    # the Q channel's offset against I from the whole circuit at codes zero, and the gain agreement
+    models = {}
+    for name in conditions:
+        model = Model(fits[name], work / name / "model")
+        rf, ifi, ifq = model.tones(0, 0, downconvert.RF_HZ, downconvert.LO_HZ)
+        gain_db, phase_deg = sinefit.imbalance(ifi, ifq)
+        print(f"{name}: block fits alone, codes zero: {gain_db:+.4f} dB, {phase_deg:+.3f} deg")
+        fits[name]["phase_offset"] = whole[name]["phase_error_deg"] - phase_deg
+        fits[name]["gain_offset"] = gain_db - whole[name]["gain_imbalance_db"]
+        model.parameters = dict(fits[name])
+        rf, ifi, ifq = model.tones(0, 0, downconvert.RF_HZ, downconvert.LO_HZ)
+        gain_db, phase_deg = sinefit.imbalance(ifi, ifq)
+        conversion = sinefit.lower([20 * math.log10(abs(ifi) / abs(rf)), 20 * math.log10(abs(ifq) / abs(rf))])
+        print(f"{name}: codes zero, transistors {whole[name]['conversion_gain_db']:.3f} dB, "
+              f"{whole[name]['gain_imbalance_db']:+.4f} dB, {whole[name]['phase_error_deg']:+.3f} deg; "
+              f"model {conversion:.3f} dB, {gain_db:+.4f} dB, {phase_deg:+.3f} deg")
+        models[name] = model
+        if name == list(conditions)[-1]:
+            figures["gain_error_db"] = abs(conversion - whole[name]["conversion_gain_db"])
+
+    for name, parameters in fits.items():
+        for key in sorted(parameters):
+            print(f"parameter {name} {key} {parameters[key]:.6g}")
+
+    # production procedure on the model at 1.8 V and 27 C, codes held at the corner
+    outcome = procedure.run(ModelPart(models["trim"], procedure))
+    gain_code, phase_code = codes_of(outcome)
+    figures["gain_code"] = gain_code
+    figures["phase_code"] = phase_code
+    judge = models[list(conditions)[-1]]
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        check = pool.submit(simulate, work / list(conditions)[-1] / "check", whole_deck(
+            heads[list(conditions)[-1]], phase_code, gain_code, CHECK_HZ - IF_HZ, CHECK_HZ), ["downconvert.dat"])
+        rejections = []
+        for lo_hz in BAND_HZ:
+            gain_db, phase_deg, conversion = image_figures(*judge.tones(phase_code, gain_code, lo_hz - IF_HZ, lo_hz))
+            rejection = sinefit.image_rejection_db(gain_db, phase_deg)
+            rejections.append(rejection)
+            label = f"{lo_hz / 1e6:.0f}mhz"
+            figures[f"irr_{label}_db"] = rejection
+            figures[f"conversion_gain_{label}_db"] = conversion
+            figures[f"gain_imbalance_{label}_db"] = gain_db
+            figures[f"phase_error_{label}_deg"] = phase_deg
+            if lo_hz == CHECK_HZ:
+                model_gain, model_phase = gain_db, phase_deg
+        figures["image_rejection_db"] = sinefit.lower(rejections)
+        check.result()
+    gain_db, phase_deg, _ = transistor_image(work / list(conditions)[-1] / "check")
+    figures["check_transistor_phase_error_deg"] = phase_deg
+    figures["check_transistor_gain_imbalance_db"] = gain_db
+    figures["phase_agreement_deg"] = abs(model_phase - phase_deg)
+    figures["gain_imbalance_agreement_db"] = abs(model_gain - gain_db)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60
+    figures["wall_minutes"] = (time.monotonic() - started) / 60
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, sinefit.WaveformError, ValueError, KeyError, OSError, ImportError,
+            subprocess.TimeoutExpired) as error:
+        sys.exit(f"model: {error}")
