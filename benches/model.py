@@ -42,7 +42,7 @@ CHANNEL_LO_HZ, CHANNEL_RF_HZ = 2.44e9, 2.46e9
 CHANNEL_START, CHANNEL_STOP = 20e-9, 70e-9
 SWINGS = [0.2, 0.4, 0.6]
 A_REF = 0.4
-# the CR branch passes about this share of the split node to the Q gate; the fit uses the swing measured
+# the CR branch passes about this share of the split node to the Q gate; the fits use the swings measured
 CR_SHARE = 0.63
 
 # external IF load per pair, as benches/if_loads.sp
@@ -480,16 +480,6 @@ def transistor_image(folder):
     return image_figures(rf, ifi, ifq)
 
 
-def codes_of(result):
-    """Gain and phase codes from what the procedure returns."""
-    if isinstance(result, dict):
-        return int(result["gain_code"]), int(result["phase_code"])
-    if hasattr(result, "gain_code"):
-        return int(result.gain_code), int(result.phase_code)
-    gain_code, phase_code = result[:2]
-    return int(gain_code), int(phase_code)
-
-
 def main():
     started = time.monotonic()
     work = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
@@ -581,9 +571,21 @@ def main():
         for key in sorted(parameters):
             print(f"parameter {name} {key} {parameters[key]:.6g}")
 
-    # production procedure on the model at 1.8 V and 27 C, codes held at the corner
-    outcome = procedure.run(ModelPart(models["trim"], procedure))
-    gain_code, phase_code = codes_of(outcome)
+    # production procedure on the model at 1.8 V and 27 C, codes held at the corner; a part that the
+    # procedure refuses is judged at codes zero, as it would leave the tester
+    try:
+        outcome = procedure.run(ModelPart(models["trim"], procedure))
+        gain_code, phase_code = outcome.gain_code, outcome.phase_code
+        figures["procedure_refused"] = 0
+        for capture in outcome.captures:
+            print(f"procedure: gain code {capture.gain_code:+d}, phase code {capture.phase_code:+d}: "
+                  f"{capture.gain_db:+.4f} dB, {capture.phase_deg:+.3f} deg")
+        for note in outcome.notes:
+            print(f"procedure: {note}")
+    except (procedure.CaptureError, procedure.ProcedureError) as error:
+        print(f"procedure: the part is refused ({error})")
+        gain_code, phase_code = 0, 0
+        figures["procedure_refused"] = 1
     figures["gain_code"] = gain_code
     figures["phase_code"] = phase_code
     judge = models[list(conditions)[-1]]
