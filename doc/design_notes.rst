@@ -517,3 +517,122 @@ LO drive (``lo_drive_ratio``, at most 0.05 dB, and ``lo_drive_phase``, at most 1
    leave the gates' swings 0.41 to 0.51 V apart per side, and at +3 dBm the switch gates' load changes
    with swing, so the balance moves with the LO level. Image rejection after trim depends on the LO
    level only through these figures, so the crossings' trimmed parts, which run at 0 dBm, do not show it.
+
+Model
+-----
+
+The Verilog-A model (``model/onaquad.va``) has the macro's ports and reads like the circuit's equations.
+The LO pin sees 50 ohm, and each split node is a Thevenin source (EMF proportional to the LO pin, one
+resistance and the split node's own capacitance). Each LO side drives an LR branch (the lumped inductor
+with its loss into the I gate node) and a CR branch (the drawn capacitor into the Q gate node), and each
+gate node carries a conductance and a capacitance, which hold the gate return, the switch gates, the
+off-state trim units and the wiring. A phase code switches in each bit's capacitance in series with its
+switch, one time constant a side. Each mixer multiplies the RF port voltage by its gate voltage,
+normalised by the gate swing and advanced by a phase, and its gain (dB of siemens) and phase are
+quadratics in the swing (peak per side). The swing is the twice-filtered square of the gate voltage,
+and the advance uses the gate's derivative over the band centre. The IF loads are a conductance and a
+capacitance per pin around the common mode, and the gain code removes raise legs or adds lower legs
+as conductances. One offset, the Q channel's gain and phase against I, carries what the block fits
+miss, such as the third harmonic and the commutation of the whole circuit.
+
+The model bench (``benches/model.py``) fits all of it at each corner from simulations of the extracted
+core with the schematic blocks around it, at the trim condition (1.8 V, 27 C on the corner's process)
+and at the corner's own supply and temperature:
+
+* network, phase trim and IF loads: one operating point of the whole top level, .ac from the LO pin from
+  2.3 to 2.6 GHz at code zero and each phase bit alone on each side, and an .ac current into each IF
+  pair at 10 MHz at each gain bit alone. The sense sources on the core's split-node ports give the CR
+  capacitor apart from the split node's own load, and the spread of the split node over the codes gives
+  the buffer's output resistance.
+* channels: both mixers with their loads at three gate swings (about 0.2, 0.4 and 0.6 V), the I gates
+  driven by ideal sines and the Q gates through the CR branch, RF 2.46 GHz against a 2.44 GHz LO.
+* offset and gain check: the whole circuit at codes zero (RF 2.45 GHz, LO 2.44 GHz, 10 MHz IF), which
+  also sets the buffer's EMF from the four gate swings.
+
+The production procedure then trims the model at the trim condition (image tone at LO 2.44175 GHz
+less 10 MHz), and the codes are held and judged on the model at the corner, image tone at LO 2.400,
+2.44175 and 2.4835 GHz. One transistor transient at the corner, LO 2.4835 GHz with the same codes,
+checks the model's phase error.
+
+The table holds the bench's figures from ``signoff sim signoff/onaquad.toml model --corner CORNER
+--samples 0``, extracted core, at commit d551177. Image rejection and conversion gain are the model's,
+from the image-tone runs. The agreements are the model against the transistor transient at 2.4835 GHz.
+
+========================================  =====  =======  =======  ========
+Figure                                    tt     ss_cold  ss_hot   ff_hot
+========================================  =====  =======  =======  ========
+Gain code, phase code                     -3, 0  -3, +12  -3, +12  -17, -17
+Image rejection, 2.400 GHz (dB)           45.8   37.7     38.6     39.3
+Image rejection, 2.44175 GHz (dB)         52.3   43.1     45.2     42.6
+Image rejection, 2.4835 GHz (dB)          51.6   44.1     55.4     45.6
+Conversion gain, 2.44175 GHz (dB)         8.26   6.92     7.52     7.34
+Conversion gain against transistors (dB)  0.015  0.056    0.026    0.089
+Phase error agreement (degree)            0.09   0.82     0.29     0.17
+Gain imbalance agreement (dB)             0.08   0.08     0.03     0.61
+Channel phase per volt (degree/V)         12.4   47.0     15.0     1.3
+Channel gain per volt (dB/V)              8.8    5.2      9.7      20.3
+CPU minutes                               4.1    7.3      8.0      8.8
+========================================  =====  =======  =======  ========
+
+At tt the fitted network puts the gates 0.48 degree off quadrature at 2.45 GHz (.ac), the LR branch at
+15.3 nH with 23.5 ohm of loss, the CR capacitor at 284 fF, the gate loads at 5.27 mS with 77 fF (I) and
+4.08 mS with 108 fF (Q), the phase bits at 4.24 fF to 68.9 fF on I and 13.5 fF to 219 fF on Q with
+10.1 and 11.8 ps, and the IF load at 0.540 mS with 223 fF a pin. The block fits alone leave the codes-zero
+figures 0.02 dB and 0.13 degree from the whole circuit at tt, and 0.04 to 0.21 dB and 0.2 to 1.8 degrees
+at the other corners. The bench prints every fitted parameter in its log.
+
+Trim bits as a shunt conductance
+   Each bit first went into the model as a conductance and a capacitance fitted over the band. The
+   switch in series with the unit makes the conductance grow with the square of frequency, so at code
+   -31 the fitted network's phase tilted 0.6 degree from the .ac at the band edges. Each bit is now a
+   capacitance in series with its switch. The .ac gives the same time constant for every bit of a side
+   (10.1 ps on I and 11.8 ps on Q at tt), and the fit stays within 0.02 degree of the .ac over the band.
+
+Full code short of the sum of its bits
+   The I side's code +31 holds about 1 % less capacitance than its five bits measured alone, which put the
+   fitted network 0.2 degree above the .ac at +31. The bits are now fitted by least squares in relative
+   terms over each bit and the full code, and 0.15 degree remains at +31. Up to code 16 on either side
+   the fit is within 0.03 degree, and the procedure picked no code beyond 17.
+
+Q gates below the sweep
+   The first channel runs drove the split nodes for 0.8 of the wanted Q swing, the Q gates reached only
+   0.15 V, and the gain slope read 19 dB per volt from below the row's range. The drive is now set for the
+   CR branch's 0.63, and both channels read their figures from their fitted curves at 0.2, 0.4 and 0.6 V.
+
+Gain imbalance of the block fits
+   With the offset in phase alone, the model's I/Q gain ratio at codes zero sat 0.11 dB (tt) to 0.15 dB
+   (ss) above the transistors', which the procedure then trimmed into the part. The offset is now taken
+   in gain as well, on the Q channel, so the I channel's conversion gain is still the block fits' own.
+
+Trim moves of the model against the trim bench
+   At tt the model moves the IF phase by -8.9 degrees at phase code -16 and -13.5 degrees at -31, where
+   the trim bench's transients (extracted core, CI run of db31a0f) read -9.6 and -14.2, and it moves the
+   I/Q gain ratio by +0.65 dB at -16 against +0.49 dB. The network is not the cause: the fitted gates
+   follow the trim bench's gate quadrature within 0.15 degree and its smallest gate swing within 1 mV.
+   A channel run with the gates driven through the network branches instead of ideal sines gave the same
+   slopes. The whole circuit turns gate swing into IF phase about twice as strongly as the channel runs
+   do, and we have not found the mechanism. This is open. It is what limits the phase agreement at
+   ss_cold, where the channels move 31 to 47 degrees per volt and the procedure's code +12 moves the I
+   gates' swing, and the gain agreement at ff_hot, where the codes are -17 on both trims.
+
+Channel phase slope on the extracted core
+   The model bench's channel runs read 12.4 degrees per volt at tt and 47 degrees per volt at ss_cold,
+   where the schematic channel bench of the second release read 1.5 to 5.1. At ss_cold the IF phase falls
+   from -16.8 to -31.7 degrees between 0.2 and 0.6 V of gate swing on both mixers. The row
+   channel_phase_per_volt misses at ss_cold and stands in the pending list. Its fix belongs to the mixer
+   and was not attempted here.
+
+Buffer output impedance
+   At ss the split node's Thevenin impedance is 214 - j196 ohm per side, against 307 ohm at tt. The model
+   takes its magnitude as a resistance. It sets only how far the split node moves with the trim codes,
+   which moves both gates together.
+
+Planted fault: LR and CR branches swapped
+   The swap has to reach the extracted core, and the inductors stand outside it, so the patch swaps the
+   branches at the mixers' negative gates: the I mixer's negative gate goes to the Q side's n line (CR
+   capacitor, R_Q and the Q trim bank) and the Q mixer's negative gate to the I side's n line (the
+   inductor's port, R_I and the I trim bank), with two metal 3 runs across the I/Q axis, and the schematic
+   follows, so LVS still matches. The block fits see nothing wrong in the network, but the channels'
+   phases move by 50 to 60 degrees and the whole circuit reads -92 degrees of phase error at codes zero.
+   The procedure refuses such a part, which is then judged at codes zero, and the row image_rejection_tt
+   fails with about 0 dB.
