@@ -605,15 +605,28 @@ Gain imbalance of the block fits
    in gain as well, on the Q channel, so the I channel's conversion gain is still the block fits' own.
 
 Trim moves of the model against the trim bench
-   At tt the model moves the IF phase by -8.9 degrees at phase code -16 and -13.5 degrees at -31, where
-   the trim bench's transients (extracted core, CI run of db31a0f) read -9.6 and -14.2, and it moves the
-   I/Q gain ratio by +0.65 dB at -16 against +0.49 dB. The network is not the cause: the fitted gates
-   follow the trim bench's gate quadrature within 0.15 degree and its smallest gate swing within 1 mV.
-   A channel run with the gates driven through the network branches instead of ideal sines gave the same
-   slopes. The whole circuit turns gate swing into IF phase about twice as strongly as the channel runs
-   do, and we have not found the mechanism. This is open. It is what limits the phase agreement at
-   ss_cold, where the channels move 31 to 47 degrees per volt and the procedure's code +12 moves the I
-   gates' swing, and the gain agreement at ff_hot, where the codes are -17 on both trims.
+   At tt the model moves the IF phase by -8.9 degrees at phase code -16 and by +18.2 degrees at +31,
+   where the trim bench's transients (extracted core, CI run of db31a0f) read -9.6 and +17.4, and it
+   moves the I/Q gain ratio by +0.65 dB at -16 against +0.49 dB. We read each mixer's phase against its
+   own gate fundamental in those transients and compared it with the channel fits at the same swing.
+   The network is not the main cause, since the fitted gates follow the transients' gate quadrature
+   within 0.16 degree and their smallest gate swing within 1 mV. On the negative side both mixers
+   move 20 to 35 % more per volt in the whole circuit than in the channel runs (0.77 against 0.57
+   degree for the I mixer at -16, -1.27 against -1.07 for the Q mixer). On the positive side the I trim
+   raises the I mixer's own phase by 0.37 degree at +31, where the fit expects a fall of 0.14, which
+   points at the I gate's harmonics: that node is fed through the inductor, so its third harmonic is set
+   by the node's own load, which the trim changes (from -43.3 to -48.9 dBc between codes 0 and +31). A
+   channel run with the gates driven through the network branches gave the same slopes as the ideal
+   drive. The model carries neither term, and this is open.
+
+   At ss_cold the phase agreement (0.82 degree at LO 2.4835 GHz, codes -3 and +12) splits the same way.
+   Between codes zero at 2.44 GHz, where the offset holds 0.44 degree of network and 1.28 degrees of
+   mixers, and the check, the transient's gate quadrature moves 0.14 degree more than the fitted
+   network's, and the mixers' phases move about 0.67 degree more than their channel fits. Of that, 0.48
+   degree is the I mixer, whose phase rises by 0.18 degree with the I trim while its channel fit, at 41
+   degrees per volt, expects a fall of 0.30 degree from the lower swing. The gain agreement at ff_hot
+   (0.61 dB at codes -17 and -17) was not taken apart. Its phase code sits on the Q side, where the tt
+   comparison above finds the model's gain move 30 % high.
 
 Channel phase slope on the extracted core
    The model bench's channel runs read 12.4 degrees per volt at tt and 47 degrees per volt at ss_cold,

@@ -41,14 +41,14 @@ parameter real c_trim_q0 = 0, c_trim_q1 = 0, c_trim_q2 = 0, c_trim_q3 = 0, c_tri
 parameter real tau_trim_i = 10p;
 parameter real tau_trim_q = 12p;
 
-// mixers: gain (dB) and LO-side phase (deg) against gate swing a (V peak per side),
-// as x0 + x1 (a - a_ref) + x2 (a - a_ref)^2 between a_low and a_high
+// mixers: transconductance (dB of 1 S) and LO-side phase (deg) against gate swing a (V peak per
+// side), as x0 + x1 (a - a_ref) + x2 (a - a_ref)^2 between a_low and a_high
 parameter real a_ref = 0.4;
 parameter real a_low = 0.1;
 parameter real a_high = 0.8;
-parameter real gain_i0 = 0, gain_i1 = 0, gain_i2 = 0;
+parameter real gain_i0 = -48, gain_i1 = 0, gain_i2 = 0;
 parameter real phase_i0 = 0, phase_i1 = 0, phase_i2 = 0;
-parameter real gain_q0 = 0, gain_q1 = 0, gain_q2 = 0;
+parameter real gain_q0 = -48, gain_q1 = 0, gain_q2 = 0;
 parameter real phase_q0 = 0, phase_q1 = 0, phase_q2 = 0;
 // what the block fits miss (third harmonic, commutation), from the whole circuit at codes zero:
 // the Q channel's phase (deg) and gain (dB) against the I channel
@@ -149,7 +149,7 @@ analog begin
     lo_i = (x_i*cos(psi_i) + V(slope_i, VSS)*sin(psi_i))/a_i;
     lo_q = (x_q*cos(psi_q) + V(slope_q, VSS)*sin(psi_q))/a_q;
 
-    // IF current into the P pin, whose difference term is gain times the RF port voltage
+    // IF currents into the P pins
     I(IFI_N, IFI_P) <+ 2*gain_i*V(RF, VSS)*lo_i;
     I(IFQ_N, IFQ_P) <+ 2*gain_q*V(RF, VSS)*lo_q;
 
