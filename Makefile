@@ -4,7 +4,7 @@ CONFIG = signoff/onaquad.toml
 SIZING = scripts/size_lo_buffer.py scripts/size_channel.py scripts/size_bias.py scripts/size_phase_trim.py scripts/size_lrcr.py
 
 .PHONY: all tables sizes downconvert layout model core-bench-table crossings mismatch-groups test pytest signoff clean \
-	search-bench search-reset search-flow search-transistors macro
+	search-bench search-reset search-flow search-transistors macro production-mismatch datasheet
 
 all: sizes downconvert
 
@@ -80,6 +80,16 @@ search-transistors:
 	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/search_loop/kit.spice
 	cd build/search_loop && ngspice -b ../../benches/search_loop.sp > search_loop.log 2>&1 || { tail -20 search_loop.log; exit 1; }
 	grep -E "^(done_us|gain_code|phase_code|gain_left_db|phase_left_deg) " build/search_loop/search_loop.log
+
+# production codes and image rejection on 8 mismatch seeds at tt, outside CI, for the datasheet
+production-mismatch: layout model
+	PRODUCTION_WORKERS=1 signoff sim $(CONFIG) production --corner tt --samples 8 -j 4 --out build/production_mismatch
+
+# the datasheet's curves and table, from the last signoff run of both configurations
+RUN_NAME ?= last signoff run
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py
+	$(PYTHON) scripts/datasheet_table.py --run-name "$(RUN_NAME)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -109,15 +109,75 @@ def plot_mismatch(run, out):
     plt.close(figure)
 
 
+BAND = [(2.400, "2400"), (2.44175, "2442"), (2.4835, "2484")]
+
+
+def model_figures(run, corner):
+    figures = bench_figures(run / "spec" / "model" / corner / "command.log")
+    for _, label in BAND:
+        for name in (f"irr_{label}mhz_db", f"conversion_gain_{label}mhz_db"):
+            if name not in figures:
+                raise MissingRun(f"the model bench at {corner} printed no {name}")
+    return figures
+
+
+def mismatch_rejections(folder):
+    """Production image rejection of the mismatch samples, from `make production-mismatch`."""
+    path = folder / "spec" / "values.csv"
+    with open(path) as stream:
+        rows = [row for row in csv.DictReader(stream) if row["row"] == "production_irr" and "sample" in row["where"]]
+    if len(rows) != 8:
+        raise MissingRun(f"{path} holds {len(rows)} mismatch samples of production_irr, not 8")
+    return [float(row["value"]) for row in rows]
+
+
+def plot_irr(run, out, mismatch):
+    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+    for corner in CORNERS:
+        figures = model_figures(run, corner)
+        axis.plot([frequency for frequency, _ in BAND], [figures[f"irr_{label}mhz_db"] for _, label in BAND],
+                  "o-", label=f"{corner}, model")
+    rejections = mismatch_rejections(mismatch)
+    axis.plot([2.44175] * len(rejections), rejections, "k_", markersize=12,
+              label="tt, 8 mismatch seeds, transistors")
+    axis.axhline(32, color="k", linestyle="--", linewidth=0.8, label="limit")
+    axis.set(xlabel="LO frequency (GHz), image 10 MHz below", ylabel="image rejection (dB)",
+             title="Image rejection with production codes")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_irr.png", dpi=90)
+    plt.close(figure)
+
+
+def plot_gain(run, out):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        figures = model_figures(run, corner)
+        axis.plot([frequency for frequency, _ in BAND],
+                  [figures[f"conversion_gain_{label}mhz_db"] for _, label in BAND], "o-", label=corner)
+    axis.axhline(4, color="k", linestyle="--", linewidth=0.8, label="limit")
+    axis.set(xlabel="LO frequency (GHz)", ylabel="conversion gain (dB)",
+             title="Conversion gain with production codes, model")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_gain.png", dpi=90)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "onaquad"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--mismatch", default=str(ROOT / "build" / "production_mismatch"))
     arguments = parser.parse_args()
     run, out = Path(arguments.run), Path(arguments.out)
-    for plot in (plot_trim, plot_s11, plot_mismatch):
+    for plot in (plot_trim, plot_s11, plot_mismatch, plot_gain):
         plot(run, out)
         print(f"{plot.__name__}: done")
+    plot_irr(run, out, Path(arguments.mismatch))
+    print("plot_irr: done")
 
 
 if __name__ == "__main__":
