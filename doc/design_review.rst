@@ -5,8 +5,7 @@ Two readings of the plan found the faults below: a first by readers who had only
 the plan, and a second of the plan and the specification, which simulated nothing. Each row gives the
 failing case, its severity, what we changed, and the test or run that now covers it. Rows 10 to 15 come
 from the second reading; where such a row names a run or test, that run or test checked the case. Where
-the part that a row guards is not built yet, the row says which release brings it, and the case stands in
-``signoff/pending``.
+a row's case is still open, it stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +63,8 @@ the part that a row guards is not built yet, the row says which release brings i
        centre leaves -2.76 degrees at the band edge and 85 C.
      - serious
      - Budget both band edges with the code applied.
-     - ``image_rejection`` row (model, third release), listed as pending.
+     - ``image_rejection`` row (model bench, worst of 2.400, 2.44175 and 2.4835 GHz with the production
+       codes, every corner) and ``production_irr`` (transistors, every corner).
    * - 8
      - 126 trim codes at 2 minutes a transient is 252 CPU minutes.
      - serious
@@ -81,10 +81,11 @@ the part that a row guards is not built yet, the row says which release brings i
      - Phase drift with temperature and band tilt are systematic and add linearly. A slow part trimmed at
        27 C reaches 2 + 1 + 0.4 = 3.4 degrees (30.5 dB) before any third-harmonic change.
      - serious
-     - Not built yet. The model and procedure must add these terms linearly, and slow parts must be
-       checked at both temperatures and both band edges before layout. A temperature-compensating element
-       on the gate nodes is the first lever if the sum misses.
-     - Second release (crossings before layout) and third release (model). Listed in ``signoff/pending``.
+     - Slow parts are checked at both temperatures and both band edges with their codes held. The model
+       and the production bench trim at 1.8 V and 27 C and judge at the corner's own supply and
+       temperature. A temperature-compensating element on the gate nodes was the lever if the sum missed;
+       the trimmed parts kept 34.7 dB or more, so none was built.
+     - ``make crossings`` (document "Crossings"), the ``image_rejection`` and ``production_irr`` rows.
    * - 11
      - The LO buffer had no headroom at 1.62 V. A class-A common-source stage with 0.316 V peak in and
        1 V peak-to-peak out needs 1.63 V before any load.
@@ -96,9 +97,10 @@ the part that a row guards is not built yet, the row says which release brings i
      - The model is fitted without the third-harmonic phase error, so a slow part at the band edge can pass
        in the model at 32.5 dB and ship at 30.3 dB.
      - serious
-     - Not built yet. The model must take a phase offset fitted from whole-circuit transients at each corner
-       and be checked against transistors at one band edge.
-     - Third release. Listed in ``signoff/pending``.
+     - The model bench fits one offset in phase and gain from the whole-circuit transient at codes zero at
+       each corner, and checks the model's phase against a transistor transient at 2.4835 GHz with the
+       production codes.
+     - ``model_phase_agreement`` row (every corner, open at ss_cold, see ``signoff/pending``).
    * - 13
      - A dead beta multiplier passes a start-up check that compares the current with its own settled value,
        because both are leakage.
@@ -111,9 +113,10 @@ the part that a row guards is not built yet, the row says which release brings i
      - The trim search and the trim pins both claim the trim code, with no rule for which wins or when a
        test tone is present.
      - serious
-     - Not built yet. The search gets clock, reset, search-enable, start and done ports, the pins drive the
-       banks unless search-enable is high, and a test tone must be present from start to done.
-     - Third release. Listed in ``signoff/pending``.
+     - The search has CLK, RESET, SEARCH_EN, START and DONE. The pins drive the banks unless SEARCH_EN is
+       high, and a test tone must be present from START to DONE.
+     - ``search_bench`` and ``search_reset`` rows, and ``make macro``, which elaborates the macro with the
+       SAR between the pins and the banks.
    * - 15
      - The image-tone phase formula (phi_I - phi_Q) + 90 reports the error with the wrong sign, so a tester
        that uses the image capture doubles the error instead of nulling it.
@@ -161,7 +164,7 @@ shows it. Figures are from the schematic unless the row says extracted, by the r
        the same swing, so both channels follow the LO level alike. The phase now moves 3.6 to 10.4
        degrees per volt. The gain still moves 8 to 12 dB per volt, against 1, and the LO-drive rows miss
        at some corners; both stand in ``signoff/pending`` with their attempts in the design notes.
-     - ``channel_phase_per_volt``, ``channel_gain_per_volt`` (channel bench), ``lo_drive_ratio`` and
+     - ``channel_phase_per_volt``, ``channel_gain_per_volt`` (model bench), ``lo_drive_ratio`` and
        ``lo_drive_phase`` (lo_drive bench), every corner.
    * - R4
      - The phase was centred by two errors that cancel: gates 2.13 degrees off quadrature, taken back by
@@ -187,7 +190,7 @@ shows it. Figures are from the schematic unless the row says extracted, by the r
      - serious
      - With the junction modelled the phase moved 32.7 degrees per volt, so the switches left their p-wells
        and sit on the substrate with their bodies at vss; the tails carry no well junction.
-     - Channel bench at every corner; the drawn core has no deep n-well.
+     - Channel figures of the model bench at every corner; the drawn core has no deep n-well.
    * - R8
      - The after-trim budget fails on paper when its terms add linearly (31 dB).
      - serious
@@ -203,13 +206,14 @@ shows it. Figures are from the schematic unless the row says extracted, by the r
      - A straight-line code solve misses the curved trim by up to 5 codes.
      - serious
      - The production procedure inverts the measured code-to-figure curves.
-     - Third release (production bench, pytest with a curved trim). Listed in ``signoff/pending``.
+     - ``production_irr`` row (production bench, every corner) and the pytest cases with curved trims.
    * - P2
      - The gain code's IF pole shift reaches the image with the opposite sign.
      - serious
      - The procedure solves from image-tone captures. The trimmed part of the crossings already trims on the
        image tone.
-     - Third release (production bench). ``make crossings`` for the trimmed part.
+     - ``production_irr`` row and the pytest case in which a wanted-tone solve and an image-tone solve
+       differ by twice the pole shift.
    * - P3
      - The raise side of the gain trim has a ceiling set by the load left at code +31.
      - serious
@@ -224,5 +228,6 @@ shows it. Figures are from the schematic unless the row says extracted, by the r
    * - P5
      - The CI estimate left out the fault reruns.
      - serious
-     - The trim bench runs its transients in parallel and the faults aim at short benches.
+     - The trim bench runs its transients in parallel, the channel figures come from the model bench's
+       three-swing sweep, and the model's fault aims at a row held at tt only.
      - ``.ci/run`` prints its time.
