@@ -122,13 +122,14 @@ def model_figures(run, corner):
 
 
 def mismatch_rejections(folder):
-    """Production image rejection of the mismatch samples, from `make production-mismatch`."""
-    path = folder / "spec" / "values.csv"
-    with open(path) as stream:
-        rows = [row for row in csv.DictReader(stream) if row["row"] == "production_irr" and "sample" in row["where"]]
-    if len(rows) != 8:
-        raise MissingRun(f"{path} holds {len(rows)} mismatch samples of production_irr, not 8")
-    return [float(row["value"]) for row in rows]
+    """Production image rejection of the 8 mismatch samples, from `make production-mismatch`."""
+    rejections = []
+    for sample in range(1, 9):
+        figures = bench_figures(folder / "spec" / "production" / f"tt_sample_{sample}" / "command.log")
+        if "image_rejection_db" not in figures:
+            raise MissingRun(f"mismatch sample {sample} printed no image_rejection_db")
+        rejections.append(figures["image_rejection_db"])
+    return rejections
 
 
 def plot_irr(run, out, mismatch):
