@@ -605,7 +605,7 @@ Detector
    12 degrees) to half a step on the other and back. These figures are from the schematic, by
    ``signoff sim signoff/onaquad.toml detector --corner tt,ss_cold,ss_hot,ff_hot --samples 0``.
 
-   =======  ================  ==================  ==================  ================  ========
+   =======  ================  ==================  ==================  ================  ===============
    Corner   Gain offset (dB)  Phase offset (deg)  Decision time (us)  Off current (nA)  On current (uA)
    =======  ================  ==================  ==================  ================  ===============
    tt       -0.0036           -0.087              16.6                1.5               77
@@ -716,7 +716,7 @@ Detector offsets under mismatch (open)
    preamplifier, both decisions change meaning while every offset keeps its sign, so the mean of the
    two passes' codes cancels the detector's offset, as long as the offset stays inside the trims'
    range. It is not built yet.
-=======
+
 Model
 -----
 
