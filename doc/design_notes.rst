@@ -651,11 +651,16 @@ Search logic
    PHASE_CODE[5:0]     output     sign and magnitude to the phase trim banks
    ==================  =========  ====================================================================
 
-   At the top the detector's IF inputs join the IF pins, its SEARCH_EN and the SAR's join the new
+   At the top the detector's IF inputs join the IF pins, its SEARCH_EN and the SAR's join the
    SEARCH_EN pin, and its two outputs drive I_ABOVE_Q and PHASE_ABOVE_90. The GAIN and PHASE pins go to
    the SAR's pin inputs, and GAIN_CODE and PHASE_CODE take their place at the I IF load and the core.
-   The macro's ports do not have CLK, RESET, SEARCH_EN, START or DONE yet, so the two parts stand
-   unjoined, as the pending list says.
+   The analog top (``cells/onaquad.spice``) holds the detector, with SEARCH_EN, I_ABOVE_Q and
+   PHASE_ABOVE_90 as its last three ports, so every whole-circuit bench carries its off-state load on
+   the IF pins. The macro as delivered is ``rtl/onaquad_macro.sv``, which joins the analog top (its
+   port list in ``rtl/onaquad_analog.sv``) and the SAR, and ``make macro`` elaborates it with Icarus and
+   Yosys. The benches drive the analog top's trim pins directly, as the banks see them with SEARCH_EN
+   low. The downconvert bench at tt read the same figures to four places with the detector in place
+   (``signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0``, commit f58a3a2).
 
    The bench (``make search-bench``) runs the SAR around a model of the downconverter and detector: a
    known imbalance, the trims' curved steps as the trim bench measured them at tt, 0.4 degree of I lag
