@@ -312,6 +312,21 @@ Slow settling of the IF outputs
    codes agree within 0.1 degree over those windows, so the trim's ranges and steps hold, while its code
    zero figures carry about 0.4 degree and 0.05 dB.
 
+Production bench past its time in the whole run
+   In the first whole run with the production and model benches (CI run of 0a425ac) the production bench
+   at ss_cold had not finished after its 20 minutes, so production_irr had no value there and the run
+   ended SIGNOFF FAIL. Alone it takes 6 CPU minutes, but in the whole run every ngspice process ran about
+   twice as slowly (the trim bench took 123 CPU minutes against 57 alone, with no CPU stolen by the host),
+   and its five transients are chained. The production and model benches now get 45 minutes.
+
+Whole run over 30 minutes
+   signoff starts the benches in the order of the locked rows, so the trim bench (the largest, 57 CPU
+   minutes alone) began only after the production and model benches had taken the free slots, 629 s into
+   the run, and the run took 2216 s. The ngspice processes slow down as more of them share the machine,
+   so the wall time follows the total work. Shortening it means less work: the production captures run
+   to 190 ns because of the IF drift below, and the ss corners trim the same process at 1.8 V and 27 C
+   twice. Neither is changed yet, and the time stands in the pending list.
+
 Runs outside signoff
    A deck that signoff wrote, run again with plain ngspice, read the IF phase 0.8 degree away from
    signoff's run (-3.6 against -4.4 degrees), because signoff selects ngspice's HSPICE compatibility mode
@@ -357,14 +372,14 @@ The downconvert transient at codes zero reads as follows, from ``signoff sim sig
 the schematics only in the schematic runs. The phase is the IF phase error, the gate figures are the gate
 quadrature and the I/Q gate swing ratio.
 
-=================  ===========  ===========  ==============  ==============
+=================  ===========  ===========  ===============  ==============
 Figure             tt, schem.   tt, extr.    ss_cold, schem.  ss_cold, extr.
-=================  ===========  ===========  ==============  ==============
-Gain (dB)          8.51         8.09         8.00            6.88
-Phase (deg)        -0.16        -1.59        -9.49           -12.75
-Quadrature (deg)   -0.08        -0.29        -8.79           -8.45
-Gate ratio (dB)    1.53         2.39         1.02            2.01
-=================  ===========  ===========  ==============  ==============
+=================  ===========  ===========  ===============  ==============
+Gain (dB)          8.51         8.09         8.00             6.88
+Phase (deg)        -0.16        -1.59        -9.49            -12.75
+Quadrature (deg)   -0.08        -0.29        -8.79            -8.45
+Gate ratio (dB)    1.53         2.39         1.02             2.01
+=================  ===========  ===========  ===============  ==============
 
 The extracted core costs 0.4 dB of gain at tt and 1.1 dB at ss_cold, most likely through tail B's added
 capacitance, which takes more of the RF current where the switches are weak. The gates stay within 0.4 degree

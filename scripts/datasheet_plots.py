@@ -140,12 +140,12 @@ def plot_irr(run, out, mismatch):
                   "o-", label=f"{corner}, model")
     rejections = mismatch_rejections(mismatch)
     axis.plot([2.44175] * len(rejections), rejections, "k_", markersize=12,
-              label="tt, 8 mismatch seeds, transistors")
+              label="tt, 8 mismatch seeds, production bench")
     axis.axhline(32, color="k", linestyle="--", linewidth=0.8, label="limit")
     axis.set(xlabel="LO frequency (GHz), image 10 MHz below", ylabel="image rejection (dB)",
              title="Image rejection with production codes")
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(out / "datasheet_irr.png", dpi=90)
     plt.close(figure)

@@ -1,0 +1,209 @@
+onaquad datasheet
+=================
+
+onaquad is a trimmed 2.4 GHz I/Q downconverter hard macro on SKY130 for an industrial wireless sensor
+node. Its main figure is image rejection of at least 32 dB after production trim across 2.400 to
+2.4835 GHz, 1.62 to 1.98 V and -40 to 85 C. An LR-CR network splits the LO into quadrature at the gates
+of two MOS micromixers that share the RF port. Resistive IF loads with common-mode feedback carry each
+channel, and a beta multiplier with start-up biases the blocks. Sign-and-5-bit gain and phase trims null
+the I/Q imbalance, because the demodulator after the macro corrects none. Production test sets the codes
+through pins with the procedure below, and an on-chip search can set them in the field from a test tone.
+
+Every figure in this datasheet names its run and says whether it comes from the Verilog-A model, the
+schematic, or the extracted layout of the drawn core. In the whole-circuit runs the core (both mixers, the
+network's resistors and capacitors, the phase trim) is its capacitance-only extraction and the blocks
+around it are schematics.
+
+Block diagram
+-------------
+
+::
+
+                   +--------- core (drawn) ------------------------------------+
+    RF o--Cdc--+---|--> mixer I (CG + AC-coupled mirror, quad) --------------|--> ifload + cmfb --+--o IFI_P/N
+               |   |      ^ gates I+/I-                                      |    (gain trim)     |
+               +---|--> mixer Q (CG + AC-coupled mirror, quad) --------------|--> ifload + cmfb --+--o IFQ_P/N
+                   |      ^ gates Q+/Q-                                      |                    |
+                   |   lrcr: R_I, R_Q, C; phase trim banks                   |         detector <-+
+                   +-----^---------------^-----------------------------------+           |
+    LO o--Cdc--> lo_buffer (poly shunt, CG/CS balun) LO+/LO- --> L (15.3 nH) --> I gates  | decisions
+                                                             \--> C -----------> Q gates  v
+    GAIN, PHASE pins ----------------------------------------> search (SAR) ----> trim banks
+    bias: beta multiplier + start-up; mixer_bias: replicas for the CG, mirror and switch gates and the IF common mode
+
+Pins
+----
+
+=============================  =========  ===================  ===================================================
+Pin                            Direction  Range                Description
+=============================  =========  ===================  ===================================================
+VDD, VSS                       supply     1.62 to 1.98 V       one supply for every block
+RF                             input      -30 dBm nominal      50 ohm single-ended, AC-coupled inside
+LO                             input      0 dBm, -3 to +3 dBm  50 ohm single-ended, AC-coupled inside
+IFI_P, IFI_N, IFQ_P, IFQ_N     output     common mode 1.1 to   differential IF, each pair into 1 kohm differential
+                                          1.2 V                and 2 pF from each pin to ground
+GAIN_S, GAIN4 to GAIN0         input      CMOS, 0 or VDD       gain trim, sign and magnitude; a positive code raises
+                                                               the I gain
+PHASE_S, PHASE4 to PHASE0      input      CMOS, 0 or VDD       phase trim, sign and magnitude; a positive code puts
+                                                               capacitance on the I gates and raises the phase error
+CLK                            input      CMOS, 10 MHz         trim search clock
+RESET                          input      CMOS                 trim search reset, active high, synchronous
+SEARCH_EN                      input      CMOS                 high: the search drives the trim banks and the
+                                                               detector is on; low: the pins drive the banks
+START                          input      CMOS                 a rising edge starts a search while SEARCH_EN is high
+DONE                           output     CMOS                 high once both codes are found
+=============================  =========  ===================  ===================================================
+
+A sign set with magnitude zero is code zero. The wanted signal lies above the LO (IF = RF - LO). Gain
+imbalance is 20 log10(A_I/A_Q), and phase error is (phi_I - phi_Q) - 90 degrees, wrapped into
+(-180, 180], from the complex ratio of the fitted IF phasors. For a tone below the LO (the image) the same
+hardware error reads -(phi_I - phi_Q) - 90 degrees.
+
+Operating conditions
+--------------------
+
+Unless a row says otherwise, every figure is taken at these conditions.
+
+========================  ======================================================================
+Condition                 Default
+========================  ======================================================================
+Supply and temperature    1.8 V, 27 C, typical process (tt)
+Corners                   tt; ss_cold (ss, 1.62 V, -40 C, res and cap high); ss_hot (ss, 1.62 V,
+                          85 C, res and cap high); ff_hot (ff, 1.98 V, 85 C, res and cap low)
+Mismatch                  8 fixed seeds at tt, where a row says so
+RF                        2.45 GHz at -30 dBm from 50 ohm
+LO                        2.44 GHz at 0 dBm from 50 ohm
+IF load                   1 kohm differential and 2 pF from each pin to ground
+Trim codes                zero, except the image rejection rows, which use the production codes
+Trim search               SEARCH_EN low
+========================  ======================================================================
+
+The production codes are found at 1.8 V and 27 C on the corner's own process and passives, and then held
+while the supply and temperature move to the corner's.
+
+Figures
+-------
+
+.. include:: datasheet_table.rst
+
+Trim
+----
+
+.. image:: datasheet_trim.png
+
+The trim bench measures every code of both trims by whole-circuit transient at tt, the core extracted,
+at a 20 MHz IF (CI run of fbe1501). The gain trim moves the I/Q gain ratio by +2.33 dB at code +31 and by
+-1.98 dB at code -31, in steps of 0.057 to 0.086 dB. The phase trim moves the phase error by +17.4 and
+-14.2 degrees, with every step positive and none above 0.83 degree. The phase code also moves the gain,
+by up to 0.93 dB at code -31, because a capacitance on one side's gates changes that side's swing, and
+the production procedure takes this pull into account. The curves are not straight: the I side's steps
+grow with the code and the Q side's shrink, so the procedure inverts the curves rather than a slope.
+
+Image rejection
+---------------
+
+.. image:: datasheet_irr.png
+
+The codes are found at 1.8 V and 27 C on each corner's process and held while the supply and temperature
+move to the corner's. With the production procedure run on the model, the worst of 2.400, 2.44175 and
+2.4835 GHz is 45.8 dB at tt and 37.7 dB at ss_cold, where the lower band edge and -40 C sit farthest from
+the trim condition (model bench, CI run of fbe1501). The production bench runs the same procedure on transistors
+and judges at 2.44175 GHz: 48.8 dB at tt, 46.4 dB at ss_cold, 39.9 dB at ss_hot and 49.6 dB at ff_hot, with no code at a rail (production bench, CI run of fbe1501). The 40 dB stretch holds at tt only. On 8 mismatch seeds at tt
+the production bench left 48.7 to 58.2 dB at 2.44175 GHz with no code at a rail (transistors,
+``make production-mismatch`` at commit f58a3a2), the short black marks in the plot.
+
+The model's phase error at 2.4835 GHz with the production codes lies within 0.33 degree of a transistor
+transient at tt, ss_hot and ff_hot, and 0.82 degree off at ss_cold, which is open (below). Its
+conversion gain is 0.015 dB from the transistors' at tt.
+
+Conversion gain and match
+-------------------------
+
+.. image:: datasheet_gain.png
+
+.. image:: datasheet_s11.png
+
+The conversion gain curve is the model's, with the production codes, at each band frequency (model
+bench, CI run of fbe1501). On transistors at 2.45 GHz with codes zero the downconvert bench reads 8.29 dB at tt
+and 7.06 dB at ss_cold, and the extracted core alone 8.29 and 6.89 dB (core configuration). S11 is the
+match bench's .ac with the LO idle, at most -10.2 dB at ss_cold over 2.3 to 2.6 GHz. With the LO running
+the downconvert transient reads -12.0 dB at tt and -10.5 dB at ss_cold at 2.45 GHz.
+
+Layout
+------
+
+.. image:: core_layout.png
+
+The core is drawn by ``layout/core.py`` (gdstk) and measures 11,296 um^2. The I half mirrors the Q half
+about the I/Q axis. The quads are common-centroid rows between poly dummies, the network's resistors and
+capacitors are mirrored pairs, and each trim leg is repeated units of one cell. Magic's full DRC and the
+kit's KLayout deck report no error, and netgen matches the layout with the schematic. The lumped
+inductors, the LO buffer, the IF loads, the biases and the detector stand outside the drawn core.
+
+Production procedure
+--------------------
+
+The procedure (``onaquad/procedure.py``) trims a part at 1.8 V and 27 C with an image tone (RF 10 MHz
+below a 2.44175 GHz LO) and needs the four IF pins captured for one IF period after the LO has run for
+90 ns.
+
+1. Capture at codes zero and measure the gain imbalance and phase error of the fitted phasors.
+2. Capture again at codes of magnitude 16 on the side that each figure calls for.
+3. Scale each trim's design curve (``onaquad/trim_curves.csv``) to the two captures, the phase code's
+   pull on the gain included, and invert the curves for both codes.
+4. Apply the codes and verify with a third capture. Where a figure is left with more than half a step,
+   step that trim one code and verify again.
+
+A code that would pass the rail is held at +31 or -31, and the procedure says so. A capture that is
+missing, clipped, too short, sparse or without the tone is refused. The image tone is used because the
+gain code moves the I channel's IF pole, and an IF phase error reaches the wanted and the image sidebands
+with opposite signs.
+
+Trim search
+-----------
+
+The search sets both codes in the field. Apply a test tone at the RF port (preferably at the image,
+RF = LO - 10 MHz, at about -30 dBm), raise SEARCH_EN, and give START a rising edge. The detector on the IF
+pins turns them into two decisions (I above Q in amplitude, and I/Q phase above 90 degrees), and the SAR
+sets the gain code and then the phase code, sign first, waiting 400 clocks at each of its twelve steps.
+DONE rises after about 0.48 ms at 10 MHz, and the codes hold while SEARCH_EN stays high. Keep the tone
+present from START to DONE. With SEARCH_EN low the GAIN and PHASE pins drive the banks and the detector
+draws only leakage.
+
+The detector's decisions flip within 0.016 dB and 0.21 degree of zero imbalance at every corner, decide
+within 21.4 us, and draw at most 241 nA with SEARCH_EN low (ff_hot), from ideal 20 mV IF tones on the
+schematic (detector bench, CI run of fbe1501). It adds 6.7 fF to each IF pin with the search off and 20 fF with it
+on. With only a sign to go by, the search leaves at most one step on each trim. In the loop through
+d_cosim at tt (``make search-transistors``, detector on transistors, ideal IF tones in place of the
+downconverter) a part at 0.9 dB and 6.2 degrees ended at codes -14 and -14 with 0.0082 dB and
+0.145 degree left. The detector's offsets hold without mismatch only, and no search has run through the
+downconverter's transistors (below).
+
+Not met
+-------
+
+The rows and budgets below are open, each with its reason in ``signoff/pending`` and its attempts in the
+design notes. None of them is a row of the specification.
+
+==========================  =======================  ===========================================================
+Item                        Limit                    Reached, and why not more
+==========================  =======================  ===========================================================
+lo_drive_ratio              at most 0.05 dB          0.147 dB at ss_cold. The extraction loads the Q gates more
+                                                     than the I gates, so the gates' balance moves with the LO
+                                                     level.
+lo_drive_phase              at most 1 degree         1.03 degrees at ss_cold, LO 3 dB up.
+channel_gain_per_volt       at most 1 dB per volt    5.2 to 20.3 dB per volt (model bench). The switches still
+                                                     share their tail current below 0.4 V of gate swing.
+channel_phase_per_volt      at most 15 deg per volt  47 degrees per volt at ss_cold (model bench, extracted
+                                                     core), against 1.5 to 5.1 on the mixer's schematic.
+model_phase_agreement       within 0.5 degree        0.82 degree at ss_cold. The mixers' phase moves with the
+                                                     trim codes more than the model's channel fits give.
+image_rejection_40          at least 40 dB           37.7 dB at ss_cold (stretch, model).
+Detector under mismatch     offsets within half a    met without mismatch only. With the kit's mismatch the
+                            trim step                decisions stick or flip several degrees off zero.
+Trim search on transistors  one whole-circuit run    not run. A 0.48 ms search as a whole-circuit transient would
+                                                     take about 46 CPU hours, so the loop uses ideal IF tones.
+Gate load                   50 fF per gate node      about 64 fF on the Q nodes, because the Q trim switch was
+                                                     doubled for range.
+CI time                     30 minutes on 8 cores    37.9 minutes (CI run of fbe1501).
+==========================  =======================  ===========================================================

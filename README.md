@@ -7,12 +7,13 @@ phase trims, set by production test through pins, null the I/Q imbalance, since 
 macro corrects none. Its main figure is image rejection of at least 32 dB after trim across 2.400 to
 2.4835 GHz, 1.62 to 1.98 V and -40 to 85 C.
 
-This is the second release. Every block is hand-written SPICE sized from gm/ID tables, every transistor
-row of the specification has its bench and holds at every corner and under mismatch, and the core (both
+This is the third release. Every block is hand-written SPICE sized from gm/ID tables, and the core (both
 mixers, the LR-CR network's resistors and capacitors, and the phase trim) is drawn by one gdstk script,
-clean in DRC and LVS, and simulated from its extraction in every whole-circuit row. The Verilog-A model,
-the production procedure, the trim search and the datasheet come in the third release. What is not met or
-not built stands in `signoff/pending`.
+clean in DRC and LVS, and simulated from its extraction in every whole-circuit row. The release adds the
+production procedure (`onaquad/procedure.py`), a Verilog-A model compiled by OpenVAF (`model/onaquad.va`),
+the on-chip trim search (a transistor detector on the IF pins and a SystemVerilog SAR with its benches and
+OpenROAD flow) and the datasheet (`doc/datasheet.rst`). What is not met or not built stands in
+`signoff/pending`.
 
 ```
                  +--------- core (drawn) -------------------------------------+
@@ -26,6 +27,7 @@ not built stands in `signoff/pending`.
                                                                   \--> C ------------------> Q gates
   bias: beta multiplier + start-up --> 25 uA to each block; mixer_bias: replicas for CG gate, mirror gate,
   switch gate and IF common mode, shared by both mixers
+  detector (on the IF pins, off unless SEARCH_EN) --> search (SAR) --> trim banks, or the GAIN and PHASE pins
 ```
 
 The micromixer's mirror is AC-coupled (its gate bias comes from a replica through 20 kohm, and 1.6 pF ties
@@ -35,32 +37,38 @@ and Q gates carry about the same LO swing and both channels follow the LO level 
 
 ## Results
 
-The figures below come from the CI run of commit db31a0f (`.ci/run` on a clean clone, 984 s on 8 cores):
+The figures below come from the CI run of commit fbe1501 (`.ci/run` on a clean clone, 2275 s on 8 cores):
 `signoff run signoff/onaquad.toml`, with every block a schematic and the drawn core extracted
-(capacitance only), and `signoff run signoff/core.toml`. They are at tt (1.8 V, 27 C) unless a corner is
-named; the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) is given for rows that hold at every
-corner, and the mismatch rows use 8 fixed seeds at tt. The models configuration ends SIGNOFF OPEN on the rows in
-`signoff/pending`, and the core's own configuration ends SIGNOFF PASS.
+(capacitance only), and `signoff run signoff/core.toml`, which simulates the extracted core alone. The
+model rows come from the Verilog-A model fitted at each corner by the model bench. They are at tt (1.8 V,
+27 C) unless a corner is named; the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) is given for
+rows that hold at every corner, and the mismatch rows use 8 fixed seeds at tt. The models configuration
+ends SIGNOFF OPEN on the rows in `signoff/pending`, and the core's own configuration ends SIGNOFF PASS.
+`doc/datasheet.rst` holds every row with its source, and the main curves.
 
-| Row | Limit | tt | Worst corner | Met |
-|---|---|---|---|---|
-| conversion_gain | at least 4 dB | 8.29 dB | 7.06 dB at ss_cold | yes |
-| core_conversion_gain (core configuration, the core alone) | at least 4 dB | 8.29 dB | 6.89 dB at ss_cold | yes |
-| iq_gain_tt, iq_phase_tt | within 1.5 dB, 12 degrees | 0.18 dB, -0.19 degree | tt only | yes |
-| untrimmed gain, phase (reported) | none | 0.18 dB, -0.19 degree | 0.23 dB at ss_cold, -10.1 degrees at ss_hot, +9.1 at ff_hot | reported |
-| untrimmed gain, phase under mismatch (reported) | none | -0.02 to +0.40 dB, -1.32 to +0.29 degrees (sigma 0.155 dB, 0.54 degree) | tt only | reported |
-| supply_current | at most 16 mA | 9.35 mA | tt only | yes |
-| rf_match (.ac, LO idle) | at most -8 dB | -11.9 dB | -10.2 dB at ss_cold | yes |
-| rf_match_running (transient, reported) | none | -12.0 dB | -10.5 dB at ss_cold | reported |
-| bias_startup | at most 2 % | 0.0002 % | 0.0003 % at ss_cold | yes |
-| cmfb_stability | at least 45 degrees | 58.8 degrees | 57.3 degrees at ff_hot | yes |
-| gain_trim_pos, gain_trim_neg | at least 1.5 dB | +2.33, -1.98 dB | tt only | yes |
-| phase_trim_pos, phase_trim_neg | at least 12 degrees | +17.4, -14.2 degrees | tt only | yes |
-| gain_step_min, gain_step_max | 0.05 to 0.1 dB | 0.057 to 0.086 dB | tt only | yes |
-| phase_step_max | at most 1 degree | 0.83 degree | tt only | yes |
-| iip3 (stretch) | at least -5 dBm | +0.67 dBm | tt only | yes |
-| production_irr, image_rejection, model_agreement | 32 dB, 32 dB, 0.5 dB | not built | | pending |
-| search rows | | not built | | pending |
+| Row | Limit | tt | Worst corner | Source | Met |
+|---|---|---|---|---|---|
+| conversion_gain | at least 4 dB | 8.29 dB | 7.06 dB at ss_cold | transistors | yes |
+| core_conversion_gain (core configuration, the core alone) | at least 4 dB | 8.29 dB | 6.89 dB at ss_cold | extracted core | yes |
+| production_irr (2.44175 GHz, production codes) | at least 32 dB | 48.8 dB | 39.9 dB at ss_hot | transistors | yes |
+| image_rejection (three frequencies, production codes) | at least 32 dB | 45.8 dB | 37.7 dB at ss_cold | model | yes |
+| image_rejection_40 (stretch) | at least 40 dB | 45.8 dB | 37.7 dB at ss_cold | model | tt only |
+| model_agreement (conversion gain) | within 0.5 dB | 0.015 dB | tt only | model against transistors | yes |
+| iq_gain_tt, iq_phase_tt | within 1.5 dB, 12 degrees | 0.18 dB, -0.19 degree | tt only | transistors | yes |
+| untrimmed gain, phase (reported) | none | 0.18 dB, -0.19 degree | 0.23 dB at ss_cold, -10.1 degrees at ss_hot, +9.1 at ff_hot | transistors | reported |
+| untrimmed gain, phase under mismatch (reported) | none | -0.02 to +0.40 dB, -1.32 to +0.29 degrees | tt only | transistors | reported |
+| supply_current | at most 16 mA | 9.35 mA | tt only | transistors | yes |
+| rf_match (.ac, LO idle) | at most -8 dB | -11.9 dB | -10.2 dB at ss_cold | transistors | yes |
+| rf_match_running (transient, reported) | none | -12.0 dB | -10.5 dB at ss_cold | transistors | reported |
+| bias_startup | at most 2 % | 0.0002 % | 0.0003 % at ss_cold | transistors | yes |
+| cmfb_stability | at least 45 degrees | 58.8 degrees | 57.3 degrees at ff_hot | transistors | yes |
+| gain_trim_pos, gain_trim_neg | at least 1.5 dB | +2.33, -1.98 dB | tt only | transistors | yes |
+| phase_trim_pos, phase_trim_neg | at least 12 degrees | +17.4, -14.2 degrees | tt only | transistors | yes |
+| gain_step_min, gain_step_max | 0.05 to 0.1 dB | 0.057 to 0.086 dB | tt only | transistors | yes |
+| phase_step_max | at most 1 degree | 0.83 degree | tt only | transistors | yes |
+| iip3 (stretch) | at least -5 dBm | +0.67 dBm | tt only | transistors | yes |
+| search_bench, search_reset | 0 failures, 0 unknown outputs | 0, 0 | no corners | logic | yes |
+| search_route, setup and hold slack | 0 violations, slack at least 0 | 0; setup 57.9 and 59.3 ns, hold 0.84 and 0.26 ns (slow, fast) | flow's own corners | logic | yes |
 
 The project's own rows, from the design reviews:
 
@@ -72,26 +80,38 @@ The project's own rows, from the design reviews:
 | lo_hd3 (LO -3, 0, +3 dBm) | at most -40 dBc | -43.7 dBc | -42.2 dBc at ff_hot | yes |
 | lo_drive_ratio | at most 0.05 dB | 0.046 dB | 0.147 dB at ss_cold | no, pending |
 | lo_drive_phase | at most 1 degree | 0.32 degree | 1.03 degrees at ss_cold | no, pending |
-| channel_phase_per_volt | at most 15 degrees per volt | 3.1 | 5.1 at ss_cold | yes |
-| channel_gain_per_volt | at most 1 dB per volt | 8.4 | 11.6 at ss_hot | no, pending |
+| channel_phase_per_volt (model bench, extracted core) | at most 15 degrees per volt | 12.4 | 47.0 at ss_cold | no, pending |
+| channel_gain_per_volt (model bench, extracted core) | at most 1 dB per volt | 8.8 | 20.3 at ff_hot | no, pending |
 | untrimmed_phase_cover, untrimmed_gain_cover | within 12 degrees, 1.5 dB | -0.19 degree, 0.18 dB | -10.1 degrees at ss_hot, 0.23 dB at ss_cold | yes |
 | the same under mismatch | within 12 degrees, 1.5 dB | -1.32 degrees, 0.40 dB | tt only | yes |
 | phase_trim_monotonic | smallest step above 0 | 0.23 degree | tt only | yes |
+| production_saturation | no trim at a rail | 0 | 0 at every corner | yes |
+| production_irr_trim (at 1.8 V and 27 C) | at least 40 dB | 48.8 dB | 48.8 dB at tt | yes |
+| model_phase_agreement (2.4835 GHz, production codes) | within 0.5 degree | 0.09 degree | 0.82 degree at ss_cold | no, pending |
+| image_rejection_tt (the model fault's row) | at least 32 dB | 45.8 dB | tt only | yes |
+| detector_gain_offset, detector_phase_offset | within 0.04 dB, 0.4 degree | -0.004 dB, -0.09 degree | -0.016 dB, -0.21 degree at ss_hot | yes, without mismatch |
+| detector_decisions | no wrong decision at 0.3 dB and 3 degrees | 0 | 0 | yes |
+| detector_decision_time | at most 30 us | 16.6 us | 21.4 us at ss_hot | yes |
+| detector_off_current | at most 500 nA | 1.5 nA | 241 nA at ff_hot | yes |
 
 With these figures each trim covers the worst corner plus three standard deviations of the mismatch spread
 plus the plan's margin: -10.1 - 3 x 0.54 - 2 = -13.7 against -14.2 degrees, +9.1 + 1.6 + 2 = +12.7
-against +17.4 degrees, and 0.23 + 0.47 + 0.2 = 0.90 against +2.33 and -1.98 dB.
+against +17.4 degrees, and 0.23 + 0.47 + 0.2 = 0.90 against +2.33 and -1.98 dB. The production procedure
+on 8 mismatch seeds at tt (`make production-mismatch`, outside CI, commit f58a3a2) left 48.7 to 58.2 dB
+at 2.44175 GHz, with no code at a rail.
 
-The channel, cmfb and lo_buffer benches are block benches: they simulate the schematics of the mixer and of
-the network, which are drawn inside the core, with no wire-load estimate. Every other row simulates the
-extracted core. The three project rows still missed are in `signoff/pending` with their reasons, and their
-three attempts each are in `doc/design_notes.rst`.
+The cmfb and lo_buffer benches are block benches that simulate the schematics of the parts they test.
+Every other transistor row simulates the extracted core. The project rows still missed are in
+`signoff/pending` with their reasons; the attempts on lo_drive_ratio, lo_drive_phase and
+channel_gain_per_volt are in `doc/design_notes.rst`. The detector's offsets hold without mismatch only,
+and the pending list says what mismatch does to them.
 
 Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges and trimmed a
 part on each process at 1.8 V and 27 C (schematic, before the core was drawn). With the codes held, the
 trimmed parts' image rejection stays at 34.7 dB or more at -40 and 85 C, 1.62 and 1.98 V, and 2.400,
 2.44175 and 2.4835 GHz (document "Crossings"), above the 33 dB at which the plan asks for temperature
-compensation, so none was built.
+compensation, so none was built. The trimmed-part bench now trims with the production procedure, and
+`make crossings` has not been run again since.
 
 ### Gain budget against the transient
 
@@ -111,6 +131,15 @@ coupling cost about 1.1 dB, inside the plan's allowance of 2 dB.
 | IFI_P, IFI_N, IFQ_P, IFQ_N | output | differential IF, each pair into 1 kohm differential and 2 pF from each pin to ground |
 | GAIN_S, GAIN4 to GAIN0 | input | gain trim, sign and magnitude, CMOS levels; a positive code raises the I gain |
 | PHASE_S, PHASE4 to PHASE0 | input | phase trim, sign and magnitude; a positive code puts capacitance on the I nodes and raises the phase error |
+| CLK | input | trim search clock, 10 MHz |
+| RESET | input | trim search reset, synchronous, active high |
+| SEARCH_EN | input | high: the search drives the trim banks and the detector runs; low: the GAIN and PHASE pins drive the banks |
+| START | input | a rising edge begins a search while SEARCH_EN is high; a test tone must be present until DONE |
+| DONE | output | high once both codes are found |
+
+The macro as delivered is `rtl/onaquad_macro.sv`: the analog top (`cells/onaquad.spice`, which holds the
+detector and brings out its SEARCH_EN input and its two decisions) and the SAR (`rtl/search.sv`) between
+the trim pins and the banks.
 
 The sign set with magnitude zero is code zero. The wanted signal lies above the LO (IF = RF - LO). Gain
 imbalance is 20 log10(A_I/A_Q) and phase error is (phi_I - phi_Q) - 90 degrees, wrapped into (-180, 180],
@@ -119,8 +148,9 @@ from the complex ratio of the fitted IF phasors. For an image tone below the LO 
 
 ## Set-up and use
 
-The tools are ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Magic, netgen and KLayout, Python 3 with
-the packages in `requirements.txt`, and `signoff`, the project's sign-off command, which must be installed
+The tools are ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Magic, netgen and KLayout, OpenVAF,
+Icarus Verilog, Yosys and OpenROAD with its flow scripts, Python 3 with the packages in `requirements.txt`,
+and `signoff`, the project's sign-off command, which must be installed
 on the path. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that
 every failure is on the pending list, which is where this release stands.
 
@@ -128,13 +158,17 @@ every failure is on the pending list, which is where this release stands.
     make test
 
 `make` writes the gm/ID tables into `build/gmid`, prints each block's sizing, and runs the whole
-downconverter at tt with its results table. `make test` runs pytest, draws the core (`make layout`), and
-runs `signoff run signoff/onaquad.toml` and `signoff run signoff/core.toml`. The trim bench runs its
+downconverter at tt with its results table. `make test` runs pytest, elaborates the macro (`make macro`),
+draws the core (`make layout`), compiles the model (`make model`), and runs `signoff run
+signoff/onaquad.toml` and `signoff run signoff/core.toml`. The trim bench runs its
 transients on `TRIM_WORKERS` workers, never more than the cores it may use, and on all of them when the
 variable is unset. `.ci/run` installs what it needs, calls `make test` and prints its time. While working,
 one bench at one corner runs with `signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0`.
 
-Two longer runs stay outside CI and are recorded: `make crossings` (each block's shortest bench at the
+`make datasheet` draws the datasheet's curves and writes its table from the last signoff run. Longer runs
+stay outside CI and are recorded: `make production-mismatch` (the production bench on 8 mismatch seeds,
+for the datasheet), `make search-transistors` (the detector on transistors with the SAR in the loop
+through d_cosim, with ideal IF tones standing in for the downconverter), `make crossings` (each block's shortest bench at the
 crossings of the specification's ranges and a trimmed part on each process, written to
 `doc/crossings.rst`) and `make mismatch-groups` (the untrimmed spread with one device group varying at a
 time, written to `doc/mismatch_groups.rst`).
@@ -160,9 +194,11 @@ ideal LO drive and the biases and IF load of the blocks around it at each corner
 
 | Path | What |
 |---|---|
-| `cells/` | one block a file: bias, lo_buffer, lrcr, phase_trim, mixer, mixer_bias, ifload, cmfb, core, onaquad, inductor |
-| `benches/` | ngspice decks and their post scripts: downconvert, lo_drive, match, startup, cmfb, channel, lo_buffer, trim, linearity, and the crossings' configuration with its trimmed-part bench |
-| `onaquad/` | sine fitting, the downconvert figures and the trim table figures (product code) |
+| `cells/` | one block a file: bias, lo_buffer, lrcr, phase_trim, mixer, mixer_bias, ifload, cmfb, detector, core, onaquad, inductor |
+| `benches/` | ngspice decks and command benches: downconvert, lo_drive, match, startup, cmfb, lo_buffer, trim, linearity, production, model, detector, the core alone, and the crossings' configuration with its trimmed-part bench |
+| `onaquad/` | sine fitting, the downconvert and trim figures, the production procedure and the trims' design curves (product code) |
+| `model/` | the Verilog-A model |
+| `rtl/`, `flow/` | the trim search SAR, the macro's top, their Icarus benches, and the OpenROAD flow script |
 | `scripts/` | gm/ID tables, one sizing script per block, the crossings and mismatch studies, and the core's node capacitances against extraction |
 | `layout/` | the core's drawing script and the script that draws its picture |
 | `signoff/` | the two configurations, the specification's limits and the pending list |
@@ -170,6 +206,7 @@ ideal LO drive and the biases and IF load of the blocks around it at each corner
 | `doc/design_review.rst` | the reviews of the plan and of the first release: failing cases, fixes and the runs that cover them |
 | `doc/design_notes.rst` | each design failure met on the way, with its cause and fix |
 | `doc/crossings.rst`, `doc/mismatch_groups.rst` | the recorded crossings and mismatch studies (generated) |
+| `doc/datasheet.rst` | the datasheet, with its table and curves made by `scripts/datasheet_table.py` and `scripts/datasheet_plots.py` |
 
 The plan is the architecture document "onaquad architecture", and the requirements are the customer's
 "onaquad specification".
