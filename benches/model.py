@@ -4,7 +4,6 @@ import importlib.util
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -67,30 +66,12 @@ def inductor():
     return inductance, 2 * math.pi * float(f0[1]) * inductance / float(q[1])
 
 
-def header(folder, temperature, supply):
-    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    text, temps = re.subn(r"^\.temp .*$", f".temp {temperature:g}", text, flags=re.MULTILINE)
-    text, vdds = re.subn(r"^\.param vdd=.*$", f".param vdd={supply:g}", text, flags=re.MULTILINE)
-    if temps != 1 or vdds != 1:
-        raise RuntimeError("the signoff header has no single .temp and .param vdd line")
-    path = folder / "header.spice"
-    path.write_text(text)
-    return path
-
-
 def simulate(folder, deck, outputs):
     """Run one deck in its folder; fail on an ngspice error or a missing output file."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b|Timestep too small|fatal", log, re.MULTILINE):
-        raise SimulationError(f"ngspice failed in {folder}")
-    for name in outputs:
-        if not (folder / name).is_file():
-            raise SimulationError(f"{folder}: ngspice wrote no {name}")
-    return log
+    try:
+        return trim_bench.run_deck(folder, deck, outputs)
+    except RuntimeError as error:
+        raise SimulationError(str(error)) from None
 
 
 def read_complex(path):
@@ -495,7 +476,7 @@ def main():
     for name, (temperature, supply) in conditions.items():
         folder = work / name
         folder.mkdir(parents=True, exist_ok=True)
-        heads[name] = header(folder, temperature, supply)
+        heads[name] = trim_bench.header_at(folder / "header.spice", temperature, supply)
 
     # block and whole-circuit simulations
     jobs = {}
@@ -613,14 +594,7 @@ def main():
     figures["phase_agreement_deg"] = abs(model_phase - phase_deg)
     figures["gain_imbalance_agreement_db"] = abs(model_gain - gain_db)
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60
-    figures["wall_minutes"] = (time.monotonic() - started) / 60
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-        print(f"{name} = {value:.4f}")
+    trim_bench.print_figures(figures, started)
 
 
 if __name__ == "__main__":

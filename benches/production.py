@@ -3,7 +3,6 @@
 import importlib.util
 import os
 import re
-import resource
 import subprocess
 import sys
 import threading
@@ -25,18 +24,6 @@ TRIM_TEMPERATURE, TRIM_SUPPLY = 27.0, 1.8
 PINS = ["v(ifi_p)", "v(ifi_n)", "v(ifq_p)", "v(ifq_n)"]
 
 
-def header(path, temperature, supply):
-    """A copy of signoff's header at another temperature and supply, same process and passives."""
-    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    text, temps = re.subn(r"^\.temp .*$", f".temp {temperature:g}", text, flags=re.MULTILINE)
-    text, vdds = re.subn(r"^\.param vdd=.*$", f".param vdd={supply:g}", text, flags=re.MULTILINE)
-    if temps != 1 or vdds != 1:
-        raise RuntimeError("the signoff header has no single .temp and .param vdd line")
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(text)
-    return Path(path)
-
-
 def capture(folder, header_path, supply, gain_code, phase_code, lo_hz=LO_HZ):
     """Gain imbalance and phase error of an image tone at LO - 10 MHz, from one transient."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -47,11 +34,7 @@ def capture(folder, header_path, supply, gain_code, phase_code, lo_hz=LO_HZ):
                           flags=re.MULTILINE)
     if count != 1:
         raise RuntimeError("the transient deck has no single wrdata line")
-    (folder / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^Error|fatal", done.stdout + done.stderr, re.MULTILINE):
-        raise RuntimeError(f"ngspice failed in {folder}")
+    trim_bench.run_deck(folder, deck, ["capture.dat"])
     time_axis, wave = sinefit.read_waveform(folder / "capture.dat", PINS)
     try:
         return procedure.measure(time_axis, (wave["v(ifi_p)"], wave["v(ifi_n)"]),
@@ -73,9 +56,9 @@ class Part:
 
     def __init__(self, work, pool, temperature, supply):
         self.work, self.pool, self.supply = work, pool, supply
-        self.trim_header = header(work / "trim.spice", TRIM_TEMPERATURE, TRIM_SUPPLY)
+        self.trim_header = trim_bench.header_at(work / "trim.spice", TRIM_TEMPERATURE, TRIM_SUPPLY)
         self.at_trim = (temperature, supply) == (TRIM_TEMPERATURE, TRIM_SUPPLY)
-        self.judge_header = self.trim_header if self.at_trim else header(work / "judge.spice", temperature, supply)
+        self.judge_header = self.trim_header if self.at_trim else trim_bench.header_at(work / "judge.spice", temperature, supply)
         self.count = 0
         self.judges = {}
         self.lock = threading.Lock()
@@ -137,12 +120,7 @@ def main():
         "phase_scale": result.phase_scale,
         "captures": len(result.captures),
     }
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60
-    figures["wall_minutes"] = (time.monotonic() - started) / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    trim_bench.print_figures(figures, started)
 
 
 if __name__ == "__main__":

@@ -55,14 +55,50 @@ def transient_deck(phase_code, gain_code, rf_hz=RF_HZ, lo_hz=downconvert.LO_HZ, 
     return deck.replace("$ROOT", str(ROOT))
 
 
+def header_at(path, temperature, supply):
+    """A copy of signoff's header at another temperature and supply, same process and passives."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    text, temps = re.subn(r"^\.temp .*$", f".temp {temperature:g}", text, flags=re.MULTILINE)
+    text, vdds = re.subn(r"^\.param vdd=.*$", f".param vdd={supply:g}", text, flags=re.MULTILINE)
+    if temps != 1 or vdds != 1:
+        raise RuntimeError("the signoff header has no single .temp and .param vdd line")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def run_deck(folder, deck, outputs=()):
+    """Runs one deck in its own folder; an ngspice error or a missing output file fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b|Timestep too small|fatal", log, re.MULTILINE):
+        raise RuntimeError(f"ngspice failed in {folder}")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise RuntimeError(f"{folder}: ngspice wrote no {name}")
+    return log
+
+
+def print_figures(figures, started):
+    """Prints a command bench's figures with its CPU and wall time; a figure that is not finite fails."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60
+    figures["wall_minutes"] = (time.monotonic() - started) / 60
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+        print(f"{name} = {value:.4f}")
+
+
 def run(codes, work):
     folder = work / f"phase{codes[0]:+d}_gain{codes[1]:+d}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(transient_deck(*codes))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^Error|fatal", done.stdout + done.stderr, re.MULTILINE):
-        raise RuntimeError(f"ngspice failed in {folder}")
+    run_deck(folder, transient_deck(*codes), ["downconvert.dat"])
     return downconvert.figures(folder / "downconvert.dat", rf_hz=RF_HZ, start=START, stop=STOP)
 
 
@@ -119,15 +155,7 @@ def main():
                  "gate_ratio_db", "gate_swing_min_v"):
         figures[f"code_zero_{name}"] = base[name]
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60
-    figures["wall_minutes"] = (time.monotonic() - started) / 60
-
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-        print(f"{name} = {value:.4f}")
+    print_figures(figures, started)
 
 
 if __name__ == "__main__":

@@ -27,7 +27,7 @@ def measure(temperature, supply, lo_hz, gain_code, phase_code):
     """Gain imbalance and phase error seen by the image tone, from one transient."""
     name = f"t{temperature}_v{supply}_lo{lo_hz / 1e6:.2f}_g{gain_code:+d}_p{phase_code:+d}"
     folder = WORK / name
-    path = production.header(folder / "header.spice", temperature, supply)
+    path = production.trim_bench.header_at(folder / "header.spice", temperature, supply)
     return production.capture(folder, path, supply, gain_code, phase_code, lo_hz=lo_hz)
 
 
