@@ -54,7 +54,9 @@ START                          input      CMOS                 a rising edge sta
 DONE                           output     CMOS                 high once both codes are found
 =============================  =========  ===================  ===================================================
 
-A sign set with magnitude zero is code zero. The wanted signal lies above the LO (IF = RF - LO). Gain
+The IF common mode is what the bias_point bench reads at the four corners (1.10 V at ss_hot to 1.19 V
+at ss_cold, schematic blocks with the core extracted, ``benches/core_bench.csv``). A sign set with
+magnitude zero is code zero. The wanted signal lies above the LO (IF = RF - LO). Gain
 imbalance is 20 log10(A_I/A_Q), and phase error is (phi_I - phi_Q) - 90 degrees, wrapped into
 (-180, 180], from the complex ratio of the fitted IF phasors. For a tone below the LO (the image) the same
 hardware error reads -(phi_I - phi_Q) - 90 degrees.
@@ -134,7 +136,8 @@ Layout
 
 .. image:: core_layout.png
 
-The core is drawn by ``layout/core.py`` (gdstk) and measures 11,296 um^2. The I half mirrors the Q half
+The core is drawn by ``layout/core.py`` (gdstk) and measures 11,296 um^2 (signoff's LVS figure, CI run
+of fbe1501). The I half mirrors the Q half
 about the I/Q axis. The quads are common-centroid rows between poly dummies, the network's resistors and
 capacitors are mirrored pairs, and each trim leg is repeated units of one cell. Magic's full DRC and the
 kit's KLayout deck report no error, and netgen matches the layout with the schematic. The lumped
@@ -175,8 +178,8 @@ within 21.4 us, and draw at most 241 nA with SEARCH_EN low (ff_hot), from ideal 
 schematic (detector bench, CI run of fbe1501). It adds 6.7 fF to each IF pin with the search off and 20 fF with it
 on. With only a sign to go by, the search leaves at most one step on each trim. In the loop through
 d_cosim at tt (``make search-transistors``, detector on transistors, ideal IF tones in place of the
-downconverter) a part at 0.9 dB and 6.2 degrees ended at codes -14 and -14 with 0.0082 dB and
-0.145 degree left. The detector's offsets hold without mismatch only, and no search has run through the
+downconverter, schematic) a part at 0.9 dB and 6.2 degrees ended at codes -14 and -14 with 0.0082 dB
+and 0.145 degree left. The detector's offsets hold without mismatch only, and no search has run through the
 downconverter's transistors (below).
 
 Not met

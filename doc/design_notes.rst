@@ -405,6 +405,13 @@ The core's own bench
    table must be written again after a change to the bias blocks or the IF loads, since no check compares
    it with them.
 
+Core's own output counted twice
+   The first core bench put the table's IF load straight across the pins and read 7.29 dB at tt against
+   the whole circuit's 8.29 dB (``signoff sim signoff/core.toml downconvert --corner tt``, extracted),
+   because the bias_point bench reads the load with the core's output in parallel, and the core in the
+   bench adds its output once more. The deck now reads the core's output with the LO idle first (5.8 kohm
+   at tt) and takes it out of the load, and reads 8.29 dB.
+
 Risers of two rows on one via pad
    The CG row's strips stood 0.015 um off the mirror row's, and a CG rf riser and a mirror rf riser met the
    rf track at neighbouring strips, whose via pads stood 0.095 um apart (m2.2). The CG row is now placed so
