@@ -327,10 +327,28 @@ Whole run over 30 minutes
    to 190 ns because of the IF drift below, and the ss corners trim the same process at 1.8 V and 27 C
    twice. Neither is changed yet, and the time stands in the pending list.
 
+   Three attempts at the work per transient, each on the production bench's first capture at tt (190 ns,
+   codes zero, from the folder of ``signoff sim signoff/onaquad.toml production --corner tt --samples 0``
+   at commit acdfa53, rerun with plain ngspice and signoff's start-up file):
+
+   1. reltol 1e-3 in place of the project's 1e-4: the same figures to 0.0004 degree, but 110 s of CPU
+      against 96, so the tolerance does not set the step.
+   2. A largest step of 20 ps in place of 10 ps: 93 s against 96, and the phase error moved by 0.13
+      degree, more than the trim's residual can afford.
+   3. Fewer processes at a time: eight copies of a 70 ns channel transient started together took 46 s
+      of CPU each and 58 s of wall time, four took 37 s and 41 s, one alone 39 s (the host's speed moved
+      by 20 % between repeats). Eight at a time still do the most work per second, about 5.3 runs'
+      worth against 3.8 for four, so the benches keep one worker per core.
+
+   None was kept. The transients are as long as the trim bench's 20 MHz IF period and the production
+   bench's settling ask, and the run's time follows its total work.
+
 Runs outside signoff
    A deck that signoff wrote, run again with plain ngspice, read the IF phase 0.8 degree away from
    signoff's run (-3.6 against -4.4 degrees), because signoff selects ngspice's HSPICE compatibility mode
-   and the bare run did not. The gates agreed within 0.01 degree. Every figure here comes from signoff.
+   and the bare run did not. The gates agreed within 0.01 degree. Runs outside signoff now set
+   SPICE_USERINIT_DIR to the signoff run's spice folder; the model bench's channel deck rerun that way
+   read the same figures to the third decimal, and the notes name such runs where they use them.
 
 Drawn core
 ----------
@@ -516,6 +534,14 @@ IF offset still drifting inside the fit window
    without RF, with plain ngspice settings, shows the same drift). From 90 ns on, one-period fits scatter
    by up to 0.15 degree and 0.02 dB about the long fit. The window now runs from 90 to 190 ns, which costs
    75 to 90 s a transient.
+
+   Rb and Cc (31 ns) looked like the slow part, but the same capture run to 290 ns with Rb a quarter as
+   long read the same figures in every window to 0.05 degree (plain ngspice with signoff's start-up file,
+   the folder of the production bench at tt, commit acdfa53). In that run the pins' common mode creeps from
+   1.041 V (10 to 50 ns) to 1.090 V (250 to 290 ns), 65 mV under vcm, with the mirror gates falling by
+   4.5 mV and the tails rising by 6 mV, while the common-mode loop alone crosses unity at 30 MHz with
+   24.5 dB of gain below 1.7 MHz (cmfb bench at tt). The slow process behind the creep is not found yet,
+   and one-period fits still scatter by about 0.3 degree between windows after 90 ns.
 
 Cross terms read past the rail
    For a part 22 degrees off, the gain solve took the phase code's pull on the gain at code -62, where the
@@ -857,9 +883,66 @@ Trim moves of the model against the trim bench
 Channel phase slope on the extracted core
    The model bench's channel runs read 12.4 degrees per volt at tt and 47 degrees per volt at ss_cold,
    where the schematic channel bench of the second release read 1.5 to 5.1. At ss_cold the IF phase falls
-   from -16.8 to -31.7 degrees between 0.2 and 0.6 V of gate swing on both mixers. The row
-   channel_phase_per_volt misses at ss_cold and stands in the pending list. Its fix belongs to the mixer
-   and was not attempted here.
+   from -16.8 to -31.7 degrees between 0.2 and 0.6 V of gate swing, and the slope grows with the swing.
+
+   The cause is the tail. Each tail follows the higher of its two gates less a VGS, so it rides a
+   rectified copy of the LO (0.35 to 0.76 V on tail A at 0.6 V of swing, ss_cold), and just before each
+   crossover it has to fall at up to C_tail A omega_LO, which only the tail's own DC current can take
+   away. With tail B's 80 fF (extracted, 49.5 fF on the schematic), 0.6 V and 2.44 GHz that is 0.74 mA,
+   about the whole of tail B's current at tt and more than it at ss_cold, where the beta multiplier's
+   high resistor gives the least current and the cap corner the most capacitance. The switches then
+   starve before each crossover, and RF current that waits on the tail reaches the outputs late. This
+   is the plan's omega C_tail / g_sw term in its large-signal form, and the extraction's wiring on the
+   tails pushes it over the edge.
+
+   The table gives the channel deck of the model bench at ss_cold, run with plain ngspice from the
+   folder of ``signoff sim signoff/onaquad.toml model --corner ss_cold --samples 0`` at commit acdfa53
+   (extracted core, signoff's start-up file), with one change at a time. The slopes are the bench's, the
+   worse of 0.2 to 0.4 and 0.4 to 0.6 V, for the I and the Q mixer.
+
+   ==============================================  =================  =================  ===============
+   Case                                            IF phase at 0.2,   Phase slope I, Q   Gain slope I, Q
+                                                   0.4, 0.6 V (I)     (degree/V)         (dB/V)
+   ==============================================  =================  =================  ===============
+   As drawn, 1.62 V and -40 C                      -16.8 -23.1 -31.7  43, 47             5.2, 4.7
+   Tail B's 18.9 fF of wiring to vss removed       -14.9 -19.3 -26.0  33, 36             5.5, 5.0
+   Every wiring capacitance on the tails removed   -13.1 -15.6 -19.7  21, 23             5.7, 5.3
+   As drawn, 1.8 V and -40 C                       -14.9 -19.8 -27.0  36, 40             5.4, 4.8
+   As drawn, 1.62 V and 27 C                       -14.2 -17.2 -22.1  25, 27             7.0, 6.3
+   Mixer currents 1.4 times, loads and CMFB too    -10.5 -12.3 -15.8  18, 19             8.3, 7.8
+   Mixer currents 1.6 times, loads and CMFB too    -8.6 -9.7 -11.8    11, 12             10.5, 9.8
+   Mixer currents 1.8 times, loads and CMFB too    -7.3 -7.9 -9.3     7, 7               13.1, 12.2
+   No wiring on the tails, currents 1.2 times      -10.3 -11.5 -13.8  12, 12             6.9, 6.5
+   No wiring on the tails, currents 1.3 times      -9.2 -10.0 -11.9   9, 10              7.7, 7.2
+   ==============================================  =================  =================  ===============
+
+   The same deck at ff_hot (folder of ``signoff sim signoff/onaquad.toml model --corner ff_hot --samples
+   0``, commit acdfa53) reads gain slopes of 16 and 20 dB per volt as drawn, 22 and 27 with the currents
+   1.2 times and 25 and 30 with 1.3 times, the phase slope staying under 3 degrees per volt.
+
+   Layout alone cannot reach the 15 degrees per volt: with no wiring on the tails at all the slope is still
+   21 to 23. A first version of the current runs scaled only the replicas, the CMFB could not follow, the
+   IF common mode fell to 0.39 V and the switches went into triode, which flattened both slopes falsely;
+   the table's runs scale the PMOS loads and the whole CMFB with the mixer.
+
+   Attempt 1, mixer currents 1.6 times (the replicas of M3, M1 and the switch narrowed by 1.6, the PMOS
+   loads and every CMFB device 1.6 times wider, its degeneration 1.6 times shorter; the core as drawn).
+   ``signoff sim`` of downconvert, lo_drive and match at tt, ss_cold and ff_hot and of model at tt and
+   ff_hot, on a worktree of acdfa53 with those edits: at ss_cold the phase slope falls to 11 and 12 degrees
+   per volt, lo_drive_phase to 0.96 degree and lo_drive_ratio to 0.022 dB, and S11 improves to -12.6 dB.
+   But the switches' overdrive grows with their current, so the gain slope doubles (17 to 18 dB per volt
+   at tt, 36 to 41 at ff_hot, where the beta multiplier already gives the most current): at 0.2 V the
+   ff_hot channels lose 7 to 9 dB against 0.4 V, lo_drive_ratio rises to 0.46 dB at ff_hot, the supply
+   current there reaches 15.7 mA, and the model bench at ff_hot refuses the part, so its image rejection
+   row fails. The change was not kept.
+
+   The slope wants more tail current against the tail capacitance at ss_cold, and full commutation at
+   0.2 V wants less switch overdrive at ff_hot, where the current is already highest; wider switches would
+   serve both but break the gate budget, of which the off-state trim units already take half (the pending
+   list's gate_load row). A smaller step would be to cut the tails' wiring and raise the currents 1.2
+   times, which the sensitivity runs put at 12 degrees per volt at ss_cold, if the layout can shed most
+   of tail B's 28 fF of wiring; its largest part, 18.9 fF to vss, has not been taken apart yet. The row
+   stands in the pending list with one attempt.
 
 Buffer output impedance
    At ss the split node's Thevenin impedance is 214 - j196 ohm per side, against 307 ohm at tt. The model
