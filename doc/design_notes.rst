@@ -941,8 +941,12 @@ Channel phase slope on the extracted core
    serve both but break the gate budget, of which the off-state trim units already take half (the pending
    list's gate_load row). A smaller step would be to cut the tails' wiring and raise the currents 1.2
    times, which the sensitivity runs put at 12 degrees per volt at ss_cold, if the layout can shed most
-   of tail B's 28 fF of wiring; its largest part, 18.9 fF to vss, has not been taken apart yet. The row
-   stands in the pending list with one attempt.
+   of tail B's 28 fF of wiring. Magic extractions of patched copies of the drawing (not kept, a label on
+   tail B's track, Magic run directly) put about 10 fF of its 18.9 fF to vss in the mirror row's eleven
+   drain strips with their risers, and metal 1 on the tail strips only where their risers leave (as the
+   risers' vias already do) takes tail B from 28.2 to 21.0 fF; the track's width does not matter. That
+   is about a quarter of the wiring, so the layout alone would take the slope at ss_cold to the high
+   thirties. The row stands in the pending list with one attempt.
 
 Buffer output impedance
    At ss the split node's Thevenin impedance is 214 - j196 ohm per side, against 307 ohm at tt. The model
