@@ -945,8 +945,9 @@ Channel phase slope on the extracted core
    tail B's track, Magic run directly) put about 10 fF of its 18.9 fF to vss in the mirror row's eleven
    drain strips with their risers, and metal 1 on the tail strips only where their risers leave (as the
    risers' vias already do) takes tail B from 28.2 to 21.0 fF; the track's width does not matter. That
-   is about a quarter of the wiring, so the layout alone would take the slope at ss_cold to the high
-   thirties. The row stands in the pending list with one attempt.
+   is about a quarter of the tails' wiring, so by the table's second row the layout alone would take
+   the slope at ss_cold to about 39 and 43 degrees per volt. The row stands in the pending list with
+   one attempt.
 
 Buffer output impedance
    At ss the split node's Thevenin impedance is 214 - j196 ohm per side, against 307 ohm at tt. The model
