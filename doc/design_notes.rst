@@ -540,8 +540,13 @@ IF offset still drifting inside the fit window
    the folder of the production bench at tt, commit acdfa53). In that run the pins' common mode creeps from
    1.041 V (10 to 50 ns) to 1.090 V (250 to 290 ns), 65 mV under vcm, with the mirror gates falling by
    4.5 mV and the tails rising by 6 mV, while the common-mode loop alone crosses unity at 30 MHz with
-   24.5 dB of gain below 1.7 MHz (cmfb bench at tt). The slow process behind the creep is not found yet,
-   and one-period fits still scatter by about 0.3 degree between windows after 90 ns.
+   24.5 dB of gain below 1.7 MHz (cmfb bench at tt). The mixers' own current falls with it: one M1
+   finger from 91.4 to 86.0 uA and one M2 finger from 37.5 to 35.4 uA, the supply current from 9.62 to
+   9.16 mA. With vmir, vcg, vg and both vcm nodes held by ideal sources at their late values, the mirror
+   gates still fall from 809.0 to 804.2 mV, rf_in still rises by 4.4 mV and the differential IF offset
+   moves from -0.11 to +0.22 mV, so the slow part lies in the core's own nodes (mirror gates, rf_in and
+   the tails), not in the bias blocks or their filters. It is not found yet, and one-period fits still
+   scatter by about 0.3 degree between windows after 90 ns.
 
 Cross terms read past the rail
    For a part 22 degrees off, the gain solve took the phase code's pull on the gain at code -62, where the
@@ -893,7 +898,8 @@ Channel phase slope on the extracted core
    high resistor gives the least current and the cap corner the most capacitance. The switches then
    starve before each crossover, and RF current that waits on the tail reaches the outputs late. This
    is the plan's omega C_tail / g_sw term in its large-signal form, and the extraction's wiring on the
-   tails pushes it over the edge.
+   tails pushes it over the edge. The shared RF node is not part of it: its phase against the RF pin
+   moves by 0.25 degree from 0.2 to 0.6 V (the same deck with rf_in saved).
 
    The table gives the channel deck of the model bench at ss_cold, run with plain ngspice from the
    folder of ``signoff sim signoff/onaquad.toml model --corner ss_cold --samples 0`` at commit acdfa53
