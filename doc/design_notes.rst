@@ -773,7 +773,11 @@ Detector offsets under mismatch (open)
    the detector's inputs swapped. With IFQ into the I preamplifier and the inverted IFI into the Q
    preamplifier, both decisions change meaning while every offset keeps its sign, so the mean of the
    two passes' codes cancels the detector's offset, as long as the offset stays inside the trims'
-   range. It is not built yet.
+   range. It is not built yet, and by the figures above it would not suffice alone: seed 1's 27 mV at
+   about 3 mV per dB is some 9 dB of equivalent gain offset, six times the gain trim's reach, so each
+   pass would end on a rail. The detector first needs about ten times the first stage's gain per dB
+   against its offset, for instance by chopping the inputs ahead of the squarers at a rate the
+   squarers' filters average, before a swapped pass can take out what remains.
 
 Model
 -----
