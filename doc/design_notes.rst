@@ -545,8 +545,11 @@ IF offset still drifting inside the fit window
    9.16 mA. With vmir, vcg, vg and both vcm nodes held by ideal sources at their late values, the mirror
    gates still fall from 809.0 to 804.2 mV, rf_in still rises by 4.4 mV and the differential IF offset
    moves from -0.11 to +0.22 mV, so the slow part lies in the core's own nodes (mirror gates, rf_in and
-   the tails), not in the bias blocks or their filters. It is not found yet, and one-period fits still
-   scatter by about 0.3 degree between windows after 90 ns.
+   the tails), not in the bias blocks or their filters. Nor is it the integration or the input
+   capacitor: Gear integration, a 5 ps step and a 5 pF input capacitor each leave the mirror gates'
+   and rf_in's creep within 0.5 mV of the first run (the differential offset itself sits up to 0.2 mV
+   apart between Gear and the trapezoidal rule, and drifts alike). It is not found yet, and one-period
+   fits still scatter by about 0.3 degree between windows after 90 ns.
 
 Cross terms read past the rail
    For a part 22 degrees off, the gain solve took the phase code's pull on the gain at code -62, where the
