@@ -103,8 +103,9 @@ at 2.44175 GHz, with no code at a rail.
 The cmfb and lo_buffer benches are block benches that simulate the schematics of the parts they test.
 Every other transistor row simulates the extracted core. The project rows still missed are in
 `signoff/pending` with their reasons; the attempts on lo_drive_ratio, lo_drive_phase and
-channel_gain_per_volt are in `doc/design_notes.rst`. The detector's offsets hold without mismatch only,
-and the pending list says what mismatch does to them.
+channel_gain_per_volt, the first attempt on channel_phase_per_volt (the tails' slewing at ss_cold, with
+its sensitivity runs) and the attempts at the run's time are in `doc/design_notes.rst`. The detector's
+offsets hold without mismatch only, and the pending list says what mismatch does to them.
 
 Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges and trimmed a
 part on each process at 1.8 V and 27 C (schematic, before the core was drawn). With the codes held, the
