@@ -198,7 +198,8 @@ lo_drive_phase              at most 1 degree         1.03 degrees at ss_cold, LO
 channel_gain_per_volt       at most 1 dB per volt    5.2 to 20.3 dB per volt (model bench). The switches still
                                                      share their tail current below 0.4 V of gate swing.
 channel_phase_per_volt      at most 15 deg per volt  47 degrees per volt at ss_cold (model bench, extracted
-                                                     core), against 1.5 to 5.1 on the mixer's schematic.
+                                                     core), against 1.5 to 5.1 on the mixer's schematic: the
+                                                     tails slew before each crossover at large swings.
 model_phase_agreement       within 0.5 degree        0.82 degree at ss_cold. The mixers' phase moves with the
                                                      trim codes more than the model's channel fits give.
 image_rejection_40          at least 40 dB           37.7 dB at ss_cold (stretch, model).
@@ -208,5 +209,7 @@ Trim search on transistors  one whole-circuit run    not run. A 0.48 ms search a
                                                      take about 46 CPU hours, so the loop uses ideal IF tones.
 Gate load                   50 fF per gate node      about 64 fF on the Q nodes, because the Q trim switch was
                                                      doubled for range.
-CI time                     30 minutes on 8 cores    37.9 minutes (CI run of fbe1501).
+CI time                     30 minutes on 8 cores    met in the CI run of b02599c (27.4 minutes), missed in
+                                                     that of fbe1501 (37.9 minutes) with the same work; the
+                                                     host's speed moves between runs.
 ==========================  =======================  ===========================================================

@@ -343,6 +343,10 @@ Whole run over 30 minutes
    None was kept. The transients are as long as the trim bench's 20 MHz IF period and the production
    bench's settling ask, and the run's time follows its total work.
 
+   The CI run of b02599c, with the same circuit and benches, took 1644 s (every open row read the same
+   value as in the run of fbe1501), so the time moves with the host by about a third. The pending row
+   is gone; a run over 30 minutes on a slow host is not ruled out.
+
 Runs outside signoff
    A deck that signoff wrote, run again with plain ngspice, read the IF phase 0.8 degree away from
    signoff's run (-3.6 against -4.4 degrees), because signoff selects ngspice's HSPICE compatibility mode

@@ -37,7 +37,10 @@ and Q gates carry about the same LO swing and both channels follow the LO level 
 
 ## Results
 
-The figures below come from the CI run of commit fbe1501 (`.ci/run` on a clean clone, 2275 s on 8 cores):
+The figures below come from the CI run of commit fbe1501 (`.ci/run` on a clean clone, 2275 s on 8 cores);
+the CI run of commit b02599c, with no change to the circuit or the benches, read the same values for the
+rows compared (conversion gain, production_irr, image_rejection, rf_match, cmfb_stability, iip3, supply
+current and the open rows) and took 1644 s. Both runs are
 `signoff run signoff/onaquad.toml`, with every block a schematic and the drawn core extracted
 (capacitance only), and `signoff run signoff/core.toml`, which simulates the extracted core alone. The
 model rows come from the Verilog-A model fitted at each corner by the model bench. They are at tt (1.8 V,
