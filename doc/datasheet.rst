@@ -209,7 +209,7 @@ Trim search on transistors  one whole-circuit run    not run. A 0.48 ms search a
                                                      take about 46 CPU hours, so the loop uses ideal IF tones.
 Gate load                   50 fF per gate node      about 64 fF on the Q nodes, because the Q trim switch was
                                                      doubled for range.
-CI time                     30 minutes on 8 cores    met in the CI run of b02599c (27.4 minutes), missed in
-                                                     that of fbe1501 (37.9 minutes) with the same work; the
-                                                     host's speed moves between runs.
+CI time                     30 minutes on 8 cores    27.4 minutes in the CI run of b02599c, 37.9 minutes in
+                                                     that of fbe1501 with the same work; the host's speed
+                                                     moves between runs, so the aim is not shown to hold.
 ==========================  =======================  ===========================================================

@@ -344,8 +344,8 @@ Whole run over 30 minutes
    bench's settling ask, and the run's time follows its total work.
 
    The CI run of b02599c, with the same circuit and benches, took 1644 s (every open row read the same
-   value as in the run of fbe1501), so the time moves with the host by about a third. The pending row
-   is gone; a run over 30 minutes on a slow host is not ruled out.
+   value as in the run of fbe1501), so the time moves with the host by about a third. One run under 30
+   minutes does not show that the aim holds, so the row stays in the pending list with both times.
 
 Runs outside signoff
    A deck that signoff wrote, run again with plain ngspice, read the IF phase 0.8 degree away from
@@ -945,8 +945,9 @@ Channel phase slope on the extracted core
    Attempt 1, mixer currents 1.6 times (the replicas of M3, M1 and the switch narrowed by 1.6, the PMOS
    loads and every CMFB device 1.6 times wider, its degeneration 1.6 times shorter; the core as drawn).
    ``signoff sim`` of downconvert, lo_drive and match at tt, ss_cold and ff_hot and of model at tt and
-   ff_hot, on a worktree of acdfa53 with those edits: at ss_cold the phase slope falls to 11 and 12 degrees
-   per volt, lo_drive_phase to 0.96 degree and lo_drive_ratio to 0.022 dB, and S11 improves to -12.6 dB.
+   ff_hot, on a worktree of acdfa53 with those edits: at ss_cold lo_drive_phase falls to 0.96 degree and
+   lo_drive_ratio to 0.022 dB, and S11 improves to -12.6 dB. The phase slope of 11 and 12 degrees per volt
+   at ss_cold is the table's sensitivity run; the model bench itself was not run at ss_cold on the worktree.
    But the switches' overdrive grows with their current, so the gain slope doubles (17 to 18 dB per volt
    at tt, 36 to 41 at ff_hot, where the beta multiplier already gives the most current): at 0.2 V the
    ff_hot channels lose 7 to 9 dB against 0.4 V, lo_drive_ratio rises to 0.46 dB at ff_hot, the supply
