@@ -5,8 +5,12 @@
 * W from gm/ID = 10 at 25 uA, L = 1 um so the resistor, not Vth, sets the current
 xm1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2 vp vn rs vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 2 (1 - 1/sqrt K) / gm1 = 4.0 kohm by the tables, 15 um (3.7 kohm) in simulation for 25 uA
-xrs rs vss vss sky130_fd_pr__res_high_po w=1.41 l=15
+* 2 (1 - 1/sqrt K) / gm1 = 4.0 kohm by the tables, 32 squares of n+ diffusion (about 3.8 kohm)
+* in simulation for 25 uA. N+ diffusion rather than high-resistance poly: its +1.4e-3/K and +-10 %
+* corner partly cancel the fall of mobility with temperature in 1 / (mu Cox R^2), so the outputs
+* span 0.77 to 1.06 of typical over the corners instead of 0.60 to 1.46 (the mixer tails need their
+* current at ss_cold, the switches too little overdrive at ff_hot)
+xrs rs vss vss sky130_fd_pr__res_generic_nd w=1 l=32
 * W = 48 um puts the mirror at gm/ID = 15 (VSG about 1.03 V), so the
 * outputs stay in saturation up to 1.5 V at 1.8 V
 xm3 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62

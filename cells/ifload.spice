@@ -1,11 +1,11 @@
 * IF load: PMOS sources, split CM-sense resistor and gain trim legs
 .subckt ifload outp outn cm vctl s b4 b3 b2 b1 b0 vdd vss
 
-* PMOS current sources, 550 uA each
+* PMOS current sources, 1.35 times the first cut's 550 uA each, with the mixer
 * W from gm/ID = 8 at L = 1 um, five times the cmfb diode
 * L = 1 um for about 37 kohm of ro each, so that little stays across the pins at code +31
-xloadp outp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=1 nf=16 ad=41.76 as=46.98 pd=292.64 ps=329.22
-xloadn outn vctl vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=1 nf=16 ad=41.76 as=46.98 pd=292.64 ps=329.22
+xloadp outp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=388.8 l=1 nf=16 ad=56.38 as=63.42 pd=395.1 ps=444.4
+xloadn outn vctl vdd vdd sky130_fd_pr__pfet_01v8 w=388.8 l=1 nf=16 ad=56.38 as=63.42 pd=395.1 ps=444.4
 
 * split load, 80 kohm differential
 xsensep outp cm vss sky130_fd_pr__res_high_po w=0.7 l=84.9

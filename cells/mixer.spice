@@ -2,13 +2,13 @@
 .subckt mixer rf gp gn outp outn taila tailb vcg vmir vss
 
 * common-gate input
-* W from gm/ID = 12 at 325 uA, narrow to keep drain area off taila
+* W from gm/ID = 12 at 325 uA (the first cut's current; 470 uA now, gm/ID near 10), narrow to keep drain area off taila
 xm1 taila vcg rf vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * mirror diode and output, AC-coupled
 * The mirror gate is held by vmir through Rb and tied to the RF node by Cc at RF only, so the
 * RF node sits near 0.2 V instead of a VGS. A DC diode needed a switch gate bias of 1.72 V at ss_cold.
-* W from gm/ID = 15 at 325 uA, L = 0.18 um for ro (M3 and M2 sit at different VDS)
+* W from gm/ID = 15 at 325 uA (470 uA now), L = 0.18 um for ro (M3 and M2 sit at different VDS)
 xm3 rf mirror vss vss sky130_fd_pr__nfet_01v8 w=39 l=0.18 nf=13 ad=6.09 as=6.09 pd=46.06 ps=46.06
 * 22 fingers against M3's 13, because at the tail's higher VDS each carries more; current and gm
 * twice M3's, Gm near 13 mS

@@ -278,6 +278,19 @@ Pin and net names that differ only in case
    not case sensitive, so the capacitor was shorted, M3 lost its bias through the 50 ohm source and S11 read
    -6.8 dB. The inner nets are now ``rf_in`` and ``lo_in``, and S11 reads -10.2 dB.
 
+Bias current spread over the corners
+   The beta multiplier first used high-resistance poly, and its outputs followed 1 / (mu Cox R^2): the
+   mobility falls with temperature and the poly's +/-14 % corner enters squared, while its +0.5e-3/K does
+   little against either. M1 of each mixer carried 200 uA at ss_cold, 334 at tt, 337 at ss_hot and
+   486 at ff_hot (one operating point of the model bench's channel deck, extracted core, at commit
+   c6191ab, with the corner's kit files, supply and temperature). The mixers need their current at
+   ss_cold, where each tail must fall before every LO crossing (Channel phase slope on the extracted
+   core, section Model), and the least switch overdrive at ff_hot. The resistor is now 32 squares of n+
+   diffusion, whose +1.4e-3/K offsets part of the mobility's fall and whose corner is +/-10 %: 252, 327,
+   341 and 348 uA at the same four corners. The mixer replicas were then narrowed by 1.35, with the PMOS
+   loads and the CMFB 1.35 times wider, which gives 384, 468, 492 and 504 uA (same deck, commit of this change). The LO buffer and the CMFB
+   keep their 25 uA copies, so they see only the new resistor's spread.
+
 Benches
 -------
 
@@ -618,6 +631,12 @@ Gain per volt of gate swing (``channel_gain_per_volt``, at most 1 dB per volt)
    network gives both gates the same swing (Gates unequal in swing, above), so the two channels move
    together with the LO level, which is what the lo_drive rows measure.
 
+   With the core extracted the model bench's channel runs read 8.8 dB per volt at tt and 20.3 at ff_hot
+   (commit d551177). The bias spread and the mixers at 1.35 times (Bias current spread over the corners,
+   section Bias and top level) were made for the phase slope, and they raise the switches' overdrive:
+   13.0 dB per volt at tt, 8.9 at ss_cold, 16.3 at ss_hot and 20.4 at ff_hot (``signoff sim
+   signoff/onaquad.toml model``, worktree of c6191ab with the change).
+
 LO drive (``lo_drive_ratio``, at most 0.05 dB, and ``lo_drive_phase``, at most 1 degree)
    Best figures 0.018 dB and 0.14 degree (ss_hot), worst 0.068 dB and 1.06 degrees (ss_cold, LO 3 dB up),
    and 0.063 dB at tt. The attempts:
@@ -633,6 +652,17 @@ LO drive (``lo_drive_ratio``, at most 0.05 dB, and ``lo_drive_phase``, at most 1
    leave the gates' swings 0.41 to 0.51 V apart per side, and at +3 dBm the switch gates' load changes
    with swing, so the balance moves with the LO level. Image rejection after trim depends on the LO
    level only through these figures, so the crossings' trimmed parts, which run at 0 dBm, do not show it.
+
+   With the core extracted the ratio read 0.147 dB at ss_cold, 0.143 at ff_hot, 0.071 at ss_hot and 0.046
+   at tt, and the phase 1.03 degrees at ss_cold (CI runs of dcc5de3 and fbe1501). A fourth attempt, the
+   bias spread and the mixers 1.35 times (Bias current spread over the corners, section Bias and top
+   level), reads 0.009 dB and 0.84 degree at ss_cold, 0.017 dB and 0.39 degree at tt, 0.143 dB and 0.35
+   degree at ss_hot and 0.089 dB and 0.51 degree at ff_hot (``signoff sim signoff/onaquad.toml lo_drive
+   --corner CORNER --samples 0``, extracted core, worktree of c6191ab with the change). The phase row is
+   now met at every corner. The ratio moves for LO 3 dB down at the hot corners, where the gates sit near
+   0.3 V and the switches lose 16 to 20 dB per volt there: ss_hot's M1 went from 337 to 492 uA, and its
+   gain slope from 9.7 to 16.3 dB per volt, so the unequal gate swings of the ss corners now show at
+   ss_hot rather than at ss_cold.
 
 Trim search
 -----------
@@ -964,8 +994,19 @@ Channel phase slope on the extracted core
    drain strips with their risers, and metal 1 on the tail strips only where their risers leave (as the
    risers' vias already do) takes tail B from 28.2 to 21.0 fF; the track's width does not matter. That
    is about a quarter of the tails' wiring, so by the table's second row the layout alone would take
-   the slope at ss_cold to about 39 and 43 degrees per volt. The row stands in the pending list with
-   one attempt.
+   the slope at ss_cold to about 39 and 43 degrees per volt.
+
+   Attempt 2, the bias spread (Bias current spread over the corners, section Bias and top level). The
+   first attempt raised the current at every corner alike, but ss_cold had 0.41 of ff_hot's current and
+   needed more only there. N+ diffusion in the beta multiplier brings ss_cold to 0.72 of ff_hot, and the
+   mixers at 1.35 times their first cut then carry 384 uA in M1 at ss_cold and 504 at ff_hot, against
+   200 and 486 before. The channel deck above, run the same way, read 15 degrees per volt at ss_cold with
+   the mixers 1.3 times and 11.5 with 1.4 times. ``signoff sim signoff/onaquad.toml model --corner
+   CORNER --samples 0`` on a worktree of c6191ab with the change reads 12.5, 3.9, 4.1 and 1.2 degrees
+   per volt at ss_cold, tt, ss_hot and ff_hot, and the model's phase agreement falls to 0.23, 0.03, 0.26
+   and 0.23 degree, with image rejection of 40.2, 45.0, 37.9 and 40.1 dB. The gain slope rises at tt
+   (13.0 dB per volt) and ss_hot (16.3) and stays at ff_hot (20.4). The change was kept; the rows'
+   figures from the whole run are in the README.
 
 Buffer output impedance
    At ss the split node's Thevenin impedance is 214 - j196 ohm per side, against 307 ohm at tt. The model

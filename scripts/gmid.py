@@ -41,6 +41,11 @@ def at_density(kind, length, id_per_um):
             for name, values in rows.items()}
 
 
+def res_ndiff(w, r):
+    """Length in um of a res_generic_nd of width w that gives r ohm (120 ohm per square at tt)."""
+    return r * w / 120
+
+
 def res_high_po(w, r):
     """Length in um of a res_high_po of width w that gives r ohm (kit formula at tt)."""
     weff = w - 0.001 - 0.0672 * max(0.69 - w, 0)
