@@ -94,10 +94,10 @@ Trim
 .. image:: datasheet_trim.png
 
 The trim bench measures every code of both trims by whole-circuit transient at tt, the core extracted,
-at a 20 MHz IF (CI run of fbe1501). The gain trim moves the I/Q gain ratio by +2.33 dB at code +31 and by
--1.98 dB at code -31, in steps of 0.057 to 0.086 dB. The phase trim moves the phase error by +17.4 and
--14.2 degrees, with every step positive and none above 0.83 degree. The phase code also moves the gain,
-by up to 0.93 dB at code -31, because a capacitance on one side's gates changes that side's swing, and
+at a 20 MHz IF (CI run of 4350c84). The gain trim moves the I/Q gain ratio by +2.29 dB at code +31 and by
+-1.95 dB at code -31, in steps of 0.057 to 0.084 dB. The phase trim moves the phase error by +17.5 and
+-12.2 degrees, with every step positive and none above 0.70 degree. The phase code also moves the gain,
+by up to 1.19 dB, because a capacitance on one side's gates changes that side's swing, and
 the production procedure takes this pull into account. The curves are not straight: the I side's steps
 grow with the code and the Q side's shrink, so the procedure inverts the curves rather than a slope.
 
@@ -108,15 +108,15 @@ Image rejection
 
 The codes are found at 1.8 V and 27 C on each corner's process and held while the supply and temperature
 move to the corner's. With the production procedure run on the model, the worst of 2.400, 2.44175 and
-2.4835 GHz is 45.8 dB at tt and 37.7 dB at ss_cold, where the lower band edge and -40 C sit farthest from
-the trim condition (model bench, CI run of fbe1501). The production bench runs the same procedure on transistors
-and judges at 2.44175 GHz: 48.8 dB at tt, 46.4 dB at ss_cold, 39.9 dB at ss_hot and 49.6 dB at ff_hot, with no code at a rail (production bench, CI run of fbe1501). The 40 dB stretch holds at tt only. On 8 mismatch seeds at tt
-the production bench left 48.7 to 58.2 dB at 2.44175 GHz with no code at a rail (transistors,
-``make production-mismatch`` at commit f58a3a2), the short black marks in the plot.
+2.4835 GHz is 45.0 dB at tt and 37.9 dB at ss_hot, at 2.400 GHz with 85 C and 1.62 V away from the trim
+condition (model bench, CI run of 4350c84). The production bench runs the same procedure on transistors
+and judges at 2.44175 GHz: 55.6 dB at tt, 45.7 dB at ss_cold, 38.5 dB at ss_hot and 42.7 dB at ff_hot, with no code at a rail (production bench, CI run of 4350c84). On the model the 40 dB stretch holds at every corner but ss_hot. On 8 mismatch seeds at tt
+the production bench left 49.9 to 61.3 dB at 2.44175 GHz with no code at a rail (transistors,
+``make production-mismatch`` at commit 4350c84), the short black marks in the plot.
 
 The model's phase error at 2.4835 GHz with the production codes lies within 0.33 degree of a transistor
-transient at tt, ss_hot and ff_hot, and 0.82 degree off at ss_cold, which is open (below). Its
-conversion gain is 0.015 dB from the transistors' at tt.
+transient within 0.26 degree at every corner (ss_hot the worst). Its conversion gain is 0.028 dB from
+the transistors' at tt.
 
 Conversion gain and match
 -------------------------
@@ -126,10 +126,11 @@ Conversion gain and match
 .. image:: datasheet_s11.png
 
 The conversion gain curve is the model's, with the production codes, at each band frequency (model
-bench, CI run of fbe1501). On transistors at 2.45 GHz with codes zero the downconvert bench reads 8.29 dB at tt
-and 7.06 dB at ss_cold, and the extracted core alone 8.29 and 6.89 dB (core configuration). S11 is the
-match bench's .ac with the LO idle, at most -10.2 dB at ss_cold over 2.3 to 2.6 GHz. With the LO running
-the downconvert transient reads -12.0 dB at tt and -10.5 dB at ss_cold at 2.45 GHz.
+bench, CI run of 4350c84). On transistors at 2.45 GHz with codes zero the downconvert bench reads 9.71 dB at tt
+and 8.31 dB at ff_hot, and the extracted core alone 9.70 and 8.43 dB (core configuration, ff_hot the
+worst). S11 is the match bench's .ac with the LO idle, at most -12.4 dB at ff_hot over
+2.3 to 2.6 GHz. With the LO running the downconvert transient reads -12.6 dB at tt and -12.3 dB at ff_hot
+at 2.45 GHz.
 
 Layout
 ------
@@ -137,7 +138,7 @@ Layout
 .. image:: core_layout.png
 
 The core is drawn by ``layout/core.py`` (gdstk) and measures 11,296 um^2 (signoff's LVS figure, CI run
-of fbe1501). The I half mirrors the Q half
+of 4350c84). The I half mirrors the Q half
 about the I/Q axis. The quads are common-centroid rows between poly dummies, the network's resistors and
 capacitors are mirrored pairs, and each trim leg is repeated units of one cell. Magic's full DRC and the
 kit's KLayout deck report no error, and netgen matches the layout with the schematic. The lumped
@@ -175,7 +176,7 @@ draws only leakage.
 
 The detector's decisions flip within 0.016 dB and 0.21 degree of zero imbalance at every corner, decide
 within 21.4 us, and draw at most 241 nA with SEARCH_EN low (ff_hot), from ideal 20 mV IF tones on the
-schematic (detector bench, CI run of fbe1501). It adds 6.7 fF to each IF pin with the search off and 20 fF with it
+schematic (detector bench, CI run of 4350c84). It adds 6.7 fF to each IF pin with the search off and 20 fF with it
 on. With only a sign to go by, the search leaves at most one step on each trim. In the loop through
 d_cosim at tt (``make search-transistors``, detector on transistors, ideal IF tones in place of the
 downconverter, schematic) a part at 0.9 dB and 6.2 degrees ended at codes -14 and -14 with 0.0082 dB
@@ -191,25 +192,25 @@ design notes. None of them is a row of the specification.
 ==========================  =======================  ===========================================================
 Item                        Limit                    Reached, and why not more
 ==========================  =======================  ===========================================================
-lo_drive_ratio              at most 0.05 dB          0.147 dB at ss_cold. The extraction loads the Q gates more
-                                                     than the I gates, so the gates' balance moves with the LO
-                                                     level.
-lo_drive_phase              at most 1 degree         1.03 degrees at ss_cold, LO 3 dB up.
-channel_gain_per_volt       at most 1 dB per volt    5.2 to 20.3 dB per volt (model bench). The switches still
+lo_drive_ratio              at most 0.05 dB          0.143 dB at ss_hot, LO 3 dB down. The gates are unequal
+                                                     in swing at the ss corners, and the switches lose 16 to
+                                                     20 dB per volt near 0.3 V at the hot corners.
+channel_gain_per_volt       at most 1 dB per volt    8.9 to 20.4 dB per volt (model bench). The switches still
                                                      share their tail current below 0.4 V of gate swing.
-channel_phase_per_volt      at most 15 deg per volt  47 degrees per volt at ss_cold (model bench, extracted
-                                                     core), against 1.5 to 5.1 on the mixer's schematic: the
-                                                     tails slew before each crossover at large swings.
-model_phase_agreement       within 0.5 degree        0.82 degree at ss_cold. The mixers' phase moves with the
-                                                     trim codes more than the model's channel fits give.
-image_rejection_40          at least 40 dB           37.7 dB at ss_cold (stretch, model).
+image_rejection_40          at least 40 dB           37.9 dB at ss_hot (stretch, model).
+Phase trim cover            worst corner, 3 sigma    -12.2 degrees on the negative side against -12.7 that the
+                            and 2 degrees            plan's rule asks (the specification's 12 are met); the
+                                                     Q bank is held by its switches.
 Detector under mismatch     offsets within half a    met without mismatch only. With the kit's mismatch the
                             trim step                decisions stick or flip several degrees off zero.
 Trim search on transistors  one whole-circuit run    not run. A 0.48 ms search as a whole-circuit transient would
                                                      take about 46 CPU hours, so the loop uses ideal IF tones.
 Gate load                   50 fF per gate node      about 64 fF on the Q nodes, because the Q trim switch was
                                                      doubled for range.
-CI time                     30 minutes on 8 cores    27.4 minutes in the CI run of b02599c, 37.9 minutes in
-                                                     that of fbe1501 with the same work; the host's speed
-                                                     moves between runs, so the aim is not shown to hold.
+Production time             4 CPU minutes a part     7.4 to 12.0 CPU minutes a corner in the CI run of
+                                                     4350c84; the IF offset drifts for about 90 ns after the
+                                                     LO starts, and its cause is not found.
+CI time                     30 minutes on 8 cores    31.9 minutes in the CI run of 4350c84, 27.4 in that of
+                                                     b02599c and 37.9 in that of fbe1501; the time follows
+                                                     the work and the host's speed.
 ==========================  =======================  ===========================================================

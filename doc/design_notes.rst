@@ -225,6 +225,20 @@ Negative side of the phase trim against the cover rule
    margin of the trims. The next lever, should it be needed, is a larger Q unit with its first step held
    under 1 degree by a thinner first leg.
 
+   The bias spread (Bias current spread over the corners, section Bias and top level) took the mixers'
+   phase slope at tt from 12.4 to 3.9 degrees per volt, and with it the part of the negative side that
+   the mixers made from the Q gates' lost swing: the trim bench at tt reads -12.16 degrees (CI run of
+   4350c84), of which -11.32 is the gates'. The same run puts the worst corner at -9.50 degrees (ss_hot)
+   and the mismatch spread at 0.41 degree, so the rule asks -9.50 - 3 x 0.41 - 2 = -12.74 degrees and the
+   side is 0.57 degree short, while the specification's 12 degrees still hold. One attempt, the Q unit
+   at 17.5 fF instead of 15 fF (layout and schematic, DRC and LVS clean, ``signoff sim
+   signoff/onaquad.toml trim --corner tt --samples 0`` on a worktree of 4350c84), gave -12.31 degrees
+   (-11.42 at the gates) with a largest step of 0.77 degree: the bank is held by its switches' 0.67 kohm,
+   not by its capacitance, so a larger unit adds almost nothing. It also moved the gates' quadrature at
+   codes zero by -0.18 degree, which the negative side would then have to cover as well. It was not kept.
+   A wider Q switch would add off-state load on the Q nodes, already over their budget (Gate load over
+   its budget, section Quadrature network). The item stands in the pending list.
+
 Quadrature network
 ------------------
 
@@ -359,6 +373,9 @@ Whole run over 30 minutes
    The CI run of b02599c, with the same circuit and benches, took 1644 s (every open row read the same
    value as in the run of fbe1501), so the time moves with the host by about a third. One run under 30
    minutes does not show that the aim holds, so the row stays in the pending list with both times.
+
+   With the mixers at 1.35 times their current the CI run of 4350c84 took 1914 s: the production
+   transients now take 7.4 to 12.0 CPU minutes a corner and the model bench 5.9 to 11.4.
 
 Runs outside signoff
    A deck that signoff wrote, run again with plain ngspice, read the IF phase 0.8 degree away from
@@ -610,7 +627,8 @@ Mismatch by device group
 Rows open at the end of the second release
 ------------------------------------------
 
-Three rows of the project's own are still missed on the schematic after three recorded attempts each.
+These rows of the project's own were missed on the schematic after three recorded attempts each; the
+last paragraph of each gives where they stand now.
 Their figures are from ``signoff sim signoff/onaquad.toml downconvert lo_drive channel cmfb match startup
 lo_buffer --corner tt,ss_cold,ss_hot,ff_hot --samples 0``, schematic, and they stand in ``signoff/pending``.
 
@@ -1002,11 +1020,12 @@ Channel phase slope on the extracted core
    mixers at 1.35 times their first cut then carry 384 uA in M1 at ss_cold and 504 at ff_hot, against
    200 and 486 before. The channel deck above, run the same way, read 15 degrees per volt at ss_cold with
    the mixers 1.3 times and 11.5 with 1.4 times. ``signoff sim signoff/onaquad.toml model --corner
-   CORNER --samples 0`` on a worktree of c6191ab with the change reads 12.5, 3.9, 4.1 and 1.2 degrees
-   per volt at ss_cold, tt, ss_hot and ff_hot, and the model's phase agreement falls to 0.23, 0.03, 0.26
+   CORNER --samples 0`` on a worktree of c6191ab with the change, and the CI run of 4350c84 (the same
+   change), read 12.5, 3.9, 4.1 and 1.2 degrees per volt at ss_cold, tt, ss_hot and ff_hot, and the model's phase agreement falls to 0.23, 0.03, 0.26
    and 0.23 degree, with image rejection of 40.2, 45.0, 37.9 and 40.1 dB. The gain slope rises at tt
-   (13.0 dB per volt) and ss_hot (16.3) and stays at ff_hot (20.4). The change was kept; the rows'
-   figures from the whole run are in the README.
+   (13.0 dB per volt) and ss_hot (16.3) and stays at ff_hot (20.4). The change was kept, and the row
+   is met at every corner in the CI run of 4350c84. It costs the negative phase trim part of its range
+   (Negative side of the phase trim against the cover rule, section Phase trim).
 
 Buffer output impedance
    At ss the split node's Thevenin impedance is 214 - j196 ohm per side, against 307 ohm at tt. The model

@@ -100,7 +100,8 @@ a row's case is still open, it stands in ``signoff/pending``.
      - The model bench fits one offset in phase and gain from the whole-circuit transient at codes zero at
        each corner, and checks the model's phase against a transistor transient at 2.4835 GHz with the
        production codes.
-     - ``model_phase_agreement`` row (every corner, open at ss_cold, see ``signoff/pending``).
+     - ``model_phase_agreement`` row (every corner, met at every corner since the bias spread was narrowed;
+       see the design notes, section Model).
    * - 13
      - A dead beta multiplier passes a start-up check that compares the current with its own settled value,
        because both are leakage.
@@ -161,9 +162,11 @@ shows it. Figures are from the schematic unless the row says extracted, by the r
        phase error by 3.8 degrees and the gain ratio by 0.107 dB.
      - serious
      - Switches on the substrate without the p-well junction, and a network that gives the I and Q gates
-       the same swing, so both channels follow the LO level alike. The phase now moves 3.6 to 10.4
-       degrees per volt. The gain still moves 8 to 12 dB per volt, against 1, and the LO-drive rows miss
-       at some corners; both stand in ``signoff/pending`` with their attempts in the design notes.
+       the same swing, so both channels follow the LO level alike. With the core extracted, and the bias
+       on n+ diffusion with the mixers at 1.35 times their current, the phase moves 1.2 to 12.5 degrees
+       per volt and lo_drive_phase is met. The gain still moves 8.9 to 20.4 dB per volt, against 1, and
+       lo_drive_ratio misses at ss_hot and ff_hot; both stand in ``signoff/pending`` with their attempts
+       in the design notes.
      - ``channel_phase_per_volt``, ``channel_gain_per_volt`` (model bench), ``lo_drive_ratio`` and
        ``lo_drive_phase`` (lo_drive bench), every corner.
    * - R4

@@ -133,7 +133,7 @@ def mismatch_rejections(folder):
 
 
 def plot_irr(run, out, mismatch):
-    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+    figure, axis = plt.subplots(figsize=(5.5, 4.0))
     for corner in CORNERS:
         figures = model_figures(run, corner)
         axis.plot([frequency for frequency, _ in BAND], [figures[f"irr_{label}mhz_db"] for _, label in BAND],
@@ -145,7 +145,8 @@ def plot_irr(run, out, mismatch):
     axis.set(xlabel="LO frequency (GHz), image 10 MHz below", ylabel="image rejection (dB)",
              title="Image rejection with production codes")
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, loc="lower right")
+    # the legend sits under the axes, clear of the curves and the mismatch marks wherever they fall
+    axis.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.22), ncol=3, frameon=False)
     figure.tight_layout()
     figure.savefig(out / "datasheet_irr.png", dpi=90)
     plt.close(figure)

@@ -37,10 +37,8 @@ and Q gates carry about the same LO swing and both channels follow the LO level 
 
 ## Results
 
-The figures below come from the CI run of commit fbe1501 (`.ci/run` on a clean clone, 2275 s on 8 cores);
-the CI run of commit b02599c, with no change to the circuit or the benches, read the same values for the
-rows compared (conversion gain, production_irr, image_rejection, rf_match, cmfb_stability, iip3, supply
-current and the open rows) and took 1644 s. Both runs are
+The figures below come from the CI run of commit 4350c84 (`.ci/run` on a clean clone, 1914 s on 8 cores),
+the first with the bias on n+ diffusion and the mixers at 1.35 times their current. The run is
 `signoff run signoff/onaquad.toml`, with every block a schematic and the drawn core extracted
 (capacitance only), and `signoff run signoff/core.toml`, which simulates the extracted core alone. The
 model rows come from the Verilog-A model fitted at each corner by the model bench. They are at tt (1.8 V,
@@ -51,25 +49,25 @@ ends SIGNOFF OPEN on the rows in `signoff/pending`, and the core's own configura
 
 | Row | Limit | tt | Worst corner | Source | Met |
 |---|---|---|---|---|---|
-| conversion_gain | at least 4 dB | 8.29 dB | 7.06 dB at ss_cold | transistors | yes |
-| core_conversion_gain (core configuration, the core alone) | at least 4 dB | 8.29 dB | 6.89 dB at ss_cold | extracted core | yes |
-| production_irr (2.44175 GHz, production codes) | at least 32 dB | 48.8 dB | 39.9 dB at ss_hot | transistors | yes |
-| image_rejection (three frequencies, production codes) | at least 32 dB | 45.8 dB | 37.7 dB at ss_cold | model | yes |
-| image_rejection_40 (stretch) | at least 40 dB | 45.8 dB | 37.7 dB at ss_cold | model | tt only |
-| model_agreement (conversion gain) | within 0.5 dB | 0.015 dB | tt only | model against transistors | yes |
-| iq_gain_tt, iq_phase_tt | within 1.5 dB, 12 degrees | 0.18 dB, -0.19 degree | tt only | transistors | yes |
-| untrimmed gain, phase (reported) | none | 0.18 dB, -0.19 degree | 0.23 dB at ss_cold, -10.1 degrees at ss_hot, +9.1 at ff_hot | transistors | reported |
-| untrimmed gain, phase under mismatch (reported) | none | -0.02 to +0.40 dB, -1.32 to +0.29 degrees | tt only | transistors | reported |
-| supply_current | at most 16 mA | 9.35 mA | tt only | transistors | yes |
-| rf_match (.ac, LO idle) | at most -8 dB | -11.9 dB | -10.2 dB at ss_cold | transistors | yes |
-| rf_match_running (transient, reported) | none | -12.0 dB | -10.5 dB at ss_cold | transistors | reported |
-| bias_startup | at most 2 % | 0.0002 % | 0.0003 % at ss_cold | transistors | yes |
-| cmfb_stability | at least 45 degrees | 58.8 degrees | 57.3 degrees at ff_hot | transistors | yes |
-| gain_trim_pos, gain_trim_neg | at least 1.5 dB | +2.33, -1.98 dB | tt only | transistors | yes |
-| phase_trim_pos, phase_trim_neg | at least 12 degrees | +17.4, -14.2 degrees | tt only | transistors | yes |
-| gain_step_min, gain_step_max | 0.05 to 0.1 dB | 0.057 to 0.086 dB | tt only | transistors | yes |
-| phase_step_max | at most 1 degree | 0.83 degree | tt only | transistors | yes |
-| iip3 (stretch) | at least -5 dBm | +0.67 dBm | tt only | transistors | yes |
+| conversion_gain | at least 4 dB | 9.71 dB | 8.31 dB at ff_hot | transistors | yes |
+| core_conversion_gain (core configuration, the core alone) | at least 4 dB | 9.70 dB | 8.43 dB at ff_hot | extracted core | yes |
+| production_irr (2.44175 GHz, production codes) | at least 32 dB | 55.6 dB | 38.5 dB at ss_hot | transistors | yes |
+| image_rejection (three frequencies, production codes) | at least 32 dB | 45.0 dB | 37.9 dB at ss_hot | model | yes |
+| image_rejection_40 (stretch) | at least 40 dB | 45.0 dB | 37.9 dB at ss_hot | model | all but ss_hot |
+| model_agreement (conversion gain) | within 0.5 dB | 0.028 dB | tt only | model against transistors | yes |
+| iq_gain_tt, iq_phase_tt | within 1.5 dB, 12 degrees | 0.16 dB, -0.19 degree | tt only | transistors | yes |
+| untrimmed gain, phase (reported) | none | 0.16 dB, -0.19 degree | 0.26 dB at ff_hot, -9.5 degrees at ss_hot, +8.9 at ff_hot | transistors | reported |
+| untrimmed gain, phase under mismatch (reported) | none | -0.00 to +0.32 dB, -0.65 to +0.56 degree | tt only | transistors | reported |
+| supply_current | at most 16 mA | 10.3 mA | tt only | transistors | yes |
+| rf_match (.ac, LO idle) | at most -8 dB | -12.6 dB | -12.4 dB at ff_hot | transistors | yes |
+| rf_match_running (transient, reported) | none | -12.6 dB | -12.3 dB at ff_hot | transistors | reported |
+| bias_startup | at most 2 % | 0.0002 % | 0.0002 % at ss_hot | transistors | yes |
+| cmfb_stability | at least 45 degrees | 54.5 degrees | 53.2 degrees at ff_hot | transistors | yes |
+| gain_trim_pos, gain_trim_neg | at least 1.5 dB | +2.29, -1.95 dB | tt only | transistors | yes |
+| phase_trim_pos, phase_trim_neg | at least 12 degrees | +17.5, -12.2 degrees | tt only | transistors | yes |
+| gain_step_min, gain_step_max | 0.05 to 0.1 dB | 0.057 to 0.084 dB | tt only | transistors | yes |
+| phase_step_max | at most 1 degree | 0.70 degree | tt only | transistors | yes |
+| iip3 (stretch) | at least -5 dBm | +2.53 dBm | tt only | transistors | yes |
 | search_bench, search_reset | 0 failures, 0 unknown outputs | 0, 0 | no corners | logic | yes |
 | search_route, setup and hold slack | 0 violations, slack at least 0 | 0; setup 57.9 and 59.3 ns, hold 0.84 and 0.26 ns (slow, fast) | flow's own corners | logic | yes |
 
@@ -77,37 +75,40 @@ The project's own rows, from the design reviews:
 
 | Row | Limit | tt | Worst corner | Met |
 |---|---|---|---|---|
-| gate_swing (codes zero) | at least 0.2 V peak | 0.46 V | 0.40 V at ss_cold | yes |
+| gate_swing (codes zero) | at least 0.2 V peak | 0.46 V | 0.41 V at ff_hot | yes |
 | gate_swing_codes (every code) | at least 0.2 V peak | 0.28 V | tt only | yes |
-| gate_quadrature (codes zero) | within 0.5 degree | +0.10 degree | tt only | yes |
+| gate_quadrature (codes zero) | within 0.5 degree | +0.15 degree | tt only | yes |
 | lo_hd3 (LO -3, 0, +3 dBm) | at most -40 dBc | -43.7 dBc | -42.2 dBc at ff_hot | yes |
-| lo_drive_ratio | at most 0.05 dB | 0.046 dB | 0.147 dB at ss_cold | no, pending |
-| lo_drive_phase | at most 1 degree | 0.32 degree | 1.03 degrees at ss_cold | no, pending |
-| channel_phase_per_volt (model bench, extracted core) | at most 15 degrees per volt | 12.4 | 47.0 at ss_cold | no, pending |
-| channel_gain_per_volt (model bench, extracted core) | at most 1 dB per volt | 8.8 | 20.3 at ff_hot | no, pending |
-| untrimmed_phase_cover, untrimmed_gain_cover | within 12 degrees, 1.5 dB | -0.19 degree, 0.18 dB | -10.1 degrees at ss_hot, 0.23 dB at ss_cold | yes |
-| the same under mismatch | within 12 degrees, 1.5 dB | -1.32 degrees, 0.40 dB | tt only | yes |
-| phase_trim_monotonic | smallest step above 0 | 0.23 degree | tt only | yes |
+| lo_drive_ratio | at most 0.05 dB | 0.017 dB | 0.143 dB at ss_hot | no, pending |
+| lo_drive_phase | at most 1 degree | 0.39 degree | 0.84 degree at ss_cold | yes |
+| channel_phase_per_volt (model bench, extracted core) | at most 15 degrees per volt | 3.9 | 12.5 at ss_cold | yes |
+| channel_gain_per_volt (model bench, extracted core) | at most 1 dB per volt | 13.0 | 20.4 at ff_hot | no, pending |
+| untrimmed_phase_cover, untrimmed_gain_cover | within 12 degrees, 1.5 dB | -0.19 degree, 0.16 dB | -9.5 degrees at ss_hot, 0.26 dB at ff_hot | yes |
+| the same under mismatch | within 12 degrees, 1.5 dB | -0.65 degree, 0.32 dB | tt only | yes |
+| phase_trim_monotonic | smallest step above 0 | 0.21 degree | tt only | yes |
 | production_saturation | no trim at a rail | 0 | 0 at every corner | yes |
-| production_irr_trim (at 1.8 V and 27 C) | at least 40 dB | 48.8 dB | 48.8 dB at tt | yes |
-| model_phase_agreement (2.4835 GHz, production codes) | within 0.5 degree | 0.09 degree | 0.82 degree at ss_cold | no, pending |
-| image_rejection_tt (the model fault's row) | at least 32 dB | 45.8 dB | tt only | yes |
+| production_irr_trim (at 1.8 V and 27 C) | at least 40 dB | 55.6 dB | 53.9 dB at ss_cold and ss_hot | yes |
+| model_phase_agreement (2.4835 GHz, production codes) | within 0.5 degree | 0.03 degree | 0.26 degree at ss_hot | yes |
+| image_rejection_tt (the model fault's row) | at least 32 dB | 45.0 dB | tt only | yes |
 | detector_gain_offset, detector_phase_offset | within 0.04 dB, 0.4 degree | -0.004 dB, -0.09 degree | -0.016 dB, -0.21 degree at ss_hot | yes, without mismatch |
 | detector_decisions | no wrong decision at 0.3 dB and 3 degrees | 0 | 0 | yes |
 | detector_decision_time | at most 30 us | 16.6 us | 21.4 us at ss_hot | yes |
 | detector_off_current | at most 500 nA | 1.5 nA | 241 nA at ff_hot | yes |
 
-With these figures each trim covers the worst corner plus three standard deviations of the mismatch spread
-plus the plan's margin: -10.1 - 3 x 0.54 - 2 = -13.7 against -14.2 degrees, +9.1 + 1.6 + 2 = +12.7
-against +17.4 degrees, and 0.23 + 0.47 + 0.2 = 0.90 against +2.33 and -1.98 dB. The production procedure
-on 8 mismatch seeds at tt (`make production-mismatch`, outside CI, commit f58a3a2) left 48.7 to 58.2 dB
-at 2.44175 GHz, with no code at a rail.
+With these figures the positive phase trim and both gain trims cover the worst corner plus three
+standard deviations of the mismatch spread plus the plan's margin: +8.9 + 3 x 0.41 + 2 = +12.1 against
++17.5 degrees, and 0.26 + 0.31 + 0.2 = 0.77 against +2.29 and -1.95 dB. The negative phase trim holds the
+specification's 12 degrees but not that rule: -9.5 - 1.2 - 2 = -12.7 against -12.2 degrees, which stands
+in `signoff/pending` (phase_trim_cover). The production procedure on 8 mismatch seeds at tt (`make
+production-mismatch`, outside CI, commit 4350c84) left 49.9 to 61.3 dB at 2.44175 GHz, with no code at a
+rail.
 
 The cmfb and lo_buffer benches are block benches that simulate the schematics of the parts they test.
 Every other transistor row simulates the extracted core. The project rows still missed are in
-`signoff/pending` with their reasons; the attempts on lo_drive_ratio, lo_drive_phase and
-channel_gain_per_volt, the first attempt on channel_phase_per_volt (the tails' slewing at ss_cold, with
-its sensitivity runs) and the attempts at the run's time are in `doc/design_notes.rst`. The detector's
+`signoff/pending` with their reasons; the attempts on lo_drive_ratio and channel_gain_per_volt, the two
+attempts on channel_phase_per_volt (the tails' slewing at ss_cold, with its sensitivity runs, and the
+bias spread that mended it along with model_phase_agreement and lo_drive_phase) and the attempts at the
+run's time are in `doc/design_notes.rst`. The detector's
 offsets hold without mismatch only, and the pending list says what mismatch does to them.
 
 Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges and trimmed a
@@ -122,8 +123,10 @@ compensation, so none was built. The trimmed-part bench now trims with the produ
 The IF differential voltage is (2/pi) Gm (R_L parallel 1 kohm)/2 times the RF port voltage. The mixer's
 sizing gives Gm near 13 mS (M1 at 4.3 mS, M2 at 8.8 mS) and R_L0 about 2.5 kohm differential, so 2.5 k
 parallel 1 k = 714 ohm and the budget reads 2.95, or 9.4 dB, before losses. The downconvert transient with
-the core extracted reads 8.29 dB at tt, so commutation, tail capacitance, the mirror's coupling and the RF
-coupling cost about 1.1 dB, inside the plan's allowance of 2 dB.
+the core extracted read 8.29 dB at tt, so commutation, tail capacitance, the mirror's coupling and the RF
+coupling cost about 1.1 dB, inside the plan's allowance of 2 dB. With the mixers at 1.35 times that
+current it reads 9.71 dB (CI run of 4350c84); the sizing's Gm was not worked out again for the new
+current, so this budget stands for the first cut's current only.
 
 ## Ports
 
