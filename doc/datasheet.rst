@@ -128,7 +128,7 @@ Conversion gain and match
 The conversion gain curve is the model's, with the production codes, at each band frequency (model
 bench, CI run of 4350c84). On transistors at 2.45 GHz with codes zero the downconvert bench reads 9.71 dB at tt
 and 8.31 dB at ff_hot, and the extracted core alone 9.70 and 8.43 dB (core configuration, ff_hot the
-worst). S11 is the match bench's .ac with the LO idle, at most -12.4 dB at ff_hot over
+worst, CI run of 189ea1b). S11 is the match bench's .ac with the LO idle, at most -12.4 dB at ff_hot over
 2.3 to 2.6 GHz. With the LO running the downconvert transient reads -12.6 dB at tt and -12.3 dB at ff_hot
 at 2.45 GHz.
 
@@ -208,9 +208,10 @@ Trim search on transistors  one whole-circuit run    not run. A 0.48 ms search a
 Gate load                   50 fF per gate node      about 64 fF on the Q nodes, because the Q trim switch was
                                                      doubled for range.
 Production time             4 CPU minutes a part     7.4 to 12.0 CPU minutes a corner in the CI run of
-                                                     4350c84; the IF offset drifts for about 90 ns after the
+                                                     4350c84, 8.4 to 15.0 in that of 189ea1b; the IF offset drifts for about 90 ns after the
                                                      LO starts, and its cause is not found.
-CI time                     30 minutes on 8 cores    31.9 minutes in the CI run of 4350c84, 27.4 in that of
+CI time                     30 minutes on 8 cores    42.3 minutes in the CI run of 189ea1b, 31.9 in that of
+                                                     4350c84 with the same work, 27.4 in that of
                                                      b02599c and 37.9 in that of fbe1501; the time follows
                                                      the work and the host's speed.
 ==========================  =======================  ===========================================================

@@ -375,7 +375,9 @@ Whole run over 30 minutes
    minutes does not show that the aim holds, so the row stays in the pending list with both times.
 
    With the mixers at 1.35 times their current the CI run of 4350c84 took 1914 s: the production
-   transients now take 7.4 to 12.0 CPU minutes a corner and the model bench 5.9 to 11.4.
+   transients now take 7.4 to 12.0 CPU minutes a corner and the model bench 5.9 to 11.4. The CI run of
+   189ea1b, whose only change to the runs is the core configuration's biases, took 2535 s, with the
+   production transients at 8.4 to 15.0 CPU minutes.
 
 Runs outside signoff
    A deck that signoff wrote, run again with plain ngspice, read the IF phase 0.8 degree away from

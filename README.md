@@ -38,7 +38,9 @@ and Q gates carry about the same LO swing and both channels follow the LO level 
 ## Results
 
 The figures below come from the CI run of commit 4350c84 (`.ci/run` on a clean clone, 1914 s on 8 cores),
-the first with the bias on n+ diffusion and the mixers at 1.35 times their current. The run is
+the first with the bias on n+ diffusion and the mixers at 1.35 times their current, and the CI run of
+189ea1b (2535 s), which read the same value for every row of the models configuration and gave the core
+configuration its figures after the core bench's biases were taken from the new bias blocks. Each run is
 `signoff run signoff/onaquad.toml`, with every block a schematic and the drawn core extracted
 (capacitance only), and `signoff run signoff/core.toml`, which simulates the extracted core alone. The
 model rows come from the Verilog-A model fitted at each corner by the model bench. They are at tt (1.8 V,
