@@ -11,14 +11,15 @@ xtails sense_source ib vss vss sky130_fd_pr__nfet_01v8 w=7.56 l=0.5 nf=1 ad=2.18
 xtailr reference_source ib vss vss sky130_fd_pr__nfet_01v8 w=7.56 l=0.5 nf=1 ad=2.187 as=2.187 pd=15.93 ps=15.93
 
 * fixed sink under the load-mirror diode, about 220 uA
-* Set slightly above 135 + 68 uA to centre the IF common mode with the LO running.
+* Set slightly above 145 + 72 uA to centre the IF common mode with the LO running.
 xsink vctl ib vss vss sky130_fd_pr__nfet_01v8 w=22.14 l=0.5 nf=2 ad=6.426 as=6.426 pd=45.09 ps=45.09
 
 * input pair, W from gm/ID = 10 at 68 uA
 xsense steer cm sense_source vss sky130_fd_pr__nfet_01v8 w=7.425 l=0.5 nf=1 ad=2.16 as=2.16 pd=15.66 ps=15.66
 xreference return vcm reference_source vss sky130_fd_pr__nfet_01v8 w=7.425 l=0.5 nf=1 ad=2.16 as=2.16 pd=15.66 ps=15.66
 
-* degeneration 3 kohm, crossover near 30 MHz on the IF pins
+* degeneration about 3.2 kohm, the first cut's length over 1.35; phase margin 53 to 59 degrees
+* in the cmfb bench over the corners, crossover not measured again
 xdegenerate sense_source reference_source vss sky130_fd_pr__res_high_po w=0.35 l=2.259
 
 * steering mirror
@@ -28,7 +29,7 @@ xsteerout vctl steer vdd vdd sky130_fd_pr__pfet_01v8 w=12.83 l=0.18 nf=1 ad=3.72
 xreturn return return vdd vdd sky130_fd_pr__pfet_01v8 w=12.83 l=0.18 nf=1 ad=3.726 as=3.726 pd=26.46 ps=26.46
 
 * load-mirror diode, one fifth of each PMOS load
-* It carries the sink current less the steered current, about 150 uA.
+* It carries the sink current less the steered current, about 145 uA.
 xdiode vctl vctl vdd vdd sky130_fd_pr__pfet_01v8 w=77.76 l=1 nf=4 ad=11.27 as=16.92 pd=79.33 ps=119
 
 .ends cmfb

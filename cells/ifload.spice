@@ -3,7 +3,8 @@
 
 * PMOS current sources, 1.35 times the first cut's 550 uA each, with the mixer
 * W from gm/ID = 8 at L = 1 um, five times the cmfb diode
-* L = 1 um for about 37 kohm of ro each, so that little stays across the pins at code +31
+* L = 1 um for about 28 kohm of ro each at the raised current (38 kohm at the first cut's), so that
+* little stays across the pins at code +31
 xloadp outp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=388.8 l=1 nf=16 ad=56.38 as=63.42 pd=395.1 ps=444.4
 xloadn outn vctl vdd vdd sky130_fd_pr__pfet_01v8 w=388.8 l=1 nf=16 ad=56.38 as=63.42 pd=395.1 ps=444.4
 

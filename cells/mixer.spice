@@ -2,7 +2,7 @@
 .subckt mixer rf gp gn outp outn taila tailb vcg vmir vss
 
 * common-gate input
-* W from gm/ID = 12 at 325 uA (the first cut's current; 470 uA now, gm/ID near 10), narrow to keep drain area off taila
+* W from gm/ID = 12 at 325 uA (the first cut's current; 470 uA now), narrow to keep drain area off taila
 xm1 taila vcg rf vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * mirror diode and output, AC-coupled

@@ -302,7 +302,7 @@ Bias current spread over the corners
    core, section Model), and the least switch overdrive at ff_hot. The resistor is now 32 squares of n+
    diffusion, whose +1.4e-3/K offsets part of the mobility's fall and whose corner is +/-10 %: 252, 327,
    341 and 348 uA at the same four corners. The mixer replicas were then narrowed by 1.35, with the PMOS
-   loads and the CMFB 1.35 times wider, which gives 384, 468, 492 and 504 uA (same deck, commit of this change). The LO buffer and the CMFB
+   loads and the CMFB 1.35 times wider, which gives 384, 468, 492 and 504 uA (same deck, commit 4350c84). The LO buffer and the CMFB
    keep their 25 uA copies, so they see only the new resistor's spread.
 
 Benches

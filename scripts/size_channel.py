@@ -16,8 +16,14 @@ def show(name, value, unit):
 
 # Micromixer: M1 and M3 carry the same current, M2 = 2 M3.
 # The mirror is AC-coupled, so the RF node sits near 0.2 V instead of a VGS (see Headroom).
+# The drawn devices were sized at i13. The replicas, loads and CMFB below run the mixer at SCALE
+# times that, so that each tail at ss_cold still falls as fast as the LO crossings ask (design
+# notes, Channel phase slope on the extracted core and Bias current spread over the corners).
 i13 = 325e-6
-show("I(M1) = I(M3)", i13 * 1e6, "uA")
+SCALE = 1.35
+i_run = SCALE * i13
+show("I(M1) = I(M3), sized", i13 * 1e6, "uA")
+show("I(M1) = I(M3), run", i_run * 1e6, "uA")
 gm_id_cg = 12
 w1 = width_for("nfet", 0.15, gm_id_cg, i13)
 show("W(M1) L=0.15 gm/ID=12", w1, "um")
@@ -48,10 +54,11 @@ show("density at crossover, pair B", 2 * i13 / 2 / 14 * 1e6, "uA/um")
 
 # Replicas in mixer_bias, 25 uA copies from long-channel mirrors
 # M3 and M2 carry 1.0 mA in all at tt with 0.68, found in simulation
-show("W(M3 replica), 0.68 for VDS", 0.68 * w3 * IB / i13, "um")
-show("W(M1 replica)", w1 * IB / i13, "um")
+show("W(M3 replica), 0.68 for VDS", 0.68 * w3 * IB / i_run, "um")
+show("W(M1 replica)", w1 * IB / i_run, "um")
 i_switch = 3.5 * IB
 show("switch replica current (3.5 copies)", i_switch * 1e6, "uA")
+show("W(switch replica), 3.5 um / SCALE", 3.5 / SCALE, "um")
 show("R rf node (0.2 V)", 0.2 / IB / 1e3, "kohm")
 show("  l at w=0.35", res_high_po(0.35, 0.2 / IB), "um")
 show("R tail (0.45 V)", 0.45 / i_switch / 1e3, "kohm")
@@ -62,7 +69,7 @@ show("  l at w=0.35", res_high_po(0.35, 0.20 / i_switch), "um")
 # PMOS loads and the cmfb diode that they mirror
 # L = 1 um keeps about 37 kohm of ro on each pin, so that little stays across the pins at code +31
 # M2 carries about 2.3 times M3 in simulation, because it sits at the higher VDS
-i_load = (1 + 2.3) * i13 / 2
+i_load = (1 + 2.3) * i_run / 2
 gm_id_p = 8
 w_load = width_for("pfet", 1, gm_id_p, i_load)
 ro_load = at_gm_id("pfet", 1, gm_id_p)["gm_gds"] / (gm_id_p * i_load)
@@ -96,15 +103,17 @@ show("lower range", 20 * math.log10((g_zero + 31 * g_lower) / g_zero), "dB")
 show("R_L half l at w=0.7", res_high_po(0.7, r_sense / 2), "um")
 show("gain estimate code 0", 20 * math.log10(2 / math.pi * 15e-3 / g_zero / 2), "dB")
 
-# CMFB: pair at 50 uA each, steering current out of a fixed sink under the load-mirror diode
+# CMFB: pair at 50 uA each at the sized current, steering current out of a fixed sink under the load-mirror diode
 i_pair = i_load / ratio / 2
 show("pair current each", i_pair * 1e6, "uA")
 show("W(pair) L=0.5", width_for("nfet", 0.5, 10, i_pair), "um")
 show("W(steering PMOS) L=0.18", width_for("pfet", 0.18, 10, i_pair), "um")
 i_sink = i_load / ratio + i_pair
 show("sink current (nominal)", i_sink * 1e6, "uA")
-# 4 kohm of degeneration was chosen in simulation: it trades loop gain for phase margin
-r_deg = 4e3
+# 4 kohm of degeneration was chosen in simulation at the sized current (it trades loop gain for
+# phase margin). The cell takes that resistor's 3.05 um length over SCALE, which with the kit's head
+# resistance is about 3.2 kohm
+r_deg = 3.2e3
 gm_pair = at_gm_id("nfet", 0.5, 10)["gm_id"] * i_pair
 gm_loop = 1 / (2 / gm_pair + r_deg)
 show("pair Gm", gm_loop * 1e6, "uS")
