@@ -15,6 +15,12 @@ GATES = ["gate_ip", "gate_in", "gate_qp", "gate_qn"]
 COLUMNS = ["v(rf)", "v(rf_source)", "ifi", "ifq", "supply"] + GATES
 
 
+def lo_products(lo_hz, rf_hz):
+    """The LO products that the IF pins carry beside the IF: LO feedthrough (23 mV at tt), its third
+    harmonic (2 mV) and the sum sideband (1.2 mV), which every IF fit takes as regressors."""
+    return [lo_hz, 3 * lo_hz, lo_hz + rf_hz]
+
+
 def figures(path, rf_hz=RF_HZ, start=START, stop=STOP):
     """Conversion gain, imbalance, supply current and gate swings from a wrdata file.
 
@@ -35,8 +41,9 @@ def figures(path, rf_hz=RF_HZ, start=START, stop=STOP):
 
     rf = sinefit.fit_tone(time, wave["v(rf)"], rf_hz, start, stop)
     source = sinefit.fit_tone(time, wave["v(rf_source)"], rf_hz, start, stop)
-    ifi = sinefit.fit_tone(time, wave["ifi"], if_hz, start, stop)
-    ifq = sinefit.fit_tone(time, wave["ifq"], if_hz, start, stop)
+    spurs = lo_products(LO_HZ, rf_hz)
+    ifi = sinefit.fit_tone(time, wave["ifi"], if_hz, start, stop, spurs=spurs)
+    ifq = sinefit.fit_tone(time, wave["ifq"], if_hz, start, stop, spurs=spurs)
     gain_i = 20 * math.log10(abs(ifi) / abs(rf))
     gain_q = 20 * math.log10(abs(ifq) / abs(rf))
     imbalance_db, phase_deg = sinefit.imbalance(ifi, ifq)

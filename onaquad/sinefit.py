@@ -38,10 +38,12 @@ def read_waveform(path, columns):
     return time, {name: data[:, header.index(name)] for name in columns}
 
 
-def fit_tone(time, values, frequency, start=None, stop=None):
+def fit_tone(time, values, frequency, start=None, stop=None, spurs=()):
     """Least-squares fit of values = A cos(2 pi f t + phi) + offset over [start, stop].
 
-    Time steps need not be uniform. Returns the complex phasor A exp(j phi).
+    spurs are other frequencies present in the waveform (the LO and its products at the IF pins),
+    fitted beside the tone so that a window holding no whole number of their periods does not leak
+    them into it. Time steps need not be uniform. Returns the complex phasor A exp(j phi).
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -65,11 +67,22 @@ def fit_tone(time, values, frequency, start=None, stop=None):
     # a relative 1e-9 absorbs the rounding of start + period, no more
     if (high - low) * frequency < 1.0 - 1e-9:
         raise WaveformError(f"fit window holds {(high - low) * frequency:.2f} periods, at least one is needed")
-    angle = 2 * np.pi * frequency * time[window]
-    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(angle)])
-    weights = _trapezoid_weights(time[window])
+
+    # a spur that the window cannot tell from the tone, or one that the samples cannot resolve, is refused
+    spurs = [float(spur) for spur in spurs]
+    for spur in spurs:
+        if abs(spur - frequency) * (high - low) < 1.0 or spur * step > 0.25:
+            raise WaveformError(f"a spur at {spur:.6g} Hz cannot be fitted beside {frequency:.6g} Hz "
+                                f"in a window of {high - low:.4g} s sampled every {step:.3g} s")
+
+    columns = []
+    for tone in [frequency] + spurs:
+        angle = 2 * np.pi * tone * inside
+        columns += [np.cos(angle), np.sin(angle)]
+    basis = np.column_stack(columns + [np.ones_like(inside)])
+    weights = _trapezoid_weights(inside)
     solution, *_ = np.linalg.lstsq(basis * weights[:, None], values[window] * weights, rcond=None)
-    cosine, sine, _ = solution
+    cosine, sine = solution[:2]
     # A cos(wt + phi) = A cos(phi) cos(wt) - A sin(phi) sin(wt)
     return complex(cosine, -sine)
 

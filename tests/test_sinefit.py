@@ -49,6 +49,36 @@ def test_fit_ignores_an_lo_feedthrough():
     assert abs(sinefit.fit_tone(time, values, IF_HZ)) == pytest.approx(0.1, rel=2e-3)
 
 
+def lo_ripple_case():
+    # one IF period at 10 MHz holds 244.175 periods of a 2.44175 GHz LO, so a one-tone fit leaks it
+    lo_hz = 2.44175e9
+    time = np.arange(0, 200e-9, 10e-12)
+    ripple = 0.3 * np.cos(2 * np.pi * lo_hz * time + 1.0) + 0.03 * np.cos(2 * np.pi * 3 * lo_hz * time + 2.0)
+    return time, 0.03 * np.cos(2 * np.pi * IF_HZ * time + math.radians(40.0)) + ripple, lo_hz
+
+
+def test_fit_with_lo_products_removes_the_leak():
+    time, values, lo_hz = lo_ripple_case()
+    phasor = sinefit.fit_tone(time, values, IF_HZ, 20e-9, 120e-9, spurs=[lo_hz, 3 * lo_hz])
+    assert abs(phasor) == pytest.approx(0.03, rel=1e-5)
+    assert math.degrees(np.angle(phasor)) == pytest.approx(40.0, abs=1e-4)
+
+
+def test_one_tone_fit_leaks_the_lo_ripple():
+    # the same window without the spurs misses by more than the trim's half step of 0.4 degree
+    time, values, _ = lo_ripple_case()
+    phasor = sinefit.fit_tone(time, values, IF_HZ, 20e-9, 120e-9)
+    assert abs(math.degrees(np.angle(phasor)) - 40.0) > 0.4
+
+
+def test_fit_refuses_a_spur_on_the_tone():
+    time, values, _ = lo_ripple_case()
+    with pytest.raises(sinefit.WaveformError):
+        sinefit.fit_tone(time, values, IF_HZ, 20e-9, 120e-9, spurs=[IF_HZ + 1e6])
+    with pytest.raises(sinefit.WaveformError):
+        sinefit.fit_tone(time, values, IF_HZ, 20e-9, 120e-9, spurs=[40e9])
+
+
 def test_fit_window_needs_a_period():
     time, values = tone(0.1, 0.0)
     with pytest.raises(sinefit.WaveformError):
