@@ -16,8 +16,9 @@ build/gmid/nfet_L0.15.csv: scripts/gmid_tables.py
 sizes: tables
 	@for script in $(SIZING); do echo "== $$script"; PYTHONPATH=scripts $(PYTHON) $$script || exit 1; done
 
-# the whole downconverter at tt, codes zero, no mismatch samples
-downconvert:
+# the whole downconverter at tt, codes zero, no mismatch samples; it simulates the extracted core and
+# loads the model, so both are built first
+downconvert: layout model
 	signoff sim $(CONFIG) downconvert --corner tt --samples 0
 	@cat build/signoff/onaquad.sim.downconvert/spec/table.md
 
