@@ -44,6 +44,8 @@ def figures(path, rf_hz=RF_HZ, start=START, stop=STOP):
     spurs = lo_products(LO_HZ, rf_hz)
     ifi = sinefit.fit_tone(time, wave["ifi"], if_hz, start, stop, spurs=spurs)
     ifq = sinefit.fit_tone(time, wave["ifq"], if_hz, start, stop, spurs=spurs)
+    feedthrough = [abs(sinefit.fit_tone(time, wave[name], LO_HZ, start, stop, spurs=[if_hz] + spurs[1:]))
+                   for name in ("ifi", "ifq")]
     gain_i = 20 * math.log10(abs(ifi) / abs(rf))
     gain_q = 20 * math.log10(abs(ifq) / abs(rf))
     imbalance_db, phase_deg = sinefit.imbalance(ifi, ifq)
@@ -70,6 +72,7 @@ def figures(path, rf_hz=RF_HZ, start=START, stop=STOP):
         "phase_error_deg": phase_deg,
         "supply_current_ma": 1e3 * supply,
         "rf_port_mv": 1e3 * abs(rf),
+        "lo_feedthrough_mv": 1e3 * sinefit.highest(feedthrough),
     }
     for name in GATES:
         result[name.replace("gate_", "gate_swing_") + "_v"] = abs(gates[name])
