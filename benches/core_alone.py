@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from onaquad import downconvert, sinefit  # noqa: E402
+from onaquad import bench, downconvert, sinefit  # noqa: E402
 
 TABLE = ROOT / "benches" / "core_bench.csv"
 
@@ -73,7 +73,7 @@ echo "if_load_ohm = $&load"
 alter rloadi = $&load
 alter rloadq = $&load
 
-tran 10p 130n 0 10p
+tran 10p {stop_ns:.0f}n 0 10p
 let ifi = v(ifi_p) - v(ifi_n)
 let ifq = v(ifq_p) - v(ifq_n)
 let supply = -i(vsupply)
@@ -101,15 +101,12 @@ def main():
     values = corner_values(os.environ["SIGNOFF_CORNER"])
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
                        rf_hz=downconvert.RF_HZ, lo_hz=downconvert.LO_HZ, rf_ghz=downconvert.RF_HZ / 1e9,
-                       lo_ghz=downconvert.LO_HZ / 1e9, **values)
-    (work / "core.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=work, capture_output=True, text=True, timeout=3000)
-    (work / "core.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^Error|fatal", done.stdout + done.stderr, re.MULTILINE):
-        raise RuntimeError(f"ngspice failed, see {work / 'core.log'}")
-    result = downconvert.figures(work / "downconvert.dat")
+                       lo_ghz=downconvert.LO_HZ / 1e9, stop_ns=downconvert.STOP * 1e9, **values)
+    folder = work / "core"
+    log = bench.run_deck(folder, deck, ["downconvert.dat"])
+    result = downconvert.figures(folder / "downconvert.dat")
     for name in ("core_output_ohm", "if_load_ohm"):
-        found = re.findall(rf"^{name} = (\S+)$", done.stdout, re.MULTILINE)
+        found = re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)
         if len(found) != 1:
             raise RuntimeError(f"the deck printed {name} {len(found)} times")
         print(f"{name} = {float(found[0]):.1f}")

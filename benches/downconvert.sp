@@ -21,7 +21,7 @@ xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n 0 0 0 0 0 0 0 0 0 0 0 0 0 i_above_q pha
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 130n 0 10p
+tran 10p 120n 0 10p
 let ifi = v(ifi_p) - v(ifi_n)
 let ifq = v(ifq_p) - v(ifq_n)
 let supply = -i(vsupply)

@@ -29,7 +29,7 @@ foreach level 1 2 3
   let emf = 0.6325*10^(3*($level - 2)/20)
   alterparam lo_emf = $&emf
   reset
-  tran 10p 130n 0 10p
+  tran 10p 120n 0 10p
   let ifi = v(ifi_p) - v(ifi_n)
   let ifq = v(ifq_p) - v(ifq_n)
   let supply = -i(vsupply)

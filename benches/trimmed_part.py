@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Trims a part at 1.8 V and 27 C by transistor transients, then holds its codes over temperature, supply and band."""
-import importlib.util
 import os
 import sys
 import time
@@ -9,26 +8,21 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from onaquad import procedure, sinefit  # noqa: E402
+from onaquad import bench, procedure, sinefit  # noqa: E402
 
-# the production bench's capture, which builds the trim bench's deck around signoff's netlist
-_spec = importlib.util.spec_from_file_location("production_bench", ROOT / "benches" / "production.py")
-production = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(production)
-
-CENTRE_HZ = production.LO_HZ
+CENTRE_HZ = procedure.LO_HZ
 BAND_HZ = [2.400e9, 2.44175e9, 2.4835e9]
 TEMPERATURES = [-40, 85]
 SUPPLIES = [1.62, 1.98]
-WORKERS = int(os.environ.get("TRIMMED_WORKERS", "2"))
+WORKERS = 2
 
 
 def measure(temperature, supply, lo_hz, gain_code, phase_code):
     """Gain imbalance and phase error seen by the image tone, from one transient."""
     name = f"t{temperature}_v{supply}_lo{lo_hz / 1e6:.2f}_g{gain_code:+d}_p{phase_code:+d}"
     folder = WORK / name
-    path = production.trim_bench.header_at(folder / "header.spice", temperature, supply)
-    return production.capture(folder, path, supply, gain_code, phase_code, lo_hz=lo_hz)
+    path = bench.header_at(folder / "header.spice", temperature, supply)
+    return bench.image_capture(folder, path, supply, gain_code, phase_code, lo_hz=lo_hz)
 
 
 class Part:
@@ -55,7 +49,7 @@ def main():
     print(f"trimmed_irr_nominal_db = {sinefit.image_rejection_db(gain_db, phase_deg):.4f}")
 
     cases = [(temperature, supply, lo_hz) for temperature in TEMPERATURES for supply in SUPPLIES for lo_hz in BAND_HZ]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=bench.workers("TRIMMED_WORKERS", WORKERS)) as pool:
         results = list(pool.map(lambda case: measure(*case, *codes), cases))
     rejections = []
     for (temperature, supply, lo_hz), (gain_db, phase_deg) in zip(cases, results):

@@ -386,6 +386,59 @@ Runs outside signoff
    SPICE_USERINIT_DIR to the signoff run's spice folder; the model bench's channel deck rerun that way
    read the same figures to the third decimal, and the notes name such runs where they use them.
 
+IF offset drift inside the fit windows
+   The IF figures of one transient moved with the fit window long after the LO started, so every
+   production capture ran to 190 ns. We fitted one long production capture (image tone, LO 2.44175 GHz,
+   codes zero, 250 ns at 1.8 V and 27 C on tt) and one long downconvert run (wanted tone, LO 2.44 GHz,
+   250 ns) over one-period windows opening at 10, 20, ... 150 ns, each in three ways. The table gives the
+   spread over all windows and the earliest start after which every window stays within 0.02 dB and 0.1
+   degree of the late value (the mean of the windows from 110 ns on).
+
+   ================================  ==================  ==================  ==================
+   Fit                               Image gain, phase   Wanted gain, phase  Settled from
+   ================================  ==================  ==================  ==================
+   IF tone alone                     +0.013 to +0.202    +0.048 to +0.252    not inside 150 ns
+                                     dB, -0.21 to +0.84  dB, -0.20 to +0.70
+   with the LO products              +0.006 to +0.194    +0.049 to +0.251    not inside 150 ns
+                                     dB, -0.21 to +0.82  dB, -0.19 to +0.69
+   with the LO products and a        +0.096 to +0.121    +0.101 to +0.130    20 ns (both)
+   quadratic offset                  dB, +0.41 to +0.59  dB, +0.40 to +0.72
+   ================================  ==================  ==================  ==================
+
+   The LO products move the figures by 0.06 degree at most, so the leak of the LO feedthrough is not what
+   moved them. The cause is the differential offset, which is still moving. Fitted as a constant, it goes
+   from -0.44 to +0.09 mV on I and from -0.02 to +0.61 mV on Q between the first and the last window,
+   and over one IF period a ramp looks like a sine to the fit, which puts up to 0.6 degree into the phase.
+   A quadratic in time fitted beside the tone (``drift`` in the sine fit) takes the drift out. The late
+   values are then +0.111 dB and +0.484 degree for the image and +0.112 dB and +0.474 degree for the
+   wanted tone, and from 20 ns on the windows stay within 0.016 dB and 0.096 degree of them. The IF
+   common mode keeps settling through the mirror's Rb and Cc (1.051 V in the first window, 1.077 V in the
+   last), which moves no differential figure, so nothing waits for it.
+
+   Every IF fit now takes the LO products and the quadratic offset, and every window runs from 20 to
+   120 ns: the production captures, the downconvert and lo_drive runs and the core's own bench. The
+   production transients are thus 120 ns long instead of 190. The trim bench keeps its 20 to 70 ns
+   window at its 20 MHz IF. The runs are ``scripts/window_study.py`` as a command bench under ``signoff
+   sim`` at tt (extracted core), which prints the table's figures.
+
+   The same fit changes what the code-zero rows read. The downconvert bench at tt reads +0.127 dB and
+   +0.567 degree where the one-tone fit from 30 to 130 ns read +0.16 dB and -0.19 degree (CI run of
+   4350c84), and lo_drive_ratio at tt reads 0.047 dB against 0.017. The lo_drive deck run to 250 ns at tt
+   (the deck that signoff wrote, rerun with plain ngspice, whose code-zero figures lie within 0.003 dB and
+   0.02 degree of signoff's) shows that the new figure is the settled one: with the quadratic offset the
+   gain shift at LO -3 dBm reads +0.038 to +0.050 dB for every window from 20 to 150 ns, while the one-tone
+   fit scatters from -0.023 to +0.087 dB. At ss_cold lo_drive_ratio now reads 0.059 dB against 0.009, and
+   lo_drive_phase 0.056 degree against 0.84 (signoff sim of lo_drive at ss_cold), so the 0.84 degree at
+   ss_cold that the earlier attempts on that row fought was mostly the drift's leak.
+
+Workers of the command benches
+   signoff runs several benches at once, so a bench that starts one ngspice process per core
+   oversubscribes the machine (in the third release's CI run the trim bench took 132 CPU minutes against
+   57 alone). No command bench takes every core by default any more: the trim bench starts 4 workers, the
+   production and trimmed-part benches 2 each, and the model bench keeps its 2. ``TRIM_WORKERS``,
+   ``PRODUCTION_WORKERS`` and ``TRIMMED_WORKERS`` override them, never beyond the cores the process may
+   use. The shared deck builder, runner, capture and figure printer live in ``onaquad/bench.py``.
+
 Drawn core
 ----------
 
@@ -557,10 +610,33 @@ curve says, and one gain step brought it to -0.016 dB. The judge runs beside the
 (two workers, ``PRODUCTION_WORKERS=2``), so that corner took 6.2 minutes of wall time. The positive side
 of the phase trim moves 1.41 times its tt curve on the ss process, which the fitted factor takes up.
 
-The bench takes 3.9 to 7.9 CPU minutes a corner against the plan's 4, because each transient must run
-for 190 ns (see below). The ss corners need one transient more than tt for the judge, and ff_hot one
+The bench took 3.9 to 7.9 CPU minutes a corner against the plan's 4, because each transient ran for
+190 ns (see below). The ss corners need one transient more than tt for the judge, and ff_hot one
 more again for its step. The CPU time moves with the machine's load: a repeat at tt (commit c031bb7) gave
 the same figures in 5.4 CPU minutes with other simulations running beside it.
+
+The bench now judges the codes at all three band frequencies (LO 2.400, 2.44175 and 2.4835 GHz, image
+tone 10 MHz below each) at the corner's supply and temperature. It prints each frequency's figure, the
+centre's as ``image_rejection_db`` for the locked row production_irr, and the worst of the three as
+``image_rejection_band_db``, which the project's row production_irr_band holds at 32 dB and the stretch
+row production_irr_band_40 at 40 dB. At tt the trim condition is the corner, so the verifying capture
+serves as the centre's judge and only the band edges need transients of their own. Each capture fits the
+LO products and the offset's drift from 20 to 120 ns (section Benches), so a transient runs 120 ns.
+
+=========  ==========  ===========  =========  =========  =========  ==========  ===========
+Corner     Codes       Trimmed at   2.400 GHz  2.44175    2.4835     Transients  CPU minutes
+           gain/phase  27 C (dB)    (dB)       GHz (dB)   GHz (dB)
+=========  ==========  ===========  =========  =========  =========  ==========  ===========
+tt         -2 / -1     55.4         47.3       55.4       56.6       5           7.8
+ss_hot     -3 / +10    53.9         35.1       38.3       43.6       6           10.3
+=========  ==========  ===========  =========  =========  =========  ==========  ===========
+
+The table comes from ``signoff sim signoff/onaquad.toml production --corner CORNER --samples 0``
+(extracted core, two workers at ss_hot and one at tt, with other simulations running beside them). The
+untrimmed figures read +0.096 dB and +0.58 degree on tt and +0.120 dB and -7.77 degrees on ss, and no code
+sits at a rail. At ss_hot the band edge at 2.400 GHz is the worst, at -2.00 degrees with the codes held,
+against -1.38 degrees at the centre, so the network's tilt across the band adds to its temperature drift
+there, and the stretch row misses at that corner.
 
 IF offset still drifting inside the fit window
    The first captures fitted one IF period from 30 to 130 ns, as the trimmed-part bench did. A 330 ns run
@@ -586,6 +662,10 @@ IF offset still drifting inside the fit window
    and rf_in's creep within 0.5 mV of the first run (the differential offset itself sits up to 0.2 mV
    apart between Gear and the trapezoidal rule, and drifts alike). It is not found yet, and one-period
    fits still scatter by about 0.3 degree between windows after 90 ns.
+
+   The fit now takes the drift as a quadratic in time beside the tone, and with it the figures settle
+   from 20 ns on (section Benches, IF offset drift inside the fit windows), so the window runs from 20
+   to 120 ns.
 
 Cross terms read past the rail
    For a part 22 degrees off, the gain solve took the phase code's pull on the gain at code -62, where the

@@ -9,8 +9,10 @@ from onaquad import sinefit
 RF_HZ = 2.45e9
 LO_HZ = 2.44e9
 IF_HZ = RF_HZ - LO_HZ
-# one IF period after 30 ns of settling, also a whole number of RF and LO periods
-START, STOP = 30e-9, 130e-9
+# one IF period after 20 ns of settling, also a whole number of RF and LO periods; the IF offset still
+# drifts there, and a quadratic in time fitted beside the tone takes it (design notes, section Benches)
+START, STOP = 20e-9, 120e-9
+DRIFT = 2
 GATES = ["gate_ip", "gate_in", "gate_qp", "gate_qn"]
 COLUMNS = ["v(rf)", "v(rf_source)", "ifi", "ifq", "supply"] + GATES
 
@@ -42,8 +44,8 @@ def figures(path, rf_hz=RF_HZ, start=START, stop=STOP):
     rf = sinefit.fit_tone(time, wave["v(rf)"], rf_hz, start, stop)
     source = sinefit.fit_tone(time, wave["v(rf_source)"], rf_hz, start, stop)
     spurs = lo_products(LO_HZ, rf_hz)
-    ifi = sinefit.fit_tone(time, wave["ifi"], if_hz, start, stop, spurs=spurs)
-    ifq = sinefit.fit_tone(time, wave["ifq"], if_hz, start, stop, spurs=spurs)
+    ifi = sinefit.fit_tone(time, wave["ifi"], if_hz, start, stop, spurs=spurs, drift=DRIFT)
+    ifq = sinefit.fit_tone(time, wave["ifq"], if_hz, start, stop, spurs=spurs, drift=DRIFT)
     gain_i = 20 * math.log10(abs(ifi) / abs(rf))
     gain_q = 20 * math.log10(abs(ifq) / abs(rf))
     imbalance_db, phase_deg = sinefit.imbalance(ifi, ifq)

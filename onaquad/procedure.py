@@ -14,9 +14,11 @@ RAIL = 31
 # image tone and fit window of a capture on transistors
 LO_HZ = 2.44175e9
 IF_HZ = 10e6
-# The IF carries a differential offset that drifts for about 90 ns after the LO starts, which moves a
-# one-period fit by up to 0.7 degree, so the window opens at 90 ns.
-START, STOP = 90e-9, 190e-9
+# The differential IF offset drifts by about 0.5 mV over the first 150 ns, which moves a one-period fit
+# by up to 0.6 degree; with the drift fitted as a quadratic the figures settle by 20 ns (design notes,
+# section Benches).
+START, STOP = 20e-9, 120e-9
+DRIFT = 2
 # second capture, on the side that the first one calls for
 PROBE_CODE = 16
 
@@ -55,13 +57,15 @@ def _wave(name, wave):
     return values, None
 
 
-def measure(time, ifi, ifq, if_hz, start, stop, supply=None):
+def measure(time, ifi, ifq, if_hz, start, stop, supply=None, spurs=(), drift=0):
     """Gain imbalance in dB and phase error in degrees of one image-tone capture.
 
     ifi and ifq are the differential IF voltages, or (P, N) pairs of pin voltages, which lets
     a pin near a rail be seen. supply is the rail that the pins and the differential IF must
-    stay clear of. The image tone reports -(phi_I - phi_Q) - 90, the same hardware error as
-    the wanted tone would.
+    stay clear of. spurs are the LO products at the IF pins (downconvert.lo_products), fitted
+    beside the tone and its harmonics, and drift is the degree of the polynomial that stands for the
+    offset (DRIFT on transistors). The image tone reports -(phi_I - phi_Q) - 90, the same
+    hardware error as the wanted tone would.
     """
     if time is None:
         raise CaptureError("the capture's time axis is missing")
@@ -109,13 +113,15 @@ def measure(time, ifi, ifq, if_hz, start, stop, supply=None):
             elif np.abs(values[window]).max() > supply - CLIP_MARGIN_V:
                 raise CaptureError(f"the {name} capture reaches {np.abs(values[window]).max():.3f} V, within "
                                    f"{CLIP_MARGIN_V} V of the {supply} V rail: clipped")
-        phasor = sinefit.fit_tone(time, values, if_hz, start, stop)
+        phasor = sinefit.fit_tone(time, values, if_hz, start, stop, spurs=spurs, drift=drift)
         amplitude = abs(phasor)
         spread = np.std(values[window])
         if amplitude < TONE_FLOOR_V or amplitude < TONE_SHARE * spread:
             raise CaptureError(f"no tone at {if_hz / 1e6:.4g} MHz in {name}: {1e3 * amplitude:.3f} mV "
                                f"against {1e3 * spread:.3f} mV rms")
-        harmonics = [abs(sinefit.fit_tone(time, values, order * if_hz, start, stop)) for order in (2, 3)]
+        # each harmonic beside the tone, which a drift term alone would partly take
+        harmonics = [abs(sinefit.fit_tone(time, values, order * if_hz, start, stop, spurs=[if_hz, *spurs],
+                                          drift=drift)) for order in (2, 3)]
         if max(harmonics) > HARMONIC_LIMIT * amplitude:
             worst = 20 * math.log10(max(harmonics) / amplitude)
             raise CaptureError(f"the {name} tone has a harmonic at {worst:.1f} dBc: clipped or overdriven")

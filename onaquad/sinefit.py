@@ -38,12 +38,14 @@ def read_waveform(path, columns):
     return time, {name: data[:, header.index(name)] for name in columns}
 
 
-def fit_tone(time, values, frequency, start=None, stop=None, spurs=()):
+def fit_tone(time, values, frequency, start=None, stop=None, spurs=(), drift=0):
     """Least-squares fit of values = A cos(2 pi f t + phi) + offset over [start, stop].
 
     spurs are other frequencies present in the waveform (the LO and its products at the IF pins),
     fitted beside the tone so that a window holding no whole number of their periods does not leak
-    them into it. Time steps need not be uniform. Returns the complex phasor A exp(j phi).
+    them into it. drift is the degree of a polynomial in time that stands for the offset, so that an
+    offset still moving inside the window does not leak into the tone (over one period a ramp looks
+    like a sine). Time steps need not be uniform. Returns the complex phasor A exp(j phi).
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -71,15 +73,19 @@ def fit_tone(time, values, frequency, start=None, stop=None, spurs=()):
     # a spur that the window cannot tell from the tone, or one that the samples cannot resolve, is refused
     spurs = [float(spur) for spur in spurs]
     for spur in spurs:
-        if abs(spur - frequency) * (high - low) < 1.0 or spur * step > 0.25:
+        if abs(spur - frequency) * (high - low) < 1.0 - 1e-9 or spur * step > 0.25:
             raise WaveformError(f"a spur at {spur:.6g} Hz cannot be fitted beside {frequency:.6g} Hz "
                                 f"in a window of {high - low:.4g} s sampled every {step:.3g} s")
 
+    if drift not in range(4):
+        raise ValueError(f"drift must be a polynomial degree from 0 to 3, not {drift}")
     columns = []
     for tone in [frequency] + spurs:
         angle = 2 * np.pi * tone * inside
         columns += [np.cos(angle), np.sin(angle)]
-    basis = np.column_stack(columns + [np.ones_like(inside)])
+    # time from the window's centre in units of its length keeps the powers well scaled
+    centred = (inside - (low + high) / 2) / (high - low)
+    basis = np.column_stack(columns + [centred ** power for power in range(drift + 1)])
     weights = _trapezoid_weights(inside)
     solution, *_ = np.linalg.lstsq(basis * weights[:, None], values[window] * weights, rcond=None)
     cosine, sine = solution[:2]

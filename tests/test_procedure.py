@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from onaquad import procedure, sinefit, trim
+from onaquad import downconvert, procedure, sinefit, trim
 from onaquad.procedure import CaptureError, Curves, ProcedureError
 
 LO_HZ = 2.44175e9
@@ -245,6 +245,22 @@ def test_an_image_capture_reports_the_error_of_the_wanted_tone(gain_db, error_de
                                sinefit.fit_tone(time, ifq, IF_HZ, START, STOP))
     assert image[0] == pytest.approx(gain_db, abs=0.002) and image[1] == pytest.approx(error_deg, abs=0.02)
     assert wanted[0] == pytest.approx(image[0], abs=0.002) and wanted[1] == pytest.approx(image[1], abs=0.02)
+
+
+def test_the_lo_products_at_the_pins_are_fitted_out():
+    # 23 mV of LO feedthrough and 2 mV at three times the LO beside a 30 mV IF, as the pins carry at tt;
+    # the window holds 244.175 LO periods
+    gain_db, error_deg = 0.2, 1.5
+    time, ifi, ifq = mixed(gain_db, error_deg, image=True)
+    lo = 2 * np.pi * LO_HZ * time
+    ifi = ifi + 0.023 * np.cos(lo + 0.4) + 0.002 * np.cos(3 * lo + 1.1)
+    ifq = ifq + 0.023 * np.cos(lo + 2.0) + 0.002 * np.cos(3 * lo - 0.5)
+    spurs = downconvert.lo_products(LO_HZ, LO_HZ - IF_HZ)
+    fitted = procedure.measure(time, ifi, ifq, IF_HZ, START, STOP, spurs=spurs)
+    assert fitted[0] == pytest.approx(gain_db, abs=1e-5) and fitted[1] == pytest.approx(error_deg, abs=1e-4)
+    # one tone alone leaks the ripple into both figures
+    leaky = procedure.measure(time, ifi, ifq, IF_HZ, START, STOP)
+    assert abs(leaky[0] - gain_db) > 0.005 and abs(leaky[1] - error_deg) > 0.02
 
 
 def test_a_wanted_tone_capture_is_refused():

@@ -71,6 +71,19 @@ def test_one_tone_fit_leaks_the_lo_ripple():
     assert abs(math.degrees(np.angle(phasor)) - 40.0) > 0.4
 
 
+def test_fit_with_drift_removes_a_moving_offset():
+    # the IF offset moves by about 0.5 mV over a window, which a constant offset leaks into the phase
+    time = np.arange(0, 200e-9, 10e-12)
+    drifting = 0.5e-3 * (1 - np.exp(-time / 60e-9))
+    values = 0.03 * np.cos(2 * np.pi * IF_HZ * time + math.radians(90.0)) + drifting
+    fitted = sinefit.fit_tone(time, values, IF_HZ, 20e-9, 120e-9, drift=2)
+    plain = sinefit.fit_tone(time, values, IF_HZ, 20e-9, 120e-9)
+    assert math.degrees(np.angle(fitted)) == pytest.approx(90.0, abs=0.01)
+    assert abs(math.degrees(np.angle(plain)) - 90.0) > 0.1
+    with pytest.raises(ValueError):
+        sinefit.fit_tone(time, values, IF_HZ, 20e-9, 120e-9, drift=4)
+
+
 def test_fit_refuses_a_spur_on_the_tone():
     time, values, _ = lo_ripple_case()
     with pytest.raises(sinefit.WaveformError):

@@ -90,6 +90,8 @@ The project's own rows, from the design reviews:
 | phase_trim_monotonic | smallest step above 0 | 0.21 degree | tt only | yes |
 | production_saturation | no trim at a rail | 0 | 0 at every corner | yes |
 | production_irr_trim (at 1.8 V and 27 C) | at least 40 dB | 55.6 dB | 53.9 dB at ss_cold and ss_hot | yes |
+| production_irr_band (worst of the three frequencies) | at least 32 dB | 47.3 dB | 35.1 dB at ss_hot | yes, at the corners run |
+| production_irr_band_40 (stretch) | at least 40 dB | 47.3 dB | 35.1 dB at ss_hot | no at ss_hot |
 | model_phase_agreement (2.4835 GHz, production codes) | within 0.5 degree | 0.03 degree | 0.26 degree at ss_hot | yes |
 | image_rejection_tt (the model fault's row) | at least 32 dB | 45.0 dB | tt only | yes |
 | detector_gain_offset, detector_phase_offset | within 0.04 dB, 0.4 degree | -0.004 dB, -0.09 degree | -0.016 dB, -0.21 degree at ss_hot | yes, without mismatch |
@@ -104,6 +106,14 @@ specification's 12 degrees but not that rule: -9.5 - 1.2 - 2 = -12.7 against -12
 in `signoff/pending` (phase_trim_cover). The production procedure on 8 mismatch seeds at tt (`make
 production-mismatch`, outside CI, commit 4350c84) left 49.9 to 61.3 dB at 2.44175 GHz, with no code at a
 rail.
+
+The production bench now judges its codes at 2.400, 2.44175 and 2.4835 GHz at the corner's supply and
+temperature. Its two band rows have been run at tt and ss_hot only (`signoff sim`, extracted core), where
+they read 47.3, 55.4 and 56.6 dB and 35.1, 38.3 and 43.6 dB at the three frequencies. Every IF fit now
+takes the LO products and the IF offset's drift (design notes, section Benches), which moves the
+code-zero figures of the table above: at tt the downconvert bench reads +0.127 dB and +0.57 degree and
+lo_drive_ratio 0.047 dB, and at ss_cold lo_drive_ratio reads 0.059 dB and lo_drive_phase 0.056 degree
+(`signoff sim`). The other corners of those rows wait for the next CI run.
 
 The cmfb and lo_buffer benches are block benches that simulate the schematics of the parts they test.
 Every other transistor row simulates the extracted core. The project rows still missed are in
@@ -169,9 +179,9 @@ every failure is on the pending list, which is where this release stands.
 `make` writes the gm/ID tables into `build/gmid`, prints each block's sizing, and runs the whole
 downconverter at tt with its results table. `make test` runs pytest, elaborates the macro (`make macro`),
 draws the core (`make layout`), compiles the model (`make model`), and runs `signoff run
-signoff/onaquad.toml` and `signoff run signoff/core.toml`. The trim bench runs its
-transients on `TRIM_WORKERS` workers, never more than the cores it may use, and on all of them when the
-variable is unset. `.ci/run` installs what it needs, calls `make test` and prints its time. While working,
+signoff/onaquad.toml` and `signoff run signoff/core.toml`. signoff runs several benches at once, so the
+trim bench runs its transients on 4 workers and the production bench on 2, unless `TRIM_WORKERS` or
+`PRODUCTION_WORKERS` says otherwise, and never on more than the cores they may use. `.ci/run` installs what it needs, calls `make test` and prints its time. While working,
 one bench at one corner runs with `signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0`.
 
 `make datasheet` draws the datasheet's curves and writes its table from the last signoff run. Longer runs
