@@ -40,13 +40,13 @@ class Part:
 
     def capture(self, gain_code, phase_code):
         self.count += 1
+        folder = self.work / f"capture{self.count}_gain{gain_code:+d}_phase{phase_code:+d}"
+        job = self.pool.submit(bench.image_capture, folder, self.trim_header, TRIM_SUPPLY, gain_code, phase_code)
         # A fourth capture verifies a step from the solved codes, which the procedure keeps unless the
-        # step made things worse, so the judges at the stepped codes run beside it.
+        # step made things worse, so the judges at the stepped codes queue behind it.
         if self.count == 4:
             self.judge(gain_code, phase_code)
-        folder = self.work / f"capture{self.count}_gain{gain_code:+d}_phase{phase_code:+d}"
-        return self.pool.submit(bench.image_capture, folder, self.trim_header, TRIM_SUPPLY, gain_code,
-                                phase_code).result()
+        return job.result()
 
     def judge(self, gain_code, phase_code):
         """Futures of the judging captures at a pair of codes, one for each frequency that needs its own."""

@@ -418,8 +418,13 @@ IF offset drift inside the fit windows
    Every IF fit now takes the LO products and the quadratic offset, and every window runs from 20 to
    120 ns: the production captures, the downconvert and lo_drive runs and the core's own bench. The
    production transients are thus 120 ns long instead of 190. The trim bench keeps its 20 to 70 ns
-   window at its 20 MHz IF. The runs are ``scripts/window_study.py`` as a command bench under ``signoff
-   sim`` at tt (extracted core), which prints the table's figures.
+   window at its 20 MHz IF, and its locked rows read as before with the new fit: ranges of +2.28 and
+   -1.94 dB and +17.58 and -12.32 degrees, gain steps of 0.0564 to 0.0835 dB, phase steps of 0.209 to
+   0.709 degree and 0.282 V at the smallest gate swing (trim bench at tt, extracted core, commit e96876b).
+   That run, on 2 workers beside other simulations, reached signoff's 45 minutes after 101 of its 125
+   transients, and the remaining 24 ran with the same header, netlist and ngspice start-up file outside
+   signoff before the figures were taken from all 125. The runs are ``scripts/window_study.py`` as a command bench under ``signoff
+   sim`` at tt (extracted core, commit e96876b), which prints the table's figures.
 
    The same fit changes what the code-zero rows read. The downconvert bench at tt reads +0.127 dB and
    +0.567 degree where the one-tone fit from 30 to 130 ns read +0.16 dB and -0.19 degree (CI run of
@@ -427,9 +432,9 @@ IF offset drift inside the fit windows
    (the deck that signoff wrote, rerun with plain ngspice, whose code-zero figures lie within 0.003 dB and
    0.02 degree of signoff's) shows that the new figure is the settled one: with the quadratic offset the
    gain shift at LO -3 dBm reads +0.038 to +0.050 dB for every window from 20 to 150 ns, while the one-tone
-   fit scatters from -0.023 to +0.087 dB. At ss_cold lo_drive_ratio now reads 0.059 dB against 0.009, and
-   lo_drive_phase 0.056 degree against 0.84 (signoff sim of lo_drive at ss_cold), so the 0.84 degree at
-   ss_cold that the earlier attempts on that row fought was mostly the drift's leak.
+   fit scatters from -0.023 to +0.087 dB. At ss_cold lo_drive_ratio now reads 0.059 dB against 0.009,
+   and lo_drive_phase 0.056 degree against 0.84 (signoff sim of lo_drive at ss_cold, commit e96876b), so
+   the 0.84 degree at ss_cold that the earlier attempts on that row fought was mostly the drift's leak.
 
 Workers of the command benches
    signoff runs several benches at once, so a bench that starts one ngspice process per core
@@ -628,15 +633,22 @@ Corner     Codes       Trimmed at   2.400 GHz  2.44175    2.4835     Transients 
            gain/phase  27 C (dB)    (dB)       GHz (dB)   GHz (dB)
 =========  ==========  ===========  =========  =========  =========  ==========  ===========
 tt         -2 / -1     55.4         47.3       55.4       56.6       5           7.8
+ss_cold    -3 / +10    53.9         53.0       43.8       38.8       6           7.9
 ss_hot     -3 / +10    53.9         35.1       38.3       43.6       6           10.3
+ff_hot     -12 / -18   58.1         36.2       42.1       55.5       7           10.5
 =========  ==========  ===========  =========  =========  =========  ==========  ===========
 
 The table comes from ``signoff sim signoff/onaquad.toml production --corner CORNER --samples 0``
-(extracted core, two workers at ss_hot and one at tt, with other simulations running beside them). The
-untrimmed figures read +0.096 dB and +0.58 degree on tt and +0.120 dB and -7.77 degrees on ss, and no code
-sits at a rail. At ss_hot the band edge at 2.400 GHz is the worst, at -2.00 degrees with the codes held,
-against -1.38 degrees at the centre, so the network's tilt across the band adds to its temperature drift
-there, and the stretch row misses at that corner.
+(extracted core, commit e96876b, two workers at ss_hot and one at the other corners, with other
+simulations running beside them). The untrimmed figures read +0.096 dB and +0.58 degree on tt, +0.120 dB
+and -7.77 degrees on ss and +0.153 dB and +10.43 degrees on ff, and no code sits at a rail. At ff_hot the
+verifying capture asked for one more gain step, as before.
+
+A band edge is the worst frequency at every corner. At ss_hot the 2.400 GHz edge holds -2.00 degrees with
+the codes held, against -1.38 degrees at the centre, so the network's tilt across the band adds to its
+temperature drift, and at ss_cold the 2.4835 GHz edge holds +1.31 degrees against +0.73. At ff_hot the
+2.400 GHz edge holds +0.249 dB and -0.69 degree, against +0.124 dB and -0.39 degree at the centre. The
+stretch row misses at ss_cold, ss_hot and ff_hot.
 
 IF offset still drifting inside the fit window
    The first captures fitted one IF period from 30 to 130 ns, as the trimmed-part bench did. A 330 ns run

@@ -90,8 +90,8 @@ The project's own rows, from the design reviews:
 | phase_trim_monotonic | smallest step above 0 | 0.21 degree | tt only | yes |
 | production_saturation | no trim at a rail | 0 | 0 at every corner | yes |
 | production_irr_trim (at 1.8 V and 27 C) | at least 40 dB | 55.6 dB | 53.9 dB at ss_cold and ss_hot | yes |
-| production_irr_band (worst of the three frequencies) | at least 32 dB | 47.3 dB | 35.1 dB at ss_hot | yes, at the corners run |
-| production_irr_band_40 (stretch) | at least 40 dB | 47.3 dB | 35.1 dB at ss_hot | no at ss_hot |
+| production_irr_band (worst of the three frequencies) | at least 32 dB | 47.3 dB | 35.1 dB at ss_hot | yes |
+| production_irr_band_40 (stretch) | at least 40 dB | 47.3 dB | 35.1 dB at ss_hot | tt only |
 | model_phase_agreement (2.4835 GHz, production codes) | within 0.5 degree | 0.03 degree | 0.26 degree at ss_hot | yes |
 | image_rejection_tt (the model fault's row) | at least 32 dB | 45.0 dB | tt only | yes |
 | detector_gain_offset, detector_phase_offset | within 0.04 dB, 0.4 degree | -0.004 dB, -0.09 degree | -0.016 dB, -0.21 degree at ss_hot | yes, without mismatch |
@@ -108,8 +108,9 @@ production-mismatch`, outside CI, commit 4350c84) left 49.9 to 61.3 dB at 2.4417
 rail.
 
 The production bench now judges its codes at 2.400, 2.44175 and 2.4835 GHz at the corner's supply and
-temperature. Its two band rows have been run at tt and ss_hot only (`signoff sim`, extracted core), where
-they read 47.3, 55.4 and 56.6 dB and 35.1, 38.3 and 43.6 dB at the three frequencies. Every IF fit now
+temperature. Its two band rows come from `signoff sim` at each corner (extracted core, commit e96876b),
+not yet from a CI run. At 2.400, 2.44175 and 2.4835 GHz they read 47.3, 55.4 and 56.6 dB at tt, 53.0,
+43.8 and 38.8 dB at ss_cold, 35.1, 38.3 and 43.6 dB at ss_hot, and 36.2, 42.1 and 55.5 dB at ff_hot. Every IF fit now
 takes the LO products and the IF offset's drift (design notes, section Benches), which moves the
 code-zero figures of the table above: at tt the downconvert bench reads +0.127 dB and +0.57 degree and
 lo_drive_ratio 0.047 dB, and at ss_cold lo_drive_ratio reads 0.059 dB and lo_drive_phase 0.056 degree
