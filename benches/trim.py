@@ -17,8 +17,9 @@ from onaquad.bench import header_at, pins, print_figures, run_deck, top_level, t
 RF_HZ = downconvert.LO_HZ + 20e6
 START, STOP = 20e-9, 70e-9
 
-# signoff runs other benches beside this one, so it takes half of an 8-core machine
-WORKERS = 4
+# Six of an 8-core machine: signoff reaches this bench only once the production and model benches hold
+# its slots, and its 125 transients are then the run's longest path, so it takes the larger share.
+WORKERS = 6
 
 # every phase code at gain code zero, every gain code at phase code zero
 RUNS = sorted({(phase, 0) for phase in trim.CODES} | {(0, gain) for gain in trim.CODES})

@@ -234,3 +234,123 @@ shows it. Figures are from the schematic unless the row says extracted, by the r
      - The trim bench runs its transients in parallel, the channel figures come from the model bench's
        three-swing sweep, and the model's fault aims at a row held at tt only.
      - ``.ci/run`` prints its time.
+
+Review of the third release
+---------------------------
+
+The third release was read as a design review: the cells, the SAR, the model, the production and trim
+benches, the signoff configuration, the pending list and ``.ci/run``, with a whole CI run on a clean clone
+and a part trimmed by the production procedure and judged on transistors at three frequencies. The
+fourth release answers R10 to R13 and R16 to R18, and the fifth release R14 and R15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R10
+     - CI ran 2386 s and 288 CPU minutes on 8 cores, because the trim bench started a process per core
+       beside the other benches.
+     - serious
+     - Each command bench's workers are sized for its share of the machine, and the captures are as short
+       as their settling asks (R17).
+     - The time that ``.ci/run`` prints; ``ci_time`` stays in ``signoff/pending`` until two runs on a clean
+       clone come under 30 minutes.
+   * - R11
+     - The IF offset seemed to creep for 90 ns after the LO starts, so every production capture ran to
+       190 ns.
+     - serious
+     - Most of it is the fit (R17). The windows now start where the figures with the LO products fitted
+       have settled.
+     - The window study in the design notes (section Benches); ``production_time`` in the pending list.
+   * - R12
+     - The model read the main figure 2.6 to 3.7 dB high at the hot corners, and at ff_hot its procedure
+       chose gain code -24 where the transistors' chose -12.
+     - serious
+     - The model's offset is fitted from the tone that the procedure uses, and the model bench compares
+       gain imbalance and phase error with transistor transients at the same codes at all three
+       frequencies.
+     - ``model_gain_agreement`` and ``model_phase_agreement`` at every corner (model bench).
+   * - R13
+     - The main figure had about 2 dB to spare at the hot corners (two seeds at ss_hot read 34.0 and
+       35.7 dB at worst).
+     - serious
+     - Temperature compensation of the network, and the production bench judges all three frequencies.
+     - ``production_irr_band`` and ``production_irr_band_40`` (production bench, every corner);
+       ``make production-mismatch`` on 8 seeds at ss_hot and ff_hot, outside CI.
+   * - R14
+     - The trim search cannot trim a real part: under mismatch the detector's first stage moves about
+       3 mV per dB against 27 mV of offset.
+     - serious
+     - Brought by the fifth release: the detector's inputs are chopped ahead of the preamplifiers.
+     - ``detector_mismatch`` in the pending list until then.
+   * - R15
+     - The SAR takes each code once, while the phase code pulls the gain.
+     - serious
+     - Brought by the fifth release: a second gain pass after the phase code.
+     - ``trim_search`` in the pending list until then.
+   * - R16
+     - The production, trimmed-part and model benches loaded the trim bench by its file path.
+     - minor
+     - The deck builder, ngspice runner and figure printer live in the package (``onaquad/bench.py``).
+     - Read the benches.
+   * - R17
+     - The IF pins carry 23 mV of LO feedthrough and 2 mV at three times the LO, and a 100 ns window at
+       2.44175 GHz holds 244.175 LO periods, so a one-tone fit leaks.
+     - serious
+     - Every IF fit takes the LO, its third harmonic and the sum sideband as regressors.
+     - The pytest cases with an LO-rate ripple on a known tone; the downconvert and production windows.
+   * - R18
+     - The README's main command stopped on a clean clone, because its target built neither the layout nor
+       the model.
+     - serious
+     - The main target builds what it simulates, and ``.ci/run`` runs it before the test command.
+     - ``.ci/run``.
+
+Review of the plan for the fourth to sixth releases
+---------------------------------------------------
+
+One reading of the revised plan looked for faults between the new parts and the rest, and simulated
+nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - F1
+     - Field-mode codes are lost at every sleep, and an interrupted or tone-less search leaves codes that
+       nothing chose.
+     - serious
+     - Brought by the fifth release (tone-less search) and the sixth (power-down).
+     - The search bench's cases, once built.
+   * - F2
+     - The 40 dB after-trim budget did not close (1.25 degrees by hand).
+     - serious
+     - Tilt to 0.45 degree and drift within 0.2 degree by the temperature compensation.
+     - ``production_irr_band_40`` and ``image_rejection_40`` (stretch), every corner.
+   * - F3
+     - A SAR on sign decisions can stop a whole step from the null, and sign counting cannot cancel a
+       large offset.
+     - serious
+     - Brought by the fifth release: one more decision between the last two codes, and the chop undone
+       after enough gain.
+     - ``search_image_rejection``, once built.
+   * - F4
+     - The temperature compensation does not fit the gate budget.
+     - serious
+     - The compensation's load counts in the gate budget, and the largest code's gate swing is shown again.
+     - ``gate_swing_codes`` (trim bench at tt) and ``gate_load`` in the pending list.
+   * - F5
+     - A search loop at the LO rate cannot run in CI.
+     - serious
+     - Brought by the fifth release: the SAR runs against IF-rate figures of the fitted model.
+     - ``search_image_rejection``, once built.
