@@ -24,10 +24,13 @@ OSDI = ROOT / "build" / "model" / "onaquad.osdi"
 TRIM_CONDITION = (27.0, 1.8)
 CENTRE_HZ = 2.44175e9
 BAND_HZ = [2.400e9, 2.44175e9, 2.4835e9]
-CHECK_HZ = 2.4835e9
 IF_HZ = 10e6
-# image-tone captures: 30 ns of settling, then one IF period
+# model captures: 30 ns of settling, then one IF period; the transistors' IF settles for about 90 ns,
+# so their whole-circuit runs take the production procedure's window
 START, STOP = 30e-9, 130e-9
+# whole-circuit gate fundamentals over the last 25 LO periods
+GATES = ["gate_ip", "gate_in", "gate_qp", "gate_qn"]
+WHOLE_COLUMNS = ["v(rf)", "ifi", "ifq", "supply"] + GATES
 
 # network sweep and the trim codes that the block fits use: code zero, each bit alone on each side,
 # and the full codes as a check of the bitwise sum
@@ -194,8 +197,75 @@ def channel_deck(head, swing):
         ""])
 
 
-def whole_deck(head, phase_code, gain_code, rf_hz, lo_hz):
-    return trim_bench.transient_deck(phase_code, gain_code, rf_hz=rf_hz, lo_hz=lo_hz, stop=STOP, header=head)
+def whole_deck(head, phase_code, gain_code, lo_hz, stop):
+    """The whole circuit with the image tone, RF 10 MHz below the LO, as the procedure captures it."""
+    return trim_bench.transient_deck(phase_code, gain_code, rf_hz=lo_hz - IF_HZ, lo_hz=lo_hz, stop=stop,
+                                     header=head)
+
+
+def if_tones(time_axis, wave, rf_hz, lo_hz, start=START, stop=STOP):
+    """RF and both IF phasors of an image-tone run, the IF fitted beside the LO products."""
+    spurs = downconvert.lo_products(lo_hz, rf_hz)
+    rf = sinefit.fit_tone(time_axis, wave["v(rf)"], rf_hz, start, stop)
+    ifi = sinefit.fit_tone(time_axis, wave["ifi"], IF_HZ, start, stop, spurs=spurs)
+    ifq = sinefit.fit_tone(time_axis, wave["ifq"], IF_HZ, start, stop, spurs=spurs)
+    return rf, ifi, ifq
+
+
+def channel_moves(rf, ifi, ifq):
+    """Each channel's conversion gain (dB) and IF phase plus RF phase (deg), which an image tone
+    moves with the LO-side phase of its mixer."""
+    return {"i": (20 * math.log10(abs(ifi) / abs(rf)), math.degrees(np.angle(ifi * rf))),
+            "q": (20 * math.log10(abs(ifq) / abs(rf)), math.degrees(np.angle(ifq * rf)))}
+
+
+def whole_figures(path, lo_hz, start, stop):
+    """Image-tone figures of a whole-circuit transient, with the supply current and gate swings."""
+    time_axis, wave = sinefit.read_waveform(path, WHOLE_COLUMNS)
+    if time_axis[-1] < stop * (1 - 1e-6):
+        raise sinefit.WaveformError(f"{path}: transient ends at {time_axis[-1]:.3g} s, before {stop:.3g} s")
+    tones = if_tones(time_axis, wave, lo_hz - IF_HZ, lo_hz, start, stop)
+    gain_db, phase_deg, conversion = image_figures(*tones)
+    window = (time_axis >= start) & (time_axis <= stop)
+    supply = np.trapezoid(wave["supply"][window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
+    result = {"gain_imbalance_db": gain_db, "phase_error_deg": phase_deg, "conversion_gain_db": conversion,
+              "supply_current_ma": 1e3 * supply, "rf_port_mv": 1e3 * abs(tones[0]),
+              "channels": channel_moves(*tones)}
+    for name in GATES:
+        gate = sinefit.fit_tone(time_axis, wave[name], lo_hz, stop - 25 / lo_hz, stop)
+        result[name.replace("gate_", "gate_swing_") + "_v"] = abs(gate)
+    return result
+
+
+def gate_swings(parameters, phase_code, frequency=CENTRE_HZ):
+    """Gate swing per side (V peak) of each channel, from the model's network equations."""
+    gate_i, gate_q = split_response(parameters, frequency, phase_code)
+    emf = parameters["a_buffer"] * 0.6325 / 2
+    return {"i": abs(gate_i) * emf, "q": abs(gate_q) * emf}
+
+
+def scale_swing_gain(parameters, channel, wanted, fitted, swing, step):
+    """Scales a mixer's gain against its swing about swing so that it moves by wanted where the block
+    fits moved it by fitted; a move too small to scale takes a slope instead."""
+    if abs(fitted) < 0.05:
+        add_swing_slope(parameters, channel, "gain", (wanted - fitted) / step, swing)
+        return f"slope added {(wanted - fitted) / step:+.3f} dB/V"
+    factor = wanted / fitted
+    if not 0 <= factor <= 3:
+        raise RuntimeError(f"the {channel.upper()} mixer's gain moves {wanted:+.3f} dB with its swing in the "
+                           f"whole circuit against {fitted:+.3f} dB in the block fits")
+    d = swing - parameters["a_ref"]
+    linear, square = parameters[f"gain_{channel}1"], parameters[f"gain_{channel}2"]
+    parameters[f"gain_{channel}0"] += (1 - factor) * (linear * d + square * d * d)
+    parameters[f"gain_{channel}1"] = factor * linear
+    parameters[f"gain_{channel}2"] = factor * square
+    return f"swing dependence scaled by {factor:.3f}"
+
+
+def add_swing_slope(parameters, channel, kind, slope, swing):
+    """Adds slope (per volt) to a mixer's gain or phase quadratic, pivoting on swing."""
+    parameters[f"{kind}_{channel}1"] += slope
+    parameters[f"{kind}_{channel}0"] -= slope * (swing - parameters["a_ref"])
 
 
 # Fits
@@ -256,9 +326,40 @@ def fit_network(folder):
     (emf, impedance), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(drawn), -drawn]), split, rcond=None)
     # differential voltage over differential current is the impedance of one side
     result["r_buffer"] = float(abs(impedance))
+    result.update(fit_tank(result, frequency, zero["vs"]))
     fit = {"parameters": result, "frequency": frequency, "series": series, "buffer_impedance": impedance,
            "buffer_emf": emf}
     return fit
+
+
+def fit_tank(parameters, frequency, split):
+    """The buffer resonance that carries the split node's swing over the sweep at code zero: the tuned
+    drains raise it by about 8 % over the band, which a flat EMF behind r_buffer does not."""
+    from scipy.optimize import least_squares
+
+    flat = {key: value for key, value in parameters.items() if key not in ("f_tank", "q_tank")}
+    shape = abs(split) / abs(split_response(flat, frequency, node=True)[2])
+    point = int(np.argmin(abs(frequency - CENTRE_HZ)))
+    target = shape / shape[point]
+
+    def error(values):
+        tank = {"f_tank": values[0] * 1e9, "q_tank": values[1], "f_centre": frequency[point]}
+        return abs(tank_response(tank, frequency)) - target
+
+    found = least_squares(error, [2.7, 2.0], bounds=([2.0, 0.01], [5.0, 50.0]))
+    if not found.success or np.max(abs(found.fun)) > 0.01:
+        raise RuntimeError(f"the buffer resonance misses the split node's swing by {np.max(abs(found.fun)):.3f}")
+    return {"f_tank": float(found.x[0] * 1e9), "q_tank": float(found.x[1])}
+
+
+def tank_response(parameters, frequency):
+    """The buffer EMF's resonance against its value at the centre, as the model computes it."""
+    if "q_tank" not in parameters:
+        return np.ones_like(np.asarray(frequency, dtype=float)) + 0j
+    ratio = np.asarray(frequency) / parameters["f_tank"]
+    centre = parameters.get("f_centre", CENTRE_HZ) / parameters["f_tank"]
+    response = 1 / (1 + 1j * parameters["q_tank"] * (ratio - 1 / ratio))
+    return response * math.sqrt(1 + (parameters["q_tank"] * (centre - 1 / centre)) ** 2)
 
 
 def fit_loads(folder, log):
@@ -348,8 +449,9 @@ def fit_channel(folders, parameters):
     return result, figures
 
 
-def split_response(parameters, frequency, phase_code=0):
-    """Gate phasors per side, I and Q, for 1 V of buffer EMF, from the model's network equations."""
+def split_response(parameters, frequency, phase_code=0, node=False):
+    """Gate phasors per side, I and Q, for 1 V of buffer EMF at the centre, from the model's network
+    equations; with node, the split node's phasor as well."""
     omega = 2 * np.pi * frequency
     bits = trim.code_pins(phase_code)
     sign, magnitude = bits[0], bits[1:][::-1]
@@ -364,7 +466,9 @@ def split_response(parameters, frequency, phase_code=0):
     h_i = 1 / (1 + z_lr * y_i)
     h_q = y_cr / (y_cr + y_q)
     y_split = 1 / (z_lr + 1 / y_i) + 1 / (1 / y_cr + 1 / y_q) + 1j * omega * parameters["c_split"]
-    split = 1 / (1 + parameters["r_buffer"] * y_split)
+    split = tank_response(parameters, frequency) / (1 + parameters["r_buffer"] * y_split)
+    if node:
+        return split * h_i, split * h_q, split
     return split * h_i, split * h_q
 
 
@@ -417,21 +521,30 @@ class Model:
         self.folder = folder
         self.runs = 0
 
-    def run(self, phase_code, gain_code, rf_hz, lo_hz):
-        self.runs += 1
-        folder = self.folder / f"run{self.runs:02d}_lo{lo_hz / 1e6:.2f}_p{phase_code:+d}_g{gain_code:+d}"
+    def run(self, phase_code, gain_code, rf_hz, lo_hz, name=None):
+        """One transient; runs given a name of their own may go in parallel."""
+        if name is None:
+            self.runs += 1
+            name = f"run{self.runs:02d}"
+        folder = self.folder / f"{name}_lo{lo_hz / 1e6:.2f}_p{phase_code:+d}_g{gain_code:+d}"
         simulate(folder, model_deck(self.parameters, phase_code, gain_code, rf_hz, lo_hz,
                                     f"LO {lo_hz / 1e9:.5f} GHz, RF {rf_hz / 1e9:.5f} GHz"), ["model.dat"])
         time_axis, wave = sinefit.read_waveform(folder / "model.dat", ["v(rf)", "ifi", "ifq"])
         return time_axis, wave
 
-    def tones(self, phase_code, gain_code, rf_hz, lo_hz):
-        time_axis, wave = self.run(phase_code, gain_code, rf_hz, lo_hz)
-        if_hz = abs(rf_hz - lo_hz)
-        rf = sinefit.fit_tone(time_axis, wave["v(rf)"], rf_hz, START, STOP)
-        ifi = sinefit.fit_tone(time_axis, wave["ifi"], if_hz, START, STOP)
-        ifq = sinefit.fit_tone(time_axis, wave["ifq"], if_hz, START, STOP)
-        return rf, ifi, ifq
+    def image(self, phase_code, gain_code, lo_hz, name=None):
+        """Image-tone gain imbalance, phase error and conversion gain at LO lo_hz."""
+        return image_figures(*self.image_tones(phase_code, gain_code, lo_hz, name))
+
+    def image_tones(self, phase_code, gain_code, lo_hz, name=None):
+        time_axis, wave = self.run(phase_code, gain_code, lo_hz - IF_HZ, lo_hz, name)
+        return if_tones(time_axis, wave, lo_hz - IF_HZ, lo_hz)
+
+
+def measure_takes_spurs(procedure):
+    """Whether the procedure's capture fit takes the LO products as regressors."""
+    import inspect
+    return "spurs" in inspect.signature(procedure.measure).parameters
 
 
 class ModelPart:
@@ -442,23 +555,21 @@ class ModelPart:
         self.procedure = procedure
 
     def capture(self, gain_code, phase_code):
-        time_axis, wave = self.model.run(phase_code, gain_code, CENTRE_HZ - IF_HZ, CENTRE_HZ)
-        return self.procedure.measure(time_axis, wave["ifi"], wave["ifq"], IF_HZ, START, STOP)
+        rf_hz = CENTRE_HZ - IF_HZ
+        time_axis, wave = self.model.run(phase_code, gain_code, rf_hz, CENTRE_HZ)
+        spurs = downconvert.lo_products(CENTRE_HZ, rf_hz)
+        if measure_takes_spurs(self.procedure):
+            return self.procedure.measure(time_axis, wave["ifi"], wave["ifq"], IF_HZ, START, STOP, spurs=spurs)
+        # the procedure's capture checks, then the figures from the fit with the LO products
+        self.procedure.measure(time_axis, wave["ifi"], wave["ifq"], IF_HZ, START, STOP)
+        _, ifi, ifq = if_tones(time_axis, wave, rf_hz, CENTRE_HZ)
+        return sinefit.imbalance(ifi, ifq, image=True)
 
 
 def image_figures(rf, ifi, ifq):
     gain_db, phase_deg = sinefit.imbalance(ifi, ifq, image=True)
     conversion = sinefit.lower([20 * math.log10(abs(ifi) / abs(rf)), 20 * math.log10(abs(ifq) / abs(rf))])
     return gain_db, phase_deg, conversion
-
-
-def transistor_image(folder):
-    time_axis, wave = sinefit.read_waveform(folder / "downconvert.dat", ["v(rf)", "ifi", "ifq"])
-    rf_hz = CHECK_HZ - IF_HZ
-    rf = sinefit.fit_tone(time_axis, wave["v(rf)"], rf_hz, START, STOP)
-    ifi = sinefit.fit_tone(time_axis, wave["ifi"], IF_HZ, START, STOP)
-    ifq = sinefit.fit_tone(time_axis, wave["ifq"], IF_HZ, START, STOP)
-    return image_figures(rf, ifi, ifq)
 
 
 def main():
@@ -478,21 +589,33 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         heads[name] = trim_bench.header_at(folder / "header.spice", temperature, supply)
 
-    # block and whole-circuit simulations
+    # block simulations, and the whole circuit with the image tone that the procedure captures: at codes
+    # zero, then at the procedure's probe codes on the side that the codes-zero run at the trim condition
+    # calls for
+    window = (procedure.START, procedure.STOP)
     jobs = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for name in conditions:
             folder = work / name
             jobs[name, "whole"] = pool.submit(simulate, folder / "whole", whole_deck(
-                heads[name], 0, 0, downconvert.RF_HZ, downconvert.LO_HZ), ["downconvert.dat"])
+                heads[name], 0, 0, CENTRE_HZ, window[1]), ["downconvert.dat"])
+        for name in conditions:
+            folder = work / name
             jobs[name, "network"] = pool.submit(simulate, folder / "network", network_deck(heads[name]),
                                                 ["load_+0.dat"])
             for swing in SWINGS:
                 jobs[name, swing] = pool.submit(simulate, folder / f"channel_{swing:g}",
                                                 channel_deck(heads[name], swing), ["channel.dat"])
+        jobs["trim", "whole"].result()
+        whole = {"trim": whole_figures(work / "trim" / "whole" / "downconvert.dat", CENTRE_HZ, *window)}
+        probe = (-procedure.PROBE_CODE if whole["trim"]["gain_imbalance_db"] > 0 else procedure.PROBE_CODE,
+                 -procedure.PROBE_CODE if whole["trim"]["phase_error_deg"] > 0 else procedure.PROBE_CODE)
+        for name in conditions:
+            jobs[name, "probe"] = pool.submit(simulate, work / name / "probe", whole_deck(
+                heads[name], probe[1], probe[0], CENTRE_HZ, window[1]), ["downconvert.dat"])
         logs = {key: job.result() for key, job in jobs.items()}
 
-    fits, whole, figures = {}, {}, {}
+    fits, figures, probes = {}, {}, {}
     for name in conditions:
         folder = work / name
         network = fit_network(folder / "network")
@@ -504,9 +627,9 @@ def main():
             figures.update(channel_figures)
 
         # buffer EMF from the gate swings of the whole circuit at codes zero; the LO pin sees half the EMF
-        result = downconvert.figures(folder / "whole" / "downconvert.dat")
-        whole[name] = result
-        gate_i, gate_q = split_response(parameters, downconvert.LO_HZ)
+        result = whole[name] = whole_figures(folder / "whole" / "downconvert.dat", CENTRE_HZ, *window)
+        probes[name] = whole_figures(folder / "probe" / "downconvert.dat", CENTRE_HZ, *window)
+        gate_i, gate_q = split_response(parameters, CENTRE_HZ)
         measured = (result["gate_swing_ip_v"] + result["gate_swing_in_v"]
                     + result["gate_swing_qp_v"] + result["gate_swing_qn_v"]) / 4
         parameters["a_buffer"] = float(2 * measured / (0.6325 / 2) / (abs(gate_i) + abs(gate_q)))
@@ -528,22 +651,59 @@ def main():
                   f"gate quadrature {simulated:+.3f} deg (.ac), {fitted:+.3f} deg (fitted)")
         print(f"{name}: buffer output impedance per side {network['buffer_impedance']:.4g} ohm")
 
-    # the Q channel's offset against I from the whole circuit at codes zero, and the gain agreement
+    # Each mixer's gain and phase against its own gate swing, near the operating swing, from the whole
+    # circuit's move between codes zero and the probe codes, then the Q channel's offset against I from
+    # the image tone at codes zero, and the gain agreement
     models = {}
     for name in conditions:
         model = Model(fits[name], work / name / "model")
-        rf, ifi, ifq = model.tones(0, 0, downconvert.RF_HZ, downconvert.LO_HZ)
-        gain_db, phase_deg = sinefit.imbalance(ifi, ifq)
-        print(f"{name}: block fits alone, codes zero: {gain_db:+.4f} dB, {phase_deg:+.3f} deg")
+        zero = channel_moves(*model.image_tones(0, 0, CENTRE_HZ))
+        moved = channel_moves(*model.image_tones(probe[1], probe[0], CENTRE_HZ))
+        swing_zero, swing_probe = gate_swings(fits[name], 0), gate_swings(fits[name], probe[1])
+        transistor_zero, transistor_probe = whole[name]["channels"], probes[name]["channels"]
+        steps = {channel: swing_probe[channel] - swing_zero[channel] for channel in "iq"}
+        for channel in "iq":
+            if abs(steps[channel]) < 1e-3:
+                raise RuntimeError(f"{name}: the probe codes move the {channel.upper()} gates by "
+                                   f"{1e3 * steps[channel]:+.2f} mV, too little to read a slope")
+            # the I channel's move holds the gain code's load as well, which the load fit carries
+            load = 0.0
+            if channel == "i":
+                load = 20 * math.log10(abs(load_impedance(fits[name], IF_HZ, probe[0]))
+                                       / abs(load_impedance(fits[name], IF_HZ, 0)))
+            wanted = transistor_probe[channel][0] - transistor_zero[channel][0] - load
+            fitted = moved[channel][0] - zero[channel][0] - load
+            scale = scale_swing_gain(fits[name], channel, wanted, fitted, swing_zero[channel], steps[channel])
+            print(f"{name}: {channel.upper()} mixer from codes zero to gain code {probe[0]:+d}, phase code "
+                  f"{probe[1]:+d}: swing {swing_zero[channel]:.4f} to {swing_probe[channel]:.4f} V, gain by swing "
+                  f"{wanted:+.4f} dB (transistors), {fitted:+.4f} dB (block fits), {scale}")
+        # The channels' phases against the RF share a move (the split node's phase) that the phase error
+        # does not see, so only the error's move is taken, on the mixer whose gates the trim loads.
+        # The image tone's error is psi_Q - psi_I.
+        def error_move(before, after):
+            return sinefit.wrap_degrees((after["q"][1] - after["i"][1]) - (before["q"][1] - before["i"][1]))
+
+        residual = error_move(transistor_zero, transistor_probe) - error_move(zero, moved)
+        channel = max("iq", key=lambda side: abs(steps[side]))
+        slope = (residual if channel == "q" else -residual) / steps[channel]
+        add_swing_slope(fits[name], channel, "phase", slope, swing_zero[channel])
+        print(f"{name}: phase error from codes zero to the probe codes {error_move(transistor_zero, transistor_probe):+.3f} "
+              f"deg (transistors), {error_move(zero, moved):+.3f} deg (block fits), slope added to the "
+              f"{channel.upper()} mixer {slope:+.3f} deg/V")
+        # the model's own swing sits a few mV from the network equations' pivot, so codes zero runs again
+        model.parameters = dict(fits[name])
+        gain_db, phase_deg, _ = model.image(0, 0, CENTRE_HZ)
+        print(f"{name}: block fits with the slopes, codes zero, image tone: {gain_db:+.4f} dB, {phase_deg:+.3f} deg")
+        # the offset is an LO-side term on Q, which the image tone reports with the wanted tone's sign
         fits[name]["phase_offset"] = whole[name]["phase_error_deg"] - phase_deg
         fits[name]["gain_offset"] = gain_db - whole[name]["gain_imbalance_db"]
         model.parameters = dict(fits[name])
-        rf, ifi, ifq = model.tones(0, 0, downconvert.RF_HZ, downconvert.LO_HZ)
-        gain_db, phase_deg = sinefit.imbalance(ifi, ifq)
-        conversion = sinefit.lower([20 * math.log10(abs(ifi) / abs(rf)), 20 * math.log10(abs(ifq) / abs(rf))])
-        print(f"{name}: codes zero, transistors {whole[name]['conversion_gain_db']:.3f} dB, "
+        gain_db, phase_deg, conversion = model.image(0, 0, CENTRE_HZ)
+        print(f"{name}: codes zero, image tone, transistors {whole[name]['conversion_gain_db']:.3f} dB, "
               f"{whole[name]['gain_imbalance_db']:+.4f} dB, {whole[name]['phase_error_deg']:+.3f} deg; "
               f"model {conversion:.3f} dB, {gain_db:+.4f} dB, {phase_deg:+.3f} deg")
+        print(f"{name}: probe codes, image tone, transistors {probes[name]['gain_imbalance_db']:+.4f} dB, "
+              f"{probes[name]['phase_error_deg']:+.3f} deg")
         models[name] = model
         if name == list(conditions)[-1]:
             figures["gain_error_db"] = abs(conversion - whole[name]["conversion_gain_db"])
@@ -554,6 +714,8 @@ def main():
 
     # production procedure on the model at 1.8 V and 27 C, codes held at the corner; a part that the
     # procedure refuses is judged at codes zero, as it would leave the tester
+    if not measure_takes_spurs(procedure):
+        print("procedure: measure takes no LO products, so the bench fits the model's IF with them itself")
     try:
         outcome = procedure.run(ModelPart(models["trim"], procedure))
         gain_code, phase_code = outcome.gain_code, outcome.phase_code
@@ -569,33 +731,46 @@ def main():
         figures["procedure_refused"] = 1
     figures["gain_code"] = gain_code
     figures["phase_code"] = phase_code
-    judge = models[list(conditions)[-1]]
+    print(f"procedure on the model: gain code {gain_code:+d}, phase code {phase_code:+d}")
 
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        check = pool.submit(simulate, work / list(conditions)[-1] / "check", whole_deck(
-            heads[list(conditions)[-1]], phase_code, gain_code, CHECK_HZ - IF_HZ, CHECK_HZ), ["downconvert.dat"])
-        rejections = []
-        for lo_hz in BAND_HZ:
-            gain_db, phase_deg, conversion = image_figures(*judge.tones(phase_code, gain_code, lo_hz - IF_HZ, lo_hz))
-            rejection = sinefit.image_rejection_db(gain_db, phase_deg)
-            rejections.append(rejection)
-            label = f"{lo_hz / 1e6:.0f}mhz"
-            figures[f"irr_{label}_db"] = rejection
-            figures[f"conversion_gain_{label}_db"] = conversion
-            figures[f"gain_imbalance_{label}_db"] = gain_db
-            figures[f"phase_error_{label}_deg"] = phase_deg
-            if lo_hz == CHECK_HZ:
-                model_gain, model_phase = gain_db, phase_deg
-        figures["image_rejection_db"] = sinefit.lower(rejections)
-        check.result()
-    gain_db, phase_deg, _ = transistor_image(work / list(conditions)[-1] / "check")
-    figures["check_transistor_phase_error_deg"] = phase_deg
-    figures["check_transistor_gain_imbalance_db"] = gain_db
-    figures["phase_agreement_deg"] = abs(model_phase - phase_deg)
-    figures["gain_imbalance_agreement_db"] = abs(model_gain - gain_db)
+    # the model and the whole circuit at the corner with those codes, image tone at each band frequency
+    last = list(conditions)[-1]
+    judge = models[last]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        checks = {lo_hz: pool.submit(simulate, work / last / f"check_{lo_hz / 1e6:.2f}", whole_deck(
+            heads[last], phase_code, gain_code, lo_hz, window[1]), ["downconvert.dat"]) for lo_hz in BAND_HZ}
+        judged = {lo_hz: pool.submit(judge.image, phase_code, gain_code, lo_hz, "judge") for lo_hz in BAND_HZ}
+        judged = {lo_hz: job.result() for lo_hz, job in judged.items()}
+        for job in checks.values():
+            job.result()
+
+    rejections, gain_agreements, phase_agreements = [], [], []
+    for lo_hz in BAND_HZ:
+        gain_db, phase_deg, conversion = judged[lo_hz]
+        transistor = whole_figures(work / last / f"check_{lo_hz / 1e6:.2f}" / "downconvert.dat", lo_hz, *window)
+        rejection = sinefit.image_rejection_db(gain_db, phase_deg)
+        rejections.append(rejection)
+        gain_agreements.append(abs(gain_db - transistor["gain_imbalance_db"]))
+        phase_agreements.append(abs(phase_deg - transistor["phase_error_deg"]))
+        label = f"{lo_hz / 1e6:.0f}mhz"
+        figures[f"irr_{label}_db"] = rejection
+        figures[f"conversion_gain_{label}_db"] = conversion
+        figures[f"gain_imbalance_{label}_db"] = gain_db
+        figures[f"phase_error_{label}_deg"] = phase_deg
+        figures[f"transistor_irr_{label}_db"] = sinefit.image_rejection_db(
+            transistor["gain_imbalance_db"], transistor["phase_error_deg"])
+        figures[f"transistor_gain_imbalance_{label}_db"] = transistor["gain_imbalance_db"]
+        figures[f"transistor_phase_error_{label}_deg"] = transistor["phase_error_deg"]
+        figures[f"gain_agreement_{label}_db"] = gain_agreements[-1]
+        figures[f"phase_agreement_{label}_deg"] = phase_agreements[-1]
+        print(f"LO {lo_hz / 1e9:.5f} GHz, codes {gain_code:+d}, {phase_code:+d}: model {gain_db:+.4f} dB, "
+              f"{phase_deg:+.3f} deg, {rejection:.2f} dB; transistors {transistor['gain_imbalance_db']:+.4f} dB, "
+              f"{transistor['phase_error_deg']:+.3f} deg, {figures[f'transistor_irr_{label}_db']:.2f} dB")
+    figures["image_rejection_db"] = sinefit.lower(rejections)
+    figures["gain_agreement_db"] = sinefit.highest(gain_agreements)
+    figures["phase_agreement_deg"] = sinefit.highest(phase_agreements)
 
     trim_bench.print_figures(figures, started)
-
 
 if __name__ == "__main__":
     try:

@@ -12,8 +12,10 @@ electrical VDD, VSS, RF, LO, IFI_P, IFI_N, IFQ_P, IFQ_N, GAIN_S, GAIN4, GAIN3, G
 // split nodes, gate nodes, gate swing filters and scaled gate derivatives
 electrical split_p, split_n, ip, in, qp, qn, trim_ip, trim_in, trim_qp, trim_qn;
 electrical swing_i1, swing_i2, swing_q1, swing_q2, slope_i, slope_q;
+electrical tank_in, tank_l, tank;
 branch (split_p, ip) lr_p;
 branch (split_n, in) lr_n;
+branch (tank_in, tank_l) tank_lb;
 
 // ports
 parameter real r_lo = 50;            // LO input termination
@@ -21,9 +23,12 @@ parameter real r_rf = 50;            // RF input resistance
 parameter real i_supply = 0;         // supply current, A
 
 // LO buffer as a Thevenin source on each split node
-parameter real a_buffer = 1;         // split-node EMF per volt at the LO pin
+parameter real a_buffer = 1;         // split-node EMF per volt at the LO pin, at f_centre
 parameter real r_buffer = 100;
 parameter real c_split = 0;
+// the EMF follows the tuned drains as a resonance of its own (1 ohm series RLC), normalised at f_centre
+parameter real f_tank = 2.6G;
+parameter real q_tank = 0.01;
 
 // quadrature network, per LO side
 parameter real l_lr = 15.3n;
@@ -50,8 +55,8 @@ parameter real gain_i0 = -48, gain_i1 = 0, gain_i2 = 0;
 parameter real phase_i0 = 0, phase_i1 = 0, phase_i2 = 0;
 parameter real gain_q0 = -48, gain_q1 = 0, gain_q2 = 0;
 parameter real phase_q0 = 0, phase_q1 = 0, phase_q2 = 0;
-// what the block fits miss (third harmonic, commutation), from the whole circuit at codes zero:
-// the Q channel's phase (deg) and gain (dB) against the I channel
+// what the block fits miss (third harmonic, commutation), from the whole circuit at codes zero with
+// the image tone that the procedure captures: the Q channel's phase (deg) and gain (dB) against I
 parameter real phase_offset = 0;
 parameter real gain_offset = 0;
 parameter real f_centre = 2.44175G;
@@ -67,7 +72,7 @@ parameter real g_raise0 = 0, g_raise1 = 0, g_raise2 = 0, g_raise3 = 0, g_raise4 
 parameter real g_lower0 = 0, g_lower1 = 0, g_lower2 = 0, g_lower3 = 0, g_lower4 = 0;
 
 real threshold, phase_sign, p4, p3, p2, p1, p0, gain_sign, b4, b3, b2, b1, b0;
-real c_extra_i, c_extra_q, g_if_i;
+real c_extra_i, c_extra_q, g_if_i, w_tank, h_tank;
 real x_i, x_q, a_i, a_q, d_i, d_q, gain_i, gain_q, psi_i, psi_q, lo_i, lo_q;
 
 analog begin
@@ -91,9 +96,17 @@ analog begin
     I(RF, VSS) <+ V(RF, VSS)/r_rf;
     I(VDD, VSS) <+ i_supply;
 
+    // buffer resonance: |H(f_centre)| of the series RLC
+    w_tank = `M_TWO_PI*f_tank;
+    h_tank = 1/sqrt(1 + pow(q_tank*(f_centre/f_tank - f_tank/f_centre), 2));
+    V(tank_in, VSS) <+ V(LO, VSS);
+    V(tank_lb) <+ q_tank/w_tank*ddt(I(tank_lb));
+    I(tank_l, tank) <+ 1/(q_tank*w_tank)*ddt(V(tank_l, tank));
+    I(tank, VSS) <+ V(tank, VSS);
+
     // LO buffer
-    I(split_p, VSS) <+ (V(split_p, VSS) - a_buffer*V(LO, VSS))/r_buffer + c_split*ddt(V(split_p, VSS));
-    I(split_n, VSS) <+ (V(split_n, VSS) + a_buffer*V(LO, VSS))/r_buffer + c_split*ddt(V(split_n, VSS));
+    I(split_p, VSS) <+ (V(split_p, VSS) - a_buffer/h_tank*V(tank, VSS))/r_buffer + c_split*ddt(V(split_p, VSS));
+    I(split_n, VSS) <+ (V(split_n, VSS) + a_buffer/h_tank*V(tank, VSS))/r_buffer + c_split*ddt(V(split_n, VSS));
 
     // LR branches
     V(lr_p) <+ l_lr*ddt(I(lr_p)) + r_lr*I(lr_p);

@@ -94,3 +94,103 @@ def test_garbled_table_is_refused(tmp_path):
 def test_missing_table_is_refused(tmp_path):
     with pytest.raises(OSError):
         bench.read_complex(tmp_path / "network_+0.dat")
+
+
+class FakeProcedure:
+    """A procedure whose measure takes no LO products, as the bench may find it."""
+
+    def __init__(self):
+        self.calls = 0
+
+    def measure(self, time, ifi, ifq, if_hz, start, stop, supply=None):
+        self.calls += 1
+        return 0.0, 0.0
+
+
+class FakeModel:
+    """Image-tone IF pins with the LO products of the transistors: 23, 2 and 1.2 mV beside 30 mV."""
+
+    def __init__(self, gain_db, phase_deg):
+        self.gain_db, self.phase_deg = gain_db, phase_deg
+
+    def run(self, phase_code, gain_code, rf_hz, lo_hz, name=None):
+        time = np.arange(0, bench.STOP + 5e-12, 10e-12)
+        if_hz = lo_hz - rf_hz
+        # image tone: the error is -(phi_I - phi_Q) - 90
+        phi_q = math.radians(90 + self.phase_deg)
+        lo = 0.023 * np.cos(2 * np.pi * lo_hz * time + 0.3) + 0.002 * np.cos(2 * np.pi * 3 * lo_hz * time)
+        lo += 0.0012 * np.cos(2 * np.pi * (lo_hz + rf_hz) * time + 1.1)
+        ifi = 0.03 * 10 ** (self.gain_db / 20) * np.cos(2 * np.pi * if_hz * time) + lo + 0.001
+        ifq = 0.03 * np.cos(2 * np.pi * if_hz * time + phi_q) + 0.9 * lo
+        rf = 0.015 * np.cos(2 * np.pi * rf_hz * time)
+        return time, {"v(rf)": rf, "ifi": ifi, "ifq": ifq}
+
+
+def test_capture_fits_the_lo_products():
+    procedure = FakeProcedure()
+    part = bench.ModelPart(FakeModel(0.149, 10.41), procedure)
+    gain_db, phase_deg = part.capture(0, 0)
+    # the procedure's checks still run on the capture
+    assert procedure.calls == 1
+    assert gain_db == pytest.approx(0.149, abs=1e-4)
+    assert phase_deg == pytest.approx(10.41, abs=1e-3)
+
+
+def test_one_tone_fit_leaks_the_lo():
+    time, wave = FakeModel(0.149, 10.41).run(0, 0, bench.CENTRE_HZ - bench.IF_HZ, bench.CENTRE_HZ)
+    ifi = sinefit.fit_tone(time, wave["ifi"], bench.IF_HZ, bench.START, bench.STOP)
+    ifq = sinefit.fit_tone(time, wave["ifq"], bench.IF_HZ, bench.START, bench.STOP)
+    gain_db, phase_deg = sinefit.imbalance(ifi, ifq, image=True)
+    # the window holds 244.175 LO periods, so a fit without the LO products moves the phase by about 0.06 degree
+    assert abs(phase_deg - 10.41) > 0.03
+
+
+def test_swing_slope_pivots_on_the_operating_swing():
+    parameters = {"a_ref": 0.4, "gain_q0": -46.5, "gain_q1": 6.7, "gain_q2": -40.5}
+
+    def gain(values, swing):
+        d = swing - values["a_ref"]
+        return values["gain_q0"] + values["gain_q1"] * d + values["gain_q2"] * d * d
+
+    before = dict(parameters)
+    bench.add_swing_slope(parameters, "q", "gain", -5.0, 0.41)
+    assert gain(parameters, 0.41) == pytest.approx(gain(before, 0.41), abs=1e-12)
+    assert gain(parameters, 0.32) - gain(before, 0.32) == pytest.approx(-5.0 * (0.32 - 0.41))
+
+
+def test_channel_moves_read_the_image_tone_lo_side_phase():
+    # an image tone's IF phase is the gate's plus the mixer's advance less the RF's
+    rf = 0.015 * np.exp(1j * 0.4)
+    ifi = 0.03 * np.exp(1j * (1.0 + 0.05 - 0.4))
+    ifq = 0.03 * np.exp(1j * (1.0 - math.pi / 2 - 0.4))
+    moves = bench.channel_moves(rf, ifi, ifq)
+    assert moves["i"][1] - moves["q"][1] == pytest.approx(math.degrees(math.pi / 2 + 0.05))
+    assert moves["i"][0] == pytest.approx(20 * math.log10(2))
+
+
+def test_buffer_resonance_is_recovered():
+    parameters = dict(KNOWN)
+    parameters["l_lr"], parameters["r_lr"] = bench.inductor()
+    frequency = bench.NETWORK_HZ
+    flat = bench.split_response(parameters, frequency, node=True)[2]
+    tank = {"f_tank": 2.66e9, "q_tank": 2.95}
+    fitted = bench.fit_tank(parameters, frequency, 3.0 * flat * bench.tank_response(tank, frequency))
+    assert fitted["f_tank"] == pytest.approx(2.66e9, rel=1e-3)
+    assert fitted["q_tank"] == pytest.approx(2.95, rel=1e-3)
+
+
+def test_swing_gain_scaling_keeps_the_operating_point():
+    parameters = {"a_ref": 0.4, "gain_q0": -46.5, "gain_q1": 6.7, "gain_q2": -40.5}
+
+    def gain(values, swing):
+        d = swing - values["a_ref"]
+        return values["gain_q0"] + values["gain_q1"] * d + values["gain_q2"] * d * d
+
+    before = dict(parameters)
+    fitted = gain(before, 0.32) - gain(before, 0.41)
+    bench.scale_swing_gain(parameters, "q", 0.6 * fitted, fitted, 0.41, -0.09)
+    assert gain(parameters, 0.41) == pytest.approx(gain(before, 0.41), abs=1e-12)
+    assert gain(parameters, 0.32) - gain(parameters, 0.41) == pytest.approx(0.6 * fitted)
+    # a move of the other sign is not a scaling of the block fits
+    with pytest.raises(RuntimeError):
+        bench.scale_swing_gain(dict(before), "q", -fitted, fitted, 0.41, -0.09)
