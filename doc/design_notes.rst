@@ -841,7 +841,9 @@ Model
 
 The Verilog-A model (``model/onaquad.va``) has the macro's ports and reads like the circuit's equations.
 The LO pin sees 50 ohm, and each split node is a Thevenin source (EMF proportional to the LO pin, one
-resistance and the split node's own capacitance). Each LO side drives an LR branch (the lumped inductor
+resistance and the split node's own capacitance). The EMF passes through a resonance of its own (a
+series RLC normalised at the band centre), because the buffer's tuned drains raise the split node's
+swing by about 9 % from 2.400 to 2.4835 GHz. Each LO side drives an LR branch (the lumped inductor
 with its loss into the I gate node) and a CR branch (the drawn capacitor into the Q gate node), and each
 gate node carries a conductance and a capacitance, which hold the gate return, the switch gates, the
 off-state trim units and the wiring. A phase code switches in each bit's capacitance in series with its
@@ -851,7 +853,8 @@ quadratics in the swing (peak per side). The swing is the twice-filtered square 
 and the advance uses the gate's derivative over the band centre. The IF loads are a conductance and a
 capacitance per pin around the common mode, and the gain code removes raise legs or adds lower legs
 as conductances. One offset, the Q channel's gain and phase against I, carries what the block fits
-miss, such as the third harmonic and the commutation of the whole circuit.
+miss, such as the third harmonic and the commutation of the whole circuit. It is fitted from the image
+tone that the production procedure captures.
 
 The model bench (``benches/model.py``) fits all of it at each corner from simulations of the extracted
 core with the schematic blocks around it, at the trim condition (1.8 V, 27 C on the corner's process)
@@ -864,13 +867,23 @@ and at the corner's own supply and temperature:
   the buffer's output resistance.
 * channels: both mixers with their loads at three gate swings (about 0.2, 0.4 and 0.6 V), the I gates
   driven by ideal sines and the Q gates through the CR branch, RF 2.46 GHz against a 2.44 GHz LO.
-* offset and gain check: the whole circuit at codes zero (RF 2.45 GHz, LO 2.44 GHz, 10 MHz IF), which
-  also sets the buffer's EMF from the four gate swings.
+* offset, swing dependence and gain check: the whole circuit with the image tone (RF 10 MHz below a
+  2.44175 GHz LO) at codes zero, which also sets the buffer's EMF from the four gate swings, and again
+  at the procedure's probe codes (magnitude 16 on the side that the codes-zero run at the trim condition
+  calls for). Between the two runs each mixer's gain moves with its own swing by less than the channel
+  runs say, so each mixer's gain against swing is scaled about its codes-zero swing until the model
+  moves as the whole circuit does. The phase error's move is taken up by a slope on the mixer whose
+  gates the phase code loads.
 
 The production procedure then trims the model at the trim condition (image tone at LO 2.44175 GHz
 less 10 MHz), and the codes are held and judged on the model at the corner, image tone at LO 2.400,
-2.44175 and 2.4835 GHz. One transistor transient at the corner, LO 2.4835 GHz with the same codes,
-checks the model's phase error.
+2.44175 and 2.4835 GHz. Three whole-circuit transients at the corner with the same codes and tones
+give the transistors' gain imbalance and phase error, and the rows model_gain_agreement and
+model_phase_agreement take the worst difference of the three. The transistors' runs fit the
+production procedure's window (90 to 190 ns), because their IF settles for about 90 ns, and the
+model's runs fit 30 to 130 ns. Every IF fit takes the LO products as regressors. The bench prints the
+procedure's codes on the model, each frequency's figures on both, and the model's and the
+transistors' figures at the probe codes.
 
 The table holds the bench's figures from ``signoff sim signoff/onaquad.toml model --corner CORNER
 --samples 0``, extracted core, at commit d551177. Image rejection and conversion gain are the model's,
@@ -898,6 +911,105 @@ At tt the fitted network puts the gates 0.48 degree off quadrature at 2.45 GHz (
 10.1 and 11.8 ps, and the IF load at 0.540 mS with 223 fF a pin. The block fits alone leave the codes-zero
 figures 0.02 dB and 0.13 degree from the whole circuit at tt, and 0.04 to 0.21 dB and 0.2 to 1.8 degrees
 at the other corners. The bench prints every fitted parameter in its log.
+
+Agreement at the band edges
+   After the third release the model read 37.9 and 40.1 dB at ss_hot and ff_hot where a transistor part
+   trimmed by the same procedure read 35.3 and 36.4 dB, and at ff_hot the model's procedure chose gain
+   code -24 where the transistors' chose -12 (design review, section Review of the third release,
+   finding R12). We found three causes at ff_hot, in this order of weight.
+
+   First, each mixer's gain falls with its own gate swing more slowly in the whole circuit than in the
+   channel runs. At the procedure's probe codes (gain -16, phase -16) the Q gate swing falls from 0.397
+   to 0.317 V at the trim point, and the Q channel's gain falls by 0.51 dB in the whole circuit against
+   0.83 dB in the block fits, while the I channel's gain rises by 0.04 dB against 0.15 dB (its load
+   apart). The model's second capture therefore read 0.32 dB high, and the procedure's solve went about
+   12 gain codes too far. The bench now scales each mixer's gain against swing about its codes-zero swing
+   (by 0.62 for Q and 0.28 for I at the trim point, 0.56 and 0.10 at the corner), and puts the phase
+   error's move on the Q mixer as a slope (3.6 degrees per volt).
+
+   Second, the offset came from a wanted tone at LO 2.44 GHz, which the transistors read 0.16 dB and
+   0.6 degree apart from the image tone that the procedure captures. It is now fitted from the image tone
+   at LO 2.44175 GHz. The transistors' IF also settles for about 90 ns: at the trim point a window from 30
+   to 130 ns reads +0.263 dB and +9.56 degrees, one from 25 ns reads 0.04 dB and 0.2 degree lower, and
+   the production procedure's window from 90 to 190 ns reads +0.146 dB and +10.34 degrees. The
+   whole-circuit runs of the model bench take the procedure's window, so the model now starts from the
+   figures that the procedure sees on transistors.
+
+   Third, the buffer's tuned drains raise the split node's swing by about 9 % from 2.400 to 2.4835 GHz
+   (.ac, and 8 to 12 % at the gates in the transients), where the model's EMF was flat. A resonance at
+   2.66 GHz with a Q of 2.95, fitted to the .ac at code zero, follows it within 0.1 % over 2.3 to
+   2.6 GHz, and the model's gate swings at the production codes now sit within 5 mV of the
+   transistors' at all three frequencies.
+
+   The table compares the model with whole-circuit transients at the corner at the model's production
+   codes (image tone, ff_hot, extracted core). The first column is the bench of commit 8ea1819, which ran
+   the transistors at 2.4835 GHz only, with one-tone fits and the wanted-tone offset. The second is the same bench with the
+   image-tone offset alone, both windows at 30 to 130 ns (not kept). The third is the bench of commit
+   98a5967. Each ran as ``signoff sim signoff/onaquad.toml model --corner ff_hot --samples 0``.
+
+   ==========================================  ===============  ===============  ===============
+   Figure                                      8ea1819          Offset alone     98a5967
+   ==========================================  ===============  ===============  ===============
+   Codes on the model (gain, phase)            -24, -17         -22, -17         -11, -18
+   Gain agreement, 2.400 GHz (dB)              not run          0.606            0.006
+   Gain agreement, 2.44175 GHz (dB)            not run          0.680            0.035
+   Gain agreement, 2.4835 GHz (dB)             0.788            0.729            0.077
+   Phase agreement, 2.400 GHz (degree)         not run          0.121            0.167
+   Phase agreement, 2.44175 GHz (degree)       not run          0.185            0.048
+   Phase agreement, 2.4835 GHz (degree)        0.236            0.242            0.073
+   Image rejection, model (dB)                 40.1             37.1             34.2
+   Image rejection, transistors (dB)           not run          28.6             34.6
+   CPU minutes                                 14.1             17.1             20.9
+   ==========================================  ===============  ===============  ===============
+
+   With commit 98a5967 the model reads 34.2, 40.7 and 59.1 dB at 2.400, 2.44175 and 2.4835 GHz and the
+   transistors at the same codes 34.6, 39.3 and 46.8 dB. The model's procedure chooses gain code -11 and
+   phase code -18, which the production bench chose on transistors at ff_hot (commit ad8146a, section
+   Production procedure). The model's second capture reads -0.362 dB and +0.804 degree, the
+   transistors' -0.362 dB and +0.802 degree.
+
+   At tt both rows are met. At the hot corners the phase row is met and the gain row is not. At the production codes the transistors' I channel
+   gains 0.11 dB in conversion from 2.400 to 2.4835 GHz (7.735 to 7.846 dB) while the model's stays
+   within 0.01 dB, and the Q channels agree (0.34 and 0.32 dB). The I swing rises by 0.04 V over the
+   band, but the probe shows that this swing moves the I gain by almost nothing, so the rise is a
+   frequency term of the I mixer that the model does not have. One more whole-circuit run at codes zero
+   at a band edge would fit it. The model's conversion gain now sits 0.11 to 0.18 dB above the
+   transistors' (0.015 to 0.089 dB at commit d551177), within the locked row's 0.5 dB, mostly because
+   the transistors' I gain falls by 0.09 dB (ff_hot) between the windows from 30 and from 90 ns while
+   the channel runs read it at 20 to 70 ns.
+
+   At ss_hot the same bench (``signoff sim signoff/onaquad.toml model --corner ss_hot --samples 0``,
+   commit 98a5967) chooses gain code -2 and phase code +10 on the model, where the production bench chose
+   -2 and +11 on transistors (commit 2188bb8, section Production procedure). The phase trim there loads
+   the I gates, and the Q mixer's gain moves with its swing 0.41 times as far as the channel runs say.
+   The table gives the three corners that were run at commit 98a5967 (tt the same way), the model
+   against transistors at the model's codes. Image rejection gives the model first.
+
+   ==========================================  ===============  ===============  ===============
+   Figure                                      tt               ss_hot           ff_hot
+   ==========================================  ===============  ===============  ===============
+   Codes on the model (gain, phase)            -2, -1           -2, +10          -11, -18
+   Image rejection, 2.400 GHz (dB)             46.1, 47.3       35.5, 35.1       34.2, 34.6
+   Image rejection, 2.44175 GHz (dB)           54.4, 53.6       38.4, 38.2       40.7, 39.3
+   Image rejection, 2.4835 GHz (dB)            52.5, 54.3       42.4, 42.9       59.1, 46.8
+   Gain agreement, 2.400 GHz (dB)              0.008            0.003            0.006
+   Gain agreement, 2.44175 GHz (dB)            0.001            0.024            0.035
+   Gain agreement, 2.4835 GHz (dB)             0.000            0.060            0.077
+   Phase agreement, 2.400 GHz (degree)         0.072            0.078            0.167
+   Phase agreement, 2.44175 GHz (degree)       0.018            0.014            0.048
+   Phase agreement, 2.4835 GHz (degree)        0.098            0.184            0.073
+   Conversion gain against transistors (dB)    0.18             0.17             0.11
+   CPU minutes                                 13.8             19.8             20.9
+   ==========================================  ===============  ===============  ===============
+
+   The design review's transistor part at ss_hot read 35.3, 38.5 and 43.1 dB, so the model now reads
+   the main figure within 0.5 dB of the transistors at both hot corners. At both hot corners the
+   model's gain imbalance falls over the band by 0.06 to 0.08 dB more than the transistors' does.
+
+   The bench now runs seven whole-circuit transients of 190 ns at a corner other than tt (codes zero and
+   the probe at both conditions, and the three checks) against two of 130 ns and one check before. It
+   took 20.9 CPU minutes at ff_hot against 14.1 for the bench of 8ea1819, 19.8 at ss_hot and 13.8 at
+   tt (five transients), all beside other simulations on the same machine. The model's own runs take about 0.3 s each.
 
 Trim bits as a shunt conductance
    Each bit first went into the model as a conductance and a capacitance fitted over the band. The
