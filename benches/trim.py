@@ -10,8 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from onaquad import bench, downconvert, sinefit, trim  # noqa: E402
-# the model bench still takes these from this file
-from onaquad.bench import header_at, pins, print_figures, run_deck, top_level, transient_deck  # noqa: E402,F401
+from onaquad.bench import print_figures, run_deck, transient_deck  # noqa: E402
 
 # RF at LO + 20 MHz; 20 ns of settling, then one IF period, which also holds 122 LO and 123 RF periods
 RF_HZ = downconvert.LO_HZ + 20e6
