@@ -12,9 +12,7 @@ sys.path.insert(0, str(ROOT))
 from onaquad import bench, downconvert, sinefit, trim  # noqa: E402
 from onaquad.bench import print_figures, run_deck, transient_deck  # noqa: E402
 
-# RF at LO + 20 MHz; 20 ns of settling, then one IF period, which also holds 122 LO and 123 RF periods
-RF_HZ = downconvert.LO_HZ + 20e6
-START, STOP = 20e-9, 70e-9
+RF_HZ, START, STOP = bench.TRIM_RF_HZ, bench.TRIM_START, bench.TRIM_STOP
 
 # Six of an 8-core machine: signoff reaches this bench only once the production and model benches hold
 # its slots, and its 125 transients are then the run's longest path, so it takes the larger share.

@@ -149,7 +149,9 @@ Production procedure
 
 The procedure (``onaquad/procedure.py``) trims a part at 1.8 V and 27 C with an image tone (RF 10 MHz
 below a 2.44175 GHz LO) and needs the four IF pins captured for one IF period after the LO has run for
-90 ns.
+20 ns. Each IF tone is fitted together with the LO products at the pins (the LO itself, its third
+harmonic and the sum sideband) and a quadratic drift of the offset, which is still settling when the
+window opens.
 
 1. Capture at codes zero and measure the gain imbalance and phase error of the fitted phasors.
 2. Capture again at codes of magnitude 16 on the side that each figure calls for.

@@ -12,6 +12,11 @@ from onaquad import downconvert, procedure, sinefit, trim
 ROOT = Path(__file__).resolve().parent.parent
 CAPTURE_PINS = ["v(ifi_p)", "v(ifi_n)", "v(ifq_p)", "v(ifq_n)"]
 
+# trim bench transient: RF at LO + 20 MHz, 20 ns of settling, then one IF period, which also holds 122 LO
+# and 123 RF periods
+TRIM_RF_HZ = downconvert.LO_HZ + 20e6
+TRIM_START, TRIM_STOP = 20e-9, 70e-9
+
 
 def pins(code):
     return " ".join("vdd" if bit else "0" for bit in trim.code_pins(code))
