@@ -4,7 +4,7 @@ CONFIG = signoff/onaquad.toml
 SIZING = scripts/size_lo_buffer.py scripts/size_channel.py scripts/size_bias.py scripts/size_phase_trim.py scripts/size_lrcr.py
 
 .PHONY: all tables sizes downconvert layout model core-bench-table crossings mismatch-groups test pytest signoff clean \
-	search-bench search-reset search-flow search-transistors macro production-mismatch datasheet
+	search-bench search-reset search-flow search-transistors macro production-mismatch datasheet network-drift
 
 all: sizes downconvert
 
@@ -45,6 +45,12 @@ core-bench-table: layout
 # each block's shortest bench at the crossings and a trimmed part on each process, outside CI
 crossings: layout model
 	$(PYTHON) scripts/crossings.py
+
+# the network's drift from 1.8 V and 27 C to -40 and 85 C at 1.62 and 1.98 V on each process, then the
+# gate swings at phase codes -31 and +31, outside CI
+network-drift: layout model
+	$(PYTHON) scripts/network_drift.py --out build/network_drift
+	$(PYTHON) scripts/network_drift.py --codes --out build/network_drift
 
 # untrimmed spread with one device group varying at a time, outside CI
 mismatch-groups:

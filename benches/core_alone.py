@@ -18,6 +18,8 @@ TABLE = ROOT / "benches" / "core_bench.csv"
 # blocks and IF loads at the same corner (benches/core_bench.csv), and an ideal common-mode loop holds the
 # pins at the IF common mode. The table's load was read with the core's output in parallel, so the deck
 # first reads the core's own output with the LO idle and takes it out of the load before the transient.
+# The LR inductors stay at 15.3 nH, which centres the core's own gate load; the top level uses 13.4 nH
+# because the network's temperature compensation adds about 34 fF to each I node outside the core.
 DECK = """core alone: RF {rf_ghz} GHz at -30 dBm, LO drive 0.75 V peak per side at {lo_ghz} GHz, codes zero
 .include {header}
 .include {netlist}

@@ -1,5 +1,5 @@
-* Beta-multiplier bias with start-up and six mirrored 25 uA outputs
-.subckt bias ib_lo_cg ib_lo_cs ib_mixi ib_mixq ib_cmfbi ib_cmfbq vdd vss
+* Beta-multiplier bias with start-up, six mirrored 25 uA outputs and the network compensation's two voltages
+.subckt bias ib_lo_cg ib_lo_cs ib_mixi ib_mixq ib_cmfbi ib_cmfbq vtc_well vtc_gate vdd vss
 
 * core, K = 4
 * W from gm/ID = 10 at 25 uA, L = 1 um so the resistor, not Vth, sets the current
@@ -23,6 +23,16 @@ xo3 ib_mixi vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 p
 xo4 ib_mixq vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
 xo5 ib_cmfbi vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
 xo6 ib_cmfbq vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
+
+* network compensation voltages, for the varactors of network_tempco
+* vtc_well: 25 uA into a narrow NMOS diode in strong inversion, 1.31 V at tt, rising 1.3 mV/K
+xo7 vtc_well vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
+* W/L = 0.42, VGS well above its zero-TC point
+xdw vtc_well vtc_well vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vtc_gate: 12.5 uA into a wide NMOS diode near weak inversion, 0.59 V at tt, falling 0.7 mV/K
+xo8 vtc_gate vp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* wide for a low current density
+xdg vtc_gate vtc_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * start-up
 * while vn is low the long PMOS holds kick high and the kick device pulls vp down;

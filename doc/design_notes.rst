@@ -280,6 +280,80 @@ Gates unequal in swing
    0.04 dB instead of 0.40 dB for the LO 3 dB down (lo_drive, schematic, with R_Q 247 ohm and 15.1 nH
    before the trim units were resized).
 
+Network drift with temperature
+   The network's R is res_high_po, whose body rises 514 ppm/K, against a MIM and an inductor that hardly
+   move, so the network's phase moves by about -(dR/R + dC/2C) radians. A part trimmed at 1.8 V and 27 C
+   had its gate quadrature move about +1.0 degree by -40 C and -1.1 to -1.2 degrees by 85 C on every
+   process, five times the 0.2 degree that the plan allows (section Temperature compensation).
+
+   The fix is a capacitance on each I gate node that grows with temperature. Capacitance on an I node
+   raises the phase error as R lowers it, and the I nodes are ports of the drawn core, so the block
+   (``network_tempco``) sits at the top level and the layout is unchanged. Each node carries a PMOS
+   varactor (W = 20 um, L = 0.5 um, its source, drain and well tied) behind a 400 fF MIM, with its gate
+   returned through 20 kohm. The coupling matters because the I nodes sit at the switch gate bias, which
+   moves about 0.27 V per volt of supply. The varactor's well and gate biases come from two new diodes in
+   the bias block. The well's (vtc_well) takes 25 uA into a narrow NMOS in strong inversion (1.31 V at
+   tt, rising 1.3 mV/K), and the gate's (vtc_gate) 12.5 uA into a wide NMOS near weak inversion (0.59 V,
+   falling 0.7 mV/K).
+   So VSG rises about 2 mV/K while the PMOS threshold falls about 1.7 mV/K, and the varactor moves
+   further into inversion as it warms. We use a PMOS because an NMOS varactor biased from NMOS diodes
+   would cancel its own threshold's drift, and the PMOS threshold moves twice as fast. A single-device
+   deck at tt with the gate's 0.49 V of LO swing gives 32 fF per node at 27 C, -8.6 fF at -40 C and
+   +8.8 to +11.4 fF at 85 C (1.62 to 1.98 V), against about 0.12 degree per fF on an I node.
+
+   The block adds a fixed 34 fF to each I node (the sizing script's solve from the downconvert bench at
+   tt), which brings the I nodes to 102 fF against the plan's 50 fF. The Q nodes carry nothing new
+   (98 fF by the same solve). The LR inductors went from 15.3 to 13.4 nH to re-centre the gates, and the
+   downconvert bench at tt now reads -0.05 degree of gate quadrature. The extra I load peaks with the
+   shorter L, so the gates are now 1.69 dB apart (I above Q) instead of 0.71 dB, the untrimmed gain
+   imbalance at tt rose from 0.16 to 0.35 dB, and the band tilt of the gates' quadrature grew from about
+   0.26 to 0.38 degree at each band edge (sizing script). The block draws 37.5 uA, and the supply current
+   at tt reads 10.38 mA against 10.31 mA.
+
+   The figures below are the drift from the same process at 1.8 V and 27 C, codes zero, from the
+   downconvert bench (``python3 scripts/network_drift.py``, the ``network-drift`` target), every block a
+   schematic and the core extracted. The runs without compensation are the same command on commit
+   b736ba1, and those with it on the commit that added the block.
+
+   =====  ===========  ==============  ==============  ==============  ==============
+   Proc.  Figure       -40 C, 1.62 V   -40 C, 1.98 V   85 C, 1.62 V    85 C, 1.98 V
+   =====  ===========  ==============  ==============  ==============  ==============
+   ss     gates before +0.923          +0.929          -1.093          -1.079
+   ss     gates after  -0.310          -0.155          +0.106          +0.485
+   ss     IF before    +0.324          +0.743          -1.100          -0.893
+   ss     IF after     -1.463          -0.856          +0.565          +1.288
+   tt     gates before +1.000          +1.004          -1.161          -1.148
+   tt     gates after  -0.072          +0.082          -0.118          +0.198
+   tt     IF before    +0.785          +0.836          -1.146          -1.007
+   tt     IF after     -0.754          -0.495          +0.340          +0.950
+   ff     gates before +1.030          +1.035          -1.190          -1.178
+   ff     gates after  +0.085          +0.209          -0.204          +0.093
+   ff     IF before    +0.642          +0.637          -1.052          -0.928
+   ff     IF after     -0.447          -0.347          +0.229          +0.751
+   =====  ===========  ==============  ==============  ==============  ==============
+
+   "Gates" is the gate quadrature and "IF" the IF phase error, both in degrees; ss has its res and cap
+   high and ff low. At tt the gates hold 0.2 degree at all four points. Three things keep the other
+   points from it:
+
+   - The phase per fF scales with R, so the same capacitance swing over-compensates ss (res 14 % high)
+     and under-compensates ff (15 % low).
+   - vtc_well follows the beta multiplier's current, which moves about 5 % between 1.62 and 1.98 V, so
+     VSG moves about 20 mV with the supply. At 85 C the varactor sits on the steep part of its curve,
+     and the gates move 0.3 to 0.38 degree between the two supplies there.
+   - The IF phase error over-shoots the gates by about half again, because the varactor's curvature
+     puts a third harmonic on the I gates whose size and phase change with its bias point. The I gates'
+     third harmonic lay between -41 and -43 dBc at the ss and tt points before, and between -50 dBc
+     (ss, -40 C, 1.62 V) and -39 dBc (ss, 85 C, 1.98 V) after (fits of the same runs' gate waveforms),
+     and that moves the I
+     switches' crossings against the fundamental that the gate quadrature reads.
+
+   So the block brings the gates from 1.2 degrees to 0.5 degree at worst, and the IF phase error's worst
+   drift from 1.15 to 1.46 degrees (ss, -40 C, 1.62 V), better at tt and ff and worse at ss. The levers
+   left, in the order we would try them: a supply-independent current for vtc_well, less LO swing
+   across the varactor (a smaller coupling MIM against a larger varactor, which lowers its third
+   harmonic), and a capacitance swing that follows R across the res corners.
+
 Bias and top level
 ------------------
 

@@ -23,8 +23,9 @@ OpenROAD flow) and the datasheet (`doc/datasheet.rst`). What is not met or not b
                  |      ^ gates Q+/Q-                                       |    (code tied to zero)
                  |   lrcr: R_I 190 ohm, R_Q 245 ohm, C; phase_trim banks    |
                  +-----^---------------^------------------------------------+
-  LO o--Cdc--> lo_buffer (poly shunt, CG/CS balun, tanks) LO+/LO- --> L (15.3 nH, Q=10) --> I gates
+  LO o--Cdc--> lo_buffer (poly shunt, CG/CS balun, tanks) LO+/LO- --> L (13.4 nH, Q=10) --> I gates
                                                                   \--> C ------------------> Q gates
+  network_tempco: a PMOS varactor through a MIM on each I gate, biased from two bias-block diodes
   bias: beta multiplier + start-up --> 25 uA to each block; mixer_bias: replicas for CG gate, mirror gate,
   switch gate and IF common mode, shared by both mixers
   detector (on the IF pins, off unless SEARCH_EN) --> search (SAR) --> trim banks, or the GAIN and PHASE pins
@@ -117,8 +118,10 @@ Outside CI, `make crossings` ran each block's shortest bench at eight crossings 
 part on each process at 1.8 V and 27 C (schematic, before the core was drawn). With the codes held, the
 trimmed parts' image rejection stays at 34.7 dB or more at -40 and 85 C, 1.62 and 1.98 V, and 2.400,
 2.44175 and 2.4835 GHz (document "Crossings"), above the 33 dB at which the plan asks for temperature
-compensation, so none was built. The trimmed-part bench now trims with the production procedure, and
-`make crossings` has not been run again since.
+compensation. The trimmed-part bench now trims with the production procedure, and `make crossings` has
+not been run again since. The network's temperature compensation (`cells/network_tempco.spice`, biased
+from the bias block) has been built since, and `make network-drift` measures the drift that it leaves,
+outside CI (design notes, section Quadrature network).
 
 ### Gain budget against the transient
 
