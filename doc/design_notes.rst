@@ -292,67 +292,88 @@ Network drift with temperature
    varactor (W = 20 um, L = 0.5 um, its source, drain and well tied) behind a 400 fF MIM, with its gate
    returned through 20 kohm. The coupling matters because the I nodes sit at the switch gate bias, which
    moves about 0.27 V per volt of supply. The varactor's well and gate biases come from two new diodes in
-   the bias block. The well's (vtc_well) takes 25 uA into a narrow NMOS in strong inversion (1.31 V at
+   the bias block. The well's (vtc_well) takes 25 uA into a narrow NMOS in strong inversion (1.30 V at
    tt, rising 1.3 mV/K), and the gate's (vtc_gate) 12.5 uA into a wide NMOS near weak inversion (0.59 V,
-   falling 0.7 mV/K).
-   So VSG rises about 2 mV/K while the PMOS threshold falls about 1.7 mV/K, and the varactor moves
-   further into inversion as it warms. We use a PMOS because an NMOS varactor biased from NMOS diodes
-   would cancel its own threshold's drift, and the PMOS threshold moves twice as fast. A single-device
-   deck at tt with the gate's 0.49 V of LO swing gives 32 fF per node at 27 C, -8.6 fF at -40 C and
-   +8.8 to +11.4 fF at 85 C (1.62 to 1.98 V), against about 0.12 degree per fF on an I node.
+   falling 0.7 mV/K). So VSG rises about 2 mV/K while the PMOS threshold falls about 1.7 mV/K, and the
+   varactor moves further into inversion as it warms. We use a PMOS because an NMOS varactor biased from
+   NMOS diodes would cancel its own threshold's drift, and the PMOS threshold moves twice as fast. A
+   single-device deck at tt with the gate's 0.49 V of LO swing gives 32 fF per node at 27 C, about
+   -8 fF at -40 C and +9 fF at 85 C, against about 0.12 degree per fF on an I node.
+
+   The beta multiplier's current rises about 5 % from 1.62 to 1.98 V, which moved vtc_well by about
+   20 mV and, at 85 C where the varactor sits on the steep part of its curve, the gates by 0.32 degree
+   at tt and 0.38 degree at ss between the two supplies (the first version of the block, same runs as
+   below). A long NMOS on the well node with its gate on the bias core's PMOS gate line now sinks a
+   current that rises with the supply and cancels most of that rise, and the spread at 85 C is 0.08
+   degree at tt and 0.13 degree at ss.
 
    The block adds a fixed 34 fF to each I node (the sizing script's solve from the downconvert bench at
    tt), which brings the I nodes to 102 fF against the plan's 50 fF. The Q nodes carry nothing new
    (98 fF by the same solve). The LR inductors went from 15.3 to 13.4 nH to re-centre the gates, and the
-   downconvert bench at tt now reads -0.05 degree of gate quadrature. The extra I load peaks with the
-   shorter L, so the gates are now 1.69 dB apart (I above Q) instead of 0.71 dB, the untrimmed gain
+   downconvert bench at tt now reads -0.10 degree of gate quadrature. The extra I load peaks with the
+   shorter L and loads the split node, so the gates are now 1.69 dB apart (I above Q) instead of
+   0.71 dB, the smallest gate swing at codes zero fell from 0.459 to 0.423 V at tt, the untrimmed gain
    imbalance at tt rose from 0.16 to 0.35 dB, and the band tilt of the gates' quadrature grew from about
-   0.26 to 0.38 degree at each band edge (sizing script). The block draws 37.5 uA, and the supply current
-   at tt reads 10.38 mA against 10.31 mA.
+   0.26 to 0.38 degree at each band edge (sizing script). The supply current at tt reads 10.38 mA
+   against 10.31 mA.
 
    The figures below are the drift from the same process at 1.8 V and 27 C, codes zero, from the
    downconvert bench (``python3 scripts/network_drift.py``, the ``network-drift`` target), every block a
    schematic and the core extracted. The runs without compensation are the same command on commit
-   b736ba1, and those with it on the commit that added the block.
+   b736ba1, and those with it on the commit that added the supply sink.
 
-   =====  ===========  ==============  ==============  ==============  ==============
-   Proc.  Figure       -40 C, 1.62 V   -40 C, 1.98 V   85 C, 1.62 V    85 C, 1.98 V
-   =====  ===========  ==============  ==============  ==============  ==============
-   ss     gates before +0.923          +0.929          -1.093          -1.079
-   ss     gates after  -0.310          -0.155          +0.106          +0.485
-   ss     IF before    +0.324          +0.743          -1.100          -0.893
-   ss     IF after     -1.463          -0.856          +0.565          +1.288
-   tt     gates before +1.000          +1.004          -1.161          -1.148
-   tt     gates after  -0.072          +0.082          -0.118          +0.198
-   tt     IF before    +0.785          +0.836          -1.146          -1.007
-   tt     IF after     -0.754          -0.495          +0.340          +0.950
-   ff     gates before +1.030          +1.035          -1.190          -1.178
-   ff     gates after  +0.085          +0.209          -0.204          +0.093
-   ff     IF before    +0.642          +0.637          -1.052          -0.928
-   ff     IF after     -0.447          -0.347          +0.229          +0.751
-   =====  ===========  ==============  ==============  ==============  ==============
+   =====  ============  ==============  ==============  ==============  ==============
+   Proc.  Figure        -40 C, 1.62 V   -40 C, 1.98 V   85 C, 1.62 V    85 C, 1.98 V
+   =====  ============  ==============  ==============  ==============  ==============
+   ss     gates before  +0.923          +0.929          -1.093          -1.079
+   ss     gates after   -0.265          -0.131          +0.117          +0.248
+   ss     IF before     +0.324          +0.743          -1.100          -0.893
+   ss     IF after      -1.400          -0.799          +0.589          +1.034
+   tt     gates before  +1.000          +1.004          -1.161          -1.148
+   tt     gates after   -0.019          +0.111          -0.108          -0.027
+   tt     IF before     +0.785          +0.836          -1.146          -1.007
+   tt     IF after      -0.679          -0.425          +0.363          +0.692
+   ff     gates before  +1.030          +1.035          -1.190          -1.178
+   ff     gates after   +0.149          +0.249          -0.194          -0.135
+   ff     IF before     +0.642          +0.637          -1.052          -0.928
+   ff     IF after      -0.367          -0.266          +0.246          +0.494
+   =====  ============  ==============  ==============  ==============  ==============
 
-   "Gates" is the gate quadrature and "IF" the IF phase error, both in degrees; ss has its res and cap
-   high and ff low. At tt the gates hold 0.2 degree at all four points. Three things keep the other
-   points from it:
+   "Gates" is the gate quadrature and "IF" the IF phase error, both in degrees. ss has its res and cap
+   high and ff low. At tt the gates hold 0.2 degree at all four points, and at ss and ff they stay
+   within 0.27 degree. Two things keep the rest from the plan's figure:
 
    - The phase per fF scales with R, so the same capacitance swing over-compensates ss (res 14 % high)
      and under-compensates ff (15 % low).
-   - vtc_well follows the beta multiplier's current, which moves about 5 % between 1.62 and 1.98 V, so
-     VSG moves about 20 mV with the supply. At 85 C the varactor sits on the steep part of its curve,
-     and the gates move 0.3 to 0.38 degree between the two supplies there.
    - The IF phase error over-shoots the gates by about half again, because the varactor's curvature
      puts a third harmonic on the I gates whose size and phase change with its bias point. The I gates'
-     third harmonic lay between -41 and -43 dBc at the ss and tt points before, and between -50 dBc
-     (ss, -40 C, 1.62 V) and -39 dBc (ss, 85 C, 1.98 V) after (fits of the same runs' gate waveforms),
-     and that moves the I
-     switches' crossings against the fundamental that the gate quadrature reads.
+     third harmonic lay between -41 and -43 dBc at the ss and tt points before, and between -58 dBc
+     (ff, -40 C, 1.62 V) and -41 dBc (ss and tt, 85 C, 1.98 V) after (fits of the same runs' gate
+     waveforms). That moves the I switches' crossings against the fundamental that the gate quadrature
+     reads.
 
-   So the block brings the gates from 1.2 degrees to 0.5 degree at worst, and the IF phase error's worst
-   drift from 1.15 to 1.46 degrees (ss, -40 C, 1.62 V), better at tt and ff and worse at ss. The levers
-   left, in the order we would try them: a supply-independent current for vtc_well, less LO swing
+   So the block brings the gates' worst drift from 1.19 to 0.27 degree. The IF phase error's worst
+   drift falls from 1.15 to 0.69 degree at tt and from 1.05 to 0.49 degree at ff, and rises from 1.10
+   to 1.40 degrees at ss (-40 C, 1.62 V). The levers left, in the order we would try them: less LO swing
    across the varactor (a smaller coupling MIM against a larger varactor, which lowers its third
    harmonic), and a capacitance swing that follows R across the res corners.
+
+   The Q gates pay for the block at the largest Q code. The trim bench's transient (20 MHz IF, LO
+   2.44 GHz) at phase codes -31 and +31, rerun at the four locked corners from the same runs' netlists
+   (``python3 scripts/network_drift.py --codes``), reads these smallest swings per side:
+
+   ==============================  ==============  ==============
+   Corner                          Code -31 (Q)    Code +31 (I)
+   ==============================  ==============  ==============
+   tt (1.8 V, 27 C)                0.265 V         0.394 V
+   ss_cold (1.62 V, -40 C)         0.208 V         0.362 V
+   ss_hot (1.62 V, 85 C)           0.201 V         0.363 V
+   ff_hot (1.98 V, 85 C)           0.257 V         0.369 V
+   ==============================  ==============  ==============
+
+   Every gate keeps the 0.2 V, but ss_hot holds it by 1 mV, against 0.28 V at tt before the block (CI
+   run of 4350c84, trim bench). The next step for this is the plan's, the split node raised to 0.55 V
+   or more at about 1 mA more of LO buffer current. The band edges were not run at these codes.
 
 Bias and top level
 ------------------
