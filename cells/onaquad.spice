@@ -16,10 +16,10 @@ xldp drain_p VDD inductor l=5n
 xldn drain_n VDD inductor l=5n
 
 * LR branch inductors
-* 13.4 nH puts the gates in quadrature with the extracted core's gate load and the compensation's 34 fF
+* 13.2 nH puts the gates in quadrature with the extracted core's gate load and the compensation's 37 fF
 * (102 fF on I, 98 fF on Q, solved from the downconvert bench at tt), R_Q and the inductor's own loss
-xlrp lop ip inductor l=13.4n
-xlrn lon in inductor l=13.4n
+xlrp lop ip inductor l=13.2n
+xlrn lon in inductor l=13.2n
 
 * temperature compensation of the network, varactors on the I gates
 xtempco ip in vtc_well vtc_gate VSS network_tempco
