@@ -25,11 +25,12 @@ xo5 ib_cmfbi vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 
 xo6 ib_cmfbq vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
 
 * network compensation voltages, for the varactors of network_tempco
-* vtc_well: 25 uA into a narrow NMOS diode in strong inversion, 1.37 V at tt, rising 1.3 mV/K
+* vtc_well: 25 uA into a long NMOS diode in strong inversion, 1.34 V at tt, rising 1.8 mV/K
 xo7 vtc_well vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
-* W/L = 0.35, VGS well above its zero-TC point; L = 1.2 um sets the varactor's VSG 70 mV higher
-* than L = 1 um, which its smaller share of the gate swing needs to reach the same capacitance swing
-xdw vtc_well vtc_well vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* W/L = 0.32, VGS well above its zero-TC point; a large device, because the narrow, short one
+* (W = 0.42 um) moved 54 mV higher at ss and 39 mV lower at ff, which took the varactor's
+* capacitance swing the wrong way across the corners (larger at ss where R is high)
+xdw vtc_well vtc_well vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sink on the mirror gate line, its current rising with VDD, cancels the core current's 5 % rise
 xsk vtc_well vp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * vtc_gate: 12.5 uA into a wide NMOS diode near weak inversion, 0.59 V at tt, falling 0.7 mV/K

@@ -1,7 +1,7 @@
 * Temperature compensation of the quadrature network: a PMOS varactor on each I gate node
 * The I-node capacitance grows with temperature and offsets the rise of res_high_po: the varactor's
-* threshold falls about 1.7 mV/K while the bias block raises its VSG (vtc_well - vtc_gate) by 2 mV/K.
-* Each node carries 35 fF at tt and 27 C, moving about -8.7 fF to -40 C and +8.3 fF to 85 C.
+* threshold falls about 1.7 mV/K while the bias block raises its VSG (vtc_well - vtc_gate) by 2.5 mV/K.
+* Each node carries 34 fF at tt and 27 C, moving about -7.7 fF to -40 C and +8.9 fF to 85 C.
 .subckt network_tempco ip in vtc_well vtc_gate vss
 
 * I+ node

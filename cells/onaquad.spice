@@ -16,8 +16,9 @@ xldp drain_p VDD inductor l=5n
 xldn drain_n VDD inductor l=5n
 
 * LR branch inductors
-* 13.2 nH puts the gates in quadrature with the extracted core's gate load and the compensation's 37 fF
-* (102 fF on I, 98 fF on Q, solved from the downconvert bench at tt), R_Q and the inductor's own loss
+* 13.2 nH puts the gates near quadrature with the extracted core's gate load and the compensation's 36 fF
+* (about 104 fF on I, 98 fF on Q: the sizing script's solve from the downconvert bench at tt with the
+* first compensation, plus the 2 fF more of a single-device deck), R_Q and the inductor's own loss
 xlrp lop ip inductor l=13.2n
 xlrn lon in inductor l=13.2n
 
