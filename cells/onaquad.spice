@@ -16,11 +16,11 @@ xldp drain_p VDD inductor l=5n
 xldn drain_n VDD inductor l=5n
 
 * LR branch inductors
-* 13.2 nH puts the gates near quadrature with the extracted core's gate load and the compensation's 36 fF
-* (about 104 fF on I, 98 fF on Q: the sizing script's solve from the downconvert bench at tt with the
-* first compensation, plus the 2 fF more of a single-device deck), R_Q and the inductor's own loss
-xlrp lop ip inductor l=13.2n
-xlrn lon in inductor l=13.2n
+* 13.4 nH puts the gates in quadrature with the extracted core's gate load and the compensation's 36 fF
+* (103 fF on I, 100 fF on Q, solved from the downconvert bench at tt at 13.2 nH), R_Q and the
+* inductor's own loss
+xlrp lop ip inductor l=13.4n
+xlrn lon in inductor l=13.4n
 
 * temperature compensation of the network, varactors on the I gates
 xtempco ip in vtc_well vtc_gate VSS network_tempco

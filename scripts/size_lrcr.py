@@ -55,10 +55,10 @@ def quadrature(f, *network, **extra):
 # then holds the mixer's switch gates, the trim's off-state units and the resistors' substrate
 # capacitance, and in the extracted run the core's wiring too. The extracted run is the downconvert
 # bench at tt with the network's temperature compensation (network_tempco) on the I nodes, so its load
-# (about 34 fF per I node) is part of load_i.
+# (about 36 fF per I node) is part of load_i.
 # Each run: L, CR capacitor side, R_I, R_Q, gate quadrature (deg), gate ratio (dB).
 SCHEMATIC_RUN = (15.1e-9, 11.65, poly(RESISTOR_WIDTH, 2.24), poly(RESISTOR_WIDTH, 3.07), -1.2362, 0.2365)
-EXTRACTED_RUN = (13.4e-9, 11.65, poly(RESISTOR_WIDTH, 2.07), poly(RESISTOR_WIDTH, 3.04), -0.0506, 1.6890)
+EXTRACTED_RUN = (13.2e-9, 11.65, poly(RESISTOR_WIDTH, 2.07), poly(RESISTOR_WIDTH, 3.04), -0.5424, 1.8040)
 
 
 def solve_load(run):
