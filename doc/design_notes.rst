@@ -375,6 +375,81 @@ Network drift with temperature
    run of 4350c84, trim bench). The next step for this is the plan's, the split node raised to 0.55 V
    or more at about 1 mA more of LO buffer current. The band edges were not run at these codes.
 
+   The second attempt lowers the LO swing across the varactor and makes its well bias follow the
+   process less. It took two steps, each measured with the drift script as above, every block a
+   schematic and the core extracted. In the first (commit e9f7fa5) we put a 100 fF coupling MIM (7 by
+   7 um) in place of the 400 fF one, against a varactor of W = 30 um (L = 0.5 um, four fingers), so
+   the varactor sees about 0.33 V of the gate's 0.49 V instead of 0.45 V. The well diode went to
+   L = 1.2 um to keep the capacitance swing, and the LR inductors to 13.2 nH for the 3 fF more on each
+   I node. A single-device deck (the bias block's diodes and mirror, the MIM and the varactor on a 1.4 V
+   node driven with 0.49 V at 2.44 GHz, schematic) gave 35 fF per node at tt and 27 C, -8.8 fF at
+   -40 C and +8.0 to +8.7 fF at 85 C, and a third-harmonic current 15 dB below the first attempt's.
+   The same deck showed that the narrow well diode (W = 0.42 um) sits 54 mV higher at ss and 39 mV
+   lower at ff, which made the capacitance swing 10 to 20 % larger at ss and 11 to 14 % smaller at ff
+   than at tt, the wrong way for the phase per fF. So the second step (commit 0a10095) draws that diode
+   as a long device (W = 4 um, L = 12.5 um), whose level moves by less than 5 mV across the processes
+   and rises 1.8 mV/K. The deck then gives 34 fF per node at tt, -7.5, -7.8 and -8.1 fF at -40 C on ss,
+   tt and ff, and +9.1 to +9.9, +8.6 to +9.2 and +7.8 to +8.3 fF at 85 C. The first step's figures
+   below are ``python3 scripts/network_drift.py --out build/network_drift_2`` on e9f7fa5, and the
+   second step's the same command (``--out build/network_drift_2b``) on the cells of 0a10095.
+
+   =====  ===============  ==============  ==============  ==============  ==============
+   Proc.  Figure           -40 C, 1.62 V   -40 C, 1.98 V   85 C, 1.62 V    85 C, 1.98 V
+   =====  ===============  ==============  ==============  ==============  ==============
+   ss     gates, e9f7fa5   -0.418          -0.297          -0.037          +0.151
+   ss     gates, 0a10095   -0.025          +0.037          +0.035          +0.142
+   ss     IF, e9f7fa5      -1.714          -1.067          +0.045          +0.519
+   ss     IF, 0a10095      -1.076          -0.487          +0.285          +0.694
+   tt     gates, e9f7fa5   -0.027          +0.065          -0.240          -0.158
+   tt     gates, 0a10095   +0.089          +0.153          -0.178          -0.106
+   tt     IF, e9f7fa5      -0.831          -0.542          -0.115          +0.211
+   tt     IF, 0a10095      -0.610          -0.348          +0.005          +0.323
+   ff     gates, e9f7fa5   +0.211          +0.274          -0.390          -0.343
+   ff     gates, 0a10095   +0.162          +0.217          -0.328          -0.276
+   ff     IF, e9f7fa5      -0.433          -0.310          -0.192          +0.044
+   ff     IF, 0a10095      -0.478          -0.360          -0.144          +0.098
+   =====  ===============  ==============  ==============  ==============  ==============
+
+   The I gates' third harmonic at 27 C reads -46 dBc at tt with 0a10095, against -49 dBc with the
+   first attempt and -42 dBc without compensation (fits of the same runs' gate waveforms). What moves
+   the I switches' crossings, though, is its change from the 27 C point, taken as a vector against the
+   fundamental. That change lay between -57 and -66 dBc without compensation, -39 and -51 dBc with the
+   first attempt, -42 and -55 dBc with e9f7fa5, and -44 and -55 dBc with 0a10095. At 85 C it fell by 5
+   to 12 dB, and the IF phase's over-shoot there fell with it. At tt, 85 C and 1.62 V the IF phase now
+   moves 0.18 degree more than the gates, against 0.47 degree with the first attempt. At -40 C it did
+   not fall (-48 and -51 dBc at tt, against -47 and -49 dBc), and there the IF phase still moves about
+   half again as far as the gates' correction.
+
+   Neither step meets the plan's 0.2 degree. With 0a10095 the gates hold 0.18 degree at tt and 0.14
+   degree at ss, but ff moves up to 0.33 degree at 85 C, because at 85 C the swing stays larger at ss
+   than at ff even with the well bias level flat across the processes, which we take to be the
+   varactor's own curve moving with the process. A capacitance swing that follows R across the res corners was therefore not
+   reached. The IF phase error's worst drift is 1.08 degrees at ss (-40 C, 1.62 V, against 1.40 with
+   the first attempt), 0.61 degree at tt (against 0.69) and 0.48 degree at ff (against 0.49). Part of
+   the ss figure is the mixers' own, because without compensation the IF phase moved 0.6 degree less
+   than the gates at that point. The rest needs still less swing across the varactor. The single-device
+   deck gives about 20 dB less third-harmonic current than 0a10095 with a 6.5 by 6.5 um MIM against
+   W = 80 um, but at 52 fF per node, 18 fF more on each I node, and the Q gates at code -31 have no
+   room for that at ss_hot without the raised split node. At codes zero and tt, 0a10095 reads a
+   smallest gate swing of 0.419 V (0.423 V with the first attempt), a gate ratio of 1.80 dB (1.69 dB)
+   and 10.39 mA of supply current (same runs).
+
+   The trim bench's transient at phase codes -31 and +31 (``python3 scripts/network_drift.py --codes
+   --out build/network_drift_2b``, the same netlists) reads these smallest swings per side with
+   0a10095:
+
+   ==============================  ==============  ==============
+   Corner                          Code -31 (Q)    Code +31 (I)
+   ==============================  ==============  ==============
+   tt (1.8 V, 27 C)                0.263 V         0.390 V
+   ss_cold (1.62 V, -40 C)         0.206 V         0.357 V
+   ss_hot (1.62 V, 85 C)           0.1996 V        0.358 V
+   ff_hot (1.98 V, 85 C)           0.255 V         0.366 V
+   ==============================  ==============  ==============
+
+   The Q+ gate at ss_hot and code -31 moved from 0.201 V with the first attempt to 0.1996 V, just under
+   the 0.2 V that the gate swing needs, so 0a10095 fails that check as well as the drift.
+
 Bias and top level
 ------------------
 
