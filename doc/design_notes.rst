@@ -434,21 +434,29 @@ Network drift with temperature
    smallest gate swing of 0.419 V (0.423 V with the first attempt), a gate ratio of 1.80 dB (1.69 dB)
    and 10.39 mA of supply current (same runs).
 
-   The trim bench's transient at phase codes -31 and +31 (``python3 scripts/network_drift.py --codes
-   --out build/network_drift_2b``, the same netlists) reads these smallest swings per side with
-   0a10095:
+   With 13.2 nH the gates read -0.54 degree at tt, so the sizing script's solve from that run (103 fF
+   on each I node, 100 fF on each Q node) put the LR inductors back at 13.4 nH (commit 566bf17), and
+   the gates then read -0.02 degree at tt. The same drift command on 566bf17 (``--out
+   build/network_drift_2c``) moves every figure of the table by less than 0.025 degree from the
+   0a10095 rows, and the third harmonic's change by less than 0.2 dB, so its worst drifts are 0.17,
+   0.16 and 0.31 degree at the gates and 1.08, 0.61 and 0.48 degree at the IF on ss, tt and ff. Its
+   smallest gate swing at codes zero and tt is 0.422 V and its gate ratio 1.73 dB. The trim bench's
+   transient at phase codes -31 and +31 (``python3 scripts/network_drift.py --codes --out
+   build/network_drift_2c``, the same runs' netlists) reads these smallest swings per side:
 
    ==============================  ==============  ==============
    Corner                          Code -31 (Q)    Code +31 (I)
    ==============================  ==============  ==============
-   tt (1.8 V, 27 C)                0.263 V         0.390 V
-   ss_cold (1.62 V, -40 C)         0.206 V         0.357 V
-   ss_hot (1.62 V, 85 C)           0.1996 V        0.358 V
-   ff_hot (1.98 V, 85 C)           0.255 V         0.366 V
+   tt (1.8 V, 27 C)                0.265 V         0.393 V
+   ss_cold (1.62 V, -40 C)         0.208 V         0.361 V
+   ss_hot (1.62 V, 85 C)           0.2009 V        0.363 V
+   ff_hot (1.98 V, 85 C)           0.256 V         0.369 V
    ==============================  ==============  ==============
 
-   The Q+ gate at ss_hot and code -31 moved from 0.201 V with the first attempt to 0.1996 V, just under
-   the 0.2 V that the gate swing needs, so 0a10095 fails that check as well as the drift.
+   Every gate keeps the 0.2 V, with ss_hot at 0.9 mV to spare as before. With 13.2 nH (0a10095, same
+   command on ``build/network_drift_2b``) that gate read 0.1996 V and failed the check. So the design
+   now holds the second attempt's sizes on a centred network, with the gate swing met and the drift
+   of both the gates and the IF phase error still outside the plan's 0.2 degree.
 
 Bias and top level
 ------------------
