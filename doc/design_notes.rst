@@ -280,6 +280,193 @@ Gates unequal in swing
    0.04 dB instead of 0.40 dB for the LO 3 dB down (lo_drive, schematic, with R_Q 247 ohm and 15.1 nH
    before the trim units were resized).
 
+Network drift with temperature
+   The network's R is res_high_po, whose body rises 514 ppm/K, against a MIM and an inductor that hardly
+   move, so the network's phase moves by about -(dR/R + dC/2C) radians. A part trimmed at 1.8 V and 27 C
+   had its gate quadrature move about +1.0 degree by -40 C and -1.1 to -1.2 degrees by 85 C on every
+   process, five times the 0.2 degree that the plan allows (section Temperature compensation).
+
+   The first attempt is a capacitance on each I gate node that grows with temperature. Capacitance on an I node
+   raises the phase error as R lowers it, and the I nodes are ports of the drawn core, so the block
+   (``network_tempco``) sits at the top level and the layout is unchanged. Each node carries a PMOS
+   varactor (W = 20 um, L = 0.5 um, its source, drain and well tied) behind a 400 fF MIM, with its gate
+   returned through 20 kohm. The coupling matters because the I nodes sit at the switch gate bias, which
+   moves about 0.27 V per volt of supply. The varactor's well and gate biases come from two new diodes in
+   the bias block. The well's (vtc_well) takes 25 uA into a narrow NMOS in strong inversion (1.30 V at
+   tt, rising 1.3 mV/K), and the gate's (vtc_gate) 12.5 uA into a wide NMOS near weak inversion (0.59 V,
+   falling 0.7 mV/K). So VSG rises about 2 mV/K while the PMOS threshold falls about 1.7 mV/K, and the
+   varactor moves further into inversion as it warms. We use a PMOS because an NMOS varactor biased from
+   NMOS diodes would cancel its own threshold's drift, and the PMOS threshold moves twice as fast. A
+   single-device deck at tt with the gate's 0.49 V of LO swing gives 32 fF per node at 27 C, about
+   -8 fF at -40 C and +9 fF at 85 C, against about 0.12 degree per fF on an I node.
+
+   The beta multiplier's current rises about 5 % from 1.62 to 1.98 V, which moved vtc_well by about
+   20 mV and, at 85 C where the varactor sits on the steep part of its curve, the gates by 0.32 degree
+   at tt and 0.38 degree at ss between the two supplies (the first version of the block, same runs as
+   below). A long NMOS on the well node with its gate on the bias core's PMOS gate line now sinks a
+   current that rises with the supply and cancels most of that rise, and the spread at 85 C is 0.08
+   degree at tt and 0.13 degree at ss.
+
+   The block adds a fixed 34 fF to each I node (the sizing script's solve from the downconvert bench at
+   tt), which brings the I nodes to 102 fF against the plan's 50 fF. The Q nodes carry nothing new
+   (98 fF by the same solve). The LR inductors went from 15.3 to 13.4 nH to re-centre the gates, and the
+   downconvert bench at tt now reads -0.10 degree of gate quadrature. The extra I load peaks with the
+   shorter L and loads the split node, so the gates are now 1.69 dB apart (I above Q) instead of
+   0.71 dB, the smallest gate swing at codes zero fell from 0.459 to 0.423 V at tt, the untrimmed gain
+   imbalance at tt rose from 0.16 to 0.35 dB, and the band tilt of the gates' quadrature grew from about
+   0.26 to 0.38 degree at each band edge (sizing script). The supply current at tt reads 10.38 mA
+   against 10.31 mA.
+
+   The figures below are the drift from the same process at 1.8 V and 27 C, codes zero, from the
+   downconvert bench (``python3 scripts/network_drift.py``, the ``network-drift`` target), every block a
+   schematic and the core extracted. The runs without compensation are the same command on commit
+   b736ba1, and those with it on the commit that added the supply sink.
+
+   =====  ============  ==============  ==============  ==============  ==============
+   Proc.  Figure        -40 C, 1.62 V   -40 C, 1.98 V   85 C, 1.62 V    85 C, 1.98 V
+   =====  ============  ==============  ==============  ==============  ==============
+   ss     gates before  +0.923          +0.929          -1.093          -1.079
+   ss     gates after   -0.265          -0.131          +0.117          +0.248
+   ss     IF before     +0.324          +0.743          -1.100          -0.893
+   ss     IF after      -1.400          -0.799          +0.589          +1.034
+   tt     gates before  +1.000          +1.004          -1.161          -1.148
+   tt     gates after   -0.019          +0.111          -0.108          -0.027
+   tt     IF before     +0.785          +0.836          -1.146          -1.007
+   tt     IF after      -0.679          -0.425          +0.363          +0.692
+   ff     gates before  +1.030          +1.035          -1.190          -1.178
+   ff     gates after   +0.149          +0.249          -0.194          -0.135
+   ff     IF before     +0.642          +0.637          -1.052          -0.928
+   ff     IF after      -0.367          -0.266          +0.246          +0.494
+   =====  ============  ==============  ==============  ==============  ==============
+
+   "Gates" is the gate quadrature and "IF" the IF phase error, both in degrees. ss has its res and cap
+   high and ff low. At tt the gates hold 0.2 degree at all four points, and at ss and ff they stay
+   within 0.27 degree. Two things keep the rest from the plan's figure:
+
+   - The phase per fF scales with R, so the same capacitance swing over-compensates ss (res 14 % high)
+     and under-compensates ff (15 % low).
+   - The IF phase error over-shoots the gates by about half again, because the varactor's curvature
+     puts a third harmonic on the I gates whose size and phase change with its bias point. The I gates'
+     third harmonic lay between -41 and -43 dBc at the ss and tt points before, and between -58 dBc
+     (ff, -40 C, 1.62 V) and -41 dBc (ss and tt, 85 C, 1.98 V) after (fits of the same runs' gate
+     waveforms). That moves the I switches' crossings against the fundamental that the gate quadrature
+     reads.
+
+   So the block brings the gates' worst drift from 1.19 to 0.27 degree. The IF phase error's worst
+   drift falls from 1.15 to 0.69 degree at tt and from 1.05 to 0.49 degree at ff, and rises from 1.10
+   to 1.40 degrees at ss (-40 C, 1.62 V). The levers left, in the order we would try them: less LO swing
+   across the varactor (a smaller coupling MIM against a larger varactor, which lowers its third
+   harmonic), and a capacitance swing that follows R across the res corners.
+
+   The Q gates pay for the block at the largest Q code. The trim bench's transient (20 MHz IF, LO
+   2.44 GHz) at phase codes -31 and +31, rerun at the four locked corners from the same runs' netlists
+   (``python3 scripts/network_drift.py --codes``), reads these smallest swings per side:
+
+   ==============================  ==============  ==============
+   Corner                          Code -31 (Q)    Code +31 (I)
+   ==============================  ==============  ==============
+   tt (1.8 V, 27 C)                0.265 V         0.394 V
+   ss_cold (1.62 V, -40 C)         0.208 V         0.362 V
+   ss_hot (1.62 V, 85 C)           0.201 V         0.363 V
+   ff_hot (1.98 V, 85 C)           0.257 V         0.369 V
+   ==============================  ==============  ==============
+
+   Every gate keeps the 0.2 V, but ss_hot holds it by 1 mV, against 0.28 V at tt before the block (CI
+   run of 4350c84, trim bench). The next step for this is the plan's, the split node raised to 0.55 V
+   or more at about 1 mA more of LO buffer current. The band edges were not run at these codes.
+
+   The second attempt lowers the LO swing across the varactor and makes its well bias follow the
+   process less. It took two steps, each measured with the drift script as above, every block a
+   schematic and the core extracted. In the first (commit e9f7fa5) we put a 100 fF coupling MIM (7 by
+   7 um) in place of the 400 fF one, against a varactor of W = 30 um (L = 0.5 um, four fingers), so
+   the varactor sees about 0.33 V of the gate's 0.49 V instead of 0.45 V. The well diode went to
+   L = 1.2 um to keep the capacitance swing, and the LR inductors to 13.2 nH for the 3 fF more on each
+   I node. A single-device deck (the bias block's diodes and mirror, the MIM and the varactor on a 1.4 V
+   node driven with 0.49 V at 2.44 GHz, schematic) gave 35 fF per node at tt and 27 C, -8.8 fF at
+   -40 C and +8.0 to +8.7 fF at 85 C, and a third-harmonic current 15 dB below the first attempt's.
+   The same deck showed that the narrow well diode (W = 0.42 um) sits 54 mV higher at ss and 39 mV
+   lower at ff, which made the capacitance swing 10 to 20 % larger at ss and 11 to 14 % smaller at ff
+   than at tt, the wrong way for the phase per fF. So the second step (commit 0a10095) draws that diode
+   as a long device (W = 4 um, L = 12.5 um), whose level moves by less than 5 mV across the processes
+   and rises 1.8 mV/K. The deck then gives 34 fF per node at tt, -7.5, -7.8 and -8.1 fF at -40 C on ss,
+   tt and ff, and +9.1 to +9.9, +8.6 to +9.2 and +7.8 to +8.3 fF at 85 C. The first step's figures
+   below are ``python3 scripts/network_drift.py --out build/network_drift_2`` on e9f7fa5, and the
+   second step's the same command (``--out build/network_drift_2b``) on the cells of 0a10095.
+
+   =====  ===============  ==============  ==============  ==============  ==============
+   Proc.  Figure           -40 C, 1.62 V   -40 C, 1.98 V   85 C, 1.62 V    85 C, 1.98 V
+   =====  ===============  ==============  ==============  ==============  ==============
+   ss     gates, e9f7fa5   -0.418          -0.297          -0.037          +0.151
+   ss     gates, 0a10095   -0.025          +0.037          +0.035          +0.142
+   ss     IF, e9f7fa5      -1.714          -1.067          +0.045          +0.519
+   ss     IF, 0a10095      -1.076          -0.487          +0.285          +0.694
+   tt     gates, e9f7fa5   -0.027          +0.065          -0.240          -0.158
+   tt     gates, 0a10095   +0.089          +0.153          -0.178          -0.106
+   tt     IF, e9f7fa5      -0.831          -0.542          -0.115          +0.211
+   tt     IF, 0a10095      -0.610          -0.348          +0.005          +0.323
+   ff     gates, e9f7fa5   +0.211          +0.274          -0.390          -0.343
+   ff     gates, 0a10095   +0.162          +0.217          -0.328          -0.276
+   ff     IF, e9f7fa5      -0.433          -0.310          -0.192          +0.044
+   ff     IF, 0a10095      -0.478          -0.360          -0.144          +0.098
+   =====  ===============  ==============  ==============  ==============  ==============
+
+   The I gates' third harmonic at 27 C reads -46 dBc at tt with 0a10095, against -49 dBc with the
+   first attempt and -42 dBc without compensation (fits of the same runs' gate waveforms). What moves
+   the I switches' crossings, though, is its change from the 27 C point, taken as a vector against the
+   fundamental. That change lay between -57 and -66 dBc without compensation, -39 and -51 dBc with the
+   first attempt, -42 and -55 dBc with e9f7fa5, and -44 and -55 dBc with 0a10095. At 85 C it fell by 5
+   to 12 dB, and the IF phase's over-shoot there fell with it. At tt, 85 C and 1.62 V the IF phase now
+   moves 0.18 degree more than the gates, against 0.47 degree with the first attempt. At -40 C it did
+   not fall (-48 and -51 dBc at tt, against -47 and -49 dBc), and there the IF phase still moves about
+   half again as far as the gates' correction.
+
+   Neither step meets the plan's 0.2 degree. With 0a10095 the gates hold 0.18 degree at tt and 0.14
+   degree at ss, but ff moves up to 0.33 degree at 85 C, because at 85 C the swing stays larger at ss
+   than at ff even with the well bias level flat across the processes, which we take to be the
+   varactor's own curve moving with the process. A capacitance swing that follows R across the res corners was therefore not
+   reached. The IF phase error's worst drift is 1.08 degrees at ss (-40 C, 1.62 V, against 1.40 with
+   the first attempt), 0.61 degree at tt (against 0.69) and 0.48 degree at ff (against 0.49). Part of
+   the ss figure is the mixers' own, because without compensation the IF phase moved 0.6 degree less
+   than the gates at that point. The rest needs still less swing across the varactor. The single-device
+   deck gives about 20 dB less third-harmonic current than 0a10095 with a 6.5 by 6.5 um MIM against
+   W = 80 um, but at 52 fF per node, 18 fF more on each I node, and the Q gates at code -31 have no
+   room for that at ss_hot without the raised split node. At codes zero and tt, 0a10095 reads a
+   smallest gate swing of 0.419 V (0.423 V with the first attempt), a gate ratio of 1.80 dB (1.69 dB)
+   and 10.39 mA of supply current (same runs).
+
+   With 13.2 nH the gates read -0.54 degree at tt, so the sizing script's solve from that run (103 fF
+   on each I node, 100 fF on each Q node) put the LR inductors back at 13.4 nH (commit 566bf17), and
+   the gates then read -0.02 degree at tt. The same drift command on 566bf17 (``--out
+   build/network_drift_2c``) moves every figure of the table by less than 0.025 degree from the
+   0a10095 rows, and the third harmonic's change by less than 0.2 dB, so its worst drifts are 0.17,
+   0.16 and 0.31 degree at the gates and 1.08, 0.61 and 0.48 degree at the IF on ss, tt and ff. Its
+   smallest gate swing at codes zero and tt is 0.422 V and its gate ratio 1.73 dB. The trim bench's
+   transient at phase codes -31 and +31 (``python3 scripts/network_drift.py --codes --out
+   build/network_drift_2c``, the same runs' netlists) reads these smallest swings per side:
+
+   ==============================  ==============  ==============
+   Corner                          Code -31 (Q)    Code +31 (I)
+   ==============================  ==============  ==============
+   tt (1.8 V, 27 C)                0.265 V         0.393 V
+   ss_cold (1.62 V, -40 C)         0.208 V         0.361 V
+   ss_hot (1.62 V, 85 C)           0.2009 V        0.363 V
+   ff_hot (1.98 V, 85 C)           0.256 V         0.369 V
+   ==============================  ==============  ==============
+
+   Every gate keeps the 0.2 V, with ss_hot at 0.9 mV to spare as before. With 13.2 nH (0a10095, same
+   command on ``build/network_drift_2b``) that gate read 0.1996 V and failed the check. The second
+   attempt thus ends on a centred network with the gate swing met, and with the drift of both the gates
+   and the IF phase error still outside the plan's 0.2 degree.
+
+   Neither attempt is in this release's circuit. Both move the IF phase error at ss and -40 C further
+   than the uncompensated network (1.08 and 1.40 degrees against 0.74), leave the largest Q code 1 mV
+   above its 0.2 V floor at ss_hot, and put the gates 1.7 to 1.8 dB apart, which the LO-drive rows
+   would pay for, while the whole run's rows were measured on the uncompensated network only. The
+   cells of both attempts are in the history (``cells/network_tempco.spice`` and the bias block's
+   ``vtc_well`` and ``vtc_gate`` at commit 3cf8872), and the drift script and its make target stay, so
+   the next attempt starts from the measured figures. It needs the raised split node first, for the
+   larger, lower-swing varactor that the single-device deck asks for.
+
 Bias and top level
 ------------------
 
