@@ -88,9 +88,11 @@ search-transistors:
 	cd build/search_loop && ngspice -b ../../benches/search_loop.sp > search_loop.log 2>&1 || { tail -20 search_loop.log; exit 1; }
 	grep -E "^(done_us|gain_code|phase_code|gain_left_db|phase_left_deg) " build/search_loop/search_loop.log
 
-# production codes and image rejection on 8 mismatch seeds at tt, outside CI, for the datasheet
+# production codes and image rejection at the three frequencies on 8 mismatch seeds at the hot corners,
+# outside CI
 production-mismatch: layout model
-	PRODUCTION_WORKERS=1 signoff sim $(CONFIG) production --corner tt --samples 8 -j 4 --out build/production_mismatch
+	PRODUCTION_WORKERS=1 signoff sim $(CONFIG) production --corner ss_hot --samples 8 -j 4 --out build/production_mismatch/ss_hot
+	PRODUCTION_WORKERS=1 signoff sim $(CONFIG) production --corner ff_hot --samples 8 -j 4 --out build/production_mismatch/ff_hot
 
 # the datasheet's curves and table, from the last signoff run of both configurations
 RUN_NAME ?= last signoff run

@@ -94,9 +94,9 @@ Trim
 .. image:: datasheet_trim.png
 
 The trim bench measures every code of both trims by whole-circuit transient at tt, the core extracted,
-at a 20 MHz IF (CI run of 4350c84). The gain trim moves the I/Q gain ratio by +2.29 dB at code +31 and by
--1.95 dB at code -31, in steps of 0.057 to 0.084 dB. The phase trim moves the phase error by +17.5 and
--12.2 degrees, with every step positive and none above 0.70 degree. The phase code also moves the gain,
+at a 20 MHz IF (CI run of 726f54c). The gain trim moves the I/Q gain ratio by +2.28 dB at code +31 and by
+-1.94 dB at code -31, in steps of 0.056 to 0.084 dB. The phase trim moves the phase error by +17.6 and
+-12.3 degrees, with every step positive and none above 0.71 degree. The phase code also moves the gain,
 by up to 1.19 dB, because a capacitance on one side's gates changes that side's swing, and
 the production procedure takes this pull into account. The curves are not straight: the I side's steps
 grow with the code and the Q side's shrink, so the procedure inverts the curves rather than a slope.
@@ -107,16 +107,22 @@ Image rejection
 .. image:: datasheet_irr.png
 
 The codes are found at 1.8 V and 27 C on each corner's process and held while the supply and temperature
-move to the corner's. With the production procedure run on the model, the worst of 2.400, 2.44175 and
-2.4835 GHz is 45.0 dB at tt and 37.9 dB at ss_hot, at 2.400 GHz with 85 C and 1.62 V away from the trim
-condition (model bench, CI run of 4350c84). The production bench runs the same procedure on transistors
-and judges at 2.44175 GHz: 55.6 dB at tt, 45.7 dB at ss_cold, 38.5 dB at ss_hot and 42.7 dB at ff_hot, with no code at a rail (production bench, CI run of 4350c84). On the model the 40 dB stretch holds at every corner but ss_hot. On 8 mismatch seeds at tt
-the production bench left 49.9 to 61.3 dB at 2.44175 GHz with no code at a rail (transistors,
-``make production-mismatch`` at commit 4350c84), the short black marks in the plot.
+move to the corner's. The plot shows the production bench's part on transistors (squares, solid) and the
+model's part (circles, dashed) at each corner, both judged at the corner (CI run of 726f54c). On
+transistors the worst of 2.400, 2.44175 and 2.4835 GHz is 47.3 dB at tt, 38.8 dB at ss_cold, 35.1 dB at
+ss_hot and 36.2 dB at ff_hot, with no code at a rail, so the 40 dB stretch holds at tt only. The worst
+points lie at a band edge and a temperature extreme, where the network's drift from 27 C adds to the
+band tilt; the network is not yet temperature compensated. On the model the worst figures are 46.2,
+33.7, 35.5 and 35.4 dB.
 
-The model's phase error at 2.4835 GHz with the production codes lies within 0.33 degree of a transistor
-transient within 0.26 degree at every corner (ss_hot the worst). Its conversion gain is 0.028 dB from
-the transistors' at tt.
+The model's procedure picks the same codes as the transistors' at every corner. Its gain imbalance and
+phase error lie within 0.008 dB and 0.10 degree of a transistor transient at tt, within 0.074 dB and 0.18
+degree at the hot corners, and within 0.32 dB and 0.27 degree at ss_cold, whose band slope of the gain
+the model does not yet follow. Its conversion gain is 0.096 dB from the transistors' at tt.
+
+The spread of the trimmed figure under mismatch at the hot corners (8 seeds at ss_hot and ff_hot,
+``make production-mismatch``) has not been run for this release. The untrimmed spread over 8 seeds at tt
+is -0.04 to +0.29 dB and +0.08 to +1.11 degrees (downconvert bench, CI run of 726f54c).
 
 Conversion gain and match
 -------------------------
@@ -126,11 +132,14 @@ Conversion gain and match
 .. image:: datasheet_s11.png
 
 The conversion gain curve is the model's, with the production codes, at each band frequency (model
-bench, CI run of 4350c84). On transistors at 2.45 GHz with codes zero the downconvert bench reads 9.71 dB at tt
-and 8.31 dB at ff_hot, and the extracted core alone 9.70 and 8.43 dB (core configuration, ff_hot the
-worst, CI run of 189ea1b). S11 is the match bench's .ac with the LO idle, at most -12.4 dB at ff_hot over
-2.3 to 2.6 GHz. With the LO running the downconvert transient reads -12.6 dB at tt and -12.3 dB at ff_hot
-at 2.45 GHz.
+bench, CI run of 726f54c). On transistors at 2.45 GHz with codes zero the downconvert bench reads 9.68 dB at tt
+and 8.30 dB at ff_hot, and the extracted core alone 9.68 and 8.42 dB (core configuration, ff_hot the
+worst, CI run of 726f54c). S11 is the match bench's .ac with the LO idle, at most -12.4 dB at ff_hot over
+2.3 to 2.6 GHz. With the LO running the downconvert transient reads -12.6 dB at tt and -12.4 dB at ff_hot
+at 2.45 GHz. The IF pins carry the LO as a differential feedthrough of 23.3 mV at tt and 29.7 mV at
+ff_hot (19.4 mV at ss_cold), beside an IF of about 30 mV at -30 dBm of RF (downconvert bench, CI run
+of 726f54c), and about 2 mV at three times the LO (a fit of the tt downconvert waveform, ``signoff sim``
+at commit 8ea1819). The filter ahead of the demodulator must remove it.
 
 Layout
 ------
@@ -189,31 +198,33 @@ Not met
 -------
 
 The rows and budgets below are open, each with its reason in ``signoff/pending`` and its attempts in the
-design notes. None of them is a row of the specification.
+design notes. None of them is a binding row of the specification.
 
 ==========================  =======================  ===========================================================
 Item                        Limit                    Reached, and why not more
 ==========================  =======================  ===========================================================
-lo_drive_ratio              at most 0.05 dB          0.143 dB at ss_hot, LO 3 dB down. The gates are unequal
+lo_drive_ratio              at most 0.05 dB          0.152 dB at ff_hot, LO 3 dB down. The gates are unequal
                                                      in swing at the ss corners, and the switches lose 16 to
                                                      20 dB per volt near 0.3 V at the hot corners.
 channel_gain_per_volt       at most 1 dB per volt    8.9 to 20.4 dB per volt (model bench). The switches still
                                                      share their tail current below 0.4 V of gate swing.
-image_rejection_40          at least 40 dB           37.9 dB at ss_hot (stretch, model).
-Phase trim cover            worst corner, 3 sigma    -12.2 degrees on the negative side against -12.7 that the
-                            and 2 degrees            plan's rule asks (the specification's 12 are met); the
-                                                     Q bank is held by its switches.
+model_gain_agreement        within 0.03 dB           0.32 dB at ss_cold and 0.074 dB at ff_hot. The model's
+                                                     gain does not yet follow the transistors' over the band.
+model_phase_agreement       within 0.25 degree       0.27 degree at ss_cold, for the same reason.
+image_rejection_40,         at least 40 dB           33.7 dB (model, ss_cold) and 35.1 dB (transistors,
+production_irr_band_40                               ss_hot) (stretch rows). The network is not temperature
+                                                     compensated.
+Temperature compensation    0.2 degree of drift      about 1.1 degrees from 27 C to 85 C; two attempts with a
+                                                     varactor on the I gates were not kept.
 Detector under mismatch     offsets within half a    met without mismatch only. With the kit's mismatch the
                             trim step                decisions stick or flip several degrees off zero.
 Trim search on transistors  one whole-circuit run    not run. A 0.48 ms search as a whole-circuit transient would
                                                      take about 46 CPU hours, so the loop uses ideal IF tones.
 Gate load                   50 fF per gate node      about 64 fF on the Q nodes, because the Q trim switch was
                                                      doubled for range.
-Production time             4 CPU minutes a part     7.4 to 12.0 CPU minutes a corner in the CI run of
-                                                     4350c84, 8.4 to 15.0 in that of 189ea1b; the IF offset drifts for about 90 ns after the
-                                                     LO starts, and its cause is not found.
-CI time                     30 minutes on 8 cores    42.3 minutes in the CI run of 189ea1b, 31.9 in that of
-                                                     4350c84 with the same work, 27.4 in that of
-                                                     b02599c and 37.9 in that of fbe1501; the time follows
-                                                     the work and the host's speed.
+Production time             4 CPU minutes a part     6.8 to 10.4 CPU minutes a corner (CI runs of b1fe9bf and 726f54c),
+                                                     three or four captures of 120 ns and the judges.
+CI time                     30 minutes on 8 cores    38.9 and 51.0 minutes in the CI runs of b1fe9bf and 726f54c; the trim bench's
+                                                     125 transients, reached only once the production and
+                                                     model benches hold the run's slots, set its length.
 ==========================  =======================  ===========================================================

@@ -237,7 +237,14 @@ Negative side of the phase trim against the cover rule
    not by its capacitance, so a larger unit adds almost nothing. It also moved the gates' quadrature at
    codes zero by -0.18 degree, which the negative side would then have to cover as well. It was not kept.
    A wider Q switch would add off-state load on the Q nodes, already over their budget (Gate load over
-   its budget, section Quadrature network). The item stands in the pending list.
+   its budget, section Quadrature network).
+
+   With the fit that takes the IF offset's drift (section Benches) the CI run of b1fe9bf reads the
+   worst corner at -9.11 degrees (ss_hot), the mismatch spread at 0.33 degree and the negative side at
+   -12.32 degrees, so the rule asks -9.11 - 3 x 0.33 - 2 = -12.09 degrees and the side holds it by
+   0.24 degree. The circuit did not change. The one-tone fit had read the ss_hot error 0.4 degree
+   larger and the spread wider, so the rule is met by measuring the part better, with a thin margin
+   that the temperature compensation will move again, since it loads the gate nodes.
 
 Quadrature network
 ------------------
@@ -565,6 +572,17 @@ Whole run over 30 minutes
    transients now take 7.4 to 12.0 CPU minutes a corner and the model bench 5.9 to 11.4. The CI run of
    189ea1b, whose only change to the runs is the core configuration's biases, took 2535 s, with the
    production transients at 8.4 to 15.0 CPU minutes.
+
+   With the captures at 120 ns, the trim bench on six workers, the production bench judging three
+   frequencies and the model bench running seven transistor transients a corner, the CI run of b1fe9bf
+   took 2334 s, of which the models configuration's rows took 1915 s and its faults 271 s. The trim
+   bench took 100.7 CPU minutes and 22.9 minutes of wall time, the model bench 10.2 to 17.4 CPU minutes a
+   corner and the production bench 6.8 to 10.4. signoff reaches the trim bench only after the
+   downconvert, production and model runs, which come first in the order of the rows, so it started
+   about 9 minutes in and ran to the end of the rows almost alone. The rows thus take about 9 minutes
+   plus the trim bench's wall time, and they come under 30 minutes with the faults and the core's
+   configuration only if the trim bench starts earlier or does less. Its 125 transients of 70 ns are
+   the next place to look.
 
 Runs outside signoff
    A deck that signoff wrote, run again with plain ngspice, read the IF phase 0.8 degree away from

@@ -279,9 +279,12 @@ fourth release answers R10 to R13 and R16 to R18, and the fifth release R14 and 
      - The main figure had about 2 dB to spare at the hot corners (two seeds at ss_hot read 34.0 and
        35.7 dB at worst).
      - serious
-     - Temperature compensation of the network, and the production bench judges all three frequencies.
+     - The production bench judges all three frequencies. Two attempts at the network's temperature
+       compensation (a varactor on each I gate node) held the gates within 0.17 to 0.31 degree but not
+       the IF phase error, and were not kept (design notes, section Quadrature network).
      - ``production_irr_band`` and ``production_irr_band_40`` (production bench, every corner);
-       ``make production-mismatch`` on 8 seeds at ss_hot and ff_hot, outside CI.
+       ``make network-drift``; ``temperature_compensation`` in the pending list. The 8 seeds at ss_hot
+       and ff_hot are not run yet.
    * - R14
      - The trim search cannot trim a real part: under mismatch the detector's first stage moves about
        3 mV per dB against 27 mV of offset.
@@ -335,8 +338,10 @@ nothing.
    * - F2
      - The 40 dB after-trim budget did not close (1.25 degrees by hand).
      - serious
-     - Tilt to 0.45 degree and drift within 0.2 degree by the temperature compensation.
-     - ``production_irr_band_40`` and ``image_rejection_40`` (stretch), every corner.
+     - Tilt to 0.45 degree and drift within 0.2 degree by the temperature compensation, which is not
+       built yet (two attempts in the design notes).
+     - ``production_irr_band_40`` and ``image_rejection_40`` (stretch), every corner;
+       ``temperature_compensation`` in the pending list.
    * - F3
      - A SAR on sign decisions can stop a whole step from the null, and sign counting cannot cancel a
        large offset.
@@ -348,7 +353,10 @@ nothing.
      - The temperature compensation does not fit the gate budget.
      - serious
      - The compensation's load counts in the gate budget, and the largest code's gate swing is shown again.
-     - ``gate_swing_codes`` (trim bench at tt) and ``gate_load`` in the pending list.
+       Both attempts added 34 fF to each I node and left the largest Q code 1 mV above 0.2 V at ss_hot,
+       so the next needs the raised split node.
+     - ``make network-drift`` (its gate swings at phase codes -31 and +31) at the four corners (design notes); ``gate_swing_codes`` (trim
+       bench at tt) and ``gate_load`` in the pending list.
    * - F5
      - A search loop at the LO rate cannot run in CI.
      - serious

@@ -121,32 +121,31 @@ def model_figures(run, corner):
     return figures
 
 
-def mismatch_rejections(folder):
-    """Production image rejection of the 8 mismatch samples, from `make production-mismatch`."""
-    rejections = []
-    for sample in range(1, 9):
-        figures = bench_figures(folder / "spec" / "production" / f"tt_sample_{sample}" / "command.log")
-        if "image_rejection_db" not in figures:
-            raise MissingRun(f"mismatch sample {sample} printed no image_rejection_db")
-        rejections.append(figures["image_rejection_db"])
-    return rejections
+def production_figures(run, corner):
+    figures = bench_figures(run / "spec" / "production" / corner / "command.log")
+    for _, label in BAND:
+        if f"image_rejection_{label}mhz_db" not in figures:
+            raise MissingRun(f"the production bench at {corner} printed no image_rejection_{label}mhz_db")
+    return figures
 
 
-def plot_irr(run, out, mismatch):
-    figure, axis = plt.subplots(figsize=(5.5, 4.0))
-    for corner in CORNERS:
-        figures = model_figures(run, corner)
-        axis.plot([frequency for frequency, _ in BAND], [figures[f"irr_{label}mhz_db"] for _, label in BAND],
-                  "o-", label=f"{corner}, model")
-    rejections = mismatch_rejections(mismatch)
-    axis.plot([2.44175] * len(rejections), rejections, "k_", markersize=12,
-              label="tt, 8 mismatch seeds, production bench")
+def plot_irr(run, out):
+    figure, axis = plt.subplots(figsize=(5.5, 4.2))
+    frequencies = [frequency for frequency, _ in BAND]
+    for index, corner in enumerate(CORNERS):
+        colour = f"C{index}"
+        model = model_figures(run, corner)
+        axis.plot(frequencies, [model[f"irr_{label}mhz_db"] for _, label in BAND], "o--", color=colour,
+                  label=f"{corner}, model")
+        production = production_figures(run, corner)
+        axis.plot(frequencies, [production[f"image_rejection_{label}mhz_db"] for _, label in BAND], "s-",
+                  color=colour, label=f"{corner}, transistors")
     axis.axhline(32, color="k", linestyle="--", linewidth=0.8, label="limit")
     axis.set(xlabel="LO frequency (GHz), image 10 MHz below", ylabel="image rejection (dB)",
              title="Image rejection with production codes")
     axis.grid(alpha=0.3)
-    # the legend sits under the axes, clear of the curves and the mismatch marks wherever they fall
-    axis.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.22), ncol=3, frameon=False)
+    # the legend sits under the axes, clear of the curves wherever they fall
+    axis.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=3, frameon=False)
     figure.tight_layout()
     figure.savefig(out / "datasheet_irr.png", dpi=90)
     plt.close(figure)
@@ -172,13 +171,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "onaquad"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
-    parser.add_argument("--mismatch", default=str(ROOT / "build" / "production_mismatch"))
     arguments = parser.parse_args()
     run, out = Path(arguments.run), Path(arguments.out)
     for plot in (plot_trim, plot_s11, plot_mismatch, plot_gain):
         plot(run, out)
         print(f"{plot.__name__}: done")
-    plot_irr(run, out, Path(arguments.mismatch))
+    plot_irr(run, out)
     print("plot_irr: done")
 
 

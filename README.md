@@ -7,13 +7,17 @@ phase trims, set by production test through pins, null the I/Q imbalance, since 
 macro corrects none. Its main figure is image rejection of at least 32 dB after trim across 2.400 to
 2.4835 GHz, 1.62 to 1.98 V and -40 to 85 C.
 
-This is the third release. Every block is hand-written SPICE sized from gm/ID tables, and the core (both
-mixers, the LR-CR network's resistors and capacitors, and the phase trim) is drawn by one gdstk script,
-clean in DRC and LVS, and simulated from its extraction in every whole-circuit row. The release adds the
-production procedure (`onaquad/procedure.py`), a Verilog-A model compiled by OpenVAF (`model/onaquad.va`),
-the on-chip trim search (a transistor detector on the IF pins and a SystemVerilog SAR with its benches and
-OpenROAD flow) and the datasheet (`doc/datasheet.rst`). What is not met or not built stands in
-`signoff/pending`.
+The third release built the whole specification: every block is hand-written SPICE sized from gm/ID
+tables, the core (both mixers, the LR-CR network's resistors and capacitors, and the phase trim) is drawn by
+one gdstk script, clean in DRC and LVS, and simulated from its extraction in every whole-circuit row, and
+there are a production procedure (`onaquad/procedure.py`), a Verilog-A model compiled by OpenVAF
+(`model/onaquad.va`), the on-chip trim search (a transistor detector on the IF pins and a SystemVerilog SAR
+with its benches and OpenROAD flow) and the datasheet (`doc/datasheet.rst`). The fourth release, under
+way, makes the main figure honest and gives it margin. Every IF fit now takes the LO products at the pins
+and the IF offset's drift, so the captures are 120 ns long instead of 190, the model is fitted at the
+tone that the procedure captures and compared with the transistors at all three band frequencies, and
+the production bench judges its codes at all three. The network's temperature compensation has had two
+attempts, neither kept. What is not met or not built stands in `signoff/pending`.
 
 ```
                  +--------- core (drawn) -------------------------------------+
@@ -37,38 +41,40 @@ and Q gates carry about the same LO swing and both channels follow the LO level 
 
 ## Results
 
-The figures below come from the CI run of commit 4350c84 (`.ci/run` on a clean clone, 1914 s on 8 cores),
-the first with the bias on n+ diffusion and the mixers at 1.35 times their current, and the CI run of
-189ea1b (2535 s), which read the same value for every row of the models configuration and gave the core
-configuration its figures after the core bench's biases were taken from the new bias blocks. Each run is
-`signoff run signoff/onaquad.toml`, with every block a schematic and the drawn core extracted
-(capacitance only), and `signoff run signoff/core.toml`, which simulates the extracted core alone. The
-model rows come from the Verilog-A model fitted at each corner by the model bench. They are at tt (1.8 V,
-27 C) unless a corner is named; the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) is given for
-rows that hold at every corner, and the mismatch rows use 8 fixed seeds at tt. The models configuration
-ends SIGNOFF OPEN on the rows in `signoff/pending`, and the core's own configuration ends SIGNOFF PASS.
-`doc/datasheet.rst` holds every row with its source, and the main curves.
+The figures below come from the CI run of commit 726f54c (`.ci/run` on a clean clone with an empty HOME,
+3057 s on 8 cores), which read the same value for every row as the CI run of b1fe9bf (2334 s), the first
+with the new fits, the model's band comparison and the production bench's three frequencies. That earlier
+run ended SIGNOFF FAIL on one new project row, model_phase_agreement at ss_cold, which now stands in
+`signoff/pending`. In the run of 726f54c, `signoff run signoff/onaquad.toml` (every block a schematic and
+the drawn core extracted, capacitance only) ends SIGNOFF OPEN on the rows in `signoff/pending` with the
+planted faults caught (3 of 3), and `signoff run signoff/core.toml`, which simulates the extracted core
+alone, ends SIGNOFF PASS. The model rows
+come from the Verilog-A model fitted at each corner by the model bench. Figures are at tt (1.8 V, 27 C)
+unless a corner is named; the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) is given for rows
+that hold at every corner, and the mismatch rows use 8 fixed seeds at tt. `doc/datasheet.rst` holds every
+row with its source, and the main curves.
 
 | Row | Limit | tt | Worst corner | Source | Met |
 |---|---|---|---|---|---|
-| conversion_gain | at least 4 dB | 9.71 dB | 8.31 dB at ff_hot | transistors | yes |
-| core_conversion_gain (core configuration, the core alone) | at least 4 dB | 9.70 dB | 8.43 dB at ff_hot | extracted core | yes |
-| production_irr (2.44175 GHz, production codes) | at least 32 dB | 55.6 dB | 38.5 dB at ss_hot | transistors | yes |
-| image_rejection (three frequencies, production codes) | at least 32 dB | 45.0 dB | 37.9 dB at ss_hot | model | yes |
-| image_rejection_40 (stretch) | at least 40 dB | 45.0 dB | 37.9 dB at ss_hot | model | all but ss_hot |
-| model_agreement (conversion gain) | within 0.5 dB | 0.028 dB | tt only | model against transistors | yes |
-| iq_gain_tt, iq_phase_tt | within 1.5 dB, 12 degrees | 0.16 dB, -0.19 degree | tt only | transistors | yes |
-| untrimmed gain, phase (reported) | none | 0.16 dB, -0.19 degree | 0.26 dB at ff_hot, -9.5 degrees at ss_hot, +8.9 at ff_hot | transistors | reported |
-| untrimmed gain, phase under mismatch (reported) | none | -0.00 to +0.32 dB, -0.65 to +0.56 degree | tt only | transistors | reported |
+| conversion_gain | at least 4 dB | 9.68 dB | 8.30 dB at ff_hot | transistors | yes |
+| core_conversion_gain (core configuration, the core alone) | at least 4 dB | 9.68 dB | 8.42 dB at ff_hot | extracted core | yes |
+| production_irr (2.44175 GHz, production codes) | at least 32 dB | 55.4 dB | 38.3 dB at ss_hot | transistors | yes |
+| image_rejection (three frequencies, production codes) | at least 32 dB | 46.2 dB | 33.7 dB at ss_cold | model | yes |
+| image_rejection_40 (stretch) | at least 40 dB | 46.2 dB | 33.7 dB at ss_cold | model | tt only |
+| model_agreement (conversion gain) | within 0.5 dB | 0.096 dB | tt only | model against transistors | yes |
+| iq_gain_tt, iq_phase_tt | within 1.5 dB, 12 degrees | 0.13 dB, +0.57 degree | tt only | transistors | yes |
+| untrimmed gain, phase (reported) | none | 0.13 dB, +0.57 degree | 0.21 dB at ss_cold, -9.1 degrees at ss_hot, +9.3 at ff_hot | transistors | reported |
+| untrimmed gain, phase under mismatch (reported) | none | -0.04 to +0.29 dB, +0.08 to +1.11 degrees | tt only | transistors | reported |
 | supply_current | at most 16 mA | 10.3 mA | tt only | transistors | yes |
 | rf_match (.ac, LO idle) | at most -8 dB | -12.6 dB | -12.4 dB at ff_hot | transistors | yes |
-| rf_match_running (transient, reported) | none | -12.6 dB | -12.3 dB at ff_hot | transistors | reported |
+| rf_match_running (transient, reported) | none | -12.6 dB | -12.4 dB at ff_hot | transistors | reported |
+| if_lo_feedthrough (LO at the IF pins, reported) | none | 23.3 mV | 29.7 mV at ff_hot | transistors | reported |
 | bias_startup | at most 2 % | 0.0002 % | 0.0002 % at ss_hot | transistors | yes |
 | cmfb_stability | at least 45 degrees | 54.5 degrees | 53.2 degrees at ff_hot | transistors | yes |
-| gain_trim_pos, gain_trim_neg | at least 1.5 dB | +2.29, -1.95 dB | tt only | transistors | yes |
-| phase_trim_pos, phase_trim_neg | at least 12 degrees | +17.5, -12.2 degrees | tt only | transistors | yes |
-| gain_step_min, gain_step_max | 0.05 to 0.1 dB | 0.057 to 0.084 dB | tt only | transistors | yes |
-| phase_step_max | at most 1 degree | 0.70 degree | tt only | transistors | yes |
+| gain_trim_pos, gain_trim_neg | at least 1.5 dB | +2.28, -1.94 dB | tt only | transistors | yes |
+| phase_trim_pos, phase_trim_neg | at least 12 degrees | +17.6, -12.3 degrees | tt only | transistors | yes |
+| gain_step_min, gain_step_max | 0.05 to 0.1 dB | 0.056 to 0.084 dB | tt only | transistors | yes |
+| phase_step_max | at most 1 degree | 0.71 degree | tt only | transistors | yes |
 | iip3 (stretch) | at least -5 dBm | +2.53 dBm | tt only | transistors | yes |
 | search_bench, search_reset | 0 failures, 0 unknown outputs | 0, 0 | no corners | logic | yes |
 | search_route, setup and hold slack | 0 violations, slack at least 0 | 0; setup 57.9 and 59.3 ns, hold 0.84 and 0.26 ns (slow, fast) | flow's own corners | logic | yes |
@@ -81,55 +87,52 @@ The project's own rows, from the design reviews:
 | gate_swing_codes (every code) | at least 0.2 V peak | 0.28 V | tt only | yes |
 | gate_quadrature (codes zero) | within 0.5 degree | +0.15 degree | tt only | yes |
 | lo_hd3 (LO -3, 0, +3 dBm) | at most -40 dBc | -43.7 dBc | -42.2 dBc at ff_hot | yes |
-| lo_drive_ratio | at most 0.05 dB | 0.017 dB | 0.143 dB at ss_hot | no, pending |
-| lo_drive_phase | at most 1 degree | 0.39 degree | 0.84 degree at ss_cold | yes |
+| lo_drive_ratio | at most 0.05 dB | 0.047 dB | 0.152 dB at ff_hot | no, pending |
+| lo_drive_phase | at most 1 degree | 0.20 degree | 0.20 degree at tt | yes |
 | channel_phase_per_volt (model bench, extracted core) | at most 15 degrees per volt | 3.9 | 12.5 at ss_cold | yes |
 | channel_gain_per_volt (model bench, extracted core) | at most 1 dB per volt | 13.0 | 20.4 at ff_hot | no, pending |
-| untrimmed_phase_cover, untrimmed_gain_cover | within 12 degrees, 1.5 dB | -0.19 degree, 0.16 dB | -9.5 degrees at ss_hot, 0.26 dB at ff_hot | yes |
-| the same under mismatch | within 12 degrees, 1.5 dB | -0.65 degree, 0.32 dB | tt only | yes |
+| untrimmed_phase_cover, untrimmed_gain_cover | within 12 degrees, 1.5 dB | +0.57 degree, 0.13 dB | -9.1 degrees at ss_hot, 0.21 dB at ss_cold | yes |
+| the same under mismatch | within 12 degrees, 1.5 dB | +1.11 degrees, 0.29 dB | tt only | yes |
 | phase_trim_monotonic | smallest step above 0 | 0.21 degree | tt only | yes |
 | production_saturation | no trim at a rail | 0 | 0 at every corner | yes |
-| production_irr_trim (at 1.8 V and 27 C) | at least 40 dB | 55.6 dB | 53.9 dB at ss_cold and ss_hot | yes |
+| production_irr_trim (at 1.8 V and 27 C) | at least 40 dB | 55.4 dB | 53.9 dB at ss_cold and ss_hot | yes |
 | production_irr_band (worst of the three frequencies) | at least 32 dB | 47.3 dB | 35.1 dB at ss_hot | yes |
 | production_irr_band_40 (stretch) | at least 40 dB | 47.3 dB | 35.1 dB at ss_hot | tt only |
-| model_phase_agreement (2.4835 GHz, production codes) | within 0.5 degree | 0.03 degree | 0.26 degree at ss_hot | yes |
-| image_rejection_tt (the model fault's row) | at least 32 dB | 45.0 dB | tt only | yes |
+| model_gain_agreement (three frequencies, production codes) | within 0.03 dB | 0.008 dB | 0.319 dB at ss_cold | no, pending |
+| model_phase_agreement (three frequencies, production codes) | within 0.25 degree | 0.10 degree | 0.27 degree at ss_cold | no, pending |
+| image_rejection_tt (the model fault's row) | at least 32 dB | 46.2 dB | tt only | yes |
 | detector_gain_offset, detector_phase_offset | within 0.04 dB, 0.4 degree | -0.004 dB, -0.09 degree | -0.016 dB, -0.21 degree at ss_hot | yes, without mismatch |
 | detector_decisions | no wrong decision at 0.3 dB and 3 degrees | 0 | 0 | yes |
 | detector_decision_time | at most 30 us | 16.6 us | 21.4 us at ss_hot | yes |
 | detector_off_current | at most 500 nA | 1.5 nA | 241 nA at ff_hot | yes |
 
-With these figures the positive phase trim and both gain trims cover the worst corner plus three
-standard deviations of the mismatch spread plus the plan's margin: +8.9 + 3 x 0.41 + 2 = +12.1 against
-+17.5 degrees, and 0.26 + 0.31 + 0.2 = 0.77 against +2.29 and -1.95 dB. The negative phase trim holds the
-specification's 12 degrees but not that rule: -9.5 - 1.2 - 2 = -12.7 against -12.2 degrees, which stands
-in `signoff/pending` (phase_trim_cover). The production procedure on 8 mismatch seeds at tt (`make
-production-mismatch`, outside CI, commit 4350c84) left 49.9 to 61.3 dB at 2.44175 GHz, with no code at a
-rail.
+The model's production procedure now picks the transistors' codes at every corner (gain and phase -2 and
+-1 at tt, -3 and +10 at ss_cold and ss_hot, -12 and -18 at ff_hot), where it picked -24 for the gain at
+ff_hot before. On transistors the trimmed part reads 47.3, 55.4 and 56.6 dB at 2.400, 2.44175 and
+2.4835 GHz at tt, 53.0, 43.8 and 38.8 dB at ss_cold, 35.1, 38.3 and 43.6 dB at ss_hot, and 36.2, 42.1 and
+55.5 dB at ff_hot, so the main figure holds with about 3 dB to spare at the hot corners, and the network's
+drift with temperature and the band tilt still keep it from 40 dB.
 
-The production bench now judges its codes at 2.400, 2.44175 and 2.4835 GHz at the corner's supply and
-temperature. Its two band rows come from `signoff sim` at each corner (extracted core, commit e96876b),
-not yet from a CI run. At 2.400, 2.44175 and 2.4835 GHz they read 47.3, 55.4 and 56.6 dB at tt, 53.0,
-43.8 and 38.8 dB at ss_cold, 35.1, 38.3 and 43.6 dB at ss_hot, and 36.2, 42.1 and 55.5 dB at ff_hot. Every IF fit now
-takes the LO products and the IF offset's drift (design notes, section Benches), which moves the
-code-zero figures of the table above: at tt the downconvert bench reads +0.127 dB and +0.57 degree and
-lo_drive_ratio 0.047 dB, and at ss_cold lo_drive_ratio reads 0.059 dB and lo_drive_phase 0.056 degree
-(`signoff sim`). The other corners of those rows wait for the next CI run.
+With these figures each trim covers the worst corner plus three standard deviations of the mismatch
+spread plus the plan's margin: -9.1 - 3 x 0.33 - 2 = -12.1 against -12.3 degrees, +9.3 + 1.0 + 2 = +12.3
+against +17.6 degrees, and 0.21 + 0.31 + 0.2 = 0.73 against +2.28 and -1.94 dB. The negative side holds
+the rule by 0.24 degree, because the fit with the offset's drift reads the ss_hot error 0.4 degree
+smaller and the spread narrower than the one-tone fit did, not because the trim moved.
+
+Every IF fit takes the LO products and the IF offset's drift (design notes, section Benches), which moved
+the code-zero figures: at tt the phase error reads +0.57 degree where the one-tone fit read -0.19, and
+lo_drive_ratio reads 0.047 dB at tt and 0.059 dB at ss_cold where it read 0.017 and 0.009, while
+lo_drive_phase at ss_cold fell from 0.84 to 0.06 degree.
 
 The cmfb and lo_buffer benches are block benches that simulate the schematics of the parts they test.
 Every other transistor row simulates the extracted core. The project rows still missed are in
-`signoff/pending` with their reasons; the attempts on lo_drive_ratio and channel_gain_per_volt, the two
-attempts on channel_phase_per_volt (the tails' slewing at ss_cold, with its sensitivity runs, and the
-bias spread that mended it along with model_phase_agreement and lo_drive_phase) and the attempts at the
-run's time are in `doc/design_notes.rst`. The detector's
+`signoff/pending` with their reasons and attempts, which `doc/design_notes.rst` records. The detector's
 offsets hold without mismatch only, and the pending list says what mismatch does to them.
 
 Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges and trimmed a
-part on each process at 1.8 V and 27 C (schematic, before the core was drawn). With the codes held, the
-trimmed parts' image rejection stays at 34.7 dB or more at -40 and 85 C, 1.62 and 1.98 V, and 2.400,
-2.44175 and 2.4835 GHz (document "Crossings"), above the 33 dB at which the plan asks for temperature
-compensation, so none was built. The trimmed-part bench now trims with the production procedure, and
-`make crossings` has not been run again since.
+part on each process at 1.8 V and 27 C (schematic, before the core was drawn); that run is recorded in
+the document "Crossings" and has not been repeated on the drawn core. `make network-drift` measures the
+network's drift from 1.8 V and 27 C on each process (design notes, section Quadrature network).
 
 ### Gain budget against the transient
 
@@ -181,17 +184,20 @@ every failure is on the pending list, which is where this release stands.
 downconverter at tt with its results table. `make test` runs pytest, elaborates the macro (`make macro`),
 draws the core (`make layout`), compiles the model (`make model`), and runs `signoff run
 signoff/onaquad.toml` and `signoff run signoff/core.toml`. signoff runs several benches at once, so the
-trim bench runs its transients on 4 workers and the production bench on 2, unless `TRIM_WORKERS` or
-`PRODUCTION_WORKERS` says otherwise, and never on more than the cores they may use. `.ci/run` installs what it needs, calls `make test` and prints its time. While working,
+trim bench runs its transients on 6 workers and the production bench on 2, unless `TRIM_WORKERS` or
+`PRODUCTION_WORKERS` says otherwise, and never on more than the cores they may use. `.ci/run` installs
+what it needs, runs `make` and then `make test`, and prints its time. While working,
 one bench at one corner runs with `signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0`.
 
 `make datasheet` draws the datasheet's curves and writes its table from the last signoff run. Longer runs
-stay outside CI and are recorded: `make production-mismatch` (the production bench on 8 mismatch seeds,
-for the datasheet), `make search-transistors` (the detector on transistors with the SAR in the loop
+stay outside CI and are recorded: `make production-mismatch` (the production bench on 8 mismatch seeds
+at ss_hot and ff_hot, judged at the three frequencies), `make search-transistors` (the detector on transistors with the SAR in the loop
 through d_cosim, with ideal IF tones standing in for the downconverter), `make crossings` (each block's shortest bench at the
 crossings of the specification's ranges and a trimmed part on each process, written to
-`doc/crossings.rst`) and `make mismatch-groups` (the untrimmed spread with one device group varying at a
-time, written to `doc/mismatch_groups.rst`).
+`doc/crossings.rst`), `make mismatch-groups` (the untrimmed spread with one device group varying at a
+time, written to `doc/mismatch_groups.rst`) and `make network-drift` (the downconvert bench at -40 and
+85 C and 1.62 and 1.98 V against 1.8 V and 27 C on each process, and the gate swings at phase codes -31
+and +31).
 
 ## Layout
 
@@ -215,11 +221,11 @@ ideal LO drive and the biases and IF load of the blocks around it at each corner
 | Path | What |
 |---|---|
 | `cells/` | one block a file: bias, lo_buffer, lrcr, phase_trim, mixer, mixer_bias, ifload, cmfb, detector, core, onaquad, inductor |
-| `benches/` | ngspice decks and command benches: downconvert, lo_drive, match, startup, cmfb, lo_buffer, trim, linearity, production, model, detector, the core alone, and the crossings' configuration with its trimmed-part bench |
-| `onaquad/` | sine fitting, the downconvert and trim figures, the production procedure and the trims' design curves (product code) |
+| `benches/` | ngspice decks and command benches: downconvert, lo_drive, match, startup, cmfb, lo_buffer, trim, linearity, production, model, detector, the core alone, the crossings' configuration with its trimmed-part bench, and the network drift's configuration |
+| `onaquad/` | sine fitting, the downconvert and trim figures, the production procedure, the trims' design curves, and the deck builder, ngspice runner and figure printer that the command benches share (product code) |
 | `model/` | the Verilog-A model |
 | `rtl/`, `flow/` | the trim search SAR, the macro's top, their Icarus benches, and the OpenROAD flow script |
-| `scripts/` | gm/ID tables, one sizing script per block, the crossings and mismatch studies, and the core's node capacitances against extraction |
+| `scripts/` | gm/ID tables, one sizing script per block, the crossings, mismatch, network drift and capture window studies, and the core's node capacitances against extraction |
 | `layout/` | the core's drawing script and the script that draws its picture |
 | `signoff/` | the two configurations, the specification's limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
