@@ -19,7 +19,7 @@ from onaquad import bench, downconvert, procedure, sinefit, trim  # noqa: E402
 OSDI = ROOT / "build" / "model" / "onaquad.osdi"
 TRIM_CONDITION = (27.0, 1.8)
 CENTRE_HZ = 2.44175e9
-BAND_HZ = [2.400e9, 2.44175e9, 2.4835e9]
+BAND_HZ = bench.BAND_HZ
 IF_HZ = 10e6
 # model captures: 30 ns of settling, then one IF period; the whole-circuit runs take the production
 # procedure's window and fit

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from onaquad import bench, procedure, sinefit  # noqa: E402
 
 LO_HZ, IF_HZ, START, STOP = procedure.LO_HZ, procedure.IF_HZ, procedure.START, procedure.STOP
-BAND_HZ = [2.400e9, LO_HZ, 2.4835e9]
+BAND_HZ = bench.BAND_HZ
 TRIM_TEMPERATURE, TRIM_SUPPLY = 27.0, 1.8
 # signoff runs the trim and model benches beside this one
 WORKERS = 2

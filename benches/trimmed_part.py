@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from onaquad import bench, procedure, sinefit  # noqa: E402
 
 CENTRE_HZ = procedure.LO_HZ
-BAND_HZ = [2.400e9, 2.44175e9, 2.4835e9]
+BAND_HZ = bench.BAND_HZ
 TEMPERATURES = [-40, 85]
 SUPPLIES = [1.62, 1.98]
 WORKERS = 2

@@ -336,7 +336,7 @@ nothing.
      - Brought by the fifth release (tone-less search) and the sixth (power-down).
      - The search bench's cases, once built.
    * - F2
-     - The 40 dB after-trim budget did not close (1.25 degrees by hand).
+     - The 40 dB after-trim budget did not close: half a step, the band tilt and the drift add to 1.25 degrees on the plan's own figures.
      - serious
      - Tilt to 0.45 degree and drift within 0.2 degree by the temperature compensation, which is not
        built yet (two attempts in the design notes).

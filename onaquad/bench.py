@@ -11,6 +11,8 @@ from onaquad import downconvert, procedure, sinefit, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CAPTURE_PINS = ["v(ifi_p)", "v(ifi_n)", "v(ifq_p)", "v(ifq_n)"]
+# LO frequencies at which image rejection is judged: the band edges and the centre
+BAND_HZ = [2.400e9, procedure.LO_HZ, 2.4835e9]
 
 # trim bench transient: RF at LO + 20 MHz, 20 ns of settling, then one IF period, which also holds 122 LO
 # and 123 RF periods

@@ -132,17 +132,19 @@ def test_one_tone_fit_leaks_the_lo():
     assert abs(phase_deg - 10.41) > 0.03
 
 
+def swing_gain(values, swing):
+    """The Q mixer's gain in the model's quadratic of the gate swing."""
+    d = swing - values["a_ref"]
+    return values["gain_q0"] + values["gain_q1"] * d + values["gain_q2"] * d * d
+
+
 def test_swing_slope_pivots_on_the_operating_swing():
     parameters = {"a_ref": 0.4, "gain_q0": -46.5, "gain_q1": 6.7, "gain_q2": -40.5}
 
-    def gain(values, swing):
-        d = swing - values["a_ref"]
-        return values["gain_q0"] + values["gain_q1"] * d + values["gain_q2"] * d * d
-
     before = dict(parameters)
     bench.add_swing_slope(parameters, "q", "gain", -5.0, 0.41)
-    assert gain(parameters, 0.41) == pytest.approx(gain(before, 0.41), abs=1e-12)
-    assert gain(parameters, 0.32) - gain(before, 0.32) == pytest.approx(-5.0 * (0.32 - 0.41))
+    assert swing_gain(parameters, 0.41) == pytest.approx(swing_gain(before, 0.41), abs=1e-12)
+    assert swing_gain(parameters, 0.32) - swing_gain(before, 0.32) == pytest.approx(-5.0 * (0.32 - 0.41))
 
 
 def test_channel_moves_read_the_image_tone_lo_side_phase():
@@ -169,15 +171,11 @@ def test_buffer_resonance_is_recovered():
 def test_swing_gain_scaling_keeps_the_operating_point():
     parameters = {"a_ref": 0.4, "gain_q0": -46.5, "gain_q1": 6.7, "gain_q2": -40.5}
 
-    def gain(values, swing):
-        d = swing - values["a_ref"]
-        return values["gain_q0"] + values["gain_q1"] * d + values["gain_q2"] * d * d
-
     before = dict(parameters)
-    fitted = gain(before, 0.32) - gain(before, 0.41)
+    fitted = swing_gain(before, 0.32) - swing_gain(before, 0.41)
     bench.scale_swing_gain(parameters, "q", 0.6 * fitted, fitted, 0.41, -0.09)
-    assert gain(parameters, 0.41) == pytest.approx(gain(before, 0.41), abs=1e-12)
-    assert gain(parameters, 0.32) - gain(parameters, 0.41) == pytest.approx(0.6 * fitted)
+    assert swing_gain(parameters, 0.41) == pytest.approx(swing_gain(before, 0.41), abs=1e-12)
+    assert swing_gain(parameters, 0.32) - swing_gain(parameters, 0.41) == pytest.approx(0.6 * fitted)
     # a move of the other sign is not a scaling of the block fits
     with pytest.raises(RuntimeError):
         bench.scale_swing_gain(dict(before), "q", -fitted, fitted, 0.41, -0.09)
