@@ -1308,6 +1308,17 @@ Agreement at the band edges
    took 20.9 CPU minutes at ff_hot against 14.1 for the bench of 8ea1819, 19.8 at ss_hot and 13.8 at
    tt (five transients), all beside other simulations on the same machine. The model's own runs take about 0.3 s each.
 
+   The whole run of b1fe9bf, with the bench's transistor runs on the procedure's 20 to 120 ns window and
+   fit, read 0.008, 0.044 and 0.074 dB and 0.10, 0.18 and 0.15 degree at tt, ss_hot and ff_hot, and at
+   ss_cold, which the runs above left out, 0.319 dB and 0.268 degree, both over their limits, so that run
+   ended SIGNOFF FAIL on model_phase_agreement. At ss_cold with codes -3 and +10 the model's gain
+   imbalance climbs from -0.20 to +0.32 dB between 2.400 and 2.4835 GHz while the transistors' stays
+   between 0.00 and 0.04 dB, and the model's image rejection falls to 33.7 dB at 2.4835 GHz against 38.8
+   on transistors. The cause is the model's gain over frequency: the buffer's fitted resonance and the
+   mixers' swing slope move the two channels' gains apart across the band at ss_cold, where the
+   transistors' do not. The fix, a frequency term in the channels' gain fitted from a band-edge run at
+   codes zero, is not made yet, and both rows stand in the pending list.
+
 Trim bits as a shunt conductance
    Each bit first went into the model as a conductance and a capacitance fitted over the band. The
    switch in series with the unit makes the conductance grow with the square of frequency, so at code
