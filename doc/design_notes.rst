@@ -1314,7 +1314,7 @@ Agreement at the band edges
    ended SIGNOFF FAIL on model_phase_agreement. At ss_cold with codes -3 and +10 the model's gain
    imbalance climbs from -0.20 to +0.32 dB between 2.400 and 2.4835 GHz while the transistors' stays
    between 0.00 and 0.04 dB, and the model's image rejection falls to 33.7 dB at 2.4835 GHz against 38.8
-   on transistors. The cause is the model's gain over frequency: the buffer's fitted resonance and the
+   on transistors. We take the cause to be the model's gain over frequency (not yet probed): the buffer's fitted resonance and the
    mixers' swing slope move the two channels' gains apart across the band at ss_cold, where the
    transistors' do not. The fix, a frequency term in the channels' gain fitted from a band-edge run at
    codes zero, is not made yet, and both rows stand in the pending list.
