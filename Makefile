@@ -89,10 +89,12 @@ search-transistors:
 	grep -E "^(done_us|gain_code|phase_code|gain_left_db|phase_left_deg) " build/search_loop/search_loop.log
 
 # production codes and image rejection at the three frequencies on 8 mismatch seeds at the hot corners,
-# outside CI
+# outside CI, drawn and tabled for the datasheet; a seed whose bench fails (a part the procedure refuses)
+# stands in the table as failed, so the runs' own verdicts do not stop the target
 production-mismatch: layout model
-	PRODUCTION_WORKERS=1 signoff sim $(CONFIG) production --corner ss_hot --samples 8 -j 4 --out build/production_mismatch/ss_hot
-	PRODUCTION_WORKERS=1 signoff sim $(CONFIG) production --corner ff_hot --samples 8 -j 4 --out build/production_mismatch/ff_hot
+	-PRODUCTION_WORKERS=1 signoff sim $(CONFIG) production --corner ss_hot --samples 8 -j 4 --out build/production_mismatch/ss_hot
+	-PRODUCTION_WORKERS=1 signoff sim $(CONFIG) production --corner ff_hot --samples 8 -j 4 --out build/production_mismatch/ff_hot
+	$(PYTHON) scripts/mismatch_spread.py
 
 # the datasheet's curves and table, from the last signoff run of both configurations
 RUN_NAME ?= last signoff run

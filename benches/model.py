@@ -195,8 +195,7 @@ def channel_deck(head, swing):
 
 def whole_deck(head, phase_code, gain_code, lo_hz, stop):
     """The whole circuit with the image tone, RF 10 MHz below the LO, as the procedure captures it."""
-    return bench.transient_deck(phase_code, gain_code, rf_hz=lo_hz - IF_HZ, lo_hz=lo_hz, stop=stop,
-                                     header=head)
+    return bench.capture_deck(phase_code, gain_code, lo_hz, head, stop=stop)
 
 
 def if_tones(time_axis, wave, rf_hz, lo_hz, start=START, stop=STOP):
@@ -579,7 +578,7 @@ def main():
     # calls for
     window = (procedure.START, procedure.STOP)
     jobs = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=bench.workers("MODEL_WORKERS", WORKERS)) as pool:
         for name in conditions:
             folder = work / name
             jobs[name, "whole"] = pool.submit(simulate, folder / "whole", whole_deck(
@@ -719,7 +718,7 @@ def main():
     # the model and the whole circuit at the corner with those codes, image tone at each band frequency
     last = list(conditions)[-1]
     judge = models[last]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=bench.workers("MODEL_WORKERS", WORKERS)) as pool:
         checks = {lo_hz: pool.submit(simulate, work / last / f"check_{lo_hz / 1e6:.2f}", whole_deck(
             heads[last], phase_code, gain_code, lo_hz, window[1]), ["downconvert.dat"]) for lo_hz in BAND_HZ}
         judged = {lo_hz: pool.submit(judge.image, phase_code, gain_code, lo_hz, "judge") for lo_hz in BAND_HZ}

@@ -10,32 +10,40 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from onaquad import bench, downconvert, sinefit, trim  # noqa: E402
-from onaquad.bench import print_figures, run_deck, transient_deck  # noqa: E402
+from onaquad.bench import print_figures, run_deck  # noqa: E402
 
 RF_HZ, START, STOP = bench.TRIM_RF_HZ, bench.TRIM_START, bench.TRIM_STOP
 
-# Six of an 8-core machine: signoff reaches this bench only once the production and model benches hold
-# its slots, and its 125 transients are then the run's longest path, so it takes the larger share.
-WORKERS = 6
+# signoff reaches this bench only once the downconvert, production and model benches hold its slots, and
+# its transients are then the run's longest path and its last minutes run alone, so it takes every core
+WORKERS = 8
+# codes a deck: the kit's models are read once for each deck, about 3.4 of the 32 CPU seconds of a
+# transient, and batches of five leave the last worker little to finish alone
+BATCH = 5
 
 # every phase code at gain code zero, every gain code at phase code zero
 RUNS = sorted({(phase, 0) for phase in trim.CODES} | {(0, gain) for gain in trim.CODES})
 
 
-def run(codes, work):
-    folder = work / f"phase{codes[0]:+d}_gain{codes[1]:+d}"
-    run_deck(folder, transient_deck(*codes, rf_hz=RF_HZ, stop=STOP), ["downconvert.dat"])
-    return downconvert.figures(folder / "downconvert.dat", rf_hz=RF_HZ, start=START, stop=STOP)
+def run(batch, work):
+    folder = work / f"batch_phase{batch[0][0]:+d}_gain{batch[0][1]:+d}"
+    supply = float(os.environ.get("SIGNOFF_VDD", 1.8))
+    files = [bench.code_file(*codes) for codes in batch]
+    run_deck(folder, bench.batch_deck(batch, rf_hz=RF_HZ, stop=STOP, supply=supply), files)
+    return {codes: downconvert.figures(folder / name, rf_hz=RF_HZ, start=START, stop=STOP)
+            for codes, name in zip(batch, files)}
 
 
 def main():
     started = time.monotonic()
     work = Path(os.environ.get("SIGNOFF_DIR", "build/trim"))
     count = bench.workers("TRIM_WORKERS", WORKERS)
-    print(f"{len(RUNS)} transients on {count} workers")
+    batches = [RUNS[index:index + BATCH] for index in range(0, len(RUNS), BATCH)]
+    print(f"{len(RUNS)} transients in {len(batches)} decks on {count} workers")
+    results = {}
     with ThreadPoolExecutor(max_workers=count) as pool:
-        jobs = {codes: pool.submit(run, codes, work) for codes in RUNS}
-        results = {codes: job.result() for codes, job in jobs.items()}
+        for job in [pool.submit(run, batch, work) for batch in batches]:
+            results.update(job.result())
 
     base = results[(0, 0)]
     phase = {code: results[(code, 0)] for code in trim.CODES}

@@ -644,10 +644,48 @@ IF offset drift inside the fit windows
 Workers of the command benches
    signoff runs several benches at once, so a bench that starts one ngspice process per core
    oversubscribes the machine (in the third release's CI run the trim bench took 132 CPU minutes against
-   57 alone). No command bench takes every core by default any more: the trim bench starts 4 workers, the
-   production and trimmed-part benches 2 each, and the model bench keeps its 2. ``TRIM_WORKERS``,
-   ``PRODUCTION_WORKERS`` and ``TRIMMED_WORKERS`` override them, never beyond the cores the process may
-   use. The shared deck builder, runner, capture and figure printer live in ``onaquad/bench.py``.
+   57 alone). The production and model benches start 2 workers each and the trimmed-part bench 2. The
+   trim bench starts 8, because signoff reaches it only once the production and model benches hold their
+   slots and its last minutes run alone. ``TRIM_WORKERS``, ``PRODUCTION_WORKERS``, ``MODEL_WORKERS`` and
+   ``TRIMMED_WORKERS`` override them, never beyond the cores the process may use. The shared deck
+   builder, runner, capture and figure printer live in ``onaquad/bench.py``.
+
+Work that proved nothing new
+   Two kinds of work in the whole run repeated what another run had already done.
+
+   * The ss_cold and ss_hot corners trim the same process at 1.8 V and 27 C, and the model bench fits at
+     that condition and checks the production codes at the corner, so the same whole-circuit transient
+     ran up to four times on an ss corner. The production bench's captures now write the downconvert
+     deck's figures beside the IF pins, and the model bench's whole-circuit runs are those captures. The
+     shared runner keys each deck by its text with every included file in place, without comments or the
+     title line. Within one signoff run a deck that another bench has run, or is running, is copied
+     instead, and its folder holds a file ``same_deck`` that names the folder that ran it. signoff
+     empties its run's folder first, so nothing carries over between runs, and a planted fault runs in a
+     folder of its own. The production bench at ss_cold and ss_hot (``signoff sim signoff/onaquad.toml
+     production --corner ss_cold,ss_hot --samples 0``, extracted core) reads the same figures as the CI
+     run of 726f54c to the fourth decimal, with the three captures run once.
+   * ngspice reads the kit's models for every deck, 3.4 of the 32 CPU seconds of a trim transient at tt.
+     The trim bench now runs five codes in one deck, setting the code pins by ``alter`` before each
+     transient, which starts from its own operating point. At codes zero, phase +31 and gain -31 such a
+     deck reads the one-deck-a-code figures within 0.0002 dB and 0.0005 degree.
+
+   Every ngspice run also uses the KLU solver (``klu`` beside reltol in the configuration's spice
+   options). On the trim transient at codes zero it read the same figures to the fourth decimal in 32 CPU
+   seconds against 36, and the Verilog-A model's runs and the .ac decks run with it as well.
+
+   Shortening the linearity bench was tried and not kept. With its tones 5 MHz apart (IF 10 and 15 MHz,
+   third-order products at 5 and 20 MHz) 200 ns would hold whole periods of every tone and carrier, but
+   the product at 5 MHz then has one period in the window, where the IF offset's drift leaks into it: the
+   worse channel's IIP3 read +0.31 dBm with one-tone fits and -6.3 dBm with the other tones and a
+   quadratic offset fitted beside it, against +2.53 and +2.66 dBm from the 530 ns run with tones 2 MHz
+   apart (``signoff sim signoff/onaquad.toml linearity --corner tt --samples 0`` with the shorter deck,
+   and the CI run of 726f54c). The bench keeps its 530 ns.
+
+   Running the codes of the trim bench one after another in a single transient, as a tester would, was
+   tried and not kept. After a code change the IF common mode settles through the mirror's Rb and Cc for
+   longer than the window, and the chained figures read 0.02 to 0.03 dB and 0.08 degree away from a run
+   that starts at its own codes (phase code +31 and gain code -31 at tt, windows from 3 to 30 ns after
+   the change), and the conversion gain 0.1 dB away.
 
 Drawn core
 ----------

@@ -256,8 +256,10 @@ fourth release answers R10 to R13 and R16 to R18, and the fifth release R14 and 
      - CI ran 2386 s and 288 CPU minutes on 8 cores, because the trim bench started a process per core
        beside the other benches.
      - serious
-     - Each command bench's workers are sized for its share of the machine, and the captures are as short
-       as their settling asks (R17).
+     - Each command bench's workers are sized for its share of the machine, the captures are as short
+       as their settling asks (R17), a transient that one bench has run is not run again by another in
+       the same run, the trim bench reads the kit's models once for five codes, and ngspice uses its KLU
+       solver (design notes, section Benches).
      - The time that ``.ci/run`` prints; ``ci_time`` stays in ``signoff/pending`` until two runs on a clean
        clone come under 30 minutes.
    * - R11

@@ -1,8 +1,11 @@
 """Helpers that the command benches share: transient decks around signoff's netlist, runs and figures."""
+import fcntl
+import hashlib
 import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -53,6 +56,47 @@ def transient_deck(phase_code, gain_code, rf_hz, lo_hz=downconvert.LO_HZ, stop=d
     return deck.replace("$ROOT", str(ROOT))
 
 
+CODE_NODES = ["gain_s", "gain4", "gain3", "gain2", "gain1", "gain0",
+              "phase_s", "phase4", "phase3", "phase2", "phase1", "phase0"]
+
+
+def code_levels(phase_code, gain_code, supply):
+    """The twelve code pins' levels, gain first, as the top level orders them."""
+    return [supply * bit for bit in trim.code_pins(gain_code) + trim.code_pins(phase_code)]
+
+
+def batch_deck(codes, rf_hz, stop, supply=1.8):
+    """One deck that runs the downconvert transient at each (phase, gain) code pair in turn, writing
+    phase+P_gain+G.dat for each. The circuit is read once and each transient starts from its own operating
+    point at its codes, so the files hold what one deck a code would write; the kit's models take about
+    4.5 CPU seconds to read, some 15 % of a trim transient."""
+    if not codes:
+        raise ValueError("a batch needs at least one pair of codes")
+    deck = transient_deck(0, 0, rf_hz=rf_hz, stop=stop)
+    pins_line = re.compile(r"^(xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n) (?:\S+ ){12}(0 i_above_q phase_above_90 onaquad)$",
+                           re.MULTILINE)
+    deck, count = pins_line.subn(lambda found: f"{found[1]} {' '.join(CODE_NODES)} {found[2]}", deck)
+    if count != 1:
+        raise RuntimeError("the transient deck has no single xdut line")
+    sources = "\n".join(f"v{node} {node} 0 dc {level:g}"
+                        for node, level in zip(CODE_NODES, code_levels(*codes[0], supply)))
+    body = re.search(r"^(tran .*?^wrdata downconvert\.dat [^\n]*)$", deck, re.MULTILINE | re.DOTALL)
+    if body is None:
+        raise RuntimeError("the transient deck has no tran to wrdata block")
+    runs = []
+    for phase_code, gain_code in codes:
+        alters = [f"alter v{node} dc = {level:g}"
+                  for node, level in zip(CODE_NODES, code_levels(phase_code, gain_code, supply))]
+        block = body[1].replace("wrdata downconvert.dat", f"wrdata {code_file(phase_code, gain_code)}")
+        runs.append("\n".join(alters + [block, "destroy all"]))
+    deck = deck[:body.start()] + "\n".join(runs) + deck[body.end():]
+    return deck.replace("\n.control\n", f"\n{sources}\n\n.control\n", 1)
+
+
+def code_file(phase_code, gain_code):
+    return f"phase{phase_code:+d}_gain{gain_code:+d}.dat"
+
+
 def header_at(path, temperature, supply):
     """A copy of signoff's header at another temperature and supply, same process and passives."""
     text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -66,9 +110,33 @@ def header_at(path, temperature, supply):
     return path
 
 
-def run_deck(folder, deck, outputs=()):
-    """Runs one deck in its own folder; an ngspice error or a missing output file fails."""
-    folder = Path(folder)
+def deck_key(deck):
+    """What decides a deck's results: its text with each included file in place, without comments or the
+    title line. Two decks with the same key write the same files with the same figures."""
+    def expand(text, depth):
+        lines = []
+        for line in text.splitlines():
+            found = re.match(r"^\.include\s+(\S+)\s*$", line)
+            if found and depth < 3 and Path(found[1]).is_file():
+                lines.extend(expand(Path(found[1]).read_text(), depth + 1))
+            elif line.strip() and not line.startswith("*"):
+                lines.append(line)
+        return lines
+
+    body = deck.split("\n", 1)[1] if "\n" in deck else ""
+    text = "\n".join(expand(body, 0))
+    return hashlib.sha256(text.encode()).hexdigest()[:24]
+
+
+def shared_folder():
+    """The folder where one signoff run's command benches share their transients. signoff empties its run's
+    folder first, so nothing is shared between runs; outside signoff nothing is shared."""
+    if "SIGNOFF_DIR" not in os.environ:
+        return None
+    return Path(os.environ["SIGNOFF_DIR"]).resolve().parent.parent / "same_deck"
+
+
+def simulate(folder, deck, outputs):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
@@ -82,13 +150,44 @@ def run_deck(folder, deck, outputs=()):
     return log
 
 
+def run_deck(folder, deck, outputs=()):
+    """Runs one deck in its own folder; an ngspice error or a missing output file fails.
+
+    The production and model benches run some of the same transients (the captures at 1.8 V and 27 C are
+    the same on ss_cold and ss_hot, and the model checks the production codes at the band frequencies).
+    Within one signoff run a deck whose key another bench has already run is not run again: its outputs
+    are copied, and the file same_deck names the folder that ran it. A bench that finds the deck running
+    waits for it."""
+    folder = Path(folder)
+    shared = shared_folder()
+    if shared is None:
+        return simulate(folder, deck, outputs)
+    shared.mkdir(parents=True, exist_ok=True)
+    key = deck_key(deck)
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = shared / f"{key}.ran"
+        if record.is_file():
+            source = Path(record.read_text().strip())
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.sp").write_text(deck)
+            for name in list(outputs) + ["run.log"]:
+                shutil.copyfile(source / name, folder / name)
+            (folder / "same_deck").write_text(f"not run here: the same deck ran in {source}\n")
+            return (folder / "run.log").read_text()
+        log = simulate(folder, deck, outputs)
+        record.write_text(f"{folder.resolve()}\n")
+        return log
+
+
 def capture_deck(phase_code, gain_code, lo_hz, header, stop=procedure.STOP):
-    """The transient of an image-tone capture (RF at LO - IF), writing the four IF pins."""
+    """The transient of an image-tone capture (RF at LO - IF), writing the four IF pins to capture.dat
+    beside the downconvert deck's figures, so that the production and model benches run one deck."""
     deck = transient_deck(phase_code, gain_code, rf_hz=lo_hz - procedure.IF_HZ, lo_hz=lo_hz, stop=stop,
                           header=header)
     # the pins themselves, so that a pin near a rail is seen
-    deck, count = re.subn(r"^wrdata downconvert\.dat .*$", "wrdata capture.dat " + " ".join(CAPTURE_PINS), deck,
-                          flags=re.MULTILINE)
+    deck, count = re.subn(r"^(wrdata downconvert\.dat .*)$", lambda found: found[1] + "\nwrdata capture.dat "
+                          + " ".join(CAPTURE_PINS), deck, flags=re.MULTILINE)
     if count != 1:
         raise RuntimeError("the transient deck has no single wrdata line")
     return deck
@@ -97,7 +196,7 @@ def capture_deck(phase_code, gain_code, lo_hz, header, stop=procedure.STOP):
 def image_capture(folder, header, supply, gain_code, phase_code, lo_hz=procedure.LO_HZ):
     """Gain imbalance and phase error of an image tone at LO - 10 MHz, from one transient."""
     folder = Path(folder)
-    run_deck(folder, capture_deck(phase_code, gain_code, lo_hz, header), ["capture.dat"])
+    run_deck(folder, capture_deck(phase_code, gain_code, lo_hz, header), ["capture.dat", "downconvert.dat"])
     time_axis, wave = sinefit.read_waveform(folder / "capture.dat", CAPTURE_PINS)
     spurs = downconvert.lo_products(lo_hz, lo_hz - procedure.IF_HZ)
     try:

@@ -184,9 +184,12 @@ every failure is on the pending list, which is where this release stands.
 downconverter at tt with its results table. `make test` runs pytest, elaborates the macro (`make macro`),
 draws the core (`make layout`), compiles the model (`make model`), and runs `signoff run
 signoff/onaquad.toml` and `signoff run signoff/core.toml`. signoff runs several benches at once, so the
-trim bench runs its transients on 6 workers and the production bench on 2, unless `TRIM_WORKERS` or
-`PRODUCTION_WORKERS` says otherwise, and never on more than the cores they may use. `.ci/run` installs
-what it needs, runs `make` and then `make test`, and prints its time. While working,
+production and model benches run their transients on 2 workers each; the trim bench, which starts last
+and ends alone, takes 8, five codes to a deck. `TRIM_WORKERS`, `PRODUCTION_WORKERS` and `MODEL_WORKERS`
+override them, never beyond the cores the process may use. Within one signoff run a transient that one
+command bench has already run is not run again by another (the file `same_deck` in its folder names the
+run it copied). `.ci/run` installs what it needs, builds the layout and the model, runs `make` beside
+`make test`, and prints its time. While working,
 one bench at one corner runs with `signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0`.
 
 `make datasheet` draws the datasheet's curves and writes its table from the last signoff run. Longer runs
