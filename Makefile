@@ -106,9 +106,13 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the models configuration simulates the extracted core and loads the model, so both come first
+# the core's own configuration runs beside the whole macro's, and its output follows
 signoff: layout model
-	signoff run $(CONFIG)
-	signoff run signoff/core.toml
+	mkdir -p build
+	signoff run signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); whole=$$?; \
+	wait $$core; own=$$?; cat build/core_signoff.log; \
+	test $$whole -eq 0 -a $$own -eq 0
 
 test: pytest macro signoff
 

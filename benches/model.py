@@ -45,7 +45,9 @@ CR_SHARE = 0.63
 
 # external IF load per pair, as benches/if_loads.sp
 EXTERNAL_G, EXTERNAL_C_PIN = 1e-3, 2e-12
-WORKERS = 2
+# three: the first round holds the codes-zero run, the network and a channel, the second the other
+# channels and the probe, the third the three checks, which is what a planted fault's rerun at tt waits on
+WORKERS = 3
 
 
 class SimulationError(RuntimeError):

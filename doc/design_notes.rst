@@ -650,8 +650,8 @@ Workers of the command benches
    ``TRIMMED_WORKERS`` override them, never beyond the cores the process may use. The shared deck
    builder, runner, capture and figure printer live in ``onaquad/bench.py``.
 
-Work that proved nothing new
-   Two kinds of work in the whole run repeated what another run had already done.
+Cutting the whole run's work
+   Three changes cut the whole run's work, and a solver option the time of every transient.
 
    * The ss_cold and ss_hot corners trim the same process at 1.8 V and 27 C, and the model bench fits at
      that condition and checks the production codes at the corner, so the same whole-circuit transient
@@ -668,6 +668,27 @@ Work that proved nothing new
      The trim bench now runs five codes in one deck, setting the code pins by ``alter`` before each
      transient, which starts from its own operating point. At codes zero, phase +31 and gain -31 such a
      deck reads the one-deck-a-code figures within 0.0002 dB and 0.0005 degree.
+
+   * The trim bench's rows read each code's move from code zero, and the moves settle earlier than the
+     figures themselves. We fitted the 125 transients of the CI run of 726f54c (trim bench at tt,
+     extracted core) over one-period windows opening at 5, 10, 15 and 20 ns. From 10 ns every step of
+     both trims lies within 0.0001 dB and 0.0006 degree of the 20 ns window, the ranges within 0.0033 dB
+     and 0.034 degree, the gain code's largest pull on the phase within 0.019 degree, and the smallest
+     gate swing (read over the last 25 LO periods) within 0.1 mV. The window from 15 ns moves the ranges
+     by as much (0.025 degree), so this is the fit's own scatter, and the window from 5 ns moves the gain
+     code's pull by 0.23 degree. The trim bench's transients now run to 60 ns with the window from 10 ns.
+
+     ==========================  ===========  ===========  ===========  ===========
+     Figure                      20 ns        15 ns        10 ns        5 ns
+     ==========================  ===========  ===========  ===========  ===========
+     Gain range, + and - (dB)    2.281 1.942  2.281 1.941  2.284 1.945  2.286 1.944
+     Gain steps (dB)             0.0564 to    0.0563 to    0.0565 to    0.0564 to
+                                 0.0835       0.0835       0.0836       0.0838
+     Phase range, + and - (deg)  17.58 12.32  17.56 12.35  17.54 12.32  17.56 12.28
+     Phase steps (deg)           0.209 to     0.210 to     0.210 to     0.209 to
+                                 0.709        0.711        0.709        0.705
+     Gain code's pull (deg)      1.928        1.940        1.909        2.154
+     ==========================  ===========  ===========  ===========  ===========
 
    Every ngspice run also uses the KLU solver (``klu`` beside reltol in the configuration's spice
    options). On the trim transient at codes zero it read the same figures to the fourth decimal in 32 CPU

@@ -17,10 +17,11 @@ CAPTURE_PINS = ["v(ifi_p)", "v(ifi_n)", "v(ifq_p)", "v(ifq_n)"]
 # LO frequencies at which image rejection is judged: the band edges and the centre
 BAND_HZ = [2.400e9, procedure.LO_HZ, 2.4835e9]
 
-# trim bench transient: RF at LO + 20 MHz, 20 ns of settling, then one IF period, which also holds 122 LO
-# and 123 RF periods
+# trim bench transient: RF at LO + 20 MHz, 10 ns of settling, then one IF period, which also holds 122 LO
+# and 123 RF periods; the trim's rows read moves from code zero, which settle earlier than the figures
+# themselves (design notes, section Benches)
 TRIM_RF_HZ = downconvert.LO_HZ + 20e6
-TRIM_START, TRIM_STOP = 20e-9, 70e-9
+TRIM_START, TRIM_STOP = 10e-9, 60e-9
 
 
 def pins(code):
