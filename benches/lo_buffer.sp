@@ -11,9 +11,9 @@ vbias bias_vdd 0 {vdd}
 
 * bias currents as the bias block's mirrors give them
 rbias_cg bias_vdd bias_cg 10k
-ibias_cg bias_cg ib_cg dc 31.25u
+ibias_cg bias_cg ib_cg dc 25u
 rbias_cs bias_vdd bias_cs 10k
-ibias_cs bias_cs ib_cs dc 31.25u
+ibias_cs bias_cs ib_cs dc 25u
 
 * LO source, 0.6325 V EMF is 0 dBm, and the 5 pF input coupling capacitor
 vlo lo_source 0 dc 0 ac 1 sin(0 {lo_emf} 2.44175e9)

@@ -1,5 +1,5 @@
-* Beta-multiplier bias with start-up, six mirrored outputs (25 uA, the LO buffer's 31.25 uA) and the network compensation's two voltages
-.subckt bias ib_lo_cg ib_lo_cs ib_mixi ib_mixq ib_cmfbi ib_cmfbq vtc_well vtc_gate vdd vss
+* Beta-multiplier bias with start-up and six mirrored 25 uA outputs
+.subckt bias ib_lo_cg ib_lo_cs ib_mixi ib_mixq ib_cmfbi ib_cmfbq vdd vss
 
 * core, K = 4
 * W from gm/ID = 10 at 25 uA, L = 1 um so the resistor, not Vth, sets the current
@@ -17,29 +17,12 @@ xm3 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 
 xm4 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
 
 * outputs
-* The LO buffer's two take five fingers of the mirror's 12 um, 31.25 uA, so its RF devices carry
-* 1.25 times the current (about 1.1 mA more in all) and the split nodes swing further, which gives the
-* gate nodes room for the network compensation's load at the largest phase codes
-xo1 ib_lo_cg vp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=5 ad=15.66 as=17.4 pd=70 ps=77.5
-xo2 ib_lo_cs vp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=5 ad=15.66 as=17.4 pd=70 ps=77.5
+xo1 ib_lo_cg vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
+xo2 ib_lo_cs vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
 xo3 ib_mixi vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
 xo4 ib_mixq vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
 xo5 ib_cmfbi vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
 xo6 ib_cmfbq vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
-
-* network compensation voltages, for the varactors of network_tempco
-* vtc_well: 25 uA into a long NMOS diode in strong inversion, 1.34 V at tt, rising 1.8 mV/K
-xo7 vtc_well vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=12.5 as=13.9 pd=56 ps=62
-* W/L = 0.32, VGS well above its zero-TC point; a large device, because the narrow, short one
-* (W = 0.42 um) moved 54 mV higher at ss and 39 mV lower at ff, which took the varactor's
-* capacitance swing the wrong way across the corners (larger at ss where R is high)
-xdw vtc_well vtc_well vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sink on the mirror gate line, its current rising with VDD, cancels the core current's 5 % rise
-xsk vtc_well vp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* vtc_gate: 12.5 uA into a wide NMOS diode near weak inversion, 0.59 V at tt, falling 0.7 mV/K
-xo8 vtc_gate vp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-* wide for a low current density
-xdg vtc_gate vtc_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * start-up
 * while vn is low the long PMOS holds kick high and the kick device pulls vp down;

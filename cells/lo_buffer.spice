@@ -2,14 +2,13 @@
 .subckt lo_buffer lo dp dn outp outn ib_cg ib_cs vdd vss
 
 * input termination
-* 107 ohm, which carries the CG current and sets its source near 0.32 V.
-* The large-signal match wants about 177 ohm, and the lower value buys CG current for an S11 near -13 dB.
+* 107 ohm, which carries the CG current and sets its source near 0.25 V.
+* The large-signal match wants 138 ohm, and the lower value buys CG current for an S11 near -13 dB.
 xshunt1 lo vss vss sky130_fd_pr__res_high_po w=5.73 l=2.70
 xshunt2 lo vss vss sky130_fd_pr__res_high_po w=5.73 l=2.70
 
 * common gate, in-phase side
-* 95 fingers of 0.6 um at 31.25 uA each, gm/ID = 6.6, 3.0 mA at rest; the bias block's LO mirrors
-* give 1.25 times its other outputs, so that the split nodes carry the network compensation's load
+* 95 fingers of 0.6 um at 25 uA each, gm/ID = 7.6, 2.4 mA at rest
 xcg dp gate_cg lo vss sky130_fd_pr__nfet_01v8 w=57 l=0.15 nf=95 ad=16.53 as=16.53 pd=114.6 ps=114.6
 
 * CG gate replica

@@ -16,13 +16,9 @@ xldp drain_p VDD inductor l=5n
 xldn drain_n VDD inductor l=5n
 
 * LR branch inductors
-* 12.4 nH puts the gates in quadrature with the extracted core's gate load and the compensation's
-* load (129 fF on I, 101 fF on Q, solved from the downconvert bench at tt at 12.5 nH), R_Q and the inductor's own loss
-xlrp lop ip inductor l=12.4n
-xlrn lon in inductor l=12.4n
-
-* temperature compensation of the network, varactors on the I gates
-xtempco ip in vtc_well vtc_gate VSS network_tempco
+* 15.3 nH puts the gates in quadrature with the extracted core's gate load (68 fF on I, 101 fF on Q), R_Q and the inductor's own loss
+xlrp lop ip inductor l=15.3n
+xlrn lon in inductor l=15.3n
 
 xcore rf_in lop lon ip in IFI_P IFI_N IFQ_P IFQ_N vcg vmir vg
 + PHASE_S PHASE4 PHASE3 PHASE2 PHASE1 PHASE0 VDD VSS core
@@ -38,7 +34,7 @@ xloadq IFQ_P IFQ_N cmq vctlq VSS VSS VSS VSS VSS VSS VDD VSS ifload
 xcmfbi cmi vcmi vctli ib_cmfbi VDD VSS cmfb
 xcmfbq cmq vcmq vctlq ib_cmfbq VDD VSS cmfb
 
-xbias ib_lo_cg ib_lo_cs ib_mixi ib_mixq ib_cmfbi ib_cmfbq vtc_well vtc_gate VDD VSS bias
+xbias ib_lo_cg ib_lo_cs ib_mixi ib_mixq ib_cmfbi ib_cmfbq VDD VSS bias
 
 * trim search detector on the IF pins, off and drawing leakage only while SEARCH_EN is low
 xdetector IFI_P IFI_N IFQ_P IFQ_N SEARCH_EN I_ABOVE_Q PHASE_ABOVE_90 VDD VSS detector

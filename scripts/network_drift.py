@@ -10,7 +10,10 @@ same process, then prints each figure's move from the process's own 27 C point. 
 
 With --codes it instead reruns the trim bench's transient (20 MHz IF) at phase codes -31 and +31 at four
 of the drift run's points (the locked corners tt, ss_cold, ss_hot and ff_hot), taking each point's kit
-header and netlist from that run's folder, and prints the gate swings.
+header and netlist from that run's folder, and prints the gate swings. With --split it reruns the tt
+reference point's deck as it stands with the split nodes saved, and prints their LO fundamental.
+
+    python3 scripts/network_drift.py --split --out build/network_drift
 """
 import argparse
 import os
@@ -81,10 +84,20 @@ def report(values):
 CODE_POINTS = ["drift_tt_ref", "drift_ss_cold_low", "drift_ss_hot_low", "drift_ff_hot_high"]
 
 
+def signoff_start_up(out):
+    """The reruns take the start-up file that signoff wrote for the drift run (the kit's compatibility
+    mode among it), so that they simulate as the drift run did."""
+    folder = ROOT / out / "spice"
+    if not (folder / ".spiceinit").is_file():
+        raise RuntimeError(f"{folder} holds no .spiceinit; run the drift first")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+
+
 def largest_codes(out):
     """Smallest gate swing at phase codes -31 and +31, by the trim bench's deck, two runs at a time."""
     from concurrent.futures import ThreadPoolExecutor
     from onaquad import bench, downconvert
+    signoff_start_up(out)
 
     def one(point, code):
         source = ROOT / out / "spec" / "downconvert" / point
@@ -112,12 +125,44 @@ def largest_codes(out):
     return "\n".join(lines)
 
 
+def split_nodes(out, point="drift_tt_ref"):
+    """LO fundamental at the split nodes and the gates of one drift point, from its own netlist."""
+    sys.path.insert(0, str(ROOT))
+    from onaquad import bench, downconvert, sinefit
+    signoff_start_up(out)
+
+    source = ROOT / out / "spec" / "downconvert" / point
+    folder = ROOT / out / "split" / point
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text((source / "cells.spice").read_text())
+    columns = ["v(xdut.lop)", "v(xdut.lon)", "gate_ip", "gate_in", "gate_qp", "gate_qn"]
+    deck = (source / "run.sp").read_text()
+    deck, saves = re.subn(r"^(\.save v\(xdut\.ip\).*)$", r"\1\n.save v(xdut.lop) v(xdut.lon)", deck,
+                          flags=re.MULTILINE)
+    deck, writes = re.subn(r"^wrdata downconvert\.dat .*$", "wrdata split.dat " + " ".join(columns), deck,
+                           flags=re.MULTILINE)
+    if saves != 1 or writes != 1:
+        raise RuntimeError(f"{source / 'run.sp'} is not the downconvert deck")
+    bench.run_deck(folder, deck, ["split.dat"])
+    time, wave = sinefit.read_waveform(folder / "split.dat", columns)
+    stop = downconvert.STOP
+    return {name: abs(sinefit.fit_tone(time, wave[name], downconvert.LO_HZ, stop - 25 / downconvert.LO_HZ, stop))
+            for name in columns}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/network_drift")
     parser.add_argument("--from-logs", action="store_true", help="tabulate the last run's logs only")
     parser.add_argument("--codes", action="store_true", help="gate swings at phase codes -31 and +31")
+    parser.add_argument("--split", action="store_true", help="split-node swing at the tt reference point")
     args = parser.parse_args()
+    if args.split:
+        text = "drift_tt_ref LO fundamental: " + ", ".join(
+            f"{name} {value:.3f} V" for name, value in split_nodes(args.out).items())
+        (ROOT / args.out / "split.txt").write_text(text + "\n")
+        print(text)
+        return 0
     if args.codes:
         sys.path.insert(0, str(ROOT))
         text = largest_codes(args.out)

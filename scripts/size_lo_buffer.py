@@ -9,7 +9,7 @@ from gmid import at_gm_id, table
 F0 = 2.44175e9
 W0 = 2 * math.pi * F0
 LENGTH = 0.15
-IBIAS = 31.25e-6             # from each of the bias block's two LO mirrors
+IBIAS = 25e-6                # from each bias mirror
 FINGER = 0.6                 # um, the same finger in each RF device and its replica
 LO_PEAK = 0.316              # V at a matched input, LO 0 dBm
 SHEET, HEAD = 325.0, 346.0   # res_high_po, ohm per square and ohm*um at the head

@@ -53,12 +53,10 @@ def quadrature(f, *network, **extra):
 # what the LO fundamental sees, not a small-signal figure. We solve it from the gate quadrature and
 # gate ratio that the downconvert bench reads at tt, codes zero, on the network of that run. The load
 # then holds the mixer's switch gates, the trim's off-state units and the resistors' substrate
-# capacitance, and in the extracted run the core's wiring too. The extracted run is the downconvert
-# bench at tt with the network's temperature compensation (network_tempco) on the I nodes, so its load
-# (about 60 fF per I node) is part of load_i.
+# capacitance, and in the extracted run the core's wiring too.
 # Each run: L, CR capacitor side, R_I, R_Q, gate quadrature (deg), gate ratio (dB).
 SCHEMATIC_RUN = (15.1e-9, 11.65, poly(RESISTOR_WIDTH, 2.24), poly(RESISTOR_WIDTH, 3.07), -1.2362, 0.2365)
-EXTRACTED_RUN = (12.5e-9, 11.65, poly(RESISTOR_WIDTH, 2.07), poly(RESISTOR_WIDTH, 3.04), 0.4065, 2.3344)
+EXTRACTED_RUN = (15.0e-9, 11.65, poly(RESISTOR_WIDTH, 2.07), poly(RESISTOR_WIDTH, 3.04), -0.5227, 0.8036)
 
 
 def solve_load(run):
