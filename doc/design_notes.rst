@@ -474,6 +474,134 @@ Network drift with temperature
    the next attempt starts from the measured figures. It needs the raised split node first, for the
    larger, lower-swing varactor that the single-device deck asks for.
 
+   The third attempt (commit 9f9b8e9) takes the plan's next step, more LO buffer current and a larger
+   varactor behind the same small MIM. The bias block's two LO mirrors now give 31.25 uA in place of 25
+   uA (five fingers of the mirror's 12 um), so the LO buffer's RF devices carry 1.25 times their current.
+   Each I node carries a PMOS varactor of W = 90 um (L = 0.5 um, ten fingers, with a dummy finger at each
+   end whose terminals all sit on the well node) behind a 7 by 7 um MIM, biased from the bias block's
+   vtc_well and vtc_gate as in the second attempt. A single-device deck (``python3
+   scripts/size_tempco.py``, the bias block and one node of the block on a 1.4 V node driven with 0.5 V
+   at 2.44 GHz, schematic, tt) gives 57 fF per node at 27 C, -8.6 fF at -40 C and +9.8 fF at 85 C, which
+   is what the uncompensated drift asks at about 0.115 degree per fF (hand, from the second attempt's
+   drift). Its third-harmonic current is 12 to 19 dB under that of the second attempt's varactor in the
+   same deck. Behind a 6.5 um MIM a varactor wider than 80 um adds fixed load and no swing (-7.5 and +8.6
+   fF at 80 um, -7.2 and +8.1 fF at 100 um), so the MIM went to 7 um. The sizing script's solve from the
+   downconvert bench at tt at 12.5 nH puts 129 fF on each I node and 101 fF on each Q node, against the
+   plan's 50 fF, and the LR inductors went to 12.4 nH, where the gates read +0.10 degree. The varactors'
+   dummies sit on the well node and add nothing to the gate nodes.
+
+   With the compensation in place the raised current does not raise the split nodes. The downconvert deck
+   of the drift runs' tt reference point, rerun with the split nodes saved (``python3
+   scripts/network_drift.py --split``, on the runs before and after), reads 0.76 and 0.77 V peak before
+   and 0.71 and 0.68 V after. Both are above the 0.55 V that the plan names, so what matters is the Q
+   gate at the largest code, below. The 61 fF more on each I node and the shorter L lower the network's
+   input impedance from about 250 to about 196 ohm per side (sizing script's network, hand). We take the
+   small gain from the current to be the common-gate side's, which passes the LO's own current and so
+   hardly follows its bias. In the LO buffer's own bench, whose network carries the fixed 45 fF gate
+   loads, the split nodes rise from 0.68 and 0.70 V to 0.74 and 0.70 V at tt. So the smallest gate swing
+   at codes zero and tt falls from 0.459 to 0.411 V, and the gates are 2.37 dB apart (I above Q) against
+   0.71 dB.
+
+   The table gives the drift from the same process at 1.8 V and 27 C, codes zero, in degrees, every block
+   a schematic and the core extracted. The rows after are ``python3 scripts/network_drift.py --out
+   build/network_drift_3`` (the ``network-drift`` target) on 9f9b8e9. The rows before are the same
+   downconvert runs on b11af4f, the uncompensated network at 15.3 nH (``signoff sim
+   benches/network_drift.toml downconvert`` at the drift corners of each process). The IF rows of the
+   earlier attempts' tables came from the downconvert bench before its fit took the LO products and the
+   IF offset's drift (section Benches), and they do not compare with these. With the present fit the
+   uncompensated IF phase error moves further than the gates at -40 C.
+
+   =====  ============  ==============  ==============  ==============  ==============
+   Proc.  Figure        -40 C, 1.62 V   -40 C, 1.98 V   85 C, 1.62 V    85 C, 1.98 V
+   =====  ============  ==============  ==============  ==============  ==============
+   ss     gates before  +0.924          +0.930          -1.092          -1.079
+   ss     gates after   -0.227          -0.202          +0.389          +0.512
+   ss     IF before     +1.218          +1.154          -1.257          -1.185
+   ss     IF after      -0.496          -0.266          +0.311          +0.682
+   tt     gates before  +1.001          +1.004          -1.160          -1.148
+   tt     gates after   -0.049          -0.023          +0.008          +0.086
+   tt     IF before     +1.589          +1.300          -1.311          -1.327
+   tt     IF after      -0.079          -0.043          -0.095          +0.161
+   ff     gates before  +1.030          +1.035          -1.190          -1.178
+   ff     gates after   +0.085          +0.111          -0.312          -0.258
+   ff     IF before     +1.098          +1.020          -1.160          -1.138
+   ff     IF after      -0.054          +0.049          -0.302          -0.120
+   =====  ============  ==============  ==============  ==============  ==============
+
+   At tt the attempt meets the plan. The gates move at most 0.09 degree and the IF phase error at most
+   0.16 degree, against 1.16 and 1.59 degrees without compensation. Without compensation the worst drifts
+   are 1.09, 1.16 and 1.19 degrees at the gates and 1.26, 1.59 and 1.16 degrees at the IF on ss, tt and
+   ff. With it they are 0.51, 0.09 and 0.31 degree at the gates and 0.68, 0.16 and 0.30 degree at the IF.
+   At -40 C on tt the IF phase moves within 0.03 degree of the gates. The change of the I gates' third
+   harmonic from the 27 C point, as a vector against the fundamental (fits of the same runs' gate
+   waveforms), lies between -48 and -57 dBc, against -44 to -55 dBc with the second attempt. At ss and ff
+   the capacitance swing still does not follow R. ss is over-compensated by up to 0.51 degree at the
+   gates and 0.68 degree at the IF (85 C, 1.98 V), and ff under-compensated by up to 0.31 and 0.30 degree
+   (85 C, 1.62 V). Against the second attempt, ss moves further at 85 C (0.51 against 0.14 degree),
+   because the larger swing that tt needs is larger again at ss.
+
+   The trim bench's transient at phase codes -31 and +31 (``python3 scripts/network_drift.py --codes
+   --out build/network_drift_3`` over the runs after, and the same command over the runs before, each
+   with that run's netlists) reads these smallest swings per side:
+
+   =======================  ============  ============  ============  ============
+   Corner                   Code -31 (Q)  Code -31 (Q)  Code +31 (I)  Code +31 (I)
+                            before        after         before        after
+   =======================  ============  ============  ============  ============
+   tt (1.8 V, 27 C)         0.282 V       0.251 V       0.422 V       0.370 V
+   ss_cold (1.62 V, -40 C)  0.223 V       0.211 V       0.400 V       0.363 V
+   ss_hot (1.62 V, 85 C)    0.217 V       0.196 V       0.399 V       0.339 V
+   ff_hot (1.98 V, 85 C)    0.271 V       0.242 V       0.387 V       0.344 V
+   =======================  ============  ============  ============  ============
+
+   The Q gate at code -31 misses the 0.2 V at ss_hot by 4 mV, because the lower split nodes take back
+   more than the current gave. These reruns now take the start-up file that signoff wrote for the drift
+   run, so ngspice runs in the kit's compatibility mode as it does in signoff. The earlier attempts' code
+   tables ran in ngspice's default mode, which reads about 3 % more swing here (0.262 against 0.251 V at
+   tt and 0.2003 against 0.1958 V at ss_hot after, 0.290 against 0.282 V at tt before, where the trim
+   bench of the CI run of 4350c84 read 0.28 V). The second attempt's 0.9 mV of margin at ss_hot is
+   therefore not known in signoff's mode.
+
+   The LO buffer bench (``signoff sim signoff/onaquad.toml lo_buffer --corner tt,ss_cold,ss_hot,ff_hot
+   --samples 0``, schematic, on b11af4f and on 9f9b8e9) reads:
+
+   ========  ==========  ==========  ==========  ==========  ==========  ==========
+   Corner    Current     Current     HD3         HD3         Drain min.  Drain min.
+             before      after       before      after       before      after
+   ========  ==========  ==========  ==========  ==========  ==========  ==========
+   tt        6.32 mA     7.11 mA     -43.7 dBc   -41.7 dBc   0.522 V     0.456 V
+   ss_cold   6.77 mA     7.53 mA     -43.6 dBc   -40.9 dBc   0.323 V     0.329 V
+   ss_hot    6.30 mA     7.12 mA     -43.5 dBc   -41.2 dBc   0.490 V     0.423 V
+   ff_hot    6.29 mA     7.09 mA     -42.2 dBc   -40.7 dBc   0.810 V     0.730 V
+   ========  ==========  ==========  ==========  ==========  ==========  ==========
+
+   HD3 is the worst of LO -3, 0 and +3 dBm, which after the change is +3 dBm at every corner. At +3 dBm
+   it rises by 1.7 to 2.7 dB, while at -3 dBm it falls by about 3 dB. Every corner keeps the -40 dBc row,
+   ff_hot by 0.7 dB. The drains' least value at +3 dBm (Drain min.) stays at 0.33 V at ss_cold, where
+   0.26 V once raised HD3 to -40 dBc (section LO buffer). The whole circuit's supply current at tt rises
+   from 10.34 to 11.24 mA (downconvert bench at tt, ``signoff sim signoff/onaquad.toml downconvert
+   --corner tt --samples 0`` on 9f9b8e9, and the drift run's reference point on b11af4f), inside the 16
+   mA row. The same run on 9f9b8e9 reads a phase error of -0.09 degree, a gain imbalance of 0.41 dB, gate
+   quadrature of +0.10 degree and a conversion gain of 9.52 dB.
+
+   The third attempt should not go into the circuit. It meets the 0.2 degree at tt only, at both the
+   gates and the IF, while ss and ff stay outside it, and it takes the largest Q code at ss_hot 4 mV
+   under its 0.2 V floor. It also costs things that no row of this release has measured with it in place:
+   the gates 2.37 dB apart, which the LO-drive rows would pay for, a band tilt of the gate quadrature
+   that grows from about 0.26 to 0.48 degree at each band edge (sizing script's network model), and 0.9
+   mA. Its cells are at commit 9f9b8e9 (``cells/network_tempco.spice``, the bias block's vtc_well and
+   vtc_gate and its LO mirrors at 31.25 uA, the LR inductors at 12.4 nH), and the single-device deck
+   stays in the scripts. A fourth attempt needs a capacitance swing that scales with 1/R across the res
+   corners. The single-device deck gives +11.7, +9.8 and +7.9 fF at 85 C on ss, tt and ff, where the
+   network asks for about 8.6, 9.8 and 11.5 fF (hand, as the phase per fF scales with R, 14 % high at ss
+   and 15 % low at ff). That order stays when the varactor's VSG is lowered by 0.1 V or raised by 0.05 V
+   (same deck, ``--gate-offset 0.1`` and ``-0.05``). So the slope of VSG itself must follow R, for
+   example from a current that a res_high_po sets, and that is the next thing to try. It must also keep
+   the fixed load small, because the I load lowers the split nodes and with them the largest Q code's
+   swing, so more LO buffer current alone buys no margin there. A resistor at the top level from each I
+   node to vg, in parallel with R_I, would bring the gates closer in swing, but it lowers the phase per
+   fF, so the varactor would need more swing for the same correction.
+
 Bias and top level
 ------------------
 
