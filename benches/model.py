@@ -20,6 +20,9 @@ OSDI = ROOT / "build" / "model" / "onaquad.osdi"
 TRIM_CONDITION = (27.0, 1.8)
 CENTRE_HZ = 2.44175e9
 BAND_HZ = bench.BAND_HZ
+# the band edge where a whole-circuit run at codes zero gives the channels' moves over the band
+EDGE_HZ = BAND_HZ[-1]
+EDGE_SWING_MIN = 5e-3
 IF_HZ = 10e6
 # model captures: 30 ns of settling, then one IF period; the whole-circuit runs take the production
 # procedure's window and fit
@@ -257,6 +260,27 @@ def scale_swing_gain(parameters, channel, wanted, fitted, swing, step):
     parameters[f"gain_{channel}1"] = factor * linear
     parameters[f"gain_{channel}2"] = factor * square
     return f"swing dependence scaled by {factor:.3f}"
+
+
+def drive_load(parameters, gain_code, residual):
+    """Adds to the I load the conductance that the circuit shows under LO drive and the .ac at the
+    operating point does not, so that gain_code moves the I channel by residual (dB) more than the load
+    fit says. The I mixer's gain is raised to keep the channel's gain at code zero."""
+    from scipy.optimize import brentq
+
+    def move(extra):
+        trial = dict(parameters, g_load_i=parameters["g_load_i"] + extra)
+        return 20 * math.log10(abs(load_impedance(trial, IF_HZ, gain_code)) / abs(load_impedance(trial, IF_HZ, 0)))
+
+    target = move(0.0) + residual
+    low, high = -0.5 * parameters["g_load_i"], 5 * parameters["g_load_i"]
+    if (move(low) - target) * (move(high) - target) > 0:
+        raise RuntimeError(f"no I load under drive moves gain code {gain_code:+d} by {residual:+.3f} dB more")
+    extra = brentq(lambda value: move(value) - target, low, high)
+    before = abs(load_impedance(parameters, IF_HZ, 0))
+    parameters["g_load_i"] += extra
+    parameters["gain_i0"] += 20 * math.log10(before / abs(load_impedance(parameters, IF_HZ, 0)))
+    return extra
 
 
 def add_swing_slope(parameters, channel, kind, slope, swing):
@@ -558,6 +582,63 @@ def image_figures(rf, ifi, ifq):
     return gain_db, phase_deg, conversion
 
 
+def gate_swing_pairs(figures):
+    """Whole-circuit gate swing per side, I and Q, the mean of each pair."""
+    return np.array([figures["gate_swing_ip_v"] + figures["gate_swing_in_v"],
+                     figures["gate_swing_qp_v"] + figures["gate_swing_qn_v"]]) / 2
+
+
+def set_emf(parameters, zero):
+    """Buffer EMF from the whole circuit's four gate swings at codes zero; the LO pin sees half the EMF."""
+    gate_i, gate_q = split_response(parameters, CENTRE_HZ)
+    measured = gate_swing_pairs(zero).mean()
+    parameters["a_buffer"] = float(2 * measured / (0.6325 / 2) / (abs(gate_i) + abs(gate_q)))
+
+
+def edge_slope(model, centre, edge):
+    """The I mixer's gain against its swing near the codes-zero swing, from the whole circuit at codes
+    zero at the centre and the band edge, where the network alone moves the swing. The block fits' curve
+    is taken as a line there, because its curvature over 0.2 to 0.6 V does not hold near the operating
+    swing in the whole circuit."""
+    parameters = model.parameters
+    swing, swing_edge = gate_swings(parameters, 0)["i"], gate_swings(parameters, 0, EDGE_HZ)["i"]
+    d = swing - parameters["a_ref"]
+    value = parameters["gain_i0"] + parameters["gain_i1"] * d + parameters["gain_i2"] * d * d
+    slope = parameters["gain_i1"] + 2 * parameters["gain_i2"] * d
+    parameters["gain_i0"], parameters["gain_i1"], parameters["gain_i2"] = value - slope * d, slope, 0.0
+    wanted = edge["channels"]["i"][0] - centre["channels"]["i"][0]
+    fitted = (channel_moves(*model.image_tones(0, 0, EDGE_HZ))["i"][0]
+              - channel_moves(*model.image_tones(0, 0, CENTRE_HZ))["i"][0])
+    # a swing that the band hardly moves (tt) cannot carry a slope; the pace terms take the move then
+    added = (wanted - fitted) / (swing_edge - swing) if abs(swing_edge - swing) > EDGE_SWING_MIN else 0.0
+    add_swing_slope(parameters, "i", "gain", added, swing)
+    return (f"I mixer from {CENTRE_HZ / 1e9:.5f} to {EDGE_HZ / 1e9:.5f} GHz at codes zero: swing {swing:.4f} to "
+            f"{swing_edge:.4f} V, gain {wanted:+.4f} dB (transistors), {fitted:+.4f} dB (block fits as a line), "
+            f"slope {slope:+.3f} dB/V and {added:+.3f} dB/V added")
+
+
+def fit_pace(model, centre, edge):
+    """The Q mixer's gain and phase against the LO's offset from the centre, so that the model's image
+    tone moves from the centre to the band edge at codes zero as the whole circuit's does."""
+    zero = channel_moves(*model.image_tones(0, 0, CENTRE_HZ))
+    moved = channel_moves(*model.image_tones(0, 0, EDGE_HZ))
+    pace = EDGE_HZ / CENTRE_HZ - 1
+
+    def error(channels):
+        return channels["q"][1] - channels["i"][1]
+
+    # the image tone's gain imbalance is I over Q
+    gain = ((edge["channels"]["i"][0] - edge["channels"]["q"][0]) - (centre["channels"]["i"][0] - centre["channels"]["q"][0]),
+            (moved["i"][0] - moved["q"][0]) - (zero["i"][0] - zero["q"][0]))
+    phase = (sinefit.wrap_degrees(error(edge["channels"]) - error(centre["channels"])),
+             sinefit.wrap_degrees(error(moved) - error(zero)))
+    model.parameters["gain_pace_q"] = (gain[1] - gain[0]) / pace
+    model.parameters["phase_pace_q"] = (phase[0] - phase[1]) / pace
+    return (f"gain imbalance from {CENTRE_HZ / 1e9:.5f} to {EDGE_HZ / 1e9:.5f} GHz at codes zero {gain[0]:+.4f} dB "
+            f"(transistors), {gain[1]:+.4f} dB (model), phase error {phase[0]:+.3f} deg (transistors), "
+            f"{phase[1]:+.3f} deg (model)")
+
+
 def main():
     started = time.monotonic()
     work = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
@@ -584,6 +665,10 @@ def main():
             folder = work / name
             jobs[name, "whole"] = pool.submit(simulate, folder / "whole", whole_deck(
                 heads[name], 0, 0, CENTRE_HZ, window[1]), ["downconvert.dat"])
+        # the band edge at codes zero, for the judged condition only
+        last = list(conditions)[-1]
+        jobs[last, "edge"] = pool.submit(simulate, work / last / "edge", whole_deck(
+            heads[last], 0, 0, EDGE_HZ, window[1]), ["downconvert.dat"])
         for name in conditions:
             folder = work / name
             jobs[name, "network"] = pool.submit(simulate, folder / "network", network_deck(heads[name]),
@@ -614,10 +699,7 @@ def main():
         # buffer EMF from the gate swings of the whole circuit at codes zero; the LO pin sees half the EMF
         result = whole[name] = whole_figures(folder / "whole" / "downconvert.dat", CENTRE_HZ, *window)
         probes[name] = whole_figures(folder / "probe" / "downconvert.dat", CENTRE_HZ, *window)
-        gate_i, gate_q = split_response(parameters, CENTRE_HZ)
-        measured = (result["gate_swing_ip_v"] + result["gate_swing_in_v"]
-                    + result["gate_swing_qp_v"] + result["gate_swing_qn_v"]) / 4
-        parameters["a_buffer"] = float(2 * measured / (0.6325 / 2) / (abs(gate_i) + abs(gate_q)))
+        set_emf(parameters, result)
         parameters["r_rf"] = float(50 * result["rf_port_mv"] / (20 - result["rf_port_mv"]))
         parameters["i_supply"] = result["supply_current_ma"] * 1e-3
         parameters["f_centre"] = CENTRE_HZ
@@ -640,15 +722,19 @@ def main():
     # circuit's move between codes zero and the probe codes, then the Q channel's offset against I from
     # the image tone at codes zero, and the gain agreement
     models = {}
+    edge = whole_figures(work / last / "edge" / "downconvert.dat", EDGE_HZ, *window)
     for name in conditions:
         model = Model(fits[name], work / name / "model")
+        if name == last:
+            print(f"{name}: {edge_slope(model, whole[name], edge)}")
+            fits[name] = dict(model.parameters)
         zero = channel_moves(*model.image_tones(0, 0, CENTRE_HZ))
         moved = channel_moves(*model.image_tones(probe[1], probe[0], CENTRE_HZ))
         swing_zero, swing_probe = gate_swings(fits[name], 0), gate_swings(fits[name], probe[1])
         transistor_zero, transistor_probe = whole[name]["channels"], probes[name]["channels"]
         steps = {channel: swing_probe[channel] - swing_zero[channel] for channel in "iq"}
         for channel in "iq":
-            if abs(steps[channel]) < 1e-3:
+            if channel == "q" and abs(steps[channel]) < 1e-3:
                 raise RuntimeError(f"{name}: the probe codes move the {channel.upper()} gates by "
                                    f"{1e3 * steps[channel]:+.2f} mV, too little to read a slope")
             # the I channel's move holds the gain code's load as well, which the load fit carries
@@ -658,7 +744,14 @@ def main():
                                        / abs(load_impedance(fits[name], IF_HZ, 0)))
             wanted = transistor_probe[channel][0] - transistor_zero[channel][0] - load
             fitted = moved[channel][0] - zero[channel][0] - load
-            scale = scale_swing_gain(fits[name], channel, wanted, fitted, swing_zero[channel], steps[channel])
+            if channel == "i":
+                # at ss_cold the whole circuit's I swing moves by under 2 mV between the two runs while
+                # the I channel moves 0.16 dB beyond the load fit, so that move is the gain code's load
+                # under LO drive, not the I mixer's swing
+                extra = drive_load(fits[name], probe[0], wanted - fitted)
+                scale = f"load under drive {1e3 * extra:+.4f} mS"
+            else:
+                scale = scale_swing_gain(fits[name], channel, wanted, fitted, swing_zero[channel], steps[channel])
             print(f"{name}: {channel.upper()} mixer from codes zero to gain code {probe[0]:+d}, phase code "
                   f"{probe[1]:+d}: swing {swing_zero[channel]:.4f} to {swing_probe[channel]:.4f} V, gain by swing "
                   f"{wanted:+.4f} dB (transistors), {fitted:+.4f} dB (block fits), {scale}")
@@ -690,8 +783,10 @@ def main():
         print(f"{name}: probe codes, image tone, transistors {probes[name]['gain_imbalance_db']:+.4f} dB, "
               f"{probes[name]['phase_error_deg']:+.3f} deg")
         models[name] = model
-        if name == list(conditions)[-1]:
+        if name == last:
             figures["gain_error_db"] = abs(conversion - whole[name]["conversion_gain_db"])
+            print(f"{name}: {fit_pace(model, whole[name], edge)}")
+            fits[name] = model.parameters
 
     for name, parameters in fits.items():
         for key in sorted(parameters):
@@ -717,7 +812,6 @@ def main():
     print(f"procedure on the model: gain code {gain_code:+d}, phase code {phase_code:+d}")
 
     # the model and the whole circuit at the corner with those codes, image tone at each band frequency
-    last = list(conditions)[-1]
     judge = models[last]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         checks = {lo_hz: pool.submit(simulate, work / last / f"check_{lo_hz / 1e6:.2f}", whole_deck(

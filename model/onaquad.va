@@ -11,7 +11,7 @@ electrical VDD, VSS, RF, LO, IFI_P, IFI_N, IFQ_P, IFQ_N, GAIN_S, GAIN4, GAIN3, G
 
 // split nodes, gate nodes, gate swing filters and scaled gate derivatives
 electrical split_p, split_n, ip, in, qp, qn, trim_ip, trim_in, trim_qp, trim_qn;
-electrical swing_i1, swing_i2, swing_q1, swing_q2, slope_i, slope_q;
+electrical swing_i1, swing_i2, swing_q1, swing_q2, slope_i, slope_q, pace_1, pace_2;
 electrical tank_in, tank_l, tank;
 branch (split_p, ip) lr_p;
 branch (split_n, in) lr_n;
@@ -61,6 +61,9 @@ parameter real phase_offset = 0;
 parameter real gain_offset = 0;
 parameter real f_centre = 2.44175G;
 parameter real tau_swing = 1n;
+// what the swings miss over the band: the Q channel's gain (dB) and phase (deg) against the LO's
+// relative offset from f_centre, from the whole circuit at codes zero at the band edge
+parameter real gain_pace_q = 0, phase_pace_q = 0;
 
 // IF loads: differential conductance, capacitance per pin, gain trim legs (I only)
 parameter real v_cm = 1.0;
@@ -73,7 +76,7 @@ parameter real g_lower0 = 0, g_lower1 = 0, g_lower2 = 0, g_lower3 = 0, g_lower4 
 
 real threshold, phase_sign, p4, p3, p2, p1, p0, gain_sign, b4, b3, b2, b1, b0;
 real c_extra_i, c_extra_q, g_if_i, w_tank, h_tank;
-real x_i, x_q, a_i, a_q, d_i, d_q, gain_i, gain_q, psi_i, psi_q, lo_i, lo_q;
+real x_i, x_q, a_i, a_q, d_i, d_q, gain_i, gain_q, psi_i, psi_q, lo_i, lo_q, pace;
 
 analog begin
     // trim pins
@@ -150,13 +153,18 @@ analog begin
     I(slope_i, VSS) <+ V(slope_i, VSS) - ddt(x_i)/(`M_TWO_PI*f_centre);
     I(slope_q, VSS) <+ V(slope_q, VSS) - ddt(x_q)/(`M_TWO_PI*f_centre);
 
+    // LO frequency over f_centre, as the swing of the I gate's derivative over its own swing
+    I(pace_1, VSS) <+ V(pace_1, VSS) - 2*V(slope_i, VSS)*V(slope_i, VSS) + tau_swing*ddt(V(pace_1, VSS));
+    I(pace_2, VSS) <+ V(pace_2, VSS) - V(pace_1, VSS) + tau_swing*ddt(V(pace_2, VSS));
+    pace = sqrt(max(V(pace_2, VSS), 0) + 1e-6)/a_i - 1;
+
     // mixer gain and phase at this swing
     d_i = min(max(a_i, a_low), a_high) - a_ref;
     d_q = min(max(a_q, a_low), a_high) - a_ref;
     gain_i = pow(10, (gain_i0 + gain_i1*d_i + gain_i2*d_i*d_i)/20);
-    gain_q = pow(10, (gain_q0 + gain_q1*d_q + gain_q2*d_q*d_q + gain_offset)/20);
+    gain_q = pow(10, (gain_q0 + gain_q1*d_q + gain_q2*d_q*d_q + gain_offset + gain_pace_q*pace)/20);
     psi_i = `M_PI/180*(phase_i0 + phase_i1*d_i + phase_i2*d_i*d_i);
-    psi_q = `M_PI/180*(phase_q0 + phase_q1*d_q + phase_q2*d_q*d_q + phase_offset);
+    psi_q = `M_PI/180*(phase_q0 + phase_q1*d_q + phase_q2*d_q*d_q + phase_offset + phase_pace_q*pace);
 
     // commutation: the gate waveform advanced by psi and normalised, cos(theta + psi)
     lo_i = (x_i*cos(psi_i) + V(slope_i, VSS)*sin(psi_i))/a_i;

@@ -179,3 +179,48 @@ def test_swing_gain_scaling_keeps_the_operating_point():
     # a move of the other sign is not a scaling of the block fits
     with pytest.raises(RuntimeError):
         bench.scale_swing_gain(dict(before), "q", -fitted, fitted, 0.41, -0.09)
+
+
+def test_load_under_drive_moves_the_gain_code_and_keeps_code_zero():
+    parameters = {"g_load_i": 0.49e-3, "c_load_i": 0.22e-12, "gain_i0": -46.0}
+    for index in range(5):
+        parameters[f"g_raise{index}"] = 10e-6 * 2 ** index
+        parameters[f"g_lower{index}"] = 10.5e-6 * 2 ** index
+    before = dict(parameters)
+
+    def gain(values, code):
+        return values["gain_i0"] + 20 * math.log10(abs(bench.load_impedance(values, bench.IF_HZ, code)))
+
+    extra = bench.drive_load(parameters, -16, 0.16)
+    # more conductance under drive, so the lower legs take a smaller share
+    assert extra > 0
+    assert gain(parameters, 0) == pytest.approx(gain(before, 0), abs=1e-9)
+    assert gain(parameters, -16) - gain(before, -16) == pytest.approx(0.16, abs=1e-6)
+
+
+class EdgeModel:
+    """Channels whose image-tone figures move over the band by known amounts, the Q channel's by the pace terms."""
+
+    def __init__(self, parameters):
+        self.parameters = parameters
+
+    def image_tones(self, phase_code, gain_code, lo_hz, name=None):
+        pace = lo_hz / bench.CENTRE_HZ - 1
+        rf = 0.015
+        ifi = 0.03 * np.exp(1j * math.radians(10 + 30 * pace))
+        q_gain = 0.5 * pace + self.parameters["gain_pace_q"] * pace
+        q_phase = 10 - 90 + 50 * pace + self.parameters["phase_pace_q"] * pace
+        ifq = 0.03 * 10 ** (q_gain / 20) * np.exp(1j * math.radians(q_phase))
+        return rf, ifi, ifq
+
+
+def test_pace_terms_give_the_whole_circuit_move_at_the_edge():
+    model = EdgeModel({"gain_pace_q": 0.0, "phase_pace_q": 0.0})
+    pace = bench.EDGE_HZ / bench.CENTRE_HZ - 1
+    centre = {"channels": bench.channel_moves(*model.image_tones(0, 0, bench.CENTRE_HZ))}
+    # the whole circuit's imbalance falls 0.03 dB more, and its error rises 0.2 degree more
+    edge = {"channels": bench.channel_moves(*model.image_tones(0, 0, bench.EDGE_HZ))}
+    edge["channels"]["q"] = (edge["channels"]["q"][0] + 0.03, edge["channels"]["q"][1] + 0.2)
+    bench.fit_pace(model, centre, edge)
+    assert model.parameters["gain_pace_q"] * pace == pytest.approx(0.03, abs=1e-9)
+    assert model.parameters["phase_pace_q"] * pace == pytest.approx(0.2, abs=1e-9)
