@@ -595,6 +595,29 @@ def set_emf(parameters, zero):
     parameters["a_buffer"] = float(2 * measured / (0.6325 / 2) / (abs(gate_i) + abs(gate_q)))
 
 
+def fit_drive(parameters, zero, probe, phase_code):
+    """The buffer's output resistance under LO drive: the .ac's scaled so that the model's gate swings
+    move between codes zero and the probe's phase code as the whole circuit's do. The buffer runs class
+    AB, so its large-signal resistance is not the small-signal one."""
+    from scipy.optimize import minimize_scalar
+
+    small = parameters["r_buffer"]
+    wanted = gate_swing_pairs(probe) - gate_swing_pairs(zero)
+
+    def miss(factor):
+        parameters["r_buffer"] = small * factor
+        set_emf(parameters, zero)
+        moved = [gate_swings(parameters, phase_code)[side] - gate_swings(parameters, 0)[side] for side in "iq"]
+        return float(np.sum((np.array(moved) - wanted) ** 2))
+
+    found = minimize_scalar(miss, bounds=(0.1, 3.0), method="bounded", options={"xatol": 1e-4})
+    miss(found.x)
+    moved = [gate_swings(parameters, phase_code)[side] - gate_swings(parameters, 0)[side] for side in "iq"]
+    return (f"buffer resistance under drive {found.x:.3f} of the .ac's, {parameters['r_buffer']:.1f} ohm; gate swings "
+            f"move {1e3 * wanted[0]:+.1f}, {1e3 * wanted[1]:+.1f} mV (transistors), {1e3 * moved[0]:+.1f}, "
+            f"{1e3 * moved[1]:+.1f} mV (model) from codes zero to phase code {phase_code:+d}")
+
+
 def edge_slope(model, centre, edge):
     """The I mixer's gain against its swing near the codes-zero swing, from the whole circuit at codes
     zero at the centre and the band edge, where the network alone moves the swing. The block fits' curve
@@ -696,10 +719,10 @@ def main():
         if name == list(conditions)[-1]:
             figures.update(channel_figures)
 
-        # buffer EMF from the gate swings of the whole circuit at codes zero; the LO pin sees half the EMF
+        # buffer EMF and resistance under drive from the gate swings of the whole circuit
         result = whole[name] = whole_figures(folder / "whole" / "downconvert.dat", CENTRE_HZ, *window)
         probes[name] = whole_figures(folder / "probe" / "downconvert.dat", CENTRE_HZ, *window)
-        set_emf(parameters, result)
+        print(f"{name}: {fit_drive(parameters, result, probes[name], probe[1])}")
         parameters["r_rf"] = float(50 * result["rf_port_mv"] / (20 - result["rf_port_mv"]))
         parameters["i_supply"] = result["supply_current_ma"] * 1e-3
         parameters["f_centre"] = CENTRE_HZ

@@ -224,3 +224,21 @@ def test_pace_terms_give_the_whole_circuit_move_at_the_edge():
     bench.fit_pace(model, centre, edge)
     assert model.parameters["gain_pace_q"] * pace == pytest.approx(0.03, abs=1e-9)
     assert model.parameters["phase_pace_q"] * pace == pytest.approx(0.2, abs=1e-9)
+
+
+def test_buffer_resistance_under_drive_is_recovered():
+    parameters = dict(KNOWN)
+    parameters["l_lr"], parameters["r_lr"] = bench.inductor()
+    parameters["a_buffer"] = 3.0
+
+    def figures(values, code):
+        swings = bench.gate_swings(values, code)
+        return {"gate_swing_ip_v": swings["i"], "gate_swing_in_v": swings["i"],
+                "gate_swing_qp_v": swings["q"], "gate_swing_qn_v": swings["q"]}
+
+    # the whole circuit's buffer at 0.6 of the small-signal resistance
+    drive = dict(parameters, r_buffer=0.6 * KNOWN["r_buffer"])
+    fitted = dict(parameters, a_buffer=1.0)
+    bench.fit_drive(fitted, figures(drive, 0), figures(drive, 16), 16)
+    assert fitted["r_buffer"] == pytest.approx(0.6 * KNOWN["r_buffer"], rel=1e-3)
+    assert fitted["a_buffer"] == pytest.approx(3.0, rel=1e-3)
