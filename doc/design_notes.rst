@@ -1151,7 +1151,9 @@ and the advance uses the gate's derivative over the band centre. The IF loads ar
 capacitance per pin around the common mode, and the gain code removes raise legs or adds lower legs
 as conductances. One offset, the Q channel's gain and phase against I, carries what the block fits
 miss, such as the third harmonic and the commutation of the whole circuit. It is fitted from the image
-tone that the production procedure captures.
+tone that the production procedure captures. Two more terms move the Q channel's gain and phase in
+proportion to the LO's offset from the band centre, which the model reads as the swing of the I gate's
+derivative over the I gate's own swing.
 
 The model bench (``benches/model.py``) fits all of it at each corner from simulations of the extracted
 core with the schematic blocks around it, at the trim condition (1.8 V, 27 C on the corner's process)
@@ -1167,10 +1169,17 @@ and at the corner's own supply and temperature:
 * offset, swing dependence and gain check: the whole circuit with the image tone (RF 10 MHz below a
   2.44175 GHz LO) at codes zero, which also sets the buffer's EMF from the four gate swings, and again
   at the procedure's probe codes (magnitude 16 on the side that the codes-zero run at the trim condition
-  calls for). Between the two runs each mixer's gain moves with its own swing by less than the channel
-  runs say, so each mixer's gain against swing is scaled about its codes-zero swing until the model
-  moves as the whole circuit does. The phase error's move is taken up by a slope on the mixer whose
-  gates the phase code loads.
+  calls for). The buffer's resistance under drive is the .ac's scaled until the model's gate swings
+  move between the two runs as the whole circuit's do. Between the two runs the Q mixer's gain moves
+  with its own swing by less than the channel runs say, so its gain against swing is scaled about its
+  codes-zero swing until the model moves as the whole circuit does. What the I channel moves beyond its
+  swing is taken as the gain code's IF load under LO drive, a conductance added to the I load. The
+  phase error's move is taken up by a slope on the mixer whose swing the probe moves most.
+* band: at the corner only (at tt the trim condition is the corner), the whole circuit at codes zero
+  with the image tone at LO 2.4835 GHz. The I mixer's gain against swing becomes a line through its
+  codes-zero swing, with the slope that moves the I channel from the centre to the band edge as the
+  whole circuit's moves. The Q channel's two frequency terms then give the image tone's gain imbalance
+  and phase error the whole circuit's move from the centre to the edge.
 
 The production procedure then trims the model at the trim condition (image tone at LO 2.44175 GHz
 less 10 MHz), and the codes are held and judged on the model at the corner, image tone at LO 2.400,
@@ -1318,6 +1327,107 @@ Agreement at the band edges
    mixers' swing slope move the two channels' gains apart across the band at ss_cold, where the
    transistors' do not. The fix, a frequency term in the channels' gain fitted from a band-edge run at
    codes zero, is not made yet, and both rows stand in the pending list.
+
+Band edges at ss_cold and ff_hot
+   The model bench of commit b11af4f at ss_cold and at ff_hot (``signoff sim signoff/onaquad.toml model
+   --corner CORNER --samples 0``, extracted core) shows where the model's gain over the band leaves the
+   transistors'. We read each channel's conversion gain and gate swing from its check transients and
+   from the model at the same codes. At ss_cold (codes -3 and +10) the transistors' I channel falls by
+   0.13 dB from 2.400 to 2.4835 GHz and the model's rises by 0.46 dB, while the I swing falls by 26 mV
+   on the transistors and 32 mV on the model. The Q channels differ by 0.03 dB. The bench had taken the
+   I mixer's gain against swing from the probe codes (gain -16, phase +16), where the model's I swing
+   moved by 8.5 mV, the transistors' by 0.1 mV, and the I channel rose 0.16 dB more than the block fits
+   and the load fit say. It added -18.9 dB/V to the I mixer, and the band moves the I swing nearly four
+   times as far as the probe did. At ff_hot the same step scaled the I mixer's swing dependence to
+   0.095 of the block fits', so the model's I channel stayed within 0.01 dB over the band where the
+   transistors' rose by 0.12 dB with 39 mV more swing. Over the band the transistors' I gain moves by 3
+   to 5 dB per volt of its own swing at both corners, at codes zero (from the first attempt's band-edge
+   run) as at the production codes. The probe's I move is therefore not the swing's.
+
+   The first attempt (commit d163bc7) takes the I channel's move at the probe codes, beyond what the
+   block fits give for its swing, as the gain code's load under LO drive. The .ac sees the IF load with
+   the LO off, and the bench now adds a conductance to the I load so that gain code -16 moves the I
+   channel as the whole circuit does (+0.32 mS at ss_cold, -0.14 mS at ff_hot, -0.11 mS at tt), and
+   raises the I mixer's gain to keep code zero. One more whole-circuit run at the corner, at codes zero
+   with the image tone at LO 2.4835 GHz, sets the I mixer's gain against swing as a line through its
+   codes-zero swing with the slope that the band edge shows (4.3 dB/V at ss_cold, 3.6 dB/V at ff_hot).
+   At tt the band moves the model's I swing by less than 0.1 mV, so no slope is read there. The same
+   run sets the Q channel's gain and phase terms against the LO's offset from the centre. The run takes
+   about 1.3 CPU minutes at ss_cold and 1.4 at ff_hot.
+
+   The table gives the model against the transistors at the model's production codes at each corner,
+   before (commit b11af4f) and after the first attempt. At ss_cold and ff_hot the before figures are
+   the bench of b11af4f. At tt and ss_hot they are the fits of b11af4f run again on the transistor runs
+   kept from this work's benches, which read the CI run of b1fe9bf's worst figures (0.0075 and
+   0.0433 dB, 0.102 and 0.182 degree). The after figures at ss_hot are the bench of d163bc7 itself, and
+   at the other corners its fits run again on the same kept transistor runs with its band-edge run
+   added. The codes are the same before and after, and equal to the transistors'.
+
+   ======================================  ==============  ==============  ==============  ==============
+   Figure (before, after)                  tt              ss_cold         ss_hot          ff_hot
+   ======================================  ==============  ==============  ==============  ==============
+   Codes on the model (gain, phase)        -2, -1          -3, +10         -3, +10         -12, -18
+   Gain agreement, 2.400 GHz (dB)          0.008, 0.004    0.238, 0.030    0.007, 0.023    0.018, 0.007
+   Gain agreement, 2.44175 GHz (dB)        0.001, 0.006    0.010, 0.027    0.019, 0.019    0.028, 0.001
+   Gain agreement, 2.4835 GHz (dB)         0.001, 0.007    0.319, 0.022    0.043, 0.015    0.074, 0.016
+   Phase agreement, 2.400 GHz (degree)     0.058, 0.007    0.031, 0.116    0.078, 0.067    0.154, 0.127
+   Phase agreement, 2.44175 GHz (degree)   0.018, 0.000    0.084, 0.039    0.016, 0.009    0.050, 0.098
+   Phase agreement, 2.4835 GHz (degree)    0.102, 0.001    0.268, 0.025    0.182, 0.019    0.072, 0.052
+   Image rejection, model (dB)             46.2, 47.5      33.7, 38.9      35.5, 34.9      35.4, 35.7
+   ======================================  ==============  ==============  ==============  ==============
+
+   The first attempt meets the phase row at every corner and the gain row at tt, ss_hot and ff_hot. At
+   ss_cold it misses the gain row by 0.0004 dB at 2.400 GHz (0.0304 dB). The model's gain imbalance
+   there now follows the transistors' over the band within 0.01 dB but sits 0.027 dB low at the centre
+   as well, so the rest lies between the probe codes and the production codes.
+
+   Variants of the first attempt's fits, run on the same kept transistor runs (not kept), did worse.
+   Frequency terms alone on both channels' gains and the Q phase, with the probe fit as it was, read
+   0.036 dB at ss_cold and 0.045 dB at ff_hot. The block fits' curve kept for the I mixer, with the
+   band edge's slope added, read 0.034 and 0.055 dB. The probe's I move as a gain term in the phase
+   trim's capacitance on the I gates, instead of the load, read 0.045 dB at ss_cold, and the phase
+   error's probe move as such a term on the I mixer read 0.57 degree there.
+
+   The second attempt (commit 1c5247f) follows the gate swings. At ss_cold the probe codes moved the
+   model's I and Q swings by -8.5 and -29.4 mV where the transistors' moved by +0.1 and -22.6 mV, so
+   the Q mixer's gain against swing was scaled for a step that the circuit does not take. The LO buffer
+   runs class AB, and its output resistance under drive is not the .ac's. The bench now scales the
+   .ac's resistance until the model's swings move between codes zero and the probe codes as the whole
+   circuit's do. The fit reads 0.58 of the .ac's at ss_cold (0.53 at ss_hot, 1.14 at ff_hot, 0.96 at
+   tt), the model's swings then move by -0.2 and -22.3 mV at ss_cold, the Q mixer's swing dependence is
+   scaled by 0.79 instead of 0.59, and the I load under drive reads +0.24 mS. It needs no new run.
+
+   The table compares the second attempt with the same before figures. Each after figure is the bench
+   of commit 1c5247f (``signoff sim signoff/onaquad.toml model --corner CORNER --samples 0``, extracted
+   core, one corner at a time on two workers), which chose the same codes. The transistors' image
+   rejection is theirs at those codes, worst of the three frequencies.
+
+   ======================================  ==============  ==============  ==============  ==============
+   Figure (before, after)                  tt              ss_cold         ss_hot          ff_hot
+   ======================================  ==============  ==============  ==============  ==============
+   Codes on the model (gain, phase)        -2, -1          -3, +10         -3, +10         -12, -18
+   Gain agreement, 2.400 GHz (dB)          0.008, 0.004    0.238, 0.010    0.007, 0.003    0.018, 0.013
+   Gain agreement, 2.44175 GHz (dB)        0.001, 0.005    0.010, 0.012    0.019, 0.005    0.028, 0.002
+   Gain agreement, 2.4835 GHz (dB)         0.001, 0.006    0.319, 0.009    0.043, 0.002    0.074, 0.014
+   Phase agreement, 2.400 GHz (degree)     0.058, 0.007    0.031, 0.135    0.078, 0.084    0.154, 0.131
+   Phase agreement, 2.44175 GHz (degree)   0.018, 0.000    0.084, 0.023    0.016, 0.019    0.050, 0.101
+   Phase agreement, 2.4835 GHz (degree)    0.102, 0.001    0.268, 0.004    0.182, 0.033    0.072, 0.055
+   Image rejection, model (dB)             46.2, 47.5      33.7, 38.8      35.5, 34.8      35.4, 35.6
+   Image rejection, transistors (dB)       47.3            38.8            35.1            36.2
+   CPU minutes (after)                     15.0            20.0            21.9            20.9
+   ======================================  ==============  ==============  ==============  ==============
+
+   Both rows now hold at every corner, with at least 0.015 dB and 0.11 degree to spare. The worst
+   phase figure sits at 2.400 GHz at the extremes, where the Q channel's frequency terms, fitted at the
+   upper edge, are extrapolated. The model's image rejection reads within 0.7 dB of the transistors' at
+   every corner (worst of the three frequencies). The conversion gain against transistors (row
+   model_agreement) reads 0.09 dB at tt.
+
+   The bench now runs eight whole-circuit transients of 190 ns away from tt and six at tt. The
+   band-edge run alone took 1.3 to 1.4 CPU minutes. The whole bench took 20.0 CPU minutes at ss_cold
+   and 20.9 at ff_hot against 15.8 and 13.2 for the bench of b11af4f, and 15.0 at tt and 21.9 at
+   ss_hot, with 8.6 to 12.0 minutes of wall time. Other simulations shared the machine (a load of up to
+   18 on eight cores), so the totals carry that load as well as the new run.
 
 Trim bits as a shunt conductance
    Each bit first went into the model as a conductance and a capacitance fitted over the band. The

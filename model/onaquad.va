@@ -153,7 +153,7 @@ analog begin
     I(slope_i, VSS) <+ V(slope_i, VSS) - ddt(x_i)/(`M_TWO_PI*f_centre);
     I(slope_q, VSS) <+ V(slope_q, VSS) - ddt(x_q)/(`M_TWO_PI*f_centre);
 
-    // LO frequency over f_centre, as the swing of the I gate's derivative over its own swing
+    // the LO's relative offset from f_centre: the I gate derivative's swing over the I swing, less one
     I(pace_1, VSS) <+ V(pace_1, VSS) - 2*V(slope_i, VSS)*V(slope_i, VSS) + tau_swing*ddt(V(pace_1, VSS));
     I(pace_2, VSS) <+ V(pace_2, VSS) - V(pace_1, VSS) + tau_swing*ddt(V(pace_2, VSS));
     pace = sqrt(max(V(pace_2, VSS), 0) + 1e-6)/a_i - 1;
