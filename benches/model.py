@@ -48,9 +48,10 @@ CR_SHARE = 0.63
 
 # external IF load per pair, as benches/if_loads.sp
 EXTERNAL_G, EXTERNAL_C_PIN = 1e-3, 2e-12
-# three: the first round holds the codes-zero run, the network and a channel, the second the other
-# channels and the probe, the third the three checks, which is what a planted fault's rerun at tt waits on
-WORKERS = 3
+# four: at tt the first round holds the codes-zero and band-edge runs, the network and a channel, the second
+# the other channels and the probe, the third the three checks, which is what a planted fault's rerun at tt
+# waits on; in the whole run several of these wait on the production bench's same decks
+WORKERS = 4
 
 
 class SimulationError(RuntimeError):

@@ -772,7 +772,7 @@ IF offset drift inside the fit windows
 Workers of the command benches
    signoff runs several benches at once, so a bench that starts one ngspice process per core
    oversubscribes the machine (in the third release's CI run the trim bench took 132 CPU minutes against
-   57 alone). The production and model benches start 2 workers each and the trimmed-part bench 2. The
+   57 alone). The production bench starts 2 workers, the model bench 4 and the trimmed-part bench 2. The
    trim bench starts 8, because signoff reaches it only once the production and model benches hold their
    slots and its last minutes run alone. ``TRIM_WORKERS``, ``PRODUCTION_WORKERS``, ``MODEL_WORKERS`` and
    ``TRIMMED_WORKERS`` override them, never beyond the cores the process may use. The shared deck
