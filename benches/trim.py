@@ -17,9 +17,11 @@ RF_HZ, START, STOP = bench.TRIM_RF_HZ, bench.TRIM_START, bench.TRIM_STOP
 # signoff reaches this bench only once the downconvert, production and model benches hold its slots, and
 # its transients are then the run's longest path and its last minutes run alone, so it takes every core
 WORKERS = 8
-# codes a deck: the kit's models are read once for each deck, about 3.4 of the 32 CPU seconds of a
-# transient, and batches of five leave the last worker little to finish alone
-BATCH = 5
+# The kit's models are read once for each deck, about 3.4 of the 32 CPU seconds of a transient, so a deck
+# runs several codes. Each deck takes 1/(2 workers) of the codes still to hand out, at most eight and at
+# least one, so the first decks are long and the last short, and no worker is left with a long deck alone
+# at the end.
+BATCH_MAX = 8
 
 # every phase code at gain code zero, every gain code at phase code zero
 RUNS = sorted({(phase, 0) for phase in trim.CODES} | {(0, gain) for gain in trim.CODES})
@@ -34,11 +36,22 @@ def run(batch, work):
             for codes, name in zip(batch, files)}
 
 
+def split(runs, count):
+    """Decks of decreasing length: each takes 1/(2 count) of the runs still to hand out, capped at
+    BATCH_MAX."""
+    batches, index = [], 0
+    while index < len(runs):
+        size = max(1, min(BATCH_MAX, -(-(len(runs) - index) // (2 * count))))
+        batches.append(runs[index:index + size])
+        index += size
+    return batches
+
+
 def main():
     started = time.monotonic()
     work = Path(os.environ.get("SIGNOFF_DIR", "build/trim"))
     count = bench.workers("TRIM_WORKERS", WORKERS)
-    batches = [RUNS[index:index + BATCH] for index in range(0, len(RUNS), BATCH)]
+    batches = split(RUNS, count)
     print(f"{len(RUNS)} transients in {len(batches)} decks on {count} workers")
     results = {}
     with ThreadPoolExecutor(max_workers=count) as pool:

@@ -120,9 +120,18 @@ phase error lie within 0.008 dB and 0.10 degree of a transistor transient at tt,
 degree at the hot corners, and within 0.32 dB and 0.27 degree at ss_cold, whose band slope of the gain
 the model does not yet follow. Its conversion gain is 0.096 dB from the transistors' at tt.
 
-The spread of the trimmed figure under mismatch at the hot corners (8 seeds at ss_hot and ff_hot,
-``make production-mismatch``) has not been run for this release. The untrimmed spread over 8 seeds at tt
-is -0.04 to +0.29 dB and +0.08 to +1.11 degrees (downconvert bench, CI run of 726f54c).
+.. image:: datasheet_spread.png
+
+Under mismatch a part is trimmed and judged the same way on each of 8 seeds at ss_hot and ff_hot
+(``make production-mismatch`` on commit b11af4f, transistors with the core extracted; the table below
+is written by that target). At ff_hot the worst of the band lies between 35.2 and 38.6 dB. At ss_hot
+seven seeds read 35.3 to 38.1 dB and one, seed 6, reads 27.8 dB, under the 32 dB limit: its gain
+imbalance from mismatch falls by 0.49 dB between 27 C and 85 C, so the gain code found at 27 C leaves
+0.65 dB at the corner (design notes, section Production procedure). No seed meets the 40 dB stretch. The
+untrimmed spread over 8 seeds at tt is -0.04 to +0.29 dB and +0.08 to +1.11 degrees (downconvert bench,
+CI run of 726f54c).
+
+.. include:: production_mismatch.rst
 
 Conversion gain and match
 -------------------------

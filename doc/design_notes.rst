@@ -1076,6 +1076,26 @@ Cross terms read past the rail
    phase solve had asked to go, and put the gain code at -29 with 0.83 dB left (pytest). The cross terms
    are now read at the code that the part can take, so the gain code lands at -16 within a step.
 
+Trimmed parts under mismatch at the hot corners
+   ``make production-mismatch`` trims a part on each of 8 mismatch seeds at ss_hot and ff_hot by the
+   production procedure at 1.8 V and 27 C and judges it at the corner at the three band frequencies, on
+   transistors with the core extracted (run on commit b11af4f, whose circuit and figures the later
+   benches keep). The table in the datasheet, section Image rejection, holds every part. At ff_hot the
+   worst of the band lies between 35.2 and 38.6 dB over the seeds (36.2 dB for the nominal part). At
+   ss_hot seven seeds read 35.3 to 38.1 dB and seed 6 reads 27.8 dB, under the 32 dB limit.
+
+   Seed 6 trims well: at 1.8 V and 27 C its codes (gain -18, phase +10) leave 0.009 dB and 0.21 degree,
+   54.5 dB. At the corner (1.62 V, 85 C) the same codes leave -0.65 dB and -1.5 to -2.1 degrees. The
+   phase part is the nominal part's (-1.4 to -2.0 degrees, the network's drift and tilt), and the gain
+   part is the seed's own. Its untrimmed gain imbalance, from captures at codes zero with its header
+   rerun in plain ngspice with signoff's start-up file, is +0.579 dB at 1.8 V and 27 C, +0.662 dB at
+   1.62 V and 27 C and +0.169 dB at 1.62 V and 85 C, where the nominal part's moves by about 0.03 dB.
+   So the seed's mismatch gives a gain imbalance that falls by 0.49 dB from 27 C to 85 C, and a gain
+   code set at 27 C cannot hold it. Its second capture also saw the probe codes move the imbalance by
+   only 0.54 of what the procedure expects (0.91 for the nominal part), which the procedure followed. Which
+   device group's mismatch moves with temperature is not found yet (``make mismatch-groups`` runs at tt
+   and 27 C only), and the miss stands in the pending list.
+
 Open at the end of the first release
 ------------------------------------
 

@@ -273,20 +273,24 @@ fourth release answers R10 to R13 and R16 to R18, and the fifth release R14 and 
      - The model read the main figure 2.6 to 3.7 dB high at the hot corners, and at ff_hot its procedure
        chose gain code -24 where the transistors' chose -12.
      - serious
-     - The model's offset is fitted from the tone that the procedure uses, and the model bench compares
+     - The model's offset is fitted from the tone that the procedure uses, the model bench compares
        gain imbalance and phase error with transistor transients at the same codes at all three
-       frequencies.
+       frequencies, and the fit takes the I mixer's gain against swing from a codes-zero run at the upper
+       band edge and the LO buffer's resistance under drive from the probe codes' swings (design notes,
+       section Model).
      - ``model_gain_agreement`` and ``model_phase_agreement`` at every corner (model bench).
    * - R13
      - The main figure had about 2 dB to spare at the hot corners (two seeds at ss_hot read 34.0 and
        35.7 dB at worst).
      - serious
-     - The production bench judges all three frequencies. Two attempts at the network's temperature
-       compensation (a varactor on each I gate node) held the gates within 0.17 to 0.31 degree but not
-       the IF phase error, and were not kept (design notes, section Quadrature network).
+     - The production bench judges all three frequencies. Three attempts at the network's temperature
+       compensation (a varactor on each I gate node) were not kept: the first two held the gates within
+       0.17 to 0.31 degree but not the IF phase error, and the third holds both at tt only (design notes,
+       section Quadrature network).
      - ``production_irr_band`` and ``production_irr_band_40`` (production bench, every corner);
-       ``make network-drift``; ``temperature_compensation`` in the pending list. The 8 seeds at ss_hot
-       and ff_hot are not run yet.
+       ``make network-drift``; ``make production-mismatch``, whose 8 seeds at ss_hot and ff_hot read
+       35.2 to 38.6 dB at worst but one seed at ss_hot 27.8 dB (datasheet, section Image rejection);
+       ``temperature_compensation`` and ``trimmed_mismatch`` in the pending list.
    * - R14
      - The trim search cannot trim a real part: under mismatch the detector's first stage moves about
        3 mV per dB against 27 mV of offset.
@@ -341,7 +345,7 @@ nothing.
      - The 40 dB after-trim budget did not close: half a step, the band tilt and the drift add to 1.25 degrees on the plan's own figures.
      - serious
      - Tilt to 0.45 degree and drift within 0.2 degree by the temperature compensation, which is not
-       built yet (two attempts in the design notes).
+       built yet (three attempts in the design notes).
      - ``production_irr_band_40`` and ``image_rejection_40`` (stretch), every corner;
        ``temperature_compensation`` in the pending list.
    * - F3
@@ -355,8 +359,10 @@ nothing.
      - The temperature compensation does not fit the gate budget.
      - serious
      - The compensation's load counts in the gate budget, and the largest code's gate swing is shown again.
-       Both attempts added 34 fF to each I node and left the largest Q code 1 mV above 0.2 V at ss_hot,
-       so the next needs the raised split node.
+       The first two attempts added 34 fF to each I node and left the largest Q code 1 mV above 0.2 V
+       at ss_hot. The third raised the LO buffer's current by a quarter, but the split nodes already
+       swing 0.76 V, above the plan's 0.55 V, and its 61 fF more on each I node put the largest Q code at
+       0.196 V at ss_hot.
      - ``make network-drift`` (its gate swings at phase codes -31 and +31) at the four corners (design notes); ``gate_swing_codes`` (trim
        bench at tt) and ``gate_load`` in the pending list.
    * - F5

@@ -7,6 +7,7 @@ import re
 import resource
 import shutil
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -137,10 +138,74 @@ def shared_folder():
     return Path(os.environ["SIGNOFF_DIR"]).resolve().parent.parent / "same_deck"
 
 
+_running = 0
+_running_lock = threading.Lock()
+
+
+def ngspice_processes():
+    """ngspice processes running on the machine, read from /proc."""
+    count = 0
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                count += (entry / "comm").read_text().strip() == "ngspice"
+            except OSError:
+                pass
+    return count
+
+
+def start_ngspice(folder):
+    """Starts ngspice on run.sp in folder once this bench may start one more process. Each bench's first
+    transient starts at once, in the slot that signoff gave it; each further one waits until fewer ngspice
+    processes run on the machine than it has cores. ngspice does about a quarter less work a second when
+    16 run on 8 cores than when 8 do (design notes, section Benches), so the workers fill the cores that
+    signoff's other benches leave free and no more. The figures do not depend on it. Within one signoff
+    run the benches take turns at the count, so that two do not both start into the last core."""
+    global _running
+    cores = len(os.sched_getaffinity(0))
+    shared = shared_folder()
+    while True:
+        with _running_lock, open(shared / "machine.lock", "w") if shared else open(os.devnull) as turn:
+            if shared:
+                fcntl.flock(turn, fcntl.LOCK_EX)
+            if _running == 0 or ngspice_processes() < cores:
+                _running += 1
+                process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                           stderr=subprocess.STDOUT, text=True)
+                # until the new process shows in /proc, so that the next count sees it
+                for _ in range(50):
+                    if ngspice_processes_include(process.pid):
+                        break
+                    time.sleep(0.01)
+                return process
+        time.sleep(1.0)
+
+
+def ngspice_processes_include(pid):
+    try:
+        return (Path("/proc") / str(pid) / "comm").read_text().strip() == "ngspice"
+    except OSError:
+        return False
+
+
 def simulate(folder, deck, outputs):
+    global _running
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
+    shared = shared_folder()
+    if shared:
+        shared.mkdir(parents=True, exist_ok=True)
+    process = start_ngspice(folder)
+    try:
+        output, _ = process.communicate(timeout=3600)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
+        raise
+    finally:
+        with _running_lock:
+            _running -= 1
+    done = subprocess.CompletedProcess(process.args, process.returncode, output, "")
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b|Timestep too small|fatal", log, re.MULTILINE):
@@ -172,8 +237,14 @@ def run_deck(folder, deck, outputs=()):
             source = Path(record.read_text().strip())
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "run.sp").write_text(deck)
-            for name in list(outputs) + ["run.log"]:
-                shutil.copyfile(source / name, folder / name)
+            # every file the run wrote, since a deck may write more than the caller names (the model
+            # bench's .ac deck writes a table a code)
+            for path in source.iterdir():
+                if path.is_file() and path.name not in ("run.sp", "same_deck"):
+                    shutil.copyfile(path, folder / path.name)
+            for name in outputs:
+                if not (folder / name).is_file():
+                    raise RuntimeError(f"{folder}: the same deck in {source} wrote no {name}")
             (folder / "same_deck").write_text(f"not run here: the same deck ran in {source}\n")
             return (folder / "run.log").read_text()
         log = simulate(folder, deck, outputs)

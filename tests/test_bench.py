@@ -13,6 +13,7 @@ r2 b 0 1k
 op
 let vb = v(b)
 wrdata divider.dat vb
+wrdata extra.dat vb
 .endc
 .end
 """
@@ -41,6 +42,8 @@ def test_same_deck_runs_once_within_a_run(tmp_path, monkeypatch):
     assert not (tmp_path / "first" / "same_deck").exists()
     assert "first" in (tmp_path / "second" / "same_deck").read_text()
     assert (tmp_path / "second" / "divider.dat").read_text() == (tmp_path / "first" / "divider.dat").read_text()
+    # a file that the caller did not name comes too
+    assert (tmp_path / "second" / "extra.dat").is_file()
     # another value in an included file is another deck
     bench.run_deck(tmp_path / "third", divider(tmp_path, rtop="3k", name="other.sp"), ["divider.dat"])
     assert not (tmp_path / "third" / "same_deck").exists()
