@@ -48,10 +48,10 @@ CR_SHARE = 0.63
 
 # external IF load per pair, as benches/if_loads.sp
 EXTERNAL_G, EXTERNAL_C_PIN = 1e-3, 2e-12
-# four: at tt the first round holds the codes-zero and band-edge runs, the network and a channel, the second
-# the other channels and the probe, the third the three checks, which is what a planted fault's rerun at tt
-# waits on; in the whole run several of these wait on the production bench's same decks
-WORKERS = 4
+# six: at tt the first round holds the codes-zero and band-edge runs, the network and the three channels,
+# the second the probe and the third the three checks, which is what a planted fault's rerun at tt waits
+# on; in the whole run the workers beyond the first start only on free cores (onaquad/bench.py)
+WORKERS = 6
 
 
 class SimulationError(RuntimeError):

@@ -712,6 +712,28 @@ Whole run over 30 minutes
    configuration only if the trim bench starts earlier or does less. Its 125 transients of 70 ns are
    the next place to look.
 
+Shared runs and a full machine
+   The first CI run with the shared runs, the trim bench's decks of five codes and the window from 10 ns
+   (commit 44c6a23) took 2348 s, of which the macro's rows took 2082 s and its faults 259 s, and it ended
+   SIGNOFF FAIL. The model bench at ss_hot found the .ac deck at the trim condition already run by ss_cold
+   and copied only the file it named, so the tables of the phase codes were missing. A shared run now
+   copies every file that the run wrote (pytest case with a second output file).
+
+   The run's work fell less than the transients' counts did. The production bench took 5.4 to 9.4 CPU
+   minutes a corner against 10.7 to 16.7 in the run of 726f54c, the model bench 9.0 to 17.5 against 15.9
+   to 25.9, but the trim bench 114 CPU minutes against 128, because up to 15 ngspice processes shared the
+   8 cores. Eight copies of the downconvert deck at tt started together took 87 CPU seconds each and 91 s
+   of wall time, sixteen took 118 CPU seconds each and 243 s, so 16 processes do about a quarter less work
+   a second than 8 (signoff's deck from that run, plain ngspice with its start-up file; without KLU eight
+   took 103 CPU seconds each). The trim bench's 25 decks also left one deck of five codes running alone
+   at the end for about 4 minutes.
+
+   So the command benches now fill the machine and no more: each bench's first transient starts at once
+   in the slot that signoff gave it, and each further one waits until fewer ngspice processes run on the
+   machine than it has cores, the benches taking turns at the count. The trim bench's decks shorten as
+   the codes run out (each takes 1/16 of the codes left on 8 workers, at most 8 and at least one, 42
+   decks).
+
 Runs outside signoff
    A deck that signoff wrote, run again with plain ngspice, read the IF phase 0.8 degree away from
    signoff's run (-3.6 against -4.4 degrees), because signoff selects ngspice's HSPICE compatibility mode
@@ -772,9 +794,9 @@ IF offset drift inside the fit windows
 Workers of the command benches
    signoff runs several benches at once, so a bench that starts one ngspice process per core
    oversubscribes the machine (in the third release's CI run the trim bench took 132 CPU minutes against
-   57 alone). The production bench starts 2 workers, the model bench 4 and the trimmed-part bench 2. The
-   trim bench starts 8, because signoff reaches it only once the production and model benches hold their
-   slots and its last minutes run alone. ``TRIM_WORKERS``, ``PRODUCTION_WORKERS``, ``MODEL_WORKERS`` and
+   57 alone). The production bench starts 2 workers, the model bench 6, the trim bench 8 and the
+   trimmed-part bench 2, and each worker beyond a bench's first starts a transient only while fewer ngspice
+   processes run on the machine than it has cores (Shared runs and a full machine, below). ``TRIM_WORKERS``, ``PRODUCTION_WORKERS``, ``MODEL_WORKERS`` and
    ``TRIMMED_WORKERS`` override them, never beyond the cores the process may use. The shared deck
    builder, runner, capture and figure printer live in ``onaquad/bench.py``.
 
@@ -1187,6 +1209,40 @@ LO drive (``lo_drive_ratio``, at most 0.05 dB, and ``lo_drive_phase``, at most 1
    0.3 V and the switches lose 16 to 20 dB per volt there: ss_hot's M1 went from 337 to 492 uA, and its
    gain slope from 9.7 to 16.3 dB per volt, so the unequal gate swings of the ss corners now show at
    ss_hot rather than at ss_cold.
+
+Stretch rows at the end of the fourth release
+---------------------------------------------
+
+The specification's stretch figure of 40 dB after trim is held by two rows at every corner, both missed
+after three recorded attempts: ``production_irr_band_40`` (the production bench's part on transistors,
+worst of 2.400, 2.44175 and 2.4835 GHz) and ``image_rejection_40`` (the model's part). Their figures are
+from the CI run named in the README, with the core extracted.
+
+Best figures
+   On transistors 47.3 dB at tt, 38.8 dB at ss_cold, 36.2 dB at ff_hot and 35.1 dB at ss_hot, each at a
+   band edge. On the model, which now agrees with the transistors within 0.03 dB and 0.25 degree at all
+   three frequencies (section Model), 47.5, 38.8, 35.6 and 34.8 dB. At ss_hot the part trimmed at 1.8 V
+   and 27 C carries -2.0 degrees at 2.400 GHz and -1.4 at the centre, where 40 dB allows about 1.1
+   degrees: the network's drift to 85 C takes about 1.1 degrees and its tilt across the band about 0.6
+   (section Production procedure).
+
+Attempts
+   All three compensate the network's drift, which the plan's section Temperature compensation names as
+   the way to 40 dB (section Quadrature network):
+
+   1. A PMOS varactor on each I gate node behind a MIM, its well and gate biased from the bias block:
+      the gates within 0.17 to 0.31 degree of their trim, the IF phase error within 1.08, 0.61 and 0.48
+      degree on ss, tt and ff.
+   2. The same with a lower swing across the varactor and its well bias following temperature: the
+      same drift at the gates and in the IF, and the largest Q code 1 mV above its 0.2 V floor at ss_hot.
+   3. The LO buffer at 1.25 times its current and a W = 90 um varactor behind a 7 um MIM: the gates within
+      0.09 degree and the IF phase error within 0.16 degree at tt, but 0.68 degree at ss and 0.30 at ff,
+      and the largest Q code at 0.196 V at ss_hot.
+
+   None holds 0.2 degree on every process, so none went into the circuit and none was judged by the
+   production procedure. The varactor's swing over temperature falls from ss to ff while the network's
+   need rises with R, so a fourth attempt needs a bias whose slope follows res_high_po, and less fixed
+   load on the I nodes so that the largest code keeps its gate swing.
 
 Trim search
 -----------

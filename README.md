@@ -184,8 +184,8 @@ every failure is on the pending list, which is where this release stands.
 downconverter at tt with its results table. `make test` runs pytest, elaborates the macro (`make macro`),
 draws the core (`make layout`), compiles the model (`make model`), and runs `signoff run
 signoff/onaquad.toml` and `signoff run signoff/core.toml`. signoff runs several benches at once, so the
-production bench runs its transients on 2 workers and the model bench on 4; the trim bench, which starts last
-and ends alone, takes 8, five codes to a deck. `TRIM_WORKERS`, `PRODUCTION_WORKERS` and `MODEL_WORKERS`
+production bench runs its transients on 2 workers, the model bench on 6 and the trim bench on 8, each
+worker beyond a bench's first only while fewer ngspice processes run than the machine has cores. `TRIM_WORKERS`, `PRODUCTION_WORKERS` and `MODEL_WORKERS`
 override them, never beyond the cores the process may use. Within one signoff run a transient that one
 command bench has already run is not run again by another (the file `same_deck` in its folder names the
 run it copied). `.ci/run` installs what it needs, builds the layout and the model, runs `make` beside
