@@ -94,8 +94,8 @@ Trim
 .. image:: datasheet_trim.png
 
 The trim bench measures every code of both trims by whole-circuit transient at tt, the core extracted,
-at a 20 MHz IF (CI run of 726f54c). The gain trim moves the I/Q gain ratio by +2.28 dB at code +31 and by
--1.94 dB at code -31, in steps of 0.056 to 0.084 dB. The phase trim moves the phase error by +17.6 and
+at a 20 MHz IF (CI run of 23f1a6d). The gain trim moves the I/Q gain ratio by +2.28 dB at code +31 and by
+-1.94 dB at code -31, in steps of 0.057 to 0.084 dB. The phase trim moves the phase error by +17.5 and
 -12.3 degrees, with every step positive and none above 0.71 degree. The phase code also moves the gain,
 by up to 1.19 dB, because a capacitance on one side's gates changes that side's swing, and
 the production procedure takes this pull into account. The curves are not straight: the I side's steps
@@ -108,17 +108,17 @@ Image rejection
 
 The codes are found at 1.8 V and 27 C on each corner's process and held while the supply and temperature
 move to the corner's. The plot shows the production bench's part on transistors (squares, solid) and the
-model's part (circles, dashed) at each corner, both judged at the corner (CI run of 726f54c). On
+model's part (circles, dashed) at each corner, both judged at the corner (CI run of 23f1a6d). On
 transistors the worst of 2.400, 2.44175 and 2.4835 GHz is 47.3 dB at tt, 38.8 dB at ss_cold, 35.1 dB at
 ss_hot and 36.2 dB at ff_hot, with no code at a rail, so the 40 dB stretch holds at tt only. The worst
 points lie at a band edge and a temperature extreme, where the network's drift from 27 C adds to the
-band tilt; the network is not yet temperature compensated. On the model the worst figures are 46.2,
-33.7, 35.5 and 35.4 dB.
+band tilt; the network is not yet temperature compensated. On the model the worst figures are 47.5,
+38.8, 35.3 and 35.6 dB.
 
 The model's procedure picks the same codes as the transistors' at every corner. Its gain imbalance and
-phase error lie within 0.008 dB and 0.10 degree of a transistor transient at tt, within 0.074 dB and 0.18
-degree at the hot corners, and within 0.32 dB and 0.27 degree at ss_cold, whose band slope of the gain
-the model does not yet follow. Its conversion gain is 0.096 dB from the transistors' at tt.
+phase error lie within 0.015 dB and 0.16 degree of a transistor transient at the same codes at all three
+frequencies at every corner (0.006 dB and 0.007 degree at tt). Its conversion gain is 0.091 dB from the
+transistors' at tt.
 
 .. image:: datasheet_spread.png
 
@@ -129,7 +129,7 @@ seven seeds read 35.3 to 38.1 dB and one, seed 6, reads 27.8 dB, under the 32 dB
 imbalance from mismatch falls by 0.49 dB between 27 C and 85 C, so the gain code found at 27 C leaves
 0.65 dB at the corner (design notes, section Production procedure). No seed meets the 40 dB stretch. The
 untrimmed spread over 8 seeds at tt is -0.04 to +0.29 dB and +0.08 to +1.11 degrees (downconvert bench,
-CI run of 726f54c).
+CI run of 23f1a6d).
 
 .. include:: production_mismatch.rst
 
@@ -141,13 +141,13 @@ Conversion gain and match
 .. image:: datasheet_s11.png
 
 The conversion gain curve is the model's, with the production codes, at each band frequency (model
-bench, CI run of 726f54c). On transistors at 2.45 GHz with codes zero the downconvert bench reads 9.68 dB at tt
+bench, CI run of 23f1a6d). On transistors at 2.45 GHz with codes zero the downconvert bench reads 9.68 dB at tt
 and 8.30 dB at ff_hot, and the extracted core alone 9.68 and 8.42 dB (core configuration, ff_hot the
-worst, CI run of 726f54c). S11 is the match bench's .ac with the LO idle, at most -12.4 dB at ff_hot over
+worst, CI run of 23f1a6d). S11 is the match bench's .ac with the LO idle, at most -12.4 dB at ff_hot over
 2.3 to 2.6 GHz. With the LO running the downconvert transient reads -12.6 dB at tt and -12.4 dB at ff_hot
 at 2.45 GHz. The IF pins carry the LO as a differential feedthrough of 23.3 mV at tt and 29.7 mV at
 ff_hot (19.4 mV at ss_cold), beside an IF of about 30 mV at -30 dBm of RF (downconvert bench, CI run
-of 726f54c), and about 2 mV at three times the LO (a fit of the tt downconvert waveform, ``signoff sim``
+of 23f1a6d), and about 2 mV at three times the LO (a fit of the tt downconvert waveform, ``signoff sim``
 at commit 8ea1819). The filter ahead of the demodulator must remove it.
 
 Layout
@@ -217,23 +217,20 @@ lo_drive_ratio              at most 0.05 dB          0.152 dB at ff_hot, LO 3 dB
                                                      20 dB per volt near 0.3 V at the hot corners.
 channel_gain_per_volt       at most 1 dB per volt    8.9 to 20.4 dB per volt (model bench). The switches still
                                                      share their tail current below 0.4 V of gate swing.
-model_gain_agreement        within 0.03 dB           0.32 dB at ss_cold and 0.074 dB at ff_hot. The model's
-                                                     gain does not yet follow the transistors' over the band.
-model_phase_agreement       within 0.25 degree       0.27 degree at ss_cold, for the same reason.
-image_rejection_40,         at least 40 dB           33.7 dB (model, ss_cold) and 35.1 dB (transistors,
-production_irr_band_40                               ss_hot) (stretch rows). The network is not temperature
+image_rejection_40,         at least 40 dB           35.3 dB (model) and 35.1 dB (transistors), both at
+production_irr_band_40                               ss_hot (stretch rows). The network is not temperature
                                                      compensated.
-Temperature compensation    0.2 degree of drift      about 1.1 degrees from 27 C to 85 C; two attempts with a
-                                                     varactor on the I gates were not kept.
+Temperature compensation    0.2 degree of drift      about 1.1 degrees from 27 C to 85 C; three attempts with a
+                                                     varactor on the I gates were not kept, the third met it
+                                                     at tt only.
+Trimmed parts, mismatch     32 dB on every part      one of 8 seeds at ss_hot reads 27.8 dB; its gain
+                                                     imbalance from mismatch moves 0.49 dB with temperature.
 Detector under mismatch     offsets within half a    met without mismatch only. With the kit's mismatch the
                             trim step                decisions stick or flip several degrees off zero.
 Trim search on transistors  one whole-circuit run    not run. A 0.48 ms search as a whole-circuit transient would
                                                      take about 46 CPU hours, so the loop uses ideal IF tones.
 Gate load                   50 fF per gate node      about 64 fF on the Q nodes, because the Q trim switch was
                                                      doubled for range.
-Production time             4 CPU minutes a part     6.8 to 10.4 CPU minutes a corner (CI runs of b1fe9bf and 726f54c),
-                                                     three or four captures of 120 ns and the judges.
-CI time                     30 minutes on 8 cores    38.9 and 51.0 minutes in the CI runs of b1fe9bf and 726f54c; the trim bench's
-                                                     125 transients, reached only once the production and
-                                                     model benches hold the run's slots, set its length.
+Production time             4 CPU minutes a part     3.7 to 9.6 CPU minutes a corner (CI runs of 3b978ff and
+                                                     23f1a6d), three or four captures of 120 ns and the judges.
 ==========================  =======================  ===========================================================

@@ -734,6 +734,13 @@ Shared runs and a full machine
    the codes run out (each takes 1/16 of the codes left on 8 workers, at most 8 and at least one, 42
    decks).
 
+   With these, the CI run of 3b978ff took 1767 s (the macro's rows 1528 s, its faults 230 s) and ended
+   SIGNOFF OPEN with every figure as before. The trim bench took 90.4 CPU minutes and 16.0 minutes of wall
+   time, and ran alone on all 8 cores for its last 8.7 minutes, the production bench 3.7 to 9.6 CPU
+   minutes a corner and the model bench 4.8 to 9.4. The planted network fault's rerun of the model bench
+   at tt then waited on four rounds of transients, and with 6 workers it waits on three: the CI run of
+   23f1a6d took 1707 s (rows 1498 s, faults 200 s), again with every figure the same.
+
 Runs outside signoff
    A deck that signoff wrote, run again with plain ngspice, read the IF phase 0.8 degree away from
    signoff's run (-3.6 against -4.4 degrees), because signoff selects ngspice's HSPICE compatibility mode
@@ -1221,7 +1228,7 @@ from the CI run named in the README, with the core extracted.
 Best figures
    On transistors 47.3 dB at tt, 38.8 dB at ss_cold, 36.2 dB at ff_hot and 35.1 dB at ss_hot, each at a
    band edge. On the model, which now agrees with the transistors within 0.03 dB and 0.25 degree at all
-   three frequencies (section Model), 47.5, 38.8, 35.6 and 34.8 dB. At ss_hot the part trimmed at 1.8 V
+   three frequencies (section Model), 47.5, 38.8, 35.6 and 35.3 dB. At ss_hot the part trimmed at 1.8 V
    and 27 C carries -2.0 degrees at 2.400 GHz and -1.4 at the centre, where 40 dB allows about 1.1
    degrees: the network's drift to 85 C takes about 1.1 degrees and its tilt across the band about 0.6
    (section Production procedure).

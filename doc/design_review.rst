@@ -260,8 +260,8 @@ fourth release answers R10 to R13 and R16 to R18, and the fifth release R14 and 
        as their settling asks (R17), a transient that one bench has run is not run again by another in
        the same run, the trim bench reads the kit's models once for five codes, and ngspice uses its KLU
        solver (design notes, section Benches).
-     - The time that ``.ci/run`` prints; ``ci_time`` stays in ``signoff/pending`` until two runs on a clean
-       clone come under 30 minutes.
+     - The time that ``.ci/run`` prints: 1767 s and 1707 s on a clean clone (CI runs of 3b978ff and
+       23f1a6d), so ``ci_time`` has left ``signoff/pending``.
    * - R11
      - The IF offset seemed to creep for 90 ns after the LO starts, so every production capture ran to
        190 ns.
@@ -278,7 +278,8 @@ fourth release answers R10 to R13 and R16 to R18, and the fifth release R14 and 
        frequencies, and the fit takes the I mixer's gain against swing from a codes-zero run at the upper
        band edge and the LO buffer's resistance under drive from the probe codes' swings (design notes,
        section Model).
-     - ``model_gain_agreement`` and ``model_phase_agreement`` at every corner (model bench).
+     - ``model_gain_agreement`` and ``model_phase_agreement`` at every corner (model bench), met in the CI
+       run of 23f1a6d (0.014 dB and 0.15 degree at worst).
    * - R13
      - The main figure had about 2 dB to spare at the hot corners (two seeds at ss_hot read 34.0 and
        35.7 dB at worst).

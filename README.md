@@ -12,12 +12,13 @@ tables, the core (both mixers, the LR-CR network's resistors and capacitors, and
 one gdstk script, clean in DRC and LVS, and simulated from its extraction in every whole-circuit row, and
 there are a production procedure (`onaquad/procedure.py`), a Verilog-A model compiled by OpenVAF
 (`model/onaquad.va`), the on-chip trim search (a transistor detector on the IF pins and a SystemVerilog SAR
-with its benches and OpenROAD flow) and the datasheet (`doc/datasheet.rst`). The fourth release, under
-way, makes the main figure honest and gives it margin. Every IF fit now takes the LO products at the pins
-and the IF offset's drift, so the captures are 120 ns long instead of 190, the model is fitted at the
-tone that the procedure captures and compared with the transistors at all three band frequencies, and
-the production bench judges its codes at all three. The network's temperature compensation has had two
-attempts, neither kept. What is not met or not built stands in `signoff/pending`.
+with its benches and OpenROAD flow) and the datasheet (`doc/datasheet.rst`). The fourth release makes
+the main figure honest. Every IF fit now takes the LO products at the pins and the IF offset's drift, so
+the captures are 120 ns long instead of 190, the model agrees with the transistors at all three band
+frequencies at every corner, the production bench judges its codes at all three, the spread of trimmed
+parts under mismatch at the hot corners is known, and CI takes under 30 minutes again. The network's
+temperature compensation has had three attempts, none kept, so the 40 dB stretch still holds at tt only.
+What is not met or not built stands in `signoff/pending`.
 
 ```
                  +--------- core (drawn) -------------------------------------+
@@ -41,13 +42,11 @@ and Q gates carry about the same LO swing and both channels follow the LO level 
 
 ## Results
 
-The figures below come from the CI run of commit 726f54c (`.ci/run` on a clean clone with an empty HOME,
-3057 s on 8 cores), which read the same value for every row as the CI run of b1fe9bf (2334 s), the first
-with the new fits, the model's band comparison and the production bench's three frequencies. That earlier
-run ended SIGNOFF FAIL on one new project row, model_phase_agreement at ss_cold, which now stands in
-`signoff/pending`. In the run of 726f54c, `signoff run signoff/onaquad.toml` (every block a schematic and
-the drawn core extracted, capacitance only) ends SIGNOFF OPEN on the rows in `signoff/pending` with the
-planted faults caught (3 of 3), and `signoff run signoff/core.toml`, which simulates the extracted core
+The figures below come from the CI run of commit 23f1a6d (`.ci/run` on a clean clone with an empty HOME,
+1707 s on 8 cores), which read the same value for every row as the CI run of 3b978ff (1767 s). In both,
+`signoff run signoff/onaquad.toml` (every block a schematic and the drawn core extracted, capacitance
+only) ends SIGNOFF OPEN on the rows in `signoff/pending` with the planted faults caught (3 of 3), and
+`signoff run signoff/core.toml`, which simulates the extracted core
 alone, ends SIGNOFF PASS. The model rows
 come from the Verilog-A model fitted at each corner by the model bench. Figures are at tt (1.8 V, 27 C)
 unless a corner is named; the worst of the four corners (tt, ss_cold, ss_hot, ff_hot) is given for rows
@@ -59,9 +58,9 @@ row with its source, and the main curves.
 | conversion_gain | at least 4 dB | 9.68 dB | 8.30 dB at ff_hot | transistors | yes |
 | core_conversion_gain (core configuration, the core alone) | at least 4 dB | 9.68 dB | 8.42 dB at ff_hot | extracted core | yes |
 | production_irr (2.44175 GHz, production codes) | at least 32 dB | 55.4 dB | 38.3 dB at ss_hot | transistors | yes |
-| image_rejection (three frequencies, production codes) | at least 32 dB | 46.2 dB | 33.7 dB at ss_cold | model | yes |
-| image_rejection_40 (stretch) | at least 40 dB | 46.2 dB | 33.7 dB at ss_cold | model | tt only |
-| model_agreement (conversion gain) | within 0.5 dB | 0.096 dB | tt only | model against transistors | yes |
+| image_rejection (three frequencies, production codes) | at least 32 dB | 47.5 dB | 35.3 dB at ss_hot | model | yes |
+| image_rejection_40 (stretch) | at least 40 dB | 47.5 dB | 35.3 dB at ss_hot | model | tt only |
+| model_agreement (conversion gain) | within 0.5 dB | 0.091 dB | tt only | model against transistors | yes |
 | iq_gain_tt, iq_phase_tt | within 1.5 dB, 12 degrees | 0.13 dB, +0.57 degree | tt only | transistors | yes |
 | untrimmed gain, phase (reported) | none | 0.13 dB, +0.57 degree | 0.21 dB at ss_cold, -9.1 degrees at ss_hot, +9.3 at ff_hot | transistors | reported |
 | untrimmed gain, phase under mismatch (reported) | none | -0.04 to +0.29 dB, +0.08 to +1.11 degrees | tt only | transistors | reported |
@@ -72,8 +71,8 @@ row with its source, and the main curves.
 | bias_startup | at most 2 % | 0.0002 % | 0.0002 % at ss_hot | transistors | yes |
 | cmfb_stability | at least 45 degrees | 54.5 degrees | 53.2 degrees at ff_hot | transistors | yes |
 | gain_trim_pos, gain_trim_neg | at least 1.5 dB | +2.28, -1.94 dB | tt only | transistors | yes |
-| phase_trim_pos, phase_trim_neg | at least 12 degrees | +17.6, -12.3 degrees | tt only | transistors | yes |
-| gain_step_min, gain_step_max | 0.05 to 0.1 dB | 0.056 to 0.084 dB | tt only | transistors | yes |
+| phase_trim_pos, phase_trim_neg | at least 12 degrees | +17.5, -12.3 degrees | tt only | transistors | yes |
+| gain_step_min, gain_step_max | 0.05 to 0.1 dB | 0.057 to 0.084 dB | tt only | transistors | yes |
 | phase_step_max | at most 1 degree | 0.71 degree | tt only | transistors | yes |
 | iip3 (stretch) | at least -5 dBm | +2.53 dBm | tt only | transistors | yes |
 | search_bench, search_reset | 0 failures, 0 unknown outputs | 0, 0 | no corners | logic | yes |
@@ -98,9 +97,9 @@ The project's own rows, from the design reviews:
 | production_irr_trim (at 1.8 V and 27 C) | at least 40 dB | 55.4 dB | 53.9 dB at ss_cold and ss_hot | yes |
 | production_irr_band (worst of the three frequencies) | at least 32 dB | 47.3 dB | 35.1 dB at ss_hot | yes |
 | production_irr_band_40 (stretch) | at least 40 dB | 47.3 dB | 35.1 dB at ss_hot | tt only |
-| model_gain_agreement (three frequencies, production codes) | within 0.03 dB | 0.008 dB | 0.319 dB at ss_cold | no, pending |
-| model_phase_agreement (three frequencies, production codes) | within 0.25 degree | 0.10 degree | 0.27 degree at ss_cold | no, pending |
-| image_rejection_tt (the model fault's row) | at least 32 dB | 46.2 dB | tt only | yes |
+| model_gain_agreement (three frequencies, production codes) | within 0.03 dB | 0.006 dB | 0.014 dB at ff_hot | yes |
+| model_phase_agreement (three frequencies, production codes) | within 0.25 degree | 0.007 degree | 0.15 degree at ss_hot | yes |
+| image_rejection_tt (the model fault's row) | at least 32 dB | 47.5 dB | tt only | yes |
 | detector_gain_offset, detector_phase_offset | within 0.04 dB, 0.4 degree | -0.004 dB, -0.09 degree | -0.016 dB, -0.21 degree at ss_hot | yes, without mismatch |
 | detector_decisions | no wrong decision at 0.3 dB and 3 degrees | 0 | 0 | yes |
 | detector_decision_time | at most 30 us | 16.6 us | 21.4 us at ss_hot | yes |
@@ -113,10 +112,16 @@ ff_hot before. On transistors the trimmed part reads 47.3, 55.4 and 56.6 dB at 2
 55.5 dB at ff_hot, so the main figure holds with about 3 dB to spare at the hot corners, and the network's
 drift with temperature and the band tilt still keep it from 40 dB.
 
+Under mismatch the same procedure on 8 seeds at each hot corner (`make production-mismatch`, outside CI,
+transistors with the core extracted) reads 35.2 to 38.6 dB at worst over the band at ff_hot, and 35.3 to
+38.1 dB at ss_hot for seven seeds, while one seed at ss_hot reads 27.8 dB: its gain imbalance from
+mismatch falls by 0.49 dB between 27 C and 85 C, so the gain code found at 27 C does not hold at the
+corner. That part stands in `signoff/pending` (trimmed_mismatch), and the datasheet gives every seed.
+
 With these figures each trim covers the worst corner plus three standard deviations of the mismatch
 spread plus the plan's margin: -9.1 - 3 x 0.33 - 2 = -12.1 against -12.3 degrees, +9.3 + 1.0 + 2 = +12.3
-against +17.6 degrees, and 0.21 + 0.31 + 0.2 = 0.73 against +2.28 and -1.94 dB. The negative side holds
-the rule by 0.24 degree, because the fit with the offset's drift reads the ss_hot error 0.4 degree
+against +17.5 degrees, and 0.21 + 0.31 + 0.2 = 0.73 against +2.28 and -1.94 dB. The negative side holds
+the rule by 0.22 degree, because the fit with the offset's drift reads the ss_hot error 0.4 degree
 smaller and the spread narrower than the one-tone fit did, not because the trim moved.
 
 Every IF fit takes the LO products and the IF offset's drift (design notes, section Benches), which moved
@@ -189,7 +194,9 @@ worker beyond a bench's first only while fewer ngspice processes run than the ma
 override them, never beyond the cores the process may use. Within one signoff run a transient that one
 command bench has already run is not run again by another (the file `same_deck` in its folder names the
 run it copied). `.ci/run` installs what it needs, builds the layout and the model, runs `make` beside
-`make test`, and prints its time. While working,
+`make test`, and prints its time. On a clean clone with an empty HOME it took 1767 s (commit 3b978ff)
+and 1707 s (commit 23f1a6d) on 8 cores, within the 30 minutes aimed at; the trim bench's 125 transients
+take about 91 CPU minutes of that. While working,
 one bench at one corner runs with `signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0`.
 
 `make datasheet` draws the datasheet's curves and writes its table from the last signoff run. Longer runs
