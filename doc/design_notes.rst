@@ -824,7 +824,9 @@ Cutting the whole run's work
    * ngspice reads the kit's models for every deck, 3.4 of the 32 CPU seconds of a trim transient at tt.
      The trim bench now runs five codes in one deck, setting the code pins by ``alter`` before each
      transient, which starts from its own operating point. At codes zero, phase +31 and gain -31 such a
-     deck reads the one-deck-a-code figures within 0.0002 dB and 0.0005 degree.
+     deck reads the one-deck-a-code figures within 0.0002 dB and 0.0005 degree (the trim bench's decks
+     of the CI run of 726f54c, extracted core, rerun in plain ngspice, both ways without signoff's
+     start-up file).
 
    * The trim bench's rows read each code's move from code zero, and the moves settle earlier than the
      figures themselves. We fitted the 125 transients of the CI run of 726f54c (trim bench at tt,
@@ -848,8 +850,9 @@ Cutting the whole run's work
      ==========================  ===========  ===========  ===========  ===========
 
    Every ngspice run also uses the KLU solver (``klu`` beside reltol in the configuration's spice
-   options). On the trim transient at codes zero it read the same figures to the fourth decimal in 32 CPU
-   seconds against 36, and the Verilog-A model's runs and the .ac decks run with it as well.
+   options, in both configurations). On the trim transient at codes zero it read the same figures to the
+   fourth decimal in 32 CPU seconds against 36 (the deck of the CI run of 726f54c, extracted core, rerun in
+   plain ngspice both ways), and the Verilog-A model's runs and the .ac decks run with it as well.
 
    Shortening the linearity bench was tried and not kept. With its tones 5 MHz apart (IF 10 and 15 MHz,
    third-order products at 5 and 20 MHz) 200 ns would hold whole periods of every tone and carrier, but
@@ -863,7 +866,8 @@ Cutting the whole run's work
    tried and not kept. After a code change the IF common mode settles through the mirror's Rb and Cc for
    longer than the window, and the chained figures read 0.02 to 0.03 dB and 0.08 degree away from a run
    that starts at its own codes (phase code +31 and gain code -31 at tt, windows from 3 to 30 ns after
-   the change), and the conversion gain 0.1 dB away.
+   the change; the trim bench's deck of the CI run of 726f54c, extracted core, rerun in plain ngspice
+   both ways), and the conversion gain 0.1 dB away.
 
 Drawn core
 ----------

@@ -71,7 +71,7 @@ def batch_deck(codes, rf_hz, stop, supply=1.8):
     """One deck that runs the downconvert transient at each (phase, gain) code pair in turn, writing
     phase+P_gain+G.dat for each. The circuit is read once and each transient starts from its own operating
     point at its codes, so the files hold what one deck a code would write; the kit's models take about
-    4.5 CPU seconds to read, some 15 % of a trim transient."""
+    3.4 of the 32 CPU seconds of a trim transient to read."""
     if not codes:
         raise ValueError("a batch needs at least one pair of codes")
     deck = transient_deck(0, 0, rf_hz=rf_hz, stop=stop)
@@ -135,23 +135,25 @@ def shared_folder():
     folder first, so nothing is shared between runs; outside signoff nothing is shared."""
     if "SIGNOFF_DIR" not in os.environ:
         return None
-    return Path(os.environ["SIGNOFF_DIR"]).resolve().parent.parent / "same_deck"
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve().parent.parent / "same_deck"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
 
 
 _running = 0
 _running_lock = threading.Lock()
 
 
+def is_ngspice(pid):
+    try:
+        return (Path("/proc") / str(pid) / "comm").read_text().strip() == "ngspice"
+    except OSError:
+        return False
+
+
 def ngspice_processes():
     """ngspice processes running on the machine, read from /proc."""
-    count = 0
-    for entry in Path("/proc").iterdir():
-        if entry.name.isdigit():
-            try:
-                count += (entry / "comm").read_text().strip() == "ngspice"
-            except OSError:
-                pass
-    return count
+    return sum(is_ngspice(entry.name) for entry in Path("/proc").iterdir() if entry.name.isdigit())
 
 
 def start_ngspice(folder):
@@ -165,39 +167,28 @@ def start_ngspice(folder):
     cores = len(os.sched_getaffinity(0))
     shared = shared_folder()
     while True:
-        with _running_lock, open(shared / "machine.lock", "w") if shared else open(os.devnull) as turn:
-            if shared:
-                fcntl.flock(turn, fcntl.LOCK_EX)
+        with _running_lock, open(shared / "machine.lock" if shared else os.devnull, "w") as turn:
+            fcntl.flock(turn, fcntl.LOCK_EX)
             if _running == 0 or ngspice_processes() < cores:
                 _running += 1
                 process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
                                            stderr=subprocess.STDOUT, text=True)
                 # until the new process shows in /proc, so that the next count sees it
                 for _ in range(50):
-                    if ngspice_processes_include(process.pid):
+                    if is_ngspice(process.pid):
                         break
                     time.sleep(0.01)
                 return process
         time.sleep(1.0)
 
 
-def ngspice_processes_include(pid):
-    try:
-        return (Path("/proc") / str(pid) / "comm").read_text().strip() == "ngspice"
-    except OSError:
-        return False
-
-
 def simulate(folder, deck, outputs):
     global _running
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
-    shared = shared_folder()
-    if shared:
-        shared.mkdir(parents=True, exist_ok=True)
     process = start_ngspice(folder)
     try:
-        output, _ = process.communicate(timeout=3600)
+        log, _ = process.communicate(timeout=3600)
     except subprocess.TimeoutExpired:
         process.kill()
         process.communicate()
@@ -205,10 +196,8 @@ def simulate(folder, deck, outputs):
     finally:
         with _running_lock:
             _running -= 1
-    done = subprocess.CompletedProcess(process.args, process.returncode, output, "")
-    log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b|Timestep too small|fatal", log, re.MULTILINE):
+    if process.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b|Timestep too small|fatal", log, re.MULTILINE):
         raise RuntimeError(f"ngspice failed in {folder}")
     for name in outputs:
         if not (folder / name).is_file():
@@ -228,7 +217,6 @@ def run_deck(folder, deck, outputs=()):
     shared = shared_folder()
     if shared is None:
         return simulate(folder, deck, outputs)
-    shared.mkdir(parents=True, exist_ok=True)
     key = deck_key(deck)
     with open(shared / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)

@@ -140,14 +140,20 @@ def plot_irr(run, out):
         production = production_figures(run, corner)
         axis.plot(frequencies, [production[f"image_rejection_{label}mhz_db"] for _, label in BAND], "s-",
                   color=colour, label=f"{corner}, transistors")
+    finish_irr(figure, axis, "Image rejection with production codes", out / "datasheet_irr.png")
+
+
+def finish_irr(figure, axis, title, path, stretch=False):
+    """Limit lines, labels and legend of an image rejection plot over the band, then the file."""
     axis.axhline(32, color="k", linestyle="--", linewidth=0.8, label="limit")
-    axis.set(xlabel="LO frequency (GHz), image 10 MHz below", ylabel="image rejection (dB)",
-             title="Image rejection with production codes")
+    if stretch:
+        axis.axhline(40, color="k", linestyle=":", linewidth=0.8, label="stretch")
+    axis.set(xlabel="LO frequency (GHz), image 10 MHz below", ylabel="image rejection (dB)", title=title)
     axis.grid(alpha=0.3)
     # the legend sits under the axes, clear of the curves wherever they fall
     axis.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=3, frameon=False)
     figure.tight_layout()
-    figure.savefig(out / "datasheet_irr.png", dpi=90)
+    figure.savefig(path, dpi=90)
     plt.close(figure)
 
 

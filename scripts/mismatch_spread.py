@@ -6,15 +6,11 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+from datasheet_plots import BAND, finish_irr, plt
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["ss_hot", "ff_hot"]
 SEEDS = 8
-BAND = [(2.400, "2400"), (2.44175, "2442"), (2.4835, "2484")]
 LIMIT, STRETCH = 32.0, 40.0
 
 
@@ -79,15 +75,8 @@ def plot(results, out):
                       markersize=5 if nominal else 3,
                       label=f"{corner}, nominal" if nominal else (f"{corner}, {SEEDS} seeds"
                                                                   if name.endswith("_1") else None))
-    axis.axhline(LIMIT, color="k", linestyle="--", linewidth=0.8, label="limit")
-    axis.axhline(STRETCH, color="k", linestyle=":", linewidth=0.8, label="stretch")
-    axis.set(xlabel="LO frequency (GHz), image 10 MHz below", ylabel="image rejection (dB)",
-             title="Trimmed parts under mismatch, transistors")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=3, frameon=False)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_spread.png", dpi=90)
-    plt.close(figure)
+    finish_irr(figure, axis, "Trimmed parts under mismatch, transistors", out / "datasheet_spread.png",
+               stretch=True)
 
 
 def main():
