@@ -112,8 +112,8 @@ ff_hot before. On transistors the trimmed part reads 47.3, 55.4 and 56.6 dB at 2
 55.5 dB at ff_hot, so the main figure holds with about 3 dB to spare at the hot corners, and the network's
 drift with temperature and the band tilt still keep it from 40 dB.
 
-Under mismatch the same procedure on 8 seeds at each hot corner (`make production-mismatch`, outside CI,
-transistors with the core extracted) reads 35.2 to 38.6 dB at worst over the band at ff_hot, and 35.3 to
+Under mismatch the same procedure on 8 seeds at each hot corner (`make production-mismatch` on commit
+b11af4f, outside CI, transistors with the core extracted) reads 35.2 to 38.6 dB at worst over the band at ff_hot, and 35.3 to
 38.1 dB at ss_hot for seven seeds, while one seed at ss_hot reads 27.8 dB: its gain imbalance from
 mismatch falls by 0.49 dB between 27 C and 85 C, so the gain code found at 27 C does not hold at the
 corner. That part stands in `signoff/pending` (trimmed_mismatch), and the datasheet gives every seed.
@@ -194,8 +194,9 @@ worker beyond a bench's first only while fewer ngspice processes run than the ma
 override them, never beyond the cores the process may use. Within one signoff run a transient that one
 command bench has already run is not run again by another (the file `same_deck` in its folder names the
 run it copied). `.ci/run` installs what it needs, builds the layout and the model, runs `make` beside
-`make test`, and prints its time. On a clean clone with an empty HOME it took 1767 s (commit 3b978ff)
-and 1707 s (commit 23f1a6d) on 8 cores, within the 30 minutes aimed at; the trim bench's 125 transients
+`make test`, and prints its time. On a clean clone with an empty HOME it took 1767 s (commit 3b978ff),
+1707 s (commit 23f1a6d) and 1714 s (commit b9cc34e, which tidies the runner and gives the core's
+configuration KLU too, with the same figures) on 8 cores, within the 30 minutes aimed at; the trim bench's 125 transients
 take about 91 CPU minutes of that. While working,
 one bench at one corner runs with `signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0`.
 
