@@ -5,15 +5,16 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from onaquad import bench, downconvert, procedure, sinefit, trim  # noqa: E402
+from onaquad import bench, downconvert, procedure, search_loop, sinefit, trim  # noqa: E402
 
 
 OSDI = ROOT / "build" / "model" / "onaquad.osdi"
@@ -45,6 +46,9 @@ SWINGS = [0.2, 0.4, 0.6]
 A_REF = 0.4
 # the CR branch passes about this share of the split node to the Q gate; the fits use the swings measured
 CR_SHARE = 0.63
+
+# the trim search's detector with its offsets at its rows' limits, on one side and then the other
+DETECTOR_OFFSETS = {"plus": (0.04, 0.4), "minus": (-0.04, -0.4)}
 
 # external IF load per pair, as benches/if_loads.sp
 EXTERNAL_G, EXTERNAL_C_PIN = 1e-3, 2e-12
@@ -578,6 +582,43 @@ class ModelPart:
                                       spurs=downconvert.lo_products(CENTRE_HZ, rf_hz), drift=procedure.DRIFT)
 
 
+class ImageFigures:
+    """The model's image-tone figures at each codes and LO, each run once however many searches ask."""
+
+    def __init__(self, model, name):
+        self.model, self.name = model, name
+        self.lock = threading.Lock()
+        self.jobs = {}
+
+    def __call__(self, phase_code, gain_code, lo_hz):
+        key = (phase_code, gain_code, lo_hz)
+        with self.lock:
+            job = self.jobs.get(key)
+            first = job is None
+            if first:
+                job = self.jobs[key] = Future()
+        if first:
+            try:
+                job.set_result(self.model.image(phase_code, gain_code, lo_hz, self.name))
+            except BaseException as error:
+                job.set_exception(error)
+        return job.result()
+
+
+def trim_search(figures, lo_hz, offsets, folder):
+    """The search's SAR in Icarus at lo_hz, each decision from the model's image tone at the codes that
+    its window held and a behavioural detector with offsets (dB, degrees); the image figures at the
+    codes found."""
+    def imbalance(gain_code, phase_code):
+        gain_db, phase_deg, _ = figures(phase_code, gain_code, lo_hz)
+        return gain_db, phase_deg
+
+    outcome = search_loop.Loop(folder).search(search_loop.behavioural_detector(imbalance, *offsets))
+    if outcome.no_tone:
+        raise RuntimeError(f"{folder}: the search saw no tone")
+    return outcome, figures(outcome.phase_code, outcome.gain_code, lo_hz)
+
+
 def image_figures(rf, ifi, ifq):
     gain_db, phase_deg = sinefit.imbalance(ifi, ifq, image=True)
     conversion = sinefit.lower([20 * math.log10(abs(ifi) / abs(rf)), 20 * math.log10(abs(ifq) / abs(rf))])
@@ -842,7 +883,13 @@ def main():
         checks = {lo_hz: pool.submit(simulate, work / last / f"check_{lo_hz / 1e6:.2f}", whole_deck(
             heads[last], phase_code, gain_code, lo_hz, window[1]), ["downconvert.dat"]) for lo_hz in BAND_HZ}
         judged = {lo_hz: pool.submit(judge.image, phase_code, gain_code, lo_hz, "judge") for lo_hz in BAND_HZ}
+        # the trim search at the corner, on the same workers while the transistor checks run
+        search_figures = ImageFigures(judge, "search")
+        searches = {(lo_hz, side): pool.submit(trim_search, search_figures, lo_hz, offsets,
+                                               work / last / f"search_{lo_hz / 1e6:.2f}_{side}")
+                    for lo_hz in BAND_HZ for side, offsets in DETECTOR_OFFSETS.items()}
         judged = {lo_hz: job.result() for lo_hz, job in judged.items()}
+        searches = {key: job.result() for key, job in searches.items()}
         for job in checks.values():
             job.result()
 
@@ -871,6 +918,18 @@ def main():
     figures["image_rejection_db"] = sinefit.lower(rejections)
     figures["gain_agreement_db"] = sinefit.highest(gain_agreements)
     figures["phase_agreement_deg"] = sinefit.highest(phase_agreements)
+
+    search_rejections = []
+    for (lo_hz, side), (outcome, (gain_db, phase_deg, _)) in searches.items():
+        rejection = sinefit.image_rejection_db(gain_db, phase_deg)
+        search_rejections.append(rejection)
+        gain_offset, phase_offset = DETECTOR_OFFSETS[side]
+        figures[f"search_irr_{lo_hz / 1e6:.0f}mhz_{side}_db"] = rejection
+        print(f"search at LO {lo_hz / 1e9:.5f} GHz, detector offsets {gain_offset:+.2f} dB, {phase_offset:+.1f} deg: "
+              f"gain code {outcome.gain_code:+d}, phase code {outcome.phase_code:+d}, {outcome.decisions} decisions; "
+              f"model {gain_db:+.4f} dB, {phase_deg:+.3f} deg, {rejection:.2f} dB")
+    print(f"search: {len(search_figures.jobs)} model runs for {len(searches)} searches")
+    figures["search_image_rejection_db"] = sinefit.lower(search_rejections)
 
     bench.print_figures(figures, started)
 
