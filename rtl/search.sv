@@ -1,45 +1,73 @@
-// Trim search: a successive-approximation register for the gain code and then the phase code.
-// A rising START begins a search while SEARCH_EN is high. Each code is found sign first at magnitude zero,
-// then bit 4 down to bit 0, and each trial waits SETTLE_CLOCKS for the IF path and the detector
-// before its decision is taken. The banks take the pins while SEARCH_EN is low, and the search
-// codes while it is high, which hold after DONE until SEARCH_EN falls or a new START.
+// Trim search: a successive-approximation register that finds the gain code, then the phase code, then
+// the gain code again, each sign first at magnitude zero and then bit 4 down to bit 0, with one more
+// decision between the last code and its neighbour across the null that keeps the nearer of the two.
+// Each decision is read at the end of a window of SETTLE_CLOCKS that starts on an edge of CHOP, the
+// detector's chop drive, and a search that sees no tone at a decision ends at once with the codes it had.
+// The banks take the pins while SEARCH_EN is low, and the committed codes or a running search's trial
+// codes while it is high, and only a search that ends with a tone commits its codes.
 `timescale 1ns / 1ps
 
 module search #(
-    parameter int SETTLE_CLOCKS = 400
+    parameter int SETTLE_CLOCKS = 384,
+    parameter int CHOP_CLOCKS = 32,
+    parameter int DITHER_CLOCKS = 2
 ) (
     input  logic       CLK,
     input  logic       RESET,
     input  logic       SEARCH_EN,
     input  logic       START,
     output logic       DONE,
+    output logic       NO_TONE,
     input  logic       I_ABOVE_Q,
     input  logic       PHASE_ABOVE_90,
+    input  logic       TONE,
+    output logic       CHOP,
     input  logic [5:0] GAIN_PIN,
     input  logic [5:0] PHASE_PIN,
     output logic [5:0] GAIN_CODE,
     output logic [5:0] PHASE_CODE
 );
 
-    localparam int COUNT_WIDTH = $clog2(SETTLE_CLOCKS + 1);
+    // A window spans whole chop periods, and a chop half-period whole dither periods, so that the chop
+    // and the dither run free from the search's start and stay aligned with every window.
+    if (SETTLE_CLOCKS % (2 * CHOP_CLOCKS) != 0 || CHOP_CLOCKS % (2 * DITHER_CLOCKS) != 0)
+        $error("SETTLE_CLOCKS must be whole chop periods, and CHOP_CLOCKS whole dither periods");
+
+    localparam int WINDOW_WIDTH = SETTLE_CLOCKS > 1 ? $clog2(SETTLE_CLOCKS) : 1;
+    localparam int CHOP_WIDTH = CHOP_CLOCKS > 1 ? $clog2(CHOP_CLOCKS) : 1;
+    localparam int DITHER_WIDTH = DITHER_CLOCKS > 1 ? $clog2(DITHER_CLOCKS) : 1;
     localparam int SIGN = 5;
+    localparam logic [2:0] CHOOSE = 3'd6;
 
     typedef enum logic [1:0] {
-        IDLE,
-        SETTLE,
-        FINISHED
-    } state_t;
+        GAIN_FIRST,
+        PHASE_ONLY,
+        GAIN_SECOND
+    } pass_t;
 
-    state_t                 state;
-    logic                   phase_field;
-    logic [2:0]             bit_index;
-    logic [COUNT_WIDTH-1:0] count;
-    logic [5:0]             gain_search;
-    logic [5:0]             phase_search;
+    logic                    searching;
+    logic                    done;
+    logic                    no_tone;
+    pass_t                   pass;
+    logic [2:0]              step;
+    logic [WINDOW_WIDTH-1:0] window_count;
+    logic [CHOP_WIDTH-1:0]   chop_count;
+    logic [DITHER_WIDTH-1:0] dither_count;
+    logic                    chop;
+    logic                    dither_high;
 
-    // decisions come from the analog detector, asynchronous to CLK, and START may be too
+    // trial codes, what the banks see with SEARCH_EN high, and the codes of the last search with a tone
+    logic [5:0] gain_trial;
+    logic [5:0] phase_trial;
+    logic [5:0] gain_drive;
+    logic [5:0] phase_drive;
+    logic [5:0] gain_committed;
+    logic [5:0] phase_committed;
+
+    // decisions and TONE come from the analog detector, asynchronous to CLK, and START may be too
     logic [1:0] gain_sync;
     logic [1:0] phase_sync;
+    logic [1:0] tone_sync;
     logic [1:0] start_sync;
     logic       launch;
 
@@ -47,10 +75,12 @@ module search #(
         if (RESET) begin
             gain_sync  <= '0;
             phase_sync <= '0;
+            tone_sync  <= '0;
             start_sync <= 2'b11;
         end else begin
             gain_sync  <= {gain_sync[0], I_ABOVE_Q};
             phase_sync <= {phase_sync[0], PHASE_ABOVE_90};
+            tone_sync  <= {tone_sync[0], TONE};
             start_sync <= {start_sync[0], START};
         end
     end
@@ -61,71 +91,157 @@ module search #(
     // A set decision asks for a lower code: I too large, or phase error positive.
     logic       lower;
     logic [5:0] code;
-    logic       keep;
+    logic       onward;
+    logic       window_end;
+    logic       dither_next;
 
-    assign lower = phase_field ? phase_sync[1] : gain_sync[1];
-    assign code  = phase_field ? phase_search : gain_search;
-    assign keep  = lower ^ code[SIGN];
+    assign lower  = (pass == PHASE_ONLY) ? phase_sync[1] : gain_sync[1];
+    assign code   = (pass == PHASE_ONLY) ? phase_trial : gain_trial;
+    // still asks to move away from zero on the side the sign chose
+    assign onward = lower ^ code[SIGN];
+
+    assign window_end  = (window_count == WINDOW_WIDTH'(SETTLE_CLOCKS - 1));
+    assign dither_next = dither_high ^ (dither_count == DITHER_WIDTH'(DITHER_CLOCKS - 1));
+
+    // The neighbour across the null is one step further from zero on the sign's side, so a code at
+    // magnitude zero steps to -1 or +1 as its sign says. The caller keeps the magnitude below 31.
+    function automatic logic [5:0] neighbour(input logic [5:0] value);
+        return {value[SIGN], value[4:0] + 5'd1};
+    endfunction
 
     always_ff @(posedge CLK) begin
-        if (RESET || !SEARCH_EN) begin
-            state        <= IDLE;
-            phase_field  <= 1'b0;
-            bit_index    <= 3'(SIGN);
-            count        <= '0;
-            gain_search  <= '0;
-            phase_search <= '0;
+        if (RESET) begin
+            searching       <= 1'b0;
+            done            <= 1'b0;
+            no_tone         <= 1'b0;
+            pass            <= GAIN_FIRST;
+            step            <= 3'(SIGN);
+            window_count    <= '0;
+            chop_count      <= '0;
+            dither_count    <= '0;
+            chop            <= 1'b0;
+            dither_high     <= 1'b0;
+            gain_trial      <= '0;
+            phase_trial     <= '0;
+            gain_drive      <= '0;
+            phase_drive     <= '0;
+            gain_committed  <= '0;
+            phase_committed <= '0;
+        end else if (!SEARCH_EN || !searching) begin
+            searching   <= 1'b0;
+            chop        <= 1'b0;
+            dither_high <= 1'b0;
+            gain_drive  <= gain_committed;
+            phase_drive <= phase_committed;
+            if (!SEARCH_EN) begin
+                done    <= 1'b0;
+                no_tone <= 1'b0;
+            end else if (launch) begin
+                // the first window starts here, on CHOP's first rising edge
+                searching    <= 1'b1;
+                done         <= 1'b0;
+                no_tone      <= 1'b0;
+                pass         <= GAIN_FIRST;
+                step         <= 3'(SIGN);
+                window_count <= '0;
+                chop_count   <= '0;
+                dither_count <= '0;
+                chop         <= 1'b1;
+                gain_trial   <= '0;
+                phase_trial  <= '0;
+                gain_drive   <= '0;
+                phase_drive  <= '0;
+            end
         end else begin
-            case (state)
-                IDLE, FINISHED: begin
-                    if (launch) begin
-                        state        <= SETTLE;
-                        phase_field  <= 1'b0;
-                        bit_index    <= 3'(SIGN);
-                        count        <= COUNT_WIDTH'(SETTLE_CLOCKS);
-                        gain_search  <= '0;
-                        phase_search <= '0;
-                    end
-                end
+            // free-running chop and dither
+            window_count <= window_end ? '0 : window_count + 1'b1;
+            if (chop_count == CHOP_WIDTH'(CHOP_CLOCKS - 1)) begin
+                chop_count <= '0;
+                chop       <= ~chop;
+            end else begin
+                chop_count <= chop_count + 1'b1;
+            end
+            dither_count <= (dither_count == DITHER_WIDTH'(DITHER_CLOCKS - 1)) ? '0 : dither_count + 1'b1;
+            dither_high  <= dither_next;
 
-                SETTLE: begin
-                    if (count != 0) begin
-                        count <= count - 1'b1;
+            if (!window_end) begin
+                // the result and its neighbour take turns on the pass's bank
+                if (step == CHOOSE) begin
+                    if (pass == PHASE_ONLY) phase_drive <= dither_next ? neighbour(phase_trial) : phase_trial;
+                    else gain_drive <= dither_next ? neighbour(gain_trial) : gain_trial;
+                end
+            end else if (!tone_sync[1]) begin
+                // no tone: the codes from before START come back
+                searching   <= 1'b0;
+                done        <= 1'b1;
+                no_tone     <= 1'b1;
+                chop        <= 1'b0;
+                dither_high <= 1'b0;
+                gain_drive  <= gain_committed;
+                phase_drive <= phase_committed;
+            end else begin
+                logic [5:0] next;
+                logic [5:0] gain_next;
+                logic [5:0] phase_next;
+                logic       pass_over;
+
+                next      = code;
+                pass_over = 1'b0;
+                if (step == 3'(SIGN)) begin
+                    next[SIGN] = ~lower;
+                    next[4]    = 1'b1;
+                    step       <= 3'd4;
+                end else if (step == CHOOSE) begin
+                    // the mean of the two codes still asks to move on: the neighbour is nearer
+                    if (onward) next = neighbour(code);
+                    pass_over = 1'b1;
+                end else begin
+                    next[step] = onward;
+                    if (step != 0) begin
+                        next[step-1] = 1'b1;
+                        step         <= step - 1'b1;
+                    end else if (next[4:0] == 5'd31) begin
+                        // at a rail with no neighbour, the choice is skipped
+                        pass_over = 1'b1;
                     end else begin
-                        logic [5:0] next;
-                        next = code;
-                        if (bit_index == 3'(SIGN)) begin
-                            next[SIGN] = ~lower;
-                            next[4]    = 1'b1;
-                        end else begin
-                            next[bit_index] = keep;
-                            if (bit_index != 0) next[bit_index-1] = 1'b1;
-                        end
-
-                        if (phase_field) phase_search <= next;
-                        else gain_search <= next;
-
-                        count <= COUNT_WIDTH'(SETTLE_CLOCKS);
-                        if (bit_index == 3'(SIGN)) begin
-                            bit_index <= 3'd4;
-                        end else if (bit_index != 0) begin
-                            bit_index <= bit_index - 1'b1;
-                        end else if (!phase_field) begin
-                            phase_field <= 1'b1;
-                            bit_index   <= 3'(SIGN);
-                        end else begin
-                            state <= FINISHED;
-                        end
+                        step <= CHOOSE;
                     end
                 end
 
-                default: state <= IDLE;
-            endcase
+                gain_next  = (pass == PHASE_ONLY) ? gain_trial : next;
+                phase_next = (pass == PHASE_ONLY) ? next : phase_trial;
+                if (pass_over) begin
+                    step <= 3'(SIGN);
+                    case (pass)
+                        GAIN_FIRST: pass <= PHASE_ONLY;
+                        PHASE_ONLY: begin
+                            pass      <= GAIN_SECOND;
+                            gain_next = '0;
+                        end
+                        default: begin
+                            // the search took its codes
+                            searching       <= 1'b0;
+                            done            <= 1'b1;
+                            chop            <= 1'b0;
+                            dither_high     <= 1'b0;
+                            gain_committed  <= gain_next;
+                            phase_committed <= phase_next;
+                        end
+                    endcase
+                end
+
+                gain_trial  <= gain_next;
+                phase_trial <= phase_next;
+                gain_drive  <= gain_next;
+                phase_drive <= phase_next;
+            end
         end
     end
 
-    assign DONE       = (state == FINISHED);
-    assign GAIN_CODE  = SEARCH_EN ? gain_search : GAIN_PIN;
-    assign PHASE_CODE = SEARCH_EN ? phase_search : PHASE_PIN;
+    assign DONE       = done;
+    assign NO_TONE    = no_tone;
+    assign CHOP       = chop;
+    assign GAIN_CODE  = SEARCH_EN ? gain_drive : GAIN_PIN;
+    assign PHASE_CODE = SEARCH_EN ? phase_drive : PHASE_PIN;
 
 endmodule
