@@ -22,7 +22,9 @@ module onaquad (
     input  wire PHASE1,
     input  wire PHASE0,
     input  wire SEARCH_EN,
+    input  wire CHOP,
     output wire I_ABOVE_Q,
-    output wire PHASE_ABOVE_90
+    output wire PHASE_ABOVE_90,
+    output wire TONE
 );
 endmodule

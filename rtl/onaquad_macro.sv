@@ -14,13 +14,16 @@ module onaquad_macro (
     input  wire       RESET,
     input  wire       SEARCH_EN,
     input  wire       START,
-    output wire       DONE
+    output wire       DONE,
+    output wire       NO_TONE
 );
 
     wire [5:0] gain_code;
     wire [5:0] phase_code;
     wire       i_above_q;
     wire       phase_above_90;
+    wire       tone;
+    wire       chop;
 
     // bit 5 is the sign, as on the GAIN_S and PHASE_S pins
     search trim_search (
@@ -29,8 +32,11 @@ module onaquad_macro (
         .SEARCH_EN(SEARCH_EN),
         .START(START),
         .DONE(DONE),
+        .NO_TONE(NO_TONE),
         .I_ABOVE_Q(i_above_q),
         .PHASE_ABOVE_90(phase_above_90),
+        .TONE(tone),
+        .CHOP(chop),
         .GAIN_PIN(GAIN),
         .PHASE_PIN(PHASE),
         .GAIN_CODE(gain_code),
@@ -59,8 +65,10 @@ module onaquad_macro (
         .PHASE1(phase_code[1]),
         .PHASE0(phase_code[0]),
         .SEARCH_EN(SEARCH_EN),
+        .CHOP(chop),
         .I_ABOVE_Q(i_above_q),
-        .PHASE_ABOVE_90(phase_above_90)
+        .PHASE_ABOVE_90(phase_above_90),
+        .TONE(tone)
     );
 
 endmodule

@@ -1,4 +1,5 @@
-// Trim search with one-bit ports for ngspice's d_cosim; the trim pins are left at zero
+// Trim search with one-bit ports for ngspice's d_cosim; the trim pins are left at zero, TONE is held
+// high, and CHOP and NO_TONE stay inside because the loop deck's detector is not chopped
 `timescale 1ns / 1ps
 
 module search_cosim (
@@ -24,8 +25,8 @@ module search_cosim (
 );
 
     search dut (
-        .CLK(CLK), .RESET(RESET), .SEARCH_EN(SEARCH_EN), .START(START), .DONE(DONE),
-        .I_ABOVE_Q(I_ABOVE_Q), .PHASE_ABOVE_90(PHASE_ABOVE_90),
+        .CLK(CLK), .RESET(RESET), .SEARCH_EN(SEARCH_EN), .START(START), .DONE(DONE), .NO_TONE(),
+        .I_ABOVE_Q(I_ABOVE_Q), .PHASE_ABOVE_90(PHASE_ABOVE_90), .TONE(1'b1), .CHOP(),
         .GAIN_PIN(6'b000000), .PHASE_PIN(6'b000000),
         .GAIN_CODE({GAIN_S, GAIN4, GAIN3, GAIN2, GAIN1, GAIN0}),
         .PHASE_CODE({PHASE_S, PHASE4, PHASE3, PHASE2, PHASE1, PHASE0})

@@ -9,37 +9,40 @@ module search_reset_tb;
     logic       start = 1'b0;
     logic       i_above_q = 1'b1;
     logic       phase_above_90 = 1'b0;
+    logic       tone = 1'b1;
     logic [5:0] gain_pin = 6'b100101;
     logic [5:0] phase_pin = 6'b011010;
-    logic       done;
+    logic       done, no_tone, chop;
     logic [5:0] gain_code, phase_code;
     int         unknown_outputs = 0;
 
     always #50 clk = ~clk;
 
-    search #(.SETTLE_CLOCKS(4)) dut (
-        .CLK(clk), .RESET(reset), .SEARCH_EN(search_en), .START(start), .DONE(done),
-        .I_ABOVE_Q(i_above_q), .PHASE_ABOVE_90(phase_above_90),
+    search #(.SETTLE_CLOCKS(8), .CHOP_CLOCKS(2), .DITHER_CLOCKS(1)) dut (
+        .CLK(clk), .RESET(reset), .SEARCH_EN(search_en), .START(start), .DONE(done), .NO_TONE(no_tone),
+        .I_ABOVE_Q(i_above_q), .PHASE_ABOVE_90(phase_above_90), .TONE(tone), .CHOP(chop),
         .GAIN_PIN(gain_pin), .PHASE_PIN(phase_pin),
         .GAIN_CODE(gain_code), .PHASE_CODE(phase_code)
     );
 
     // counts each unknown output bit at one instant
     task automatic count_unknown(input string when);
-        logic [12:0] outputs;
+        logic [14:0] outputs;
         int          found;
-        outputs = {done, gain_code, phase_code};
+        outputs = {done, no_tone, chop, gain_code, phase_code};
         found = 0;
-        for (int i = 0; i < 13; i++) if (outputs[i] === 1'bx || outputs[i] === 1'bz) found++;
-        if (found != 0) $display("%0d unknown output bits %s: DONE %b GAIN_CODE %b PHASE_CODE %b",
-                                 found, when, done, gain_code, phase_code);
+        for (int i = 0; i < 15; i++) if (outputs[i] === 1'bx || outputs[i] === 1'bz) found++;
+        if (found != 0)
+            $display("%0d unknown output bits %s: DONE %b NO_TONE %b CHOP %b GAIN_CODE %b PHASE_CODE %b",
+                     found, when, done, no_tone, chop, gain_code, phase_code);
         unknown_outputs += found;
     endtask
 
     initial begin
         // registers start unknown, so the search's codes are unknown until the reset
         #1;
-        $display("before reset: DONE %b GAIN_CODE %b PHASE_CODE %b", done, gain_code, phase_code);
+        $display("before reset: DONE %b NO_TONE %b CHOP %b GAIN_CODE %b PHASE_CODE %b", done, no_tone, chop,
+                 gain_code, phase_code);
 
         @(negedge clk) reset = 1'b1;
         @(negedge clk);
@@ -59,10 +62,21 @@ module search_reset_tb;
         search_en = 1'b1;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
-        repeat (80) begin
+        repeat (200) begin
             @(negedge clk);
-            count_unknown("during a search");
+            count_unknown("during and after a search");
         end
+
+        // a search without a tone
+        tone = 1'b0;
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        repeat (20) begin
+            @(negedge clk);
+            count_unknown("during and after a search without a tone");
+        end
+        $display("after the searches: DONE %b NO_TONE %b CHOP %b GAIN_CODE %b PHASE_CODE %b", done, no_tone, chop,
+                 gain_code, phase_code);
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

@@ -1,84 +1,107 @@
-// Trim search bench: known imbalances through the model, codes checked against the search's rule
+// Trim search bench: known imbalances through the model, codes checked against the nearer code at each null
 `timescale 1ns / 1ps
 
 module search_tb;
     import search_model_pkg::*;
 
-    localparam int SETTLE_CLOCKS = 400;
-    localparam real GAIN_OFFSET_DB = 0.003;
-    localparam real PHASE_OFFSET_DEG = 0.04;
-    localparam real GAIN_STEP_MAX_DB = 0.0857;
-    localparam real PHASE_STEP_MAX_DEG = 0.690;
-    localparam int SEARCH_CLOCKS = 12 * (SETTLE_CLOCKS + 1);
+    localparam int SETTLE_CLOCKS = 384;
+    localparam int CHOP_CLOCKS = 32;
+    localparam int DITHER_CLOCKS = 2;
+    localparam int RISES_PER_WINDOW = SETTLE_CLOCKS / (2 * CHOP_CLOCKS);
+    localparam int SEARCH_CLOCKS = 21 * SETTLE_CLOCKS + 10;
+    localparam real GAIN_OFFSET_LIMIT_DB = 0.04;
+    localparam real PHASE_OFFSET_LIMIT_DEG = 0.4;
+    localparam real CROSS_DB = 0.012;
 
     logic       clk = 1'b0;
     logic       reset = 1'b1;
     logic       search_en = 1'b0;
     logic       start = 1'b0;
-    logic       done;
+    logic       tone_present = 1'b1;
+    logic       done, no_tone, chop, tone;
     logic       i_above_q, phase_above_90;
     logic [5:0] gain_pin = 6'b000000;
     logic [5:0] phase_pin = 6'b000000;
     logic [5:0] gain_code, phase_code;
     real        gain_untrimmed_db = 0.0;
     real        phase_untrimmed_deg = 0.0;
+    real        gain_offset_db = 0.0;
+    real        phase_offset_deg = 0.0;
+    real        gain_per_phase_code_db = 0.0;
     int         failures = 0;
+    int         searches = 0;
 
     // 10 MHz
     always #50 clk = ~clk;
 
-    search #(.SETTLE_CLOCKS(SETTLE_CLOCKS)) dut (
-        .CLK(clk), .RESET(reset), .SEARCH_EN(search_en), .START(start), .DONE(done),
-        .I_ABOVE_Q(i_above_q), .PHASE_ABOVE_90(phase_above_90),
+    search #(
+        .SETTLE_CLOCKS(SETTLE_CLOCKS), .CHOP_CLOCKS(CHOP_CLOCKS), .DITHER_CLOCKS(DITHER_CLOCKS)
+    ) dut (
+        .CLK(clk), .RESET(reset), .SEARCH_EN(search_en), .START(start), .DONE(done), .NO_TONE(no_tone),
+        .I_ABOVE_Q(i_above_q), .PHASE_ABOVE_90(phase_above_90), .TONE(tone), .CHOP(chop),
         .GAIN_PIN(gain_pin), .PHASE_PIN(phase_pin),
         .GAIN_CODE(gain_code), .PHASE_CODE(phase_code)
     );
 
-    search_model #(
-        .GAIN_OFFSET_DB(GAIN_OFFSET_DB), .PHASE_OFFSET_DEG(PHASE_OFFSET_DEG), .SETTLE_NS(30000.0)
-    ) model (
+    search_model model (
         .gain_untrimmed_db(gain_untrimmed_db), .phase_untrimmed_deg(phase_untrimmed_deg),
-        .gain_code(gain_code), .phase_code(phase_code),
-        .i_above_q(i_above_q), .phase_above_90(phase_above_90)
+        .gain_offset_db(gain_offset_db), .phase_offset_deg(phase_offset_deg),
+        .gain_per_phase_code_db(gain_per_phase_code_db), .tone_present(tone_present),
+        .chop(chop), .gain_code(gain_code), .phase_code(phase_code),
+        .i_above_q(i_above_q), .phase_above_90(phase_above_90), .tone(tone)
     );
-
-    function automatic real gain_error(input real untrimmed, input int value);
-        return untrimmed + gain_trim_db(value) - GAIN_OFFSET_DB;
-    endfunction
-
-    function automatic real phase_error(input real untrimmed, input int value, input int gain_value);
-        return untrimmed + phase_trim_deg(value) + PHASE_PER_GAIN_DB * gain_trim_db(gain_value)
-               - PHASE_OFFSET_DEG;
-    endfunction
-
-    // The search keeps the largest magnitude at which the error keeps the sign it had at code zero.
-    function automatic logic [5:0] expected_gain(input real untrimmed);
-        int m;
-        if (gain_error(untrimmed, 0) > 0.0) begin
-            m = 0;
-            while (m < 31 && gain_error(untrimmed, -(m + 1)) > 0.0) m++;
-            return {1'b0, 5'(m)};
-        end
-        m = 0;
-        while (m < 31 && gain_error(untrimmed, m + 1) <= 0.0) m++;
-        return {1'b1, 5'(m)};
-    endfunction
-
-    function automatic logic [5:0] expected_phase(input real untrimmed, input int gain_value);
-        int m;
-        if (phase_error(untrimmed, 0, gain_value) > 0.0) begin
-            m = 0;
-            while (m < 31 && phase_error(untrimmed, -(m + 1), gain_value) > 0.0) m++;
-            return {1'b0, 5'(m)};
-        end
-        m = 0;
-        while (m < 31 && phase_error(untrimmed, m + 1, gain_value) <= 0.0) m++;
-        return {1'b1, 5'(m)};
-    endfunction
 
     task automatic fail(input string what);
         failures++;
         $display("FAIL at %0t ns: %s", $time, what);
+    endtask
+
+    // CHOP's high half-periods must be CHOP_CLOCKS long unless SEARCH_EN ends the search
+    realtime chop_edge = 0;
+    int      chop_rises = 0;
+
+    always @(chop) begin
+        if (reset === 1'b0 && search_en && chop === 1'b0 && $realtime - chop_edge != CHOP_CLOCKS * 100.0)
+            fail($sformatf("chop half-period of %0.0f ns", $realtime - chop_edge));
+        if (chop === 1'b1) chop_rises++;
+        chop_edge = $realtime;
+    end
+
+    // The expected code of a pass: the search keeps the largest magnitude at which the error keeps the
+    // sign it had at code zero (c), and then the nearer of c and its neighbour c' further on, unless c
+    // sits at a rail. Rails tell how many decisions the pass took.
+    task automatic nearer_gain(input int phase_value, output int code, output bit rail);
+        int  side, m;
+        real here, there;
+        side = seen_gain_error(gain_untrimmed_db, gain_offset_db, gain_per_phase_code_db, 0, phase_value)
+               > 0.0 ? -1 : 1;
+        m = 0;
+        while (m < 31 && (seen_gain_error(gain_untrimmed_db, gain_offset_db, gain_per_phase_code_db,
+                                          side * (m + 1), phase_value) > 0.0) == (side < 0))
+            m++;
+        rail = (m == 31);
+        code = side * m;
+        if (rail) return;
+        here  = seen_gain_error(gain_untrimmed_db, gain_offset_db, gain_per_phase_code_db, side * m, phase_value);
+        there = seen_gain_error(gain_untrimmed_db, gain_offset_db, gain_per_phase_code_db, side * (m + 1),
+                                phase_value);
+        if ((there < 0.0 ? -there : there) < (here < 0.0 ? -here : here)) code = side * (m + 1);
+    endtask
+
+    task automatic nearer_phase(input int gain_value, output int code, output bit rail);
+        int  side, m;
+        real here, there;
+        side = seen_phase_error(phase_untrimmed_deg, phase_offset_deg, gain_value, 0) > 0.0 ? -1 : 1;
+        m = 0;
+        while (m < 31 && (seen_phase_error(phase_untrimmed_deg, phase_offset_deg, gain_value, side * (m + 1))
+                          > 0.0) == (side < 0))
+            m++;
+        rail = (m == 31);
+        code = side * m;
+        if (rail) return;
+        here  = seen_phase_error(phase_untrimmed_deg, phase_offset_deg, gain_value, side * m);
+        there = seen_phase_error(phase_untrimmed_deg, phase_offset_deg, gain_value, side * (m + 1));
+        if ((there < 0.0 ? -there : there) < (here < 0.0 ? -here : here)) code = side * (m + 1);
     endtask
 
     task automatic pulse_start;
@@ -101,94 +124,191 @@ module search_tb;
         phase_pin = 6'b001100;
     endtask
 
-    task automatic run_case(input real gain_db, input real phase_deg, input bit poke_start);
-        logic [5:0] want_gain, want_phase;
-        int         clocks;
-        int         gain_value, phase_value;
-        real        gain_left, phase_left;
+    // SEARCH_EN low hands the banks to the pins, and high again brings back the codes given
+    task automatic check_kept(input int gain_value, input int phase_value, input string when);
+        @(negedge clk) search_en = 1'b0;
+        @(posedge clk) #1;
+        if (done || no_tone || chop) fail($sformatf("DONE, NO_TONE or CHOP high with SEARCH_EN low %s", when));
+        check_pins;
+        repeat (3) @(posedge clk);
+        @(negedge clk) search_en = 1'b1;
+        #1;
+        if (code_value(gain_code) != gain_value || code_value(phase_code) != phase_value)
+            fail($sformatf("codes %0d and %0d back with SEARCH_EN, not %0d and %0d %s", code_value(gain_code),
+                           code_value(phase_code), gain_value, phase_value, when));
+        repeat (3) @(posedge clk);
+        if (done || no_tone || chop) fail($sformatf("DONE, NO_TONE or CHOP high after SEARCH_EN rose %s", when));
+    endtask
 
-        gain_untrimmed_db   = gain_db;
-        phase_untrimmed_deg = phase_deg;
+    // Runs one search from a rising START until DONE, and returns the decisions that it took, the gain
+    // code that the phase pass ran with and its clocks. A START may be poked in the middle, and the tone
+    // may be lost after some clocks.
+    task automatic search_once(input bit poke_start, input int tone_lost_after, output int decisions,
+                               output int gain_first, output int clocks, output bit finished);
+        int rises_before;
         search_en = 1'b1;
         repeat (5) @(posedge clk);
+        rises_before = chop_rises;
+        gain_first   = 99;
         pulse_start;
-
         clocks = 0;
-        while (!done && clocks < SEARCH_CLOCKS + 50) begin
+        while (!done && clocks < SEARCH_CLOCKS) begin
             @(posedge clk);
             clocks++;
             if (poke_start && clocks == 3 * SETTLE_CLOCKS) pulse_start;
+            if (tone_lost_after > 0 && clocks == tone_lost_after) tone_present = 1'b0;
+            if (gain_first == 99 && clocks > 3 && code_value(phase_code) != 0) gain_first = code_value(gain_code);
         end
-        if (!done) begin
-            fail($sformatf("no DONE within %0d clocks", SEARCH_CLOCKS + 50));
-            return;
-        end
-        if (clocks < SEARCH_CLOCKS)
-            fail($sformatf("DONE after %0d clocks, before the %0d that the settle waits take",
-                           clocks, SEARCH_CLOCKS));
+        #1;
+        finished  = done;
+        decisions = (chop_rises - rises_before) / RISES_PER_WINDOW;
+        searches++;
+        if (!done) fail($sformatf("no DONE within %0d clocks", SEARCH_CLOCKS));
+        if (chop) fail("CHOP high after DONE");
+        if ((chop_rises - rises_before) % RISES_PER_WINDOW != 0)
+            fail($sformatf("%0d chop periods, not whole windows", chop_rises - rises_before));
+    endtask
 
-        gain_value  = code_value(gain_code);
-        phase_value = code_value(phase_code);
-        want_gain   = expected_gain(gain_db);
-        want_phase  = expected_phase(phase_deg, code_value(want_gain));
-        gain_left   = gain_error(gain_db, gain_value);
-        phase_left  = phase_error(phase_deg, phase_value, gain_value);
-        $display("imbalance %6.3f dB %7.2f deg: gain code %3d (expected %3d), left %7.4f dB; phase code %3d (expected %3d), left %7.3f deg",
-                 gain_db, phase_deg, gain_value, code_value(want_gain), gain_left,
-                 phase_value, code_value(want_phase), phase_left);
+    // One search that must converge: each pass's code is checked against the nearer code at its null
+    // as the offset detector sees it, with the other code as the search had it in that pass.
+    task automatic run_case(input real gain_db, input real phase_deg, input real gain_offset,
+                            input real phase_offset, input real pull, input bit poke_start);
+        int  decisions, gain_first, clocks, gain_value, phase_value, want_first, want_phase, want_gain;
+        int  want_decisions, phase_after;
+        bit  finished, rail_first, rail_phase, rail_gain, rail_after;
+        real gain_left, phase_left;
 
-        if (code_value(gain_code) != code_value(want_gain)) fail("gain code");
-        if (code_value(phase_code) != code_value(want_phase)) fail("phase code");
-        if ((gain_left > GAIN_STEP_MAX_DB || gain_left < -GAIN_STEP_MAX_DB) && gain_value != 31 && gain_value != -31)
-            fail("gain left above one step away from the rails");
-        if ((phase_left > PHASE_STEP_MAX_DEG || phase_left < -PHASE_STEP_MAX_DEG) && phase_value != 31 && phase_value != -31)
-            fail("phase left above one step away from the rails");
+        gain_untrimmed_db      = gain_db;
+        phase_untrimmed_deg    = phase_deg;
+        gain_offset_db         = gain_offset;
+        phase_offset_deg       = phase_offset;
+        gain_per_phase_code_db = pull;
+        tone_present           = 1'b1;
+        search_once(poke_start, 0, decisions, gain_first, clocks, finished);
+        if (!finished) return;
+
+        gain_value     = code_value(gain_code);
+        phase_value    = code_value(phase_code);
+        nearer_gain(0, want_first, rail_first);
+        nearer_phase(gain_first, want_phase, rail_phase);
+        nearer_gain(phase_value, want_gain, rail_gain);
+        nearer_phase(gain_value, phase_after, rail_after);
+        want_decisions = 21 - rail_first - rail_phase - rail_gain;
+        gain_left      = seen_gain_error(gain_db, gain_offset, pull, gain_value, phase_value);
+        phase_left     = seen_phase_error(phase_deg, phase_offset, gain_value, phase_value);
+        $display("imbalance %6.3f dB %6.2f deg, offsets %+5.2f dB %+4.1f deg, pull %+6.3f dB/code: gain %3d then %3d (expected %3d, %3d), phase %3d (expected %3d), left %+7.4f dB %+6.3f deg, %0d decisions, %0d clocks",
+                 gain_db, phase_deg, gain_offset, phase_offset, pull, gain_first, gain_value, want_first,
+                 want_gain, phase_value, want_phase, gain_left, phase_left, decisions, clocks);
+
+        if (gain_first != want_first) fail("gain code of the first pass");
+        if (phase_value != want_phase) fail("phase code");
+        if (gain_value != want_gain) fail("gain code of the second gain pass");
+        if (decisions != want_decisions) fail($sformatf("%0d decisions, not %0d", decisions, want_decisions));
+        if (no_tone) fail("NO_TONE high after a search with a tone");
+        if (phase_after != phase_value)
+            $display("  note: at the final gain code the nearer phase code is %0d", phase_after);
 
         // codes hold after DONE
         repeat (50) @(posedge clk);
         if (!done || code_value(gain_code) != gain_value || code_value(phase_code) != phase_value)
             fail("codes or DONE did not hold");
+        check_kept(gain_value, phase_value, "after a search");
+    endtask
 
-        @(negedge clk) search_en = 1'b0;
-        @(posedge clk) #1;
-        if (done) fail("DONE stayed high with SEARCH_EN low");
-        check_pins;
+    // a search without a tone, lost from the start or after some clocks, keeps the codes from before it
+    task automatic run_without_tone(input int tone_lost_after, input int want_decisions);
+        int  decisions, gain_first, clocks, gain_before, phase_before;
+        bit  finished;
+        #1;
+        gain_before  = code_value(gain_code);
+        phase_before = code_value(phase_code);
+        gain_untrimmed_db   = -1.1;
+        phase_untrimmed_deg = 7.5;
+        tone_present = (tone_lost_after > 0);
+        search_once(1'b0, tone_lost_after, decisions, gain_first, clocks, finished);
+        tone_present = 1'b1;
+        if (!finished) return;
+        $display("tone lost after %0d clocks: DONE after %0d decisions, NO_TONE %b, codes %0d and %0d (before %0d and %0d)",
+                 tone_lost_after, decisions, no_tone, code_value(gain_code), code_value(phase_code),
+                 gain_before, phase_before);
+        if (!no_tone) fail("NO_TONE low after a search without a tone");
+        if (decisions != want_decisions) fail($sformatf("%0d decisions, not %0d", decisions, want_decisions));
+        if (code_value(gain_code) != gain_before || code_value(phase_code) != phase_before)
+            fail("codes from before START not kept without a tone");
+        repeat (50) @(posedge clk);
+        if (!done || !no_tone) fail("DONE or NO_TONE did not hold");
+        check_kept(gain_before, phase_before, "after a search without a tone");
     endtask
 
     initial begin
+        int decisions, gain_first, clocks, gain_before, phase_before;
+        bit finished;
+
         repeat (3) @(posedge clk);
         @(negedge clk) reset = 1'b0;
         check_pins;
+        search_en = 1'b1;
+        #1;
+        if (code_value(gain_code) != 0 || code_value(phase_code) != 0) fail("codes not zero after reset");
 
-        // both signs, small errors, both rails of each trim, and a START during a search
-        run_case(0.90, 6.2, 1'b1);
-        run_case(-0.70, -9.1, 1'b0);
-        run_case(0.03, -0.3, 1'b0);
-        run_case(-1.20, 0.1, 1'b0);
-        run_case(1.95, -13.8, 1'b0);
-        run_case(-2.25, 16.9, 1'b0);
-        run_case(3.00, 20.0, 1'b0);
-        run_case(-2.80, -19.0, 1'b0);
-        run_case(0.0, 0.0, 1'b0);
+        // both signs of both errors, a START during a search, small errors, offsets at the detector's
+        // limits each way and the phase code's pull on the gain both ways
+        run_case(0.90, 6.2, GAIN_OFFSET_LIMIT_DB, PHASE_OFFSET_LIMIT_DEG, CROSS_DB, 1'b1);
+        run_case(-0.70, -9.1, -GAIN_OFFSET_LIMIT_DB, -PHASE_OFFSET_LIMIT_DEG, -CROSS_DB, 1'b0);
+        run_case(0.55, -4.3, GAIN_OFFSET_LIMIT_DB, -PHASE_OFFSET_LIMIT_DEG, -CROSS_DB, 1'b0);
+        run_case(-0.45, 5.1, -GAIN_OFFSET_LIMIT_DB, PHASE_OFFSET_LIMIT_DEG, CROSS_DB, 1'b0);
+        run_case(0.03, -0.3, GAIN_OFFSET_LIMIT_DB, PHASE_OFFSET_LIMIT_DEG, 0.0, 1'b0);
+        run_case(-0.02, 0.2, -GAIN_OFFSET_LIMIT_DB, -PHASE_OFFSET_LIMIT_DEG, 0.0, 1'b0);
+        run_case(0.0, 0.0, 0.0, 0.0, 0.0, 1'b0);
+        run_case(0.3, 12.0, 0.0, 0.0, CROSS_DB, 1'b0);
+        run_case(0.3, 12.0, 0.0, 0.0, -CROSS_DB, 1'b0);
+        run_case(-0.2, -10.5, GAIN_OFFSET_LIMIT_DB, -PHASE_OFFSET_LIMIT_DEG, CROSS_DB, 1'b0);
+        run_case(-0.2, -10.5, -GAIN_OFFSET_LIMIT_DB, PHASE_OFFSET_LIMIT_DEG, -CROSS_DB, 1'b0);
 
-        // SEARCH_EN falling in a search hands the banks back to the pins at once
-        gain_untrimmed_db = 0.5;
-        phase_untrimmed_deg = 3.0;
+        // both rails of both trims, and next to them
+        run_case(1.95, -13.8, GAIN_OFFSET_LIMIT_DB, -PHASE_OFFSET_LIMIT_DEG, 0.0, 1'b0);
+        run_case(-2.25, 16.9, -GAIN_OFFSET_LIMIT_DB, PHASE_OFFSET_LIMIT_DEG, 0.0, 1'b0);
+        run_case(3.00, 20.0, 0.0, 0.0, CROSS_DB, 1'b0);
+        run_case(-2.80, -19.0, 0.0, 0.0, -CROSS_DB, 1'b0);
+
+        // no tone at the first decision, and a tone lost in the phase pass
+        run_without_tone(0, 1);
+        run_without_tone(9 * SETTLE_CLOCKS + 100, 10);
+
+        // a search after them takes its codes and clears NO_TONE
+        run_case(0.5, 3.0, -GAIN_OFFSET_LIMIT_DB, PHASE_OFFSET_LIMIT_DEG, CROSS_DB, 1'b0);
+
+        // SEARCH_EN falling in a search hands the banks to the pins, and the codes from before come back
+        #1;
+        gain_before  = code_value(gain_code);
+        phase_before = code_value(phase_code);
+        gain_untrimmed_db   = -1.4;
+        phase_untrimmed_deg = -6.0;
         search_en = 1'b1;
         repeat (5) @(posedge clk);
         pulse_start;
-        repeat (5 * SETTLE_CLOCKS) @(posedge clk);
+        repeat (15 * SETTLE_CLOCKS) @(posedge clk);
+        check_kept(gain_before, phase_before, "after a search that SEARCH_EN ended");
+
+        // START is ignored while SEARCH_EN is low, also when SEARCH_EN rises with START still high
         @(negedge clk) search_en = 1'b0;
-        @(posedge clk) #1;
-        if (done) fail("DONE high after an aborted search");
-        check_pins;
+        pulse_start;
+        @(negedge clk) start = 1'b1;
+        repeat (5) @(posedge clk);
+        @(negedge clk) search_en = 1'b1;
+        repeat (2 * SETTLE_CLOCKS) @(posedge clk);
+        if (chop || done) fail("a START with SEARCH_EN low began a search");
+        @(negedge clk) start = 1'b0;
 
         // a search after the abort starts afresh
-        run_case(0.5, 3.0, 1'b0);
+        run_case(-1.4, -6.0, GAIN_OFFSET_LIMIT_DB, PHASE_OFFSET_LIMIT_DEG, -CROSS_DB, 1'b0);
 
         // a START held high runs one search, whose codes then hold
-        gain_untrimmed_db = -0.4;
-        phase_untrimmed_deg = -2.0;
+        gain_untrimmed_db      = -0.4;
+        phase_untrimmed_deg    = -2.0;
+        gain_offset_db         = 0.0;
+        phase_offset_deg       = 0.0;
+        gain_per_phase_code_db = 0.0;
         search_en = 1'b1;
         repeat (5) @(posedge clk);
         @(negedge clk) start = 1'b1;
@@ -196,15 +316,23 @@ module search_tb;
         if (!done) fail("no DONE with START held high");
         repeat (SEARCH_CLOCKS) begin
             @(posedge clk);
-            if (!done) begin
+            if (!done || chop) begin
                 fail("a START held high began a second search");
                 break;
             end
         end
-        if (code_value(gain_code) != code_value(expected_gain(-0.4))) fail("gain code with START held high");
+        begin
+            bit rail;
+            int want_gain;
+            nearer_gain(code_value(phase_code), want_gain, rail);
+            if (code_value(gain_code) != want_gain)
+                fail("gain code with START held high");
+        end
         @(negedge clk) start = 1'b0;
         search_en = 1'b0;
+        searches++;
 
+        $display("searches = %0d", searches);
         $display("failures = %0d", failures);
         $finish;
     end
