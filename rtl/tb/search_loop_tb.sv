@@ -4,8 +4,8 @@
 // NO_TONE it writes the codes and the number of decisions read instead.
 `timescale 1ns / 1ps
 
-// the edge at which the search reads its synchronised decisions
-`define DECISION_EDGE (dut.state == 2'd1 && dut.count == '0)
+// the next edge reads the synchronised decisions
+`define DECISION_EDGE (dut.searching && dut.window_end)
 
 module search_loop_tb;
 
@@ -121,10 +121,13 @@ module search_loop_tb;
         repeat (2) @(negedge CLK);
         apply(0);
         START = 1'b1;
+        // the first window starts on CHOP's first rising edge
+        for (int clock = 0; clock < 16 && CHOP !== 1'b1; clock++) @(negedge CLK);
+        if (CHOP !== 1'b1) $fatal(1, "CHOP did not rise after START");
 
         // each negedge counts the codes of the clock that ends at the next posedge
         for (int clock = 0; clock < MAX_CLOCKS; clock++) begin
-            @(negedge CLK);
+            if (clock != 0) @(negedge CLK);
             if (DONE === 1'b1 || NO_TONE === 1'b1) begin
                 if (window != known) $fatal(1, "the search read %0d decisions of the %0d given", window, known);
                 write_result();
