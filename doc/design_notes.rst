@@ -1364,6 +1364,69 @@ Detector and logic in one loop
    the loop was not run, because a search lasts about 0.48 ms and the downconvert bench needs about
    45 s for 130 ns, which makes some 46 CPU hours.
 
+Search in CI
+   A search of 0.5 ms through the Verilog-A model would be some 1.2 million LO cycles, so in CI the
+   SAR runs against image-tone figures of the model instead. The model bench runs it after the
+   production procedure, on the model fitted at the corner's own supply and temperature, once at
+   each band frequency (2.400, 2.44175 and 2.4835 GHz) with the image tone at that frequency, and
+   judges image rejection at the codes that each search found.
+
+   The SAR is ``rtl/search.sv`` itself, in an Icarus testbench (``rtl/tb/search_loop_tb.sv``) that
+   replays a file of decisions, one line per decision window. At the first window that has no line,
+   the testbench writes the codes that the window held, with their clock counts, and stops. A dither
+   window holds two codes of 192 clocks each. Python (``onaquad/search_loop.py``) turns the window
+   into the three decisions and runs the testbench again from reset with one line more, until DONE,
+   and then reads the codes and the number of decisions. A search of 21 decisions thus takes 22 Icarus
+   runs of under 0.1 s each, all from one compiled testbench in the search's folder. The testbench
+   takes the end of each window from the SAR's own window counter. The decision source is a Python
+   function of the window, so that the same harness can later take its decisions from the transistor
+   detector fed with replayed whole-circuit captures.
+
+   The behavioural detector takes the model's image-tone gain imbalance and phase error at each pair
+   of codes in the window (one short model transient each, as for the judged figures), averages them
+   by the window's shares, and sets I_ABOVE_Q when the mean gain imbalance lies above its gain offset
+   and PHASE_ABOVE_90 when the mean phase error lies above its phase offset. TONE stays high. Its
+   offsets sit at the limits of the detector's rows, +0.04 dB and +0.4 degree in one search and
+   -0.04 dB and -0.4 degree in the other, so each frequency gets two searches. The six searches share
+   the bench's workers, and each pair of codes at each frequency is simulated once, whichever search
+   asks for it.
+
+   The signs follow the model's own figures. At tt and 2.44175 GHz, gain code -16 moved the image
+   tone's gain imbalance from +0.096 to -0.973 dB, and phase code -16 moved its phase error from
+   +0.546 to -7.838 degrees at gain code -1 (model fitted at tt, in the run named below). A set
+   I_ABOVE_Q therefore asks for a lower gain code and a set PHASE_ABOVE_90 for a lower phase code, as
+   the SAR assumes. The same phase step moved the gain imbalance by +0.61 dB, which is the pull that
+   the second gain pass takes up. A slip in either sign runs that code to a rail, and the loop's tests
+   (``tests/test_search_loop.py``) check the codes on a made-up linear part closely enough to see it.
+
+   The figures below come from the model fitted with the core extracted, by ``MODEL_WORKERS=2 signoff
+   sim signoff/onaquad.toml model --corner CORNER --samples 0 -j 2`` at commit ef29fb7. The offsets
+   are +0.04 dB and +0.4 degree (plus) or -0.04 dB and -0.4 degree (minus).
+
+   ========  ========  =======  =========  ==========  =========  ====================
+   Corner    LO (GHz)  Offsets  Gain code  Phase code  Decisions  Image rejection (dB)
+   ========  ========  =======  =========  ==========  =========  ====================
+   tt        2.400     plus     -1         0           21         49.5
+   tt        2.400     minus    -3         -1          21         44.9
+   tt        2.44175   plus     -1         0           21         46.1
+   tt        2.44175   minus    -2         -1          21         54.9
+   tt        2.4835    plus     -1         -1          21         51.8
+   tt        2.4835    minus    -3         -2          21         43.7
+   ss_hot    2.400     plus     -3         +13         21         47.3
+   ss_hot    2.400     minus    -4         +12         21         47.7
+   ss_hot    2.44175   plus     -3         +12         21         49.7
+   ss_hot    2.44175   minus    -4         +11         21         47.3
+   ss_hot    2.4835    plus     -3         +11         21         52.0
+   ss_hot    2.4835    minus    -4         +10         21         44.0
+   ========  ========  =======  =========  ==========  =========  ====================
+
+   The row search_image_rejection takes the worst of the six at each corner, 43.7 dB at tt and
+   44.0 dB at ss_hot, so the stretch row search_image_rejection_45 is missed at both. In both the
+   worst is at 2.4835 GHz with the minus offsets, where -0.064 dB and -0.624 degree remain at tt,
+   within half a step of the offsets. At tt the six searches took 68 model runs (77 at ss_hot), about
+   40 CPU seconds by a separate run of the six with the same fitted parameters. The whole bench took
+   7.98 CPU minutes at tt and 10.4 at ss_hot on a machine shared with other runs.
+
 Off current through the pull-down of a diode-loaded stage
    The first detector pulled its last stage's output low when off. That output's pair and the PMOS
    diode of the same stage then carried 175 uA from the supply at tt. The output is now held at the

@@ -1,10 +1,8 @@
-// Trim search loop by replay: decisions come from a file, one line a decision window
-// (I_ABOVE_Q PHASE_ABOVE_90 TONE, each 0 or 1). At the first window that has no line the bench writes
-// the codes that the window held, with their clock counts, to the request file and stops. At DONE or
-// NO_TONE it writes the codes and the number of decisions read instead.
+// Trim search loop by replay, one line of decisions a window (I_ABOVE_Q PHASE_ABOVE_90 TONE)
 `timescale 1ns / 1ps
 
-// the next edge reads the synchronised decisions
+// the next edge reads the synchronised decisions; taken from the search's own window counter, because
+// a decision need not change the codes
 `define DECISION_EDGE (dut.searching && dut.window_end)
 
 module search_loop_tb;
