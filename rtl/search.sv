@@ -40,9 +40,9 @@ module search #(
     localparam logic [2:0] CHOOSE = 3'd6;
 
     typedef enum logic [1:0] {
-        GAIN_FIRST,
-        PHASE_ONLY,
-        GAIN_SECOND
+        GAIN_PASS,
+        PHASE_PASS,
+        GAIN_AGAIN
     } pass_t;
 
     logic                    searching;
@@ -56,7 +56,7 @@ module search #(
     logic                    chop;
     logic                    dither_high;
 
-    // trial codes, what the banks see with SEARCH_EN high, and the codes of the last search with a tone
+    // trial, driven and committed codes
     logic [5:0] gain_trial;
     logic [5:0] phase_trial;
     logic [5:0] gain_drive;
@@ -64,7 +64,7 @@ module search #(
     logic [5:0] gain_committed;
     logic [5:0] phase_committed;
 
-    // decisions and TONE come from the analog detector, asynchronous to CLK, and START may be too
+    // two flops for each asynchronous input
     logic [1:0] gain_sync;
     logic [1:0] phase_sync;
     logic [1:0] tone_sync;
@@ -95,9 +95,9 @@ module search #(
     logic       window_end;
     logic       dither_next;
 
-    assign lower  = (pass == PHASE_ONLY) ? phase_sync[1] : gain_sync[1];
-    assign code   = (pass == PHASE_ONLY) ? phase_trial : gain_trial;
-    // still asks to move away from zero on the side the sign chose
+    assign lower  = (pass == PHASE_PASS) ? phase_sync[1] : gain_sync[1];
+    assign code   = (pass == PHASE_PASS) ? phase_trial : gain_trial;
+    // decision XOR sign
     assign onward = lower ^ code[SIGN];
 
     assign window_end  = (window_count == WINDOW_WIDTH'(SETTLE_CLOCKS - 1));
@@ -114,7 +114,7 @@ module search #(
             searching       <= 1'b0;
             done            <= 1'b0;
             no_tone         <= 1'b0;
-            pass            <= GAIN_FIRST;
+            pass            <= GAIN_PASS;
             step            <= 3'(SIGN);
             window_count    <= '0;
             chop_count      <= '0;
@@ -137,11 +137,11 @@ module search #(
                 done    <= 1'b0;
                 no_tone <= 1'b0;
             end else if (launch) begin
-                // the first window starts here, on CHOP's first rising edge
+                // first window, CHOP rising
                 searching    <= 1'b1;
                 done         <= 1'b0;
                 no_tone      <= 1'b0;
-                pass         <= GAIN_FIRST;
+                pass         <= GAIN_PASS;
                 step         <= 3'(SIGN);
                 window_count <= '0;
                 chop_count   <= '0;
@@ -165,13 +165,13 @@ module search #(
             dither_high  <= dither_next;
 
             if (!window_end) begin
-                // the result and its neighbour take turns on the pass's bank
+                // result and neighbour in turn
                 if (step == CHOOSE) begin
-                    if (pass == PHASE_ONLY) phase_drive <= dither_next ? neighbour(phase_trial) : phase_trial;
+                    if (pass == PHASE_PASS) phase_drive <= dither_next ? neighbour(phase_trial) : phase_trial;
                     else gain_drive <= dither_next ? neighbour(gain_trial) : gain_trial;
                 end
             end else if (!tone_sync[1]) begin
-                // no tone: the codes from before START come back
+                // no tone, codes from before START
                 searching   <= 1'b0;
                 done        <= 1'b1;
                 no_tone     <= 1'b1;
@@ -180,6 +180,7 @@ module search #(
                 gain_drive  <= gain_committed;
                 phase_drive <= phase_committed;
             end else begin
+                // decision at the window's end
                 logic [5:0] next;
                 logic [5:0] gain_next;
                 logic [5:0] phase_next;
@@ -192,7 +193,7 @@ module search #(
                     next[4]    = 1'b1;
                     step       <= 3'd4;
                 end else if (step == CHOOSE) begin
-                    // the mean of the two codes still asks to move on: the neighbour is nearer
+                    // mean asks onward, neighbour nearer
                     if (onward) next = neighbour(code);
                     pass_over = 1'b1;
                 end else begin
@@ -201,25 +202,25 @@ module search #(
                         next[step-1] = 1'b1;
                         step         <= step - 1'b1;
                     end else if (next[4:0] == 5'd31) begin
-                        // at a rail with no neighbour, the choice is skipped
+                        // rail, no neighbour
                         pass_over = 1'b1;
                     end else begin
                         step <= CHOOSE;
                     end
                 end
 
-                gain_next  = (pass == PHASE_ONLY) ? gain_trial : next;
-                phase_next = (pass == PHASE_ONLY) ? next : phase_trial;
+                gain_next  = (pass == PHASE_PASS) ? gain_trial : next;
+                phase_next = (pass == PHASE_PASS) ? next : phase_trial;
                 if (pass_over) begin
                     step <= 3'(SIGN);
                     case (pass)
-                        GAIN_FIRST: pass <= PHASE_ONLY;
-                        PHASE_ONLY: begin
-                            pass      <= GAIN_SECOND;
+                        GAIN_PASS: pass <= PHASE_PASS;
+                        PHASE_PASS: begin
+                            pass      <= GAIN_AGAIN;
                             gain_next = '0;
                         end
                         default: begin
-                            // the search took its codes
+                            // tone to the end, commit
                             searching       <= 1'b0;
                             done            <= 1'b1;
                             chop            <= 1'b0;

@@ -60,11 +60,36 @@ module search_tb;
     realtime chop_edge = 0;
     int      chop_rises = 0;
 
+    // In a whole chop half-period the banks hold one pair of codes, or two that take equal turns.
+    logic [11:0] half_first, half_other;
+    int          half_clocks = 0, half_first_clocks = 0, half_other_clocks = 0;
+    bit          half_mixed = 1'b0;
+
+    always @(negedge clk) begin
+        if (half_clocks == 0) half_first = {gain_code, phase_code};
+        if ({gain_code, phase_code} == half_first) begin
+            half_first_clocks++;
+        end else begin
+            if (half_other_clocks == 0) half_other = {gain_code, phase_code};
+            if ({gain_code, phase_code} != half_other) half_mixed = 1'b1;
+            half_other_clocks++;
+        end
+        half_clocks++;
+    end
+
     always @(chop) begin
         if (reset === 1'b0 && search_en && chop === 1'b0 && $realtime - chop_edge != CHOP_CLOCKS * 100.0)
             fail($sformatf("chop half-period of %0.0f ns", $realtime - chop_edge));
+        if (reset === 1'b0 && search_en && half_clocks == CHOP_CLOCKS
+            && (half_mixed || (half_other_clocks != 0 && half_other_clocks != half_first_clocks)))
+            fail($sformatf("a chop half-period held codes %0d clocks and %0d clocks", half_first_clocks,
+                           half_other_clocks));
         if (chop === 1'b1) chop_rises++;
-        chop_edge = $realtime;
+        chop_edge         = $realtime;
+        half_clocks       = 0;
+        half_first_clocks = 0;
+        half_other_clocks = 0;
+        half_mixed        = 1'b0;
     end
 
     // The expected code of a pass: the search keeps the largest magnitude at which the error keeps the
@@ -271,12 +296,13 @@ module search_tb;
         run_case(3.00, 20.0, 0.0, 0.0, CROSS_DB, 1'b0);
         run_case(-2.80, -19.0, 0.0, 0.0, -CROSS_DB, 1'b0);
 
-        // no tone at the first decision, and a tone lost in the phase pass
+        // no tone at the first decision, and a tone lost in the phase pass, after a search away from the rails
+        run_case(0.5, 3.0, -GAIN_OFFSET_LIMIT_DB, PHASE_OFFSET_LIMIT_DEG, CROSS_DB, 1'b0);
         run_without_tone(0, 1);
         run_without_tone(9 * SETTLE_CLOCKS + 100, 10);
 
         // a search after them takes its codes and clears NO_TONE
-        run_case(0.5, 3.0, -GAIN_OFFSET_LIMIT_DB, PHASE_OFFSET_LIMIT_DEG, CROSS_DB, 1'b0);
+        run_case(-0.6, 2.5, GAIN_OFFSET_LIMIT_DB, -PHASE_OFFSET_LIMIT_DEG, -CROSS_DB, 1'b0);
 
         // SEARCH_EN falling in a search hands the banks to the pins, and the codes from before come back
         #1;
