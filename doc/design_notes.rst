@@ -1259,8 +1259,9 @@ Trim search
 -----------
 
 The trim search finds both codes in the field from a test tone at the RF port. A detector on
-transistors turns the IF pins into two decisions, and a SystemVerilog SAR sets the gain code and then
-the phase code from them, sign first.
+transistors turns the IF pins into two decisions, and a SystemVerilog SAR sets the gain code, the
+phase code and the gain code again from them, sign first. The SAR also drives the detector's chop and
+ends a search that finds no tone.
 
 Detector
    Each IF pair drives an NMOS preamplifier (gain 2.6, 16 uA at tt), and the preamplifiers' outputs reach
@@ -1301,68 +1302,172 @@ Detector
    mismatch, below). The off current is leakage, mostly of the wide squarer and tail devices at ff_hot.
 
 Search logic
-   The SAR waits ``SETTLE_CLOCKS`` (400 clocks of 100 ns, so 40 us against the detector's 21 us) before
-   each of its twelve decisions: the sign at magnitude zero, then bit 4 down to bit 0, for the gain code
-   and then the phase code. A set decision asks for a lower code. The sign is its inverse, and a trial
-   bit stays when the decision still asks to move the same way (decision XOR sign). The decisions pass a
-   two-flop synchroniser. A search takes 12 times 401 clocks, about 0.48 ms at 10 MHz. The codes hold
-   after DONE while SEARCH_EN stays high. With only a sign to go by, the search leaves at most one step,
-   not half a step, on the side the error started from.
+   The SAR finds the gain code, then the phase code, then the gain code again, because the phase code
+   pulls the gain (by about a gain step or more at ff_hot). Each pass starts at code zero and takes the
+   sign at magnitude zero, then bit 4 down to bit 0, and then one more decision that picks the nearer of
+   the last two codes. A set decision asks for a lower code. The sign is its inverse, and a trial bit
+   stays when the decision still asks to move the same way (decision XOR sign). The phase bank sits at
+   code zero during the first gain pass, and the phase code found stays on its bank during the second.
 
-   The test tone may sit at the wanted sideband or at the image (RF at LO - 10 MHz). The amplitude
-   decision does not depend on the sideband, and because the image's phase error is taken from
-   -(phi_I - phi_Q) - 90 while I + Q and I - Q compare through the cosine of phi_I - phi_Q, the
-   quadrature decision means the same thing for both tones. The image tone is the one to use, since the
-   gain code's IF pole shift reaches the two sidebands with opposite signs and the image is what the
-   trim must null (the plan, section Model and production procedure).
+   The logic also drives the detector's chop. CHOP is a square wave that toggles every ``CHOP_CLOCKS``
+   (32 clocks, so a 156 kHz chop at 10 MHz) while a search runs, and it is low otherwise. Each decision
+   window lasts ``SETTLE_CLOCKS`` (384 clocks, six chop periods, 38.4 us) and starts on a rising edge of
+   CHOP, together with the new trial code. The decision is read on the window's last clock, through a
+   two-flop synchroniser, so the detector must settle and average within the window. The chop and its
+   windows run free from the search's start, and the logic refuses to elaborate unless a window holds
+   whole chop periods and a chop half-period whole dither periods.
 
-   ==================  =========  ====================================================================
+   A SAR on sign decisions stops beside the null, on the side where the error kept its sign, and can
+   leave a whole step. We call its result c and the code one step further in the direction the search
+   was moving c'. Since c' is on the other side of the null, the detector cannot compare the two
+   magnitudes directly, so during the extra decision the bank alternates between c and c' every
+   ``DITHER_CLOCKS`` (2 clocks). Each code then gets 16 of the 32 clocks of every chop half-period, and
+   the detector, which averages, reports the sign of the mean of the two errors. If the mean still asks
+   to move the same way, the error at c' is the smaller one and c' is kept, otherwise c stays. For
+   example, a gain error of +0.01 dB at c = -7 and -0.06 dB at c' = -8 gives a mean of -0.025 dB, which
+   asks for a higher code, so -7 stays. The neighbour is the magnitude plus one with the same sign, so
+   a pass that ends at magnitude zero tries -1 or +1 as its sign decision chose, and the crossing through
+   zero needs no special case. At a rail (magnitude 31 with the search asking for more) there is no
+   neighbour, and the pass ends without the extra decision. A search therefore takes 21 decisions, or
+   one fewer for each pass that ends at a rail, and 21 times 384 clocks is 806.4 us at 10 MHz (plus two
+   clocks for START's synchroniser).
+
+   TONE comes from the detector and is high while the IF carries a tone. It passes two flops like the
+   decisions and is sampled with every decision. A search that sees TONE low at a decision ends at once,
+   with DONE and NO_TONE high and the codes it had before START back on the banks. The first decision
+   comes 38.4 us after START, so a missing tone is reported that soon.
+
+   The trial codes are kept apart from the committed codes. During a search the banks take the trial
+   codes (and the dithered pair in the extra decisions), and only a search that ends with a tone commits
+   them. RESET clears the committed codes, and nothing else does. With SEARCH_EN low the banks take the
+   pins, and the committed codes come back when SEARCH_EN rises again. A search that SEARCH_EN ends, or
+   that finds no tone, keeps the committed codes. START is ignored while SEARCH_EN is low, and since
+   START is taken on its rising edge, a START still high when SEARCH_EN rises does not begin a search
+   either.
+
+   The search leaves at most half a step from the null as the detector sees it, so the detector's own
+   offset adds to that. Note that the second gain pass moves the I lag by 0.4 degree per dB, so the phase
+   code, found before it, can end one step from the nearer code at the final gain code (one case of the
+   bench below, 0.55 dB and -4.3 degrees, where the gain moved by two codes).
+
+   ==================  =========  =============================================================================
    Port                Direction  Description
-   ==================  =========  ====================================================================
-   CLK                 input      10 MHz, which the settle count assumes
-   RESET               input      synchronous, active high
-   SEARCH_EN           input      the banks take the search's codes while high, the pins while low
+   ==================  =========  =============================================================================
+   CLK                 input      10 MHz, which the window and chop counts assume
+   RESET               input      synchronous, active high, clears the committed codes
+   SEARCH_EN           input      the banks take the committed or trial codes while high, the pins while low
    START               input      a rising edge begins a search while SEARCH_EN is high and none runs
    DONE                output     high from the end of a search until START or SEARCH_EN low
+   NO_TONE             output     high with DONE after a search that saw TONE low, low otherwise
    I_ABOVE_Q           input      the detector's amplitude decision
    PHASE_ABOVE_90      input      the detector's quadrature decision
+   TONE                input      the detector's tone flag, high while the IF carries a tone
+   CHOP                output     the detector's chop, toggling every 32 clocks in a search, low otherwise
    GAIN_PIN[5:0]       input      GAIN_S, GAIN4 to GAIN0
    PHASE_PIN[5:0]      input      PHASE_S, PHASE4 to PHASE0
    GAIN_CODE[5:0]      output     sign and magnitude to the I channel's gain trim
    PHASE_CODE[5:0]     output     sign and magnitude to the phase trim banks
-   ==================  =========  ====================================================================
+   ==================  =========  =============================================================================
 
    At the top the detector's IF inputs join the IF pins, its SEARCH_EN and the SAR's join the
-   SEARCH_EN pin, and its two outputs drive I_ABOVE_Q and PHASE_ABOVE_90. The GAIN and PHASE pins go to
-   the SAR's pin inputs, and GAIN_CODE and PHASE_CODE take their place at the I IF load and the core.
-   The analog top (``cells/onaquad.spice``) holds the detector, with SEARCH_EN, I_ABOVE_Q and
-   PHASE_ABOVE_90 as its last three ports, so every whole-circuit bench carries its off-state load on
-   the IF pins. The macro as delivered is ``rtl/onaquad_macro.sv``, which joins the analog top (its
-   port list in ``rtl/onaquad_analog.sv``) and the SAR, and ``make macro`` elaborates it with Icarus and
-   Yosys. The benches drive the analog top's trim pins directly, as the banks see them with SEARCH_EN
-   low. The downconvert bench at tt read the same figures to four places with the detector in place
-   (``signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0``, commit f58a3a2).
+   SEARCH_EN pin, the SAR's CHOP drives the detector's CHOP, and the detector's I_ABOVE_Q,
+   PHASE_ABOVE_90 and TONE drive the SAR. The GAIN and PHASE pins go to the SAR's pin inputs, and
+   GAIN_CODE and PHASE_CODE take their place at the I IF load and the core. NO_TONE is a pin of the
+   macro. The analog top (``cells/onaquad.spice``) holds the detector. Its port list for the logic
+   (``rtl/onaquad_analog.sv``) ends with SEARCH_EN, CHOP, I_ABOVE_Q, PHASE_ABOVE_90 and TONE. The
+   SPICE top still holds the unchopped detector and ends with SEARCH_EN, I_ABOVE_Q and PHASE_ABOVE_90,
+   and it gains CHOP and TONE with the chopped detector. Every whole-circuit bench carries
+   the detector's off-state load on the IF pins. The macro as delivered is ``rtl/onaquad_macro.sv``,
+   which joins the analog top and the SAR, and ``make macro`` elaborates it with Icarus and Yosys. The
+   benches drive the analog top's trim pins directly, as the banks see them with SEARCH_EN low. The
+   downconvert bench at tt read the same figures to four places with the detector in place (``signoff
+   sim signoff/onaquad.toml downconvert --corner tt --samples 0``, commit f58a3a2).
 
-   The bench (``make search-bench``) runs the SAR around a model of the downconverter and detector: a
-   known imbalance, the trims' curved steps as the trim bench measured them at tt, 0.4 degree of I lag
-   per dB of gain code, the detector's offsets, and decisions that follow a code only 30 us after it
-   changes. Eleven searches cover both signs of both errors, small errors, both rails of both trims, a
-   START during a search, a search aborted by SEARCH_EN and a START held high, which must run one search. Each code must equal the one the rule gives on the
-   model, and each residual must be within one step away from the rails. It reports ``failures = 0``,
-   and ``failures = 31`` on a copy with the planted inverted sign bit applied. The reset test reports
-   ``unknown_outputs = 0``. The flow (``make search-flow``, about 75 s of CPU) synthesises with slang and
-   places and routes 314 cells on sky130hd. With one corner loaded at a time and a 5 % derate it reports
-   no routing violation, setup slack of 57.91 ns and hold slack of 0.841 ns at slow (ss, 100 C, 1.60 V),
-   and 59.30 ns and 0.256 ns at fast (ff, -40 C, 1.95 V), by ``signoff sim signoff/onaquad.toml
-   search_flow --corner tt``.
+   The bench (``make search-bench``) runs the SAR around a model of the downconverter and detector. The
+   model has a known imbalance, the trims' curved steps as the trim bench measured them at tt, 0.4 degree
+   of I lag per dB of gain code, and a pull of the phase code on the gain (0.012 dB per phase code, of
+   either sign, or none). Its detector adds an offset of 1 dB and 8 degrees ahead of the chop, which only
+   a CHOP that toggles in whole windows takes out, and its residual offsets sit at the detector rows'
+   limits (0.04 dB and 0.4 degree) on either side. It integrates the demodulated error over each chop
+   half-period and reports the sign of the sum of the last ten at every chop edge, so the search reads
+   the mean over the second to the eleventh half-period of each window. A decision between c and c'
+   then sees the mean of the two errors.
+
+   Each converged search is checked pass by pass against the nearer of the two codes around the null of
+   the error as the detector sees it (error minus offset), with the other code as the search had it in
+   that pass. The first gain pass is read from the gain code during the phase pass. Each search must
+   also take 21 decisions less one for each pass that ends at a rail. The bench counts decisions as
+   CHOP's rising edges over six, and checks that every high half-period of CHOP lasts 32 clocks and
+   that the banks hold one pair of codes, or two for 16 clocks each, in every whole half-period. The
+   other searches cover a START during a search (the first case), no tone at the first decision (one
+   decision, NO_TONE high, codes kept), a tone lost in the phase pass (ten decisions, codes kept),
+   SEARCH_EN falling in a search and rising again (codes kept), a START while SEARCH_EN is low and one
+   held high while SEARCH_EN rises (no search), and a START held high (one search). After every search
+   SEARCH_EN falls and rises once, the pins must reach the banks while it is low, and the committed codes
+   must come back. The bench reports ``failures = 0`` over 21 searches (``signoff sim
+   signoff/onaquad.toml search_bench --corner tt``, commit 2bb5f7f). The converged cases gave these codes
+   and residuals (left as the detector sees them, model):
+
+   =========  ===========  ==================  ==============  ==========  ==========  =========  ==========  =========
+   Gain (dB)  Phase (deg)  Offsets (dB / deg)  Pull (dB/code)  Gain codes  Phase code  Left (dB)  Left (deg)  Decisions
+   =========  ===========  ==================  ==============  ==========  ==========  =========  ==========  =========
+   0.900      6.20         +0.04 / +0.4        +0.012          -14 / -12   -10         +0.0248    -0.149      21
+   -0.700     -9.10        -0.04 / -0.4        -0.012          8 / 10      17          -0.0386    -0.127      21
+   0.550      -4.30        +0.04 / -0.4        -0.012          -9 / -7     7           +0.0164    -0.261      21
+   -0.450     5.10         -0.04 / +0.4        +0.012          5 / 6       -7          +0.0096    -0.021      21
+   0.030      -0.30        +0.04 / +0.4        0               0 / 0       1           -0.0100    -0.220      21
+   -0.020     0.20         -0.04 / -0.4        0               0 / 0       -1          +0.0200    -0.090      21
+   0.000      0.00         0 / 0               0               0 / 0       0           +0.0000    +0.000      21
+   0.300      12.00        0 / 0               +0.012          -5 / 0      -23         +0.0240    -0.134      21
+   0.300      12.00        0 / 0               -0.012          -5 / -10    -23         -0.0156    +0.103      21
+   -0.200     -10.50       +0.04 / -0.4        +0.012          3 / 0       19          -0.0120    -0.045      21
+   -0.200     -10.50       -0.04 / +0.4        -0.012          2 / 5       21          +0.0095    +0.159      21
+   1.950      -13.80       +0.04 / -0.4        0               -30 / -30   23          +0.0040    -0.215      21
+   -2.250     16.90        -0.04 / +0.4        0               29 / 29     -31         -0.0103    +1.097      20
+   3.000      20.00        0 / 0               +0.012          -31 / -31   -31         +0.6517    +6.267      18
+   -2.800     -19.00       0 / 0               -0.012          31 / 31     31          -0.8423    -2.510      18
+   0.500      3.00         -0.04 / +0.4        +0.012          -9 / -8     -4          +0.0222    +0.117      21
+   -0.600     2.50         +0.04 / -0.4        -0.012          8 / 7       -4          -0.0069    -0.005      21
+   -1.400     -6.00        +0.04 / +0.4        -0.012          18 / 20     14          -0.0276    +0.185      21
+   =========  ===========  ==================  ==============  ==========  ==========  =========  ==========  =========
+
+   The first case had a START in the middle of its search. The rows at 3 dB and 20 degrees and at -2.8 dB
+   and -19 degrees end at both rails of both trims, with 18 decisions, and the row at -2.25 dB ends at
+   the phase rail with 20. The residuals away from the rails stay within 0.039 dB and 0.261 degree of
+   the null as the detector sees it. The case at 0.3 dB and 12 degrees shows the pull, which moves the
+   second gain pass five codes from the first, to either side as the pull's sign says.
+
+   The planted fault (``tests/faults/sign_bit_inverted.patch``, the sign bit taken from the decision
+   instead of its inverse) makes the bench report ``failures = 51`` on a copy of the tree with the patch
+   applied (``make search-bench``). The reset test (``make search-reset``) counts unknown bits on DONE,
+   NO_TONE, CHOP and both codes after a synchronous reset, through a whole search with a window of 8
+   clocks, and through a search without a tone. It reports ``unknown_outputs = 0`` (``signoff sim
+   signoff/onaquad.toml search_reset --corner tt``, commit 2bb5f7f).
+
+   The flow (``make search-flow``, about 200 s of CPU on one core) synthesises with slang to 476 cells
+   (69 flops), and places and routes them on sky130hd. The routed design holds 688 instances, of which
+   172 are tap cells and 55 timing-repair buffers, in a core of 12,722 um^2. With one corner loaded at a
+   time and a 5 % derate the routed design reports these figures (``signoff sim signoff/onaquad.toml
+   search_flow --corner tt``, commit 2bb5f7f):
+
+   =============================  ===================  ==================  =================
+   Corner                         Routing violations   Setup slack (ns)    Hold slack (ns)
+   =============================  ===================  ==================  =================
+   slow (ss, 100 C, 1.60 V)       0                    57.733              0.816
+   fast (ff, -40 C, 1.95 V)       0                    59.238              0.246
+   =============================  ===================  ==================  =================
 
 Detector and logic in one loop
    ``make search-transistors`` runs the detector on transistors at tt with the SAR through ngspice's
-   d_cosim (Icarus), and IF tones whose imbalance follows the codes with the trims' mean steps. From
-   0.9 dB and 6.2 degrees it reported DONE at 475.7 us, gain code -14 and phase code -14, and left
-   0.0082 dB and 0.145 degree (schematic, 113 s). The whole-circuit transient with the downconverter in
-   the loop was not run, because a search lasts about 0.48 ms and the downconvert bench needs about
-   45 s for 130 ns, which makes some 46 CPU hours.
+   d_cosim (Icarus), and IF tones whose imbalance follows the codes with the trims' mean steps. With
+   the SAR before the chop, the second gain pass and the extra decisions (400 clocks a decision, twelve
+   decisions), from 0.9 dB and 6.2 degrees it reported DONE at 475.7 us, gain code -14 and phase code
+   -14, and left 0.0082 dB and 0.145 degree (schematic, 113 s). It has not been run with the present
+   SAR. Its wrapper (``rtl/tb/search_cosim.sv``) holds TONE high and leaves CHOP and NO_TONE inside,
+   because the loop deck's detector is not chopped, so it compiles with the new ports but does not show
+   the chopped loop. The whole-circuit transient with the downconverter in the loop was not run, because
+   a search lasts about 0.81 ms and the downconvert bench needs about 45 s for 130 ns, which makes some
+   78 CPU hours.
 
 Off current through the pull-down of a diode-loaded stage
    The first detector pulled its last stage's output low when off. That output's pair and the PMOS
