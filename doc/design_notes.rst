@@ -1463,7 +1463,7 @@ Detector and logic in one loop
    the SAR before the chop, the second gain pass and the extra decisions (400 clocks a decision, twelve
    decisions), from 0.9 dB and 6.2 degrees it reported DONE at 475.7 us, gain code -14 and phase code
    -14, and left 0.0082 dB and 0.145 degree (schematic, 113 s). It has not been run with the present
-   SAR. Its wrapper (``rtl/tb/search_cosim.sv``) holds TONE high and leaves CHOP and NO_TONE inside,
+   SAR, and its deck still stops at 495 us, before the present SAR's DONE. Its wrapper (``rtl/tb/search_cosim.sv``) holds TONE high and leaves CHOP and NO_TONE inside,
    because the loop deck's detector is not chopped, so it compiles with the new ports but does not show
    the chopped loop. The whole-circuit transient with the downconverter in the loop was not run, because
    a search lasts about 0.81 ms and the downconvert bench needs about 45 s for 130 ns, which makes some
