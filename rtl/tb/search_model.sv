@@ -50,10 +50,10 @@ package search_model_pkg;
 endpackage
 
 module search_model #(
-    // the detector's own offset ahead of the chop, which the chop must take out
+    // offset ahead of the chop
     parameter real CHOPPED_GAIN_OFFSET_DB = 1.0,
     parameter real CHOPPED_PHASE_OFFSET_DEG = 8.0,
-    // half-periods in the mean; the first of a window's twelve is left to settle
+    // ten of a window's twelve half-periods
     parameter int AVERAGE_HALVES = 10
 ) (
     input  real        gain_untrimmed_db,
@@ -73,7 +73,7 @@ module search_model #(
 
     assign tone = tone_present;
 
-    // demodulated detector input now, and its integral over the running half-period
+    // demodulated input and its integral
     real gain_level;
     real phase_level;
     real gain_area;
@@ -81,7 +81,7 @@ module search_model #(
     real last_time;
     logic chop_before;
 
-    // integrals of the last complete half-periods
+    // last complete half-periods
     real gain_halves [AVERAGE_HALVES];
     real phase_halves [AVERAGE_HALVES];
     int  slot;
@@ -110,7 +110,7 @@ module search_model #(
         phase_area += phase_level * ($realtime - last_time);
         last_time  = $realtime;
 
-        // a chop edge closes a half-period, and the decisions follow the mean of the last ones
+        // chop edge, new decisions
         if (chop !== chop_before) begin
             chop_before         = chop;
             gain_halves[slot]   = gain_area;

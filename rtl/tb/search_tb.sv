@@ -56,7 +56,7 @@ module search_tb;
         $display("FAIL at %0t ns: %s", $time, what);
     endtask
 
-    // CHOP's high half-periods must be CHOP_CLOCKS long unless SEARCH_EN ends the search
+    // chop half-period length
     realtime chop_edge = 0;
     int      chop_rises = 0;
 
@@ -134,7 +134,7 @@ module search_tb;
         @(negedge clk) start = 1'b0;
     endtask
 
-    // pins drive the banks while SEARCH_EN is low
+    // pins to the banks
     task automatic check_pins;
         logic [5:0] pattern [4] = '{6'b000000, 6'b111111, 6'b101010, 6'b010101};
         for (int i = 0; i < 4; i++) begin
@@ -149,7 +149,7 @@ module search_tb;
         phase_pin = 6'b001100;
     endtask
 
-    // SEARCH_EN low hands the banks to the pins, and high again brings back the codes given
+    // pins with SEARCH_EN low, codes back after
     task automatic check_kept(input int gain_value, input int phase_value, input string when);
         @(negedge clk) search_en = 1'b0;
         @(posedge clk) #1;
@@ -240,7 +240,7 @@ module search_tb;
         check_kept(gain_value, phase_value, "after a search");
     endtask
 
-    // a search without a tone, lost from the start or after some clocks, keeps the codes from before it
+    // searches without a tone
     task automatic run_without_tone(input int tone_lost_after, input int want_decisions);
         int  decisions, gain_first, clocks, gain_before, phase_before;
         bit  finished;
@@ -276,8 +276,7 @@ module search_tb;
         #1;
         if (code_value(gain_code) != 0 || code_value(phase_code) != 0) fail("codes not zero after reset");
 
-        // both signs of both errors, a START during a search, small errors, offsets at the detector's
-        // limits each way and the phase code's pull on the gain both ways
+        // signs, small errors, offsets and pull
         run_case(0.90, 6.2, GAIN_OFFSET_LIMIT_DB, PHASE_OFFSET_LIMIT_DEG, CROSS_DB, 1'b1);
         run_case(-0.70, -9.1, -GAIN_OFFSET_LIMIT_DB, -PHASE_OFFSET_LIMIT_DEG, -CROSS_DB, 1'b0);
         run_case(0.55, -4.3, GAIN_OFFSET_LIMIT_DB, -PHASE_OFFSET_LIMIT_DEG, -CROSS_DB, 1'b0);
@@ -290,21 +289,21 @@ module search_tb;
         run_case(-0.2, -10.5, GAIN_OFFSET_LIMIT_DB, -PHASE_OFFSET_LIMIT_DEG, CROSS_DB, 1'b0);
         run_case(-0.2, -10.5, -GAIN_OFFSET_LIMIT_DB, PHASE_OFFSET_LIMIT_DEG, -CROSS_DB, 1'b0);
 
-        // both rails of both trims, and next to them
+        // rails of both trims
         run_case(1.95, -13.8, GAIN_OFFSET_LIMIT_DB, -PHASE_OFFSET_LIMIT_DEG, 0.0, 1'b0);
         run_case(-2.25, 16.9, -GAIN_OFFSET_LIMIT_DB, PHASE_OFFSET_LIMIT_DEG, 0.0, 1'b0);
         run_case(3.00, 20.0, 0.0, 0.0, CROSS_DB, 1'b0);
         run_case(-2.80, -19.0, 0.0, 0.0, -CROSS_DB, 1'b0);
 
-        // no tone at the first decision, and a tone lost in the phase pass, after a search away from the rails
+        // tone missing, tone lost
         run_case(0.5, 3.0, -GAIN_OFFSET_LIMIT_DB, PHASE_OFFSET_LIMIT_DEG, CROSS_DB, 1'b0);
         run_without_tone(0, 1);
         run_without_tone(9 * SETTLE_CLOCKS + 100, 10);
 
-        // a search after them takes its codes and clears NO_TONE
+        // NO_TONE cleared by a search
         run_case(-0.6, 2.5, GAIN_OFFSET_LIMIT_DB, -PHASE_OFFSET_LIMIT_DEG, -CROSS_DB, 1'b0);
 
-        // SEARCH_EN falling in a search hands the banks to the pins, and the codes from before come back
+        // search ended by SEARCH_EN
         #1;
         gain_before  = code_value(gain_code);
         phase_before = code_value(phase_code);
@@ -316,7 +315,7 @@ module search_tb;
         repeat (15 * SETTLE_CLOCKS) @(posedge clk);
         check_kept(gain_before, phase_before, "after a search that SEARCH_EN ended");
 
-        // START is ignored while SEARCH_EN is low, also when SEARCH_EN rises with START still high
+        // START ignored with SEARCH_EN low
         @(negedge clk) search_en = 1'b0;
         pulse_start;
         @(negedge clk) start = 1'b1;
@@ -326,10 +325,10 @@ module search_tb;
         if (chop || done) fail("a START with SEARCH_EN low began a search");
         @(negedge clk) start = 1'b0;
 
-        // a search after the abort starts afresh
+        // search after the abort
         run_case(-1.4, -6.0, GAIN_OFFSET_LIMIT_DB, PHASE_OFFSET_LIMIT_DEG, -CROSS_DB, 1'b0);
 
-        // a START held high runs one search, whose codes then hold
+        // START held high
         gain_untrimmed_db      = -0.4;
         phase_untrimmed_deg    = -2.0;
         gain_offset_db         = 0.0;
