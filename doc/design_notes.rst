@@ -1470,8 +1470,8 @@ Detector and logic in one loop
    78 CPU hours.
 
 Search in CI
-   A search of 0.5 ms through the Verilog-A model would be some 1.2 million LO cycles, so in CI the
-   SAR runs against image-tone figures of the model instead. The model bench runs it after the
+   A search of about 0.81 ms through the Verilog-A model would be some two million LO cycles, so in
+   CI the SAR runs against image-tone figures of the model instead. The model bench runs it after the
    production procedure, on the model fitted at the corner's own supply and temperature, once at
    each band frequency (2.400, 2.44175 and 2.4835 GHz) with the image tone at that frequency, and
    judges image rejection at the codes that each search found.
@@ -1505,8 +1505,9 @@ Search in CI
    (``tests/test_search_loop.py``) check the codes on a made-up linear part closely enough to see it.
 
    The figures below come from the model fitted with the core extracted, by ``MODEL_WORKERS=2 signoff
-   sim signoff/onaquad.toml model --corner CORNER --samples 0 -j 2`` at commit ef29fb7. The offsets
-   are +0.04 dB and +0.4 degree (plus) or -0.04 dB and -0.4 degree (minus).
+   sim signoff/onaquad.toml model --corner CORNER --samples 0 -j 2`` with the bench at commit ef29fb7.
+   The ff_hot run took the SAR of commit dd034a1, which differs from the others' only in names and
+   comments. Plus and minus name the two sides of the detector's offsets.
 
    ========  ========  =======  =========  ==========  =========  ====================
    Corner    LO (GHz)  Offsets  Gain code  Phase code  Decisions  Image rejection (dB)
@@ -1523,14 +1524,28 @@ Search in CI
    ss_hot    2.44175   minus    -4         +11         21         47.3
    ss_hot    2.4835    plus     -3         +11         21         52.0
    ss_hot    2.4835    minus    -4         +10         21         44.0
+   ss_cold   2.400     plus     -3         +11         21         43.9
+   ss_cold   2.400     minus    -4         +9          21         43.0
+   ss_cold   2.44175   plus     -2         +10         21         42.9
+   ss_cold   2.44175   minus    -4         +9          21         50.6
+   ss_cold   2.4835    plus     -2         +9          21         45.8
+   ss_cold   2.4835    minus    -3         +8          21         52.3
+   ff_hot    2.400     plus     -13        -15         21         47.8
+   ff_hot    2.400     minus    -16        -17         21         45.3
+   ff_hot    2.44175   plus     -12        -16         21         50.3
+   ff_hot    2.44175   minus    -14        -18         21         46.8
+   ff_hot    2.4835    plus     -11        -17         21         51.0
+   ff_hot    2.4835    minus    -13        -19         21         46.5
    ========  ========  =======  =========  ==========  =========  ====================
 
-   The row search_image_rejection takes the worst of the six at each corner, 43.7 dB at tt and
-   44.0 dB at ss_hot, so the stretch row search_image_rejection_45 is missed at both. In both the
-   worst is at 2.4835 GHz with the minus offsets, where -0.064 dB and -0.624 degree remain at tt,
-   within half a step of the offsets. At tt the six searches took 68 model runs (77 at ss_hot), about
-   40 CPU seconds by a separate run of the six with the same fitted parameters. The whole bench took
-   7.98 CPU minutes at tt and 10.4 at ss_hot on a machine shared with other runs.
+   The row search_image_rejection takes the worst of the six at each corner: 43.7 dB at tt, 44.0 dB
+   at ss_hot, 42.9 dB at ss_cold and 45.3 dB at ff_hot. The stretch row search_image_rejection_45 is
+   met at ff_hot only. What remains is within half a step of the offsets, for example -0.064 dB and
+   -0.624 degree at tt and 2.4835 GHz with the minus offsets. At ss_cold the worst is at 2.44175 GHz
+   with the plus offsets, where +0.060 dB and +0.717 degree remain. The six searches took 68 model
+   runs at tt, 83 at ss_cold, 77 at ss_hot and 86 at ff_hot. At tt they took about 40 CPU seconds by a
+   separate run of the six with the same fitted parameters. The whole bench took 7.98 CPU minutes at
+   tt, 10.3 at ss_cold, 10.4 at ss_hot and 12.5 at ff_hot, on a machine shared with other runs.
 
 Off current through the pull-down of a diode-loaded stage
    The first detector pulled its last stage's output low when off. That output's pair and the PMOS
