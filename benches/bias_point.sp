@@ -12,7 +12,7 @@ rlo lo 0 50
 * test current into the I pins, for the differential load the core sees
 iif ifi_n ifi_p dc 0 ac 1
 
-xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n 0 0 0 0 0 0 0 0 0 0 0 0 0 i_above_q phase_above_90 onaquad
+xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 i_above_q phase_above_90 tone onaquad
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ rlo lo_source lo 50
 
 .include $ROOT/benches/if_loads.sp
 
-xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n 0 0 0 0 0 0 0 0 0 0 0 0 0 i_above_q phase_above_90 onaquad
+xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 i_above_q phase_above_90 tone onaquad
 
 .save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n)
 

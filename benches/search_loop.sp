@@ -20,6 +20,8 @@ vclock clock_a 0 pulse(0 {supply} 0 1n 1n 49n 100n)
 vreset reset_a 0 pwl(0 {supply} 0.55u {supply} 0.551u 0)
 venable enable_a 0 pwl(0 0 2.05u 0 2.051u {supply})
 vstart start_a 0 pwl(0 0 5.05u 0 5.051u {supply} 5.25u {supply} 5.251u 0)
+* chop at CLK/64 from the enable on, a stand-in until the logic drives it
+vchop chop_a 0 pulse(0 {supply} 5.25u 1n 1n 3.199u 6.4u)
 
 * decisions and controls into the logic
 abridge_in [clock_a reset_a enable_a start_a i_above_q phase_above_90]
@@ -59,7 +61,7 @@ cin ifi_n 0 2p
 cqp ifq_p 0 2p
 cqn ifq_n 0 2p
 
-xdetector ifi_p ifi_n ifq_p ifq_n enable_a i_above_q phase_above_90 vdd 0 detector
+xdetector ifi_p ifi_n ifq_p ifq_n enable_a chop_a i_above_q phase_above_90 tone vdd 0 detector
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ rsupply supply vdd 0.1
 rrf rf 0 50
 rlo lo 0 50
 .include $ROOT/benches/if_loads.sp
-xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n 0 0 0 0 0 0 0 0 0 0 0 0 0 i_above_q phase_above_90 onaquad
+xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 i_above_q phase_above_90 tone onaquad
 
 .save @m.xdut.xbias.xo1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xo2.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xbias.xo3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xo4.msky130_fd_pr__pfet_01v8[id]

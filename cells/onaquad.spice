@@ -3,7 +3,7 @@
 .include core.spice
 
 .subckt onaquad VDD VSS RF LO IFI_P IFI_N IFQ_P IFQ_N GAIN_S GAIN4 GAIN3 GAIN2 GAIN1 GAIN0
-+ PHASE_S PHASE4 PHASE3 PHASE2 PHASE1 PHASE0 SEARCH_EN I_ABOVE_Q PHASE_ABOVE_90
++ PHASE_S PHASE4 PHASE3 PHASE2 PHASE1 PHASE0 SEARCH_EN CHOP I_ABOVE_Q PHASE_ABOVE_90 TONE
 
 * input coupling
 * 10 pF keeps the series reactance near 6.5 ohm at 2.45 GHz
@@ -37,7 +37,7 @@ xcmfbq cmq vcmq vctlq ib_cmfbq VDD VSS cmfb
 xbias ib_lo_cg ib_lo_cs ib_mixi ib_mixq ib_cmfbi ib_cmfbq VDD VSS bias
 
 * trim search detector on the IF pins, off and drawing leakage only while SEARCH_EN is low
-xdetector IFI_P IFI_N IFQ_P IFQ_N SEARCH_EN I_ABOVE_Q PHASE_ABOVE_90 VDD VSS detector
+xdetector IFI_P IFI_N IFQ_P IFQ_N SEARCH_EN CHOP I_ABOVE_Q PHASE_ABOVE_90 TONE VDD VSS detector
 
 * supply decoupling, 20 pF
 xcdd VDD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100

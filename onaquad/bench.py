@@ -47,7 +47,7 @@ def transient_deck(phase_code, gain_code, rf_hz, lo_hz=downconvert.LO_HZ, stop=d
         (r"sin\(0 0\.6325 2\.44g\)", f"sin(0 0.6325 {lo_hz:.8g})"),
         (r"^tran 10p \d+n 0 10p$", f"tran 10p {stop * 1e9:.0f}n 0 10p"),
         (r"^xdut .*onaquad$", f"xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n {pins(gain_code)} {pins(phase_code)} "
-                              "0 i_above_q phase_above_90 onaquad"),
+                              "0 0 i_above_q phase_above_90 tone onaquad"),
         (r"^\.include \$ROOT/cells/onaquad\.spice$",
          f".include {header}\n.include {os.environ['SIGNOFF_NETLIST']}\n" + top_level()),
     ]
@@ -75,7 +75,7 @@ def batch_deck(codes, rf_hz, stop, supply=1.8):
     if not codes:
         raise ValueError("a batch needs at least one pair of codes")
     deck = transient_deck(0, 0, rf_hz=rf_hz, stop=stop)
-    pins_line = re.compile(r"^(xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n) (?:\S+ ){12}(0 i_above_q phase_above_90 onaquad)$",
+    pins_line = re.compile(r"^(xdut vdd 0 rf lo ifi_p ifi_n ifq_p ifq_n) (?:\S+ ){12}(0 0 i_above_q phase_above_90 tone onaquad)$",
                            re.MULTILINE)
     deck, count = pins_line.subn(lambda found: f"{found[1]} {' '.join(CODE_NODES)} {found[2]}", deck)
     if count != 1:
