@@ -1259,49 +1259,147 @@ Trim search
 -----------
 
 The trim search finds both codes in the field from a test tone at the RF port. A detector on
-transistors turns the IF pins into two decisions, and a SystemVerilog SAR sets the gain code and then
-the phase code from them, sign first.
+transistors turns the IF pins into two decisions and a tone flag, and a SystemVerilog SAR sets the
+gain code and then the phase code from them, sign first.
 
 Detector
-   Each IF pair drives an NMOS preamplifier (gain 2.6, 16 uA at tt), and the preamplifiers' outputs reach
-   four squarers through capacitors, two 150 fF capacitors on each squarer gate. One squarer sees I,
-   one Q, one I + Q and one I - Q. Each squarer is a PMOS pair near weak inversion, whose drain current
-   rises with the amplitude it sees. The amplitude decision compares the I and Q squarers, and the
-   quadrature decision compares I - Q against I + Q, because the two sums have equal amplitude at
-   exactly 90 degrees whatever the gain imbalance. Since the four paths are built alike, any odd
-   distortion of the preamplifiers and any even law of the squarers cancel, and the decisions flip at
-   zero imbalance. Each comparison is three mirror stages in a row. A stage's diode takes the reference
-   side and its output the other side, so a balanced input leaves every output at its diode's voltage,
-   where the next stage's reference side sits, and no stage adds a systematic offset. The 2 pF and
-   1 pF capacitors of the first two stages filter the squarers' ripple at twice the IF. With SEARCH_EN
-   low the reference is cut, both biases go to their off rails and both outputs are low.
+   The detector chops its inputs so that the offsets of everything up to the decision cancel. With
+   CHOP low the I preamplifier takes (IFI_P, IFI_N) and the Q preamplifier (IFQ_P, IFQ_N). With CHOP
+   high the I preamplifier takes (IFQ_P, IFQ_N) and the Q preamplifier (IFI_N, IFI_P), which is the
+   rotation (I, Q) to (Q, -I). Both decisions then change sign, while every offset of the preamplifiers,
+   squarers and first stages keeps its sign, and the preamplifiers' gain mismatch cancels between the
+   two phases. For example, a mirror whose offset reads 27 mV now carries the imbalance as a square wave
+   of a few mV at the chop rate riding on that 27 mV.
 
-   The detector sits on the IF pins and adds 20 fF to each with the search on and 6.7 fF with it off,
-   against the 2 pF of the pin load (.ac at 10 MHz, tt, schematic, a deck of the detector alone).
+   Each preamplifier (NMOS, gain 2.6, 16 uA at tt) drives four squarers through capacitors, two 150 fF
+   capacitors on each squarer gate. One squarer sees I, one Q, one I + Q and one I - Q. Each squarer is
+   a PMOS pair near weak inversion, whose drain current rises with the amplitude it sees. The amplitude
+   decision compares the I and Q squarers, and the quadrature decision compares I - Q against I + Q,
+   because the two sums have equal amplitude at exactly 90 degrees whatever the gain imbalance. Each
+   pair of squarers feeds an NMOS mirror with a 600 kohm span resistor between its two nodes, so the
+   squarers' difference stays a differential voltage, and 1 pF on each node filters the ripple at
+   twice the IF.
 
-   The bench drives ideal tones of 20 mV differential amplitude at 10 MHz (about what the IF pins
-   carry for an RF tone of -30 dBm) through 375 ohm with the pins' 2 pF,
-   ramps each imbalance slowly through zero and back, and takes the offset as the mean of the two
-   crossings. The decision time is the slowest of four steps, from far on one side (1.5 dB or
-   12 degrees) to half a step on the other and back. These figures are from the schematic, by
-   ``signoff sim signoff/onaquad.toml detector --corner tt,ss_cold,ss_hot,ff_hot --samples 0``.
+   Behind each first stage, three AC-coupled gain stages amplify the chopped difference: two NMOS pairs
+   loaded by resistors to the supply (gain about 15 each) and one PMOS pair loaded by resistors to ground
+   (gain about 5), whose output sits near 0.25 V. The couplings remove every offset ahead of them. A
+   commutator of transmission gates undoes the chop, so the signal becomes a level again and the last
+   stage's own offset becomes a square wave, which the filter behind it averages (1.2 Mohm a side, 1 pF
+   across, 2.6 us for the difference). The comparator is a PMOS pair on an NMOS mirror, and two
+   inverters drive the output. The comparator's offset reaches the input divided by the gain ahead of the
+   commutator, and that gain is what sets the residual under mismatch.
 
-   =======  ================  ==================  ==================  ================  ===============
-   Corner   Gain offset (dB)  Phase offset (deg)  Decision time (us)  Off current (nA)  On current (uA)
-   =======  ================  ==================  ==================  ================  ===============
-   tt       -0.0036           -0.087              16.6                1.5               77
-   ss_cold  0.0005            -0.017              18.1                0.06              55
-   ss_hot   -0.016            -0.215              21.4                3.9               60
-   ff_hot   -0.0087           -0.162              12.3                241               102
-   =======  ================  ==================  ==================  ================  ===============
+   The chop switches are transmission gates. Each pin sees one closed and one open switch in either
+   phase, so its load does not move with CHOP. The two phases come from cross-coupled NANDs, so one opens
+   before the other closes and the I and Q pins are never joined. While SEARCH_EN is low the switches sit
+   in phase 0, the reference is cut, both biases go to their off rails and every output is low.
 
-   Every decision at 0.3 dB and 3 degrees on either side was right at every corner. The offsets stay
-   under half a trim step (0.04 dB and 0.4 degree) without mismatch. The bench runs no mismatch
-   samples, and under mismatch the detector misses these offsets by far (Detector offsets under
-   mismatch, below). The off current is leakage, mostly of the wide squarer and tail devices at ff_hot.
+   TONE is high while the IF pins carry a tone. The I preamplifier, which carries I or Q in either phase,
+   drives two more NMOS stages at the IF (couplings of 100 ns, so a step at a chop edge is forgotten
+   quickly) and a rectifier pair in weak inversion. The rectifier's mean current is compared with four
+   times its idle current through a PMOS mirror onto a 1 pF node. Mismatch cannot fake a ratio of four,
+   and the LO feedthrough (about 23 mV at 2.44 GHz) reaches the rectifier about 90 dB below a 10 MHz
+   tone of the same size (38.1 dB against -51.7 dB at tt, 32.1 dB against -56.0 dB at ss_hot, .ac from
+   the IF pins to the rectifier's gates, schematic, a deck of the detector alone), so it fakes far less
+   than the threshold.
+
+   ==============  ===========  ================================================================
+   Port            Direction    Description
+   ==============  ===========  ================================================================
+   IFI_P, IFI_N    input        I IF pins
+   IFQ_P, IFQ_N    input        Q IF pins
+   SEARCH_EN       input        high while a search runs, low for leakage only and low outputs
+   CHOP            input        CMOS square wave from the search logic, CLK/64 (156.25 kHz)
+   I_ABOVE_Q       output       high when the I amplitude is above the Q amplitude
+   PHASE_ABOVE_90  output       high when the I/Q phase is above 90 degrees (positive phase error)
+   TONE            output       high while the IF pins carry a tone
+   ==============  ===========  ================================================================
+
+   The chop rate stays at CLK/64. A decision window of 384 clocks holds six chop periods, and the filter
+   settles within about 14 us at tt and 27 us at ss_hot after a step, so the decision is settled when the
+   window ends. A slower chop (CLK/128) would need a longer filter, which the decision time at ss_hot
+   cannot spare.
+
+   ===========================  ==================================  ===============================================
+   Part                         Size                                Reason
+   ===========================  ==================================  ===============================================
+   chop switch                  NMOS 1/0.15, PMOS 3/0.15            both halves conduct at 1.15 V at ss_cold
+   first-stage span and filter  600 kohm, 1 pF a node               twice the old span for gain at ss_hot, same
+                                                                    ripple pole (0.26 MHz)
+   coupling                     0.5 pF, 4 Mohm                      2 us, settles within a chop period after the
+                                                                    enable, costs about 15 % of the gain
+   NMOS gain stage              tail 10/1, pair 4/0.5, 360 kohm     2 uA a side in weak inversion, 0.55 V drop at
+                                loads, 150 fF across                ss_cold, pole near 1.5 MHz against the ripple
+   PMOS gain stage              tail 20/1, pair 20/0.5, 300 kohm    output near 0.25 V for the comparator, tail
+                                loads                               keeps 0.3 V at ss_cold
+   filter                       1.2 Mohm a side, 1 pF across        2.6 us, the decision time at ss_hot
+   comparator                   tail 20/1, pair 40/1, mirror 8/1    matching, input low enough for 1.62 V
+   tone stages                  pairs 16/0.5, 180 and 45 kohm       gain at 10 MHz, the second clips near 0.37 V
+   rectifier                    4/1 at a 40/1 diode at 0.8 uA       weak inversion, so the mean current grows
+                                                                    exponentially with the swing
+   ===========================  ==================================  ===============================================
+
+   The bench drives ideal tones of 20 mV differential amplitude at 10 MHz (about what the IF pins carry
+   for an RF tone of -30 dBm) through 375 ohm with the pins' 2 pF, and CHOP from a pulse source through
+   1 kohm with 1 ns edges at CLK/64. It ramps each imbalance slowly through zero and back and takes the
+   offset as the mean of the last crossing on each ramp, so that a transient just after the step into a
+   ramp is not taken for the crossing. The decision time is the slowest of four steps, from far on one
+   side (1.5 dB or 12 degrees) to half a step on the other and back. TONE must be high with the nominal
+   tone and low 13 us after the tone stops, and these two cases count in the wrong decisions. The deck
+   runs the sparse solver, because KLU took about three Newton iterations a step more while CHOP was
+   high. The figures are from the schematic, by ``signoff sim signoff/onaquad.toml detector --corner
+   tt,ss_cold,ss_hot,ff_hot --samples 0`` on commit 0484cc4. The tone threshold is the amplitude at which
+   TONE rose while the tone grew by 0.25 mV/us with both imbalances at zero (a deck of the detector alone,
+   outside signoff, schematic).
+
+   =======  ================  ==================  ==================  ================  ===============  ================
+   Corner   Gain offset (dB)  Phase offset (deg)  Decision time (us)  Off current (nA)  On current (uA)  Tone threshold
+                                                                                                         (mV)
+   =======  ================  ==================  ==================  ================  ===============  ================
+   tt       0.0061            0.031               13.6                2.6               109              4.5
+   ss_cold  0.0024            0.042               14.3                0.16              79               4.6
+   ss_hot   0.0115            0.183               26.6                7.1               84               12.0
+   ff_hot   0.0094            -0.054              10.2                389               158              4.6
+   =======  ================  ==================  ==================  ================  ===============  ================
+
+   Every decision at 0.3 dB and 3 degrees on either side was right at every corner, and so was TONE.
+   With the kit's mismatch at tt (``signoff sim signoff/onaquad.toml detector --corner tt --samples 8
+   -j 3``, commit 0484cc4, schematic) the eight seeds read:
+
+   ====  ================  ==================
+   Seed  Gain offset (dB)  Phase offset (deg)
+   ====  ================  ==================
+   1     0.0035            -0.051
+   2     0.0083            0.046
+   3     0.0021            -0.047
+   4     0.0032            0.032
+   5     0.0027            -0.044
+   6     0.0147            -0.045
+   7     0.0023            -0.057
+   8     0.0044            -0.044
+   ====  ================  ==================
+
+   Their spread is what the chop leaves referred to the input: a standard deviation of 0.0044 dB and
+   0.041 degree, about the tenth of the trim's half step (0.004 dB and 0.04 degree) that we aimed for, and
+   not below it. The crossings fall on the chop's rhythm, since the decision settles once a chop period,
+   and the phase ramp moves 0.16 degree in half a period, so part of that spread is the bench's resolution.
+   The offsets without mismatch stay under a third of the limits except at ss_hot, where the chain's gain
+   is about a third of that at tt (hot squarers and pairs have lower gm/ID) and the phase offset reads
+   0.18 degree. The off current is leakage, most of it at ff_hot in the wide squarer, tail and bias
+   devices.
+
+   The detector adds 25.5 fF to each IF pin with the search on (either chop phase) and 19.4 fF with it
+   off, in parallel with about 30 Mohm on and 360 Mohm off, and no DC current beyond 2 pA (.ac at 10 MHz
+   and .op, tt, schematic, a deck of the detector alone; ss_cold and ff_hot read within 0.3 fF). That is
+   about 1.3 % of the pins' 2 pF and well inside the 50 fF budget. The off load rose from 6.7 fF because
+   the phase-0 switches stay closed while the search is off. The downconvert bench at tt read the same
+   figures to four places with the new detector in place (conversion gain 9.6772 dB against 9.6773 dB,
+   gain imbalance 0.1267 dB, phase error 0.5671 degree), and the LO feedthrough at the IF pins moved from
+   23.32 mV to 23.26 mV (``signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0`` on
+   3360752 and on 0484cc4).
 
 Search logic
-   The SAR waits ``SETTLE_CLOCKS`` (400 clocks of 100 ns, so 40 us against the detector's 21 us) before
+   The SAR waits ``SETTLE_CLOCKS`` (400 clocks of 100 ns, so 40 us against the detector's 27 us) before
    each of its twelve decisions: the sign at magnitude zero, then bit 4 down to bit 0, for the gain code
    and then the phase code. A set decision asks for a lower code. The sign is its inverse, and a trial
    bit stays when the decision still asks to move the same way (decision XOR sign). The decisions pass a
@@ -1333,11 +1431,11 @@ Search logic
    ==================  =========  ====================================================================
 
    At the top the detector's IF inputs join the IF pins, its SEARCH_EN and the SAR's join the
-   SEARCH_EN pin, and its two outputs drive I_ABOVE_Q and PHASE_ABOVE_90. The GAIN and PHASE pins go to
+   SEARCH_EN pin, and its outputs drive I_ABOVE_Q, PHASE_ABOVE_90 and TONE. The GAIN and PHASE pins go to
    the SAR's pin inputs, and GAIN_CODE and PHASE_CODE take their place at the I IF load and the core.
-   The analog top (``cells/onaquad.spice``) holds the detector, with SEARCH_EN, I_ABOVE_Q and
-   PHASE_ABOVE_90 as its last three ports, so every whole-circuit bench carries its off-state load on
-   the IF pins. The macro as delivered is ``rtl/onaquad_macro.sv``, which joins the analog top (its
+   The analog top (``cells/onaquad.spice``) holds the detector, with SEARCH_EN, CHOP, I_ABOVE_Q,
+   PHASE_ABOVE_90 and TONE as its last five ports, so every whole-circuit bench carries its off-state
+   load on the IF pins, with SEARCH_EN and CHOP tied low. The macro as delivered is ``rtl/onaquad_macro.sv``, which joins the analog top (its
    port list in ``rtl/onaquad_analog.sv``) and the SAR, and ``make macro`` elaborates it with Icarus and
    Yosys. The benches drive the analog top's trim pins directly, as the banks see them with SEARCH_EN
    low. The downconvert bench at tt read the same figures to four places with the detector in place
@@ -1360,7 +1458,9 @@ Detector and logic in one loop
    ``make search-transistors`` runs the detector on transistors at tt with the SAR through ngspice's
    d_cosim (Icarus), and IF tones whose imbalance follows the codes with the trims' mean steps. From
    0.9 dB and 6.2 degrees it reported DONE at 475.7 us, gain code -14 and phase code -14, and left
-   0.0082 dB and 0.145 degree (schematic, 113 s). The whole-circuit transient with the downconverter in
+   0.0082 dB and 0.145 degree (schematic, 113 s). That run was of the unchopped detector. The loop deck now
+   drives CHOP from a pulse source at CLK/64 that is not aligned to the SAR's decisions, as a stand-in
+   until the logic drives CHOP, and it has not been run with the chopped detector. The whole-circuit transient with the downconverter in
    the loop was not run, because a search lasts about 0.48 ms and the downconvert bench needs about
    45 s for 130 ns, which makes some 46 CPU hours.
 
@@ -1384,28 +1484,55 @@ START lost when it changed with the clock
    and the edge is taken between them. The loop deck's controls also change half a clock period away
    from the clock's edges.
 
-Detector offsets under mismatch (open)
-   The rows above hold the detector without mismatch. Two samples at tt with the kit's mismatch
-   switch on (seeds 1 and 2, the detector deck run by ngspice outside signoff, with ramps widened to
-   3 dB and 15 degrees) left the amplitude decision stuck on one side over the whole ramp in both. The
-   quadrature decision stayed stuck in seed 2, and in seed 1 it fell near +2.7 degrees on the way down
-   and rose again only at +15 degrees. The first stage moves by
-   only about 3 mV per dB of imbalance, while its mismatch offset read 27 mV in seed 1. The squarers
-   run in moderate inversion (gm/ID = 17) and see about 18 mV per side (tt, schematic, a transient
-   of the detector deck), so their rectified current is
-   a few percent of their idle current, whose mismatch then dominates, and the preamplifiers' gain
-   mismatch adds directly to the gain offset. A trial with three times the preamplifier load, 75 fF
-   coupling capacitors and squarers a quarter as wide (not kept, because its tt offsets were worse
-   at -0.013 dB and -0.19 degree) moved seed 1's amplitude flip only to between +1.1 and +3 dB, so a
-   harder drive alone does not suffice. The lever we expect to work is a second pass of the search with
-   the detector's inputs swapped. With IFQ into the I preamplifier and the inverted IFI into the Q
-   preamplifier, both decisions change meaning while every offset keeps its sign, so the mean of the
-   two passes' codes cancels the detector's offset, as long as the offset stays inside the trims'
-   range. It is not built yet, and by the figures above it would not suffice alone: seed 1's 27 mV at
-   about 3 mV per dB is some 9 dB of equivalent gain offset, six times the gain trim's reach, so each
-   pass would end on a rail. The detector first needs about ten times the first stage's gain per dB
-   against its offset, for instance by chopping the inputs ahead of the squarers at a rate the
-   squarers' filters average, before a swapped pass can take out what remains.
+Detector offsets under mismatch
+   The unchopped detector held its rows without mismatch, but with the kit's mismatch its first stage
+   moved by about 3 mV per dB of imbalance against a mismatch offset of about 27 mV, some 9 dB
+   equivalent, and its decisions stuck or flipped 2.7 to 15 degrees from zero. The squarers' rectified
+   current is a few percent of their idle current, so their mismatch dominated, and the preamplifiers'
+   gain mismatch added directly to the gain offset. The chopped detector above cancels both, and its
+   eight seeds at tt stay within 0.015 dB and 0.06 degree.
+
+NMOS comparator on PMOS diodes does not fit 1.62 V at ss_cold
+   The first chopped cut ended in an NMOS pair on PMOS diodes behind NMOS gain stages. It passed at tt,
+   but its PMOS diodes needed a VSG of 1.06 V at tt and 1.18 V at ss_cold at 2 uA, and with the pair's
+   VGS of 0.62 V on top the stack exceeds 1.62 V (.op of single devices). The last gain stage is now a
+   PMOS pair loaded to ground, whose output near 0.25 V lets the comparator be a PMOS pair on an NMOS
+   mirror, with 0.3 V left across its tail at ss_cold.
+
+KLU slowed the chopped deck threefold
+   With CHOP high, ngspice took about 11 Newton iterations a step under KLU against about 3 with CHOP low
+   or with the sparse solver (rusage, 10 us decks at tt), so the bench needed about 1 s of CPU per us.
+   The detector's deck now sets the sparse solver.
+
+A fourth gain stage ahead of the commutator
+   A fourth NMOS stage raised the gain at ss_hot as intended, but at tt the quadrature decision stayed
+   high for 18 us after a step to -0.4 degree, because the chain saturated on a square wave at the chop rate that did not follow
+   the imbalance. We did not find its source in the time available and went back to three stages, with
+   the first stage's span doubled and 150 fF across each NMOS stage's loads against the ripple.
+
+Tone rectifier in moderate inversion at ss_hot
+   The first rectifier took the reference's gate voltage, which is moderate inversion, so its mean current
+   grew about as the square of the swing, and at ss_hot TONE stayed low at the nominal tone. The rectifier
+   now sits on its own diode in weak inversion and its threshold is four times its idle current.
+
+Filter too slow for the decision time at ss_hot
+   A 4 us filter (2 Mohm a side) left 30.5 us of decision time at ss_hot, where the resistors run 17 %
+   high and the filter must climb from its clipped level to a small signal. The filter is now 2.6 us at
+   tt.
+
+Bench run time over its aim
+   The detector bench takes about 105 CPU seconds a run at tt (eight seeds and the nominal run took 16
+   CPU minutes), against the 60 s we aimed at. The chopped circuit costs about 2 ms of CPU a time step, and
+   the step is held near 5 ns by the IF. A maximum step of 8 ns instead of 5 ns saved nothing and moved
+   the phase offset at ss_hot from 0.18 to 1.4 degrees, so the step stays at 5 ns. Shorter ramps or a
+   smaller filter are the levers left, and both cost accuracy.
+
+A transient after the step into a ramp
+   Seed 7 read -0.040 dB with the offset taken from the first crossing of each ramp, because the decision
+   rose briefly just after the step from -0.3 dB to the ramp's start, while the couplings recovered from
+   the larger square wave. A search reads its decision only at the end of its window, so the bench now
+   takes the last crossing of each ramp, and seed 7 reads 0.0023 dB.
+
 
 Model
 -----
