@@ -27,7 +27,7 @@ xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=
 * weak inversion at 2 uA a side
 xpairp out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpairn out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1100 squares drop about 0.55 V at ss_cold, enough for the comparator's PMOS diodes
+* 1100 squares drop about 0.55 V at ss_cold, which keeps the next pair and its tail in saturation
 xloadp vdd out_p vss sky130_fd_pr__res_high_po w=0.35 l=385
 xloadn vdd out_n vss sky130_fd_pr__res_high_po w=0.35 l=385
 * 150 fF across, a pole near 1.5 MHz against the ripple at twice the IF
