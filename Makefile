@@ -80,13 +80,18 @@ macro:
 	iverilog -g2012 -o $(SEARCH_BUILD)/onaquad_macro $(SEARCH_RTL) rtl/onaquad_analog.sv rtl/onaquad_macro.sv
 	yosys -q -p "read_slang $(SEARCH_RTL) rtl/onaquad_analog.sv rtl/onaquad_macro.sv --top onaquad_macro; hierarchy -check -top onaquad_macro"
 
-# the detector on transistors with the logic in the loop through d_cosim, at tt, outside CI
-search-transistors:
-	mkdir -p build/search_loop
-	iverilog -g2012 -o build/search_loop/search_cosim.vvp $(SEARCH_RTL) rtl/tb/search_cosim.sv
-	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/search_loop/kit.spice
-	cd build/search_loop && ngspice -b ../../benches/search_loop.sp > search_loop.log 2>&1 || { tail -20 search_loop.log; exit 1; }
-	grep -E "^(done_us|gain_code|phase_code|gain_left_db|phase_left_deg) " build/search_loop/search_loop.log
+# one whole search on transistors with the core extracted, on mismatch seed 1 at tt and seed 6 at ss_hot, each
+# decision's IF pins replayed from whole-circuit captures into the detector, beside the production procedure's
+# codes on the same part, outside CI; both corners run at once, and a failed run still leaves its log
+search-transistors: layout model
+	mkdir -p build/search_transistors
+	SEARCH_SEED=1 signoff sim benches/field.toml search_transistors --corner tt --samples 0 -j 4 \
+		--out build/search_transistors/tt > build/search_transistors/tt.log 2>&1 & tt=$$!; \
+	SEARCH_SEED=6 signoff sim benches/field.toml search_transistors --corner ss_hot --samples 0 -j 4 \
+		--out build/search_transistors/ss_hot > build/search_transistors/ss_hot.log 2>&1 & hot=$$!; \
+	wait $$tt; first=$$?; wait $$hot; second=$$?; \
+	cat build/search_transistors/tt.log build/search_transistors/ss_hot.log; \
+	test $$first -eq 0 -a $$second -eq 0
 
 # production codes and image rejection at the three frequencies on 8 mismatch seeds at the hot corners,
 # outside CI, drawn and tabled for the datasheet; a seed whose bench fails (a part the procedure refuses)

@@ -5,7 +5,9 @@ Trim search detector: decisions, their offsets, tone presence and the off curren
 
 .param if_freq = 10e6
 .param if_amplitude = 0.02
-.param if_cm = 1.15
+* the two pairs' common modes 60 mV apart, as the CM loops' mismatch leaves them on one seed at tt
+.param if_cm_i = 1.12
+.param if_cm_q = 1.18
 * CLK/64, so CHOP toggles every 32 clocks of 10 MHz
 .param chop_period = 6.4u
 * KLU took about three Newton iterations a step more than the sparse solver while CHOP was high
@@ -29,10 +31,10 @@ vphase phase_deg 0 pwl(0 3 84u 3 86u 0.6 110u -0.6 112u -3 122u -3 124u -0.6 148
 vtone tone_level 0 pwl(0 1 239u 1 239.1u 0)
 
 * IF tones: phi_I - phi_Q = 90 degrees plus the phase error
-bip ifi_p_source 0 v = {if_cm} + 0.5*{if_amplitude}*v(tone_level)*pow(10, v(gain_db)/40)*cos(2*pi*{if_freq}*time)
-bin ifi_n_source 0 v = {if_cm} - 0.5*{if_amplitude}*v(tone_level)*pow(10, v(gain_db)/40)*cos(2*pi*{if_freq}*time)
-bqp ifq_p_source 0 v = {if_cm} + 0.5*{if_amplitude}*v(tone_level)*pow(10, -v(gain_db)/40)*sin(2*pi*{if_freq}*time - pi/180*v(phase_deg))
-bqn ifq_n_source 0 v = {if_cm} - 0.5*{if_amplitude}*v(tone_level)*pow(10, -v(gain_db)/40)*sin(2*pi*{if_freq}*time - pi/180*v(phase_deg))
+bip ifi_p_source 0 v = {if_cm_i} + 0.5*{if_amplitude}*v(tone_level)*pow(10, v(gain_db)/40)*cos(2*pi*{if_freq}*time)
+bin ifi_n_source 0 v = {if_cm_i} - 0.5*{if_amplitude}*v(tone_level)*pow(10, v(gain_db)/40)*cos(2*pi*{if_freq}*time)
+bqp ifq_p_source 0 v = {if_cm_q} + 0.5*{if_amplitude}*v(tone_level)*pow(10, -v(gain_db)/40)*sin(2*pi*{if_freq}*time - pi/180*v(phase_deg))
+bqn ifq_n_source 0 v = {if_cm_q} - 0.5*{if_amplitude}*v(tone_level)*pow(10, -v(gain_db)/40)*sin(2*pi*{if_freq}*time - pi/180*v(phase_deg))
 
 * source impedance and the pins' own load
 rip ifi_p_source ifi_p 375

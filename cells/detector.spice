@@ -113,16 +113,35 @@ xphase1nand p1_bar chop_en p0_bar vdd vss detector_nand
 xphase0inv p0 p0_bar vdd vss detector_inverter
 xphase1inv p1 p1_bar vdd vss detector_inverter
 
+* input coupling
+* The I and Q pairs' common modes differ by their CM loops' mismatch (60 mV on one seed at tt), and a
+* preamplifier's gain follows its input level, so the chop alone would keep that as a gain offset.
+* 2 pF into 200 kohm: 400 kHz, 2.3 degrees of lead at 10 MHz on every pin alike; the 2 pF keeps
+* the charge that a chop edge shares with the preamplifier's gate small
+xcoupleip ifi_p in_i_p sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcouplein ifi_n in_i_n sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcoupleqp ifq_p in_q_p sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcoupleqn ifq_n in_q_n sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xinreturnip vin in_i_p vss sky130_fd_pr__res_high_po w=0.35 l=215
+xinreturnin vin in_i_n vss sky130_fd_pr__res_high_po w=0.35 l=215
+xinreturnqp vin in_q_p vss sky130_fd_pr__res_high_po w=0.35 l=215
+xinreturnqn vin in_q_n vss sky130_fd_pr__res_high_po w=0.35 l=215
+
+* input level, 0.70 of the supply, so the preamplifiers keep their gain at 1.62 V
+xvintop reference_top vin vss sky130_fd_pr__res_high_po w=0.35 l=645
+xvinbottom vin vss vss sky130_fd_pr__res_high_po w=0.35 l=1505
+xvinhold vin vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
 * input chop: phase 0 passes (I, Q), phase 1 passes (Q, -I)
-* Each pin sees one closed and one open switch in either phase, so its load does not move with CHOP.
-xchopip ifi_p pre_i_p p0 p0_bar vdd vss detector_switch
-xchopin ifi_n pre_i_n p0 p0_bar vdd vss detector_switch
-xchopqp ifq_p pre_q_p p0 p0_bar vdd vss detector_switch
-xchopqn ifq_n pre_q_n p0 p0_bar vdd vss detector_switch
-xswapip ifq_p pre_i_p p1 p1_bar vdd vss detector_switch
-xswapin ifq_n pre_i_n p1 p1_bar vdd vss detector_switch
-xswapqp ifi_n pre_q_p p1 p1_bar vdd vss detector_switch
-xswapqn ifi_p pre_q_n p1 p1_bar vdd vss detector_switch
+* Each input sees one closed and one open switch in either phase, so its load does not move with CHOP.
+xchopip in_i_p pre_i_p p0 p0_bar vdd vss detector_switch
+xchopin in_i_n pre_i_n p0 p0_bar vdd vss detector_switch
+xchopqp in_q_p pre_q_p p0 p0_bar vdd vss detector_switch
+xchopqn in_q_n pre_q_n p0 p0_bar vdd vss detector_switch
+xswapip in_q_p pre_i_p p1 p1_bar vdd vss detector_switch
+xswapin in_q_n pre_i_n p1 p1_bar vdd vss detector_switch
+xswapqp in_i_n pre_q_p p1 p1_bar vdd vss detector_switch
+xswapqn in_i_p pre_q_n p1 p1_bar vdd vss detector_switch
 
 * reference, 8.2 uA at tt, NMOS diode because its VGS moves less than a PMOS VSG over corners
 xrefswitch reference_top en_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -51,7 +51,9 @@ RESET                          input      CMOS                 trim search reset
 SEARCH_EN                      input      CMOS                 high: the search drives the trim banks and the
                                                                detector is on; low: the pins drive the banks
 START                          input      CMOS                 a rising edge starts a search while SEARCH_EN is high
-DONE                           output     CMOS                 high once both codes are found
+DONE                           output     CMOS                 high once a search has ended
+NO_TONE                        output     CMOS                 high with DONE after a search that found no tone
+                                                               and kept its previous codes
 =============================  =========  ===================  ===================================================
 
 The IF common mode is what the bias_point bench reads at the four corners (1.10 V at ss_hot to 1.19 V
@@ -186,22 +188,41 @@ with opposite signs.
 Trim search
 -----------
 
-The search sets both codes in the field. Apply a test tone at the RF port (preferably at the image,
-RF = LO - 10 MHz, at about -30 dBm), raise SEARCH_EN, and give START a rising edge. The detector on the IF
-pins turns them into two decisions (I above Q in amplitude, and I/Q phase above 90 degrees), and the SAR
-sets the gain code and then the phase code, sign first, waiting 400 clocks at each of its twelve steps.
-DONE rises after about 0.48 ms at 10 MHz, and the codes hold while SEARCH_EN stays high. Keep the tone
-present from START to DONE. With SEARCH_EN low the GAIN and PHASE pins drive the banks and the detector
-draws only leakage.
+The search sets both codes in the field, at the part's own supply, temperature, LO level and channel,
+so the drift after a trim at 27 C does not count. Apply a test tone at the image (RF = LO - 10 MHz, about
+-30 dBm), raise SEARCH_EN, and give START a rising edge. The detector on the IF pins turns them into two
+decisions (I above Q in amplitude, and I/Q phase above 90 degrees) and a tone flag, and the SAR finds
+the gain code, then the phase code, then the gain code again, sign first, with one more decision at the
+end of each pass that keeps the nearer of its last two codes. That is 21 decisions of 384 clocks, and
+DONE rises after about 0.81 ms at 10 MHz. Keep the tone present from START to DONE. A search that sees no
+tone ends at once, keeps the codes it had, and raises NO_TONE with DONE. The codes hold while SEARCH_EN
+stays high, and come back when it rises again after the GAIN and PHASE pins have driven the banks.
 
-The detector's decisions flip within 0.016 dB and 0.21 degree of zero imbalance at every corner, decide
-within 21.4 us, and draw at most 241 nA with SEARCH_EN low (ff_hot), from ideal 20 mV IF tones on the
-schematic (detector bench, CI run of 4350c84). It adds 6.7 fF to each IF pin with the search off and 20 fF with it
-on. With only a sign to go by, the search leaves at most one step on each trim. In the loop through
-d_cosim at tt (``make search-transistors``, detector on transistors, ideal IF tones in place of the
-downconverter, schematic) a part at 0.9 dB and 6.2 degrees ended at codes -14 and -14 with 0.0082 dB
-and 0.145 degree left. The detector's offsets hold without mismatch only, and no search has run through the
-downconverter's transistors (below).
+======================  ================  ===============  ==================================================
+Part                    Search (dB)       Production (dB)  Source
+======================  ================  ===============  ==================================================
+model, tt               43.7              47.5             model bench, fitted with the core extracted
+model, ss_cold          42.9              38.8             model bench
+model, ss_hot           44.0              35.3             model bench
+model, ff_hot           45.3              35.6             model bench
+seed 1, tt              42.8              45.2             make search-transistors, transistors
+seed 6, ss_hot          37.4              27.8             make search-transistors, transistors
+======================  ================  ===============  ==================================================
+
+Each figure is the worst image rejection over 2.400, 2.44175 and 2.4835 GHz at the corner's supply and
+temperature. A search on transistors takes about 42 CPU minutes outside CI (whole-circuit captures
+replayed into the detector), against 3.7 to 9.6 CPU minutes for the production procedure.
+
+In the model rows the search ran at each band frequency in turn, as in the field, and the figure is the
+worst of the three frequencies and both offset signs; the production codes come from 27 C and 1.8 V
+and are judged at the corner. On transistors the search ran at 2.44175 GHz and its codes are judged at
+all three frequencies. The detector's decisions flip within 0.012 dB and 0.18 degree of zero imbalance at
+every corner, and within 0.0076 dB and 0.053 degree on 8 mismatch seeds at tt. They decide within
+26.6 us, and the detector draws at most 389 nA with SEARCH_EN low (ff_hot), from ideal 20 mV IF tones
+on the schematic (detector bench). It adds 34 fF to each IF pin with the search on and 27 fF with it
+off. The spread of the search on transistors is two seeds, so the model rows carry the corners. On seed
+6 at ss_hot the detector's gain offset under mismatch read about 0.2 dB, so that part stopped 0.17 dB
+low in gain (Not met, below).
 
 Not met
 -------
@@ -225,10 +246,9 @@ Temperature compensation    0.2 degree of drift      about 1.1 degrees from 27 C
                                                      at tt only.
 Trimmed parts, mismatch     32 dB on every part      one of 8 seeds at ss_hot reads 27.8 dB; its gain
                                                      imbalance from mismatch moves 0.49 dB with temperature.
-Detector under mismatch     offsets within half a    met without mismatch only. With the kit's mismatch the
-                            trim step                decisions stick or flip several degrees off zero.
-Trim search on transistors  one whole-circuit run    not run. A 0.48 ms search as a whole-circuit transient would
-                                                     take about 46 CPU hours, so the loop uses ideal IF tones.
+Detector under mismatch     offsets within half a    met on 8 seeds at tt and without mismatch at every corner;
+                            trim step at every       on seed 6 at ss_hot the gain offset read about 0.2 dB in the
+                            corner                   search on transistors.
 Gate load                   50 fF per gate node      about 64 fF on the Q nodes, because the Q trim switch was
                                                      doubled for range.
 Production time             4 CPU minutes a part     3.7 to 9.6 CPU minutes a corner (CI runs of 3b978ff and

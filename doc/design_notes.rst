@@ -1290,7 +1290,15 @@ Detector
    inverters drive the output. The comparator's offset reaches the input divided by the gain ahead of the
    commutator, and that gain is what sets the residual under mismatch.
 
-   The chop switches are transmission gates. Each pin sees one closed and one open switch in either
+   Each IF pin reaches the chop through 2 pF into 200 kohm returned to an internal level at 0.70 of the
+   supply. The two pairs' common modes differ by their CM loops' mismatch (60 mV at codes zero on seed 1
+   at tt, read from the operating point of a whole-circuit capture), and a preamplifier's gain follows
+   its input level, so the I signal was amplified at one level and the Q signal at another in both chop
+   phases, which the chop cannot take out. The coupling's corner (400 kHz) leads every pin by 2.3
+   degrees at 10 MHz alike, and its 2 pF keeps the charge that a chop edge shares with a preamplifier
+   gate small.
+
+   The chop switches are transmission gates. Each input sees one closed and one open switch in either
    phase, so its load does not move with CHOP. The two phases come from cross-coupled NANDs, so one opens
    before the other closes and the I and Q pins are never joined. While SEARCH_EN is low the switches sit
    in phase 0, the reference is cut, both biases go to their off rails and every output is low.
@@ -1324,6 +1332,8 @@ Detector
    ===========================  ==================================  ===============================================
    Part                         Size                                Reason
    ===========================  ==================================  ===============================================
+   input coupling               2 pF, 200 kohm to 0.70 of VDD       blocks the pairs' levels; 2 pF against the
+                                                                    charge a chop edge shares
    chop switch                  NMOS 1/0.15, PMOS 3/0.15            both halves conduct at 1.15 V at ss_cold
    first-stage span and filter  600 kohm, 1 pF a node               twice the old span for gain at ss_hot, same
                                                                     ripple pole (0.26 MHz)
@@ -1341,7 +1351,8 @@ Detector
    ===========================  ==================================  ===============================================
 
    The bench drives ideal tones of 20 mV differential amplitude at 10 MHz (about what the IF pins carry
-   for an RF tone of -30 dBm) through 375 ohm with the pins' 2 pF, and CHOP from a pulse source through
+   for an RF tone of -30 dBm) through 375 ohm with the pins' 2 pF, the I pair at a common mode of 1.12 V
+   and the Q pair at 1.18 V, and CHOP from a pulse source through
    1 kohm with 1 ns edges at CLK/64. It ramps each imbalance slowly through zero and back and takes the
    offset as the mean of the last crossing on each ramp, so that a transient just after the step into a
    ramp is not taken for the crossing. The decision time is the slowest of four steps, from far on one
@@ -1349,39 +1360,40 @@ Detector
    tone and low 13 us after the tone stops, and these two cases count in the wrong decisions. The deck
    runs the sparse solver, because KLU took about three Newton iterations a step more while CHOP was
    high. The figures are from the schematic, by ``signoff sim signoff/onaquad.toml detector --corner
-   tt,ss_cold,ss_hot,ff_hot --samples 0`` on commit 0484cc4. The tone threshold is the amplitude at which
-   TONE rose while the tone grew by 0.25 mV/us with both imbalances at zero (a deck of the detector alone,
-   outside signoff, schematic).
+   tt,ss_cold,ss_hot,ff_hot --samples 0`` with the input coupling in place (the commit that brings it).
+   The tone threshold is the amplitude at which TONE rose while the tone grew by 0.25 mV/us with both
+   imbalances at zero (a deck of the detector alone, outside signoff, schematic, commit 0484cc4, before
+   the input coupling went in; it was not measured again).
 
    =======  ================  ==================  ==================  ================  ===============  ================
    Corner   Gain offset (dB)  Phase offset (deg)  Decision time (us)  Off current (nA)  On current (uA)  Tone threshold
                                                                                                          (mV)
    =======  ================  ==================  ==================  ================  ===============  ================
-   tt       0.0061            0.031               13.6                2.6               109              4.5
-   ss_cold  0.0024            0.042               14.3                0.16              79               4.6
-   ss_hot   0.0115            0.183               26.6                7.1               84               12.0
-   ff_hot   0.0094            -0.054              10.2                389               158              4.6
+   tt       0.0040            0.031               13.6                2.6               109              4.5
+   ss_cold  0.0032            0.043               14.3                0.18              79               4.6
+   ss_hot   0.0121            0.184               26.6                7.0               84               12.0
+   ff_hot   0.0102            -0.054              10.3                389               159              4.6
    =======  ================  ==================  ==================  ================  ===============  ================
 
    Every decision at 0.3 dB and 3 degrees on either side was right at every corner, and so was TONE.
    With the kit's mismatch at tt (``signoff sim signoff/onaquad.toml detector --corner tt --samples 8
-   -j 3``, commit 0484cc4, schematic) the eight seeds read:
+   -j 4``, schematic, with the input coupling) the eight seeds read:
 
    ====  ================  ==================
    Seed  Gain offset (dB)  Phase offset (deg)
    ====  ================  ==================
-   1     0.0035            -0.051
-   2     0.0083            0.046
-   3     0.0021            -0.047
-   4     0.0032            0.032
-   5     0.0027            -0.044
-   6     0.0147            -0.045
-   7     0.0023            -0.057
-   8     0.0044            -0.044
+   1     0.0029            0.034
+   2     0.0040            0.032
+   3     0.0032            -0.049
+   4     0.0076            -0.053
+   5     0.0013            -0.046
+   6     0.0033            -0.047
+   7     0.0047            0.042
+   8     0.0031            0.028
    ====  ================  ==================
 
-   Their spread is what the chop leaves referred to the input: a standard deviation of 0.0044 dB and
-   0.041 degree, about the tenth of the trim's half step (0.004 dB and 0.04 degree) that we aimed for, and
+   Their spread is what the chop leaves referred to the input: a standard deviation of 0.0018 dB and
+   0.044 degree, about the tenth of the trim's half step (0.004 dB and 0.04 degree) that we aimed for, and
    not below it. The crossings fall on the chop's rhythm, since the decision settles once a chop period,
    and the phase ramp moves 0.16 degree in half a period, so part of that spread is the bench's resolution.
    The offsets without mismatch stay under a third of the limits except at ss_hot, where the chain's gain
@@ -1389,15 +1401,13 @@ Detector
    0.18 degree. The off current is leakage, most of it at ff_hot in the wide squarer, tail and bias
    devices.
 
-   The detector adds 25.5 fF to each IF pin with the search on (either chop phase) and 19.4 fF with it
-   off, in parallel with about 30 Mohm on and 360 Mohm off, and no DC current beyond 2 pA (.ac at 10 MHz
-   and .op, tt, schematic, a deck of the detector alone; ss_cold and ff_hot read within 0.3 fF). That is
-   about 1.3 % of the pins' 2 pF and well inside the 50 fF budget. The off load rose from 6.7 fF because
-   the phase-0 switches stay closed while the search is off. The downconvert bench at tt read the same
-   figures to four places with the new detector in place (conversion gain 9.6772 dB against 9.6773 dB,
-   gain imbalance 0.1267 dB, phase error 0.5671 degree), and the LO feedthrough at the IF pins moved from
-   23.32 mV to 23.26 mV (``signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0`` on
-   3360752 and on 0484cc4).
+   The detector adds 34 fF to each IF pin with the search on (either chop phase) and 27 fF with it off,
+   in parallel with about 220 kohm through the coupling's return, and no DC current, since the
+   coupling blocks it (.ac at 10 MHz, tt, schematic, a deck of the detector alone). That is 1.7 % of the
+   pins' 2 pF and 0.2 % of their 1 kohm differential load, the same on all four pins, and well inside
+   the 50 fF budget. The downconvert bench at tt reads 9.6633 dB of conversion gain against 9.6772 dB
+   before the coupling, the same gain imbalance (0.1267 dB) and 0.5669 against 0.5671 degree of phase
+   error (``signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0``).
 
 Search logic
    The SAR finds the gain code, then the phase code, then the gain code again, because the phase code
@@ -1552,9 +1562,61 @@ Search logic
    fast (ff, -40 C, 1.95 V)       0                    59.238              0.246
    =============================  ===================  ==================  =================
 
-Detector and logic in one loop
-   ``make search-transistors`` runs the detector on transistors at tt with the SAR through ngspice's
-   SEARCH ON TRANSISTORS PLACEHOLDER
+Search on transistors
+   ``make search-transistors`` runs one whole search on transistors with the core extracted, on mismatch
+   seed 1 at tt and seed 6 at ss_hot, at each corner's own supply and temperature, with the image tone
+   at LO 2.44175 GHz. A search of 0.81 ms as one whole-circuit transient would take some 78 CPU hours, so
+   the SAR runs in the loop harness of the search in CI (below), and each decision comes from the
+   transistor detector fed with whole-circuit captures at the codes that the window held
+   (``benches/search_transistors.py``, through ``benches/field.toml``). A code pair is captured once, as
+   the production bench captures (120 ns, image tone), and the detector deck then replays each pin's
+   capture for two windows of 384 clocks, the previous decision's codes and then this one's, with CHOP
+   from a pulse source as the SAR drives it, and reads the decision at the second window's end. A dither
+   window replays its two codes in turn every 2 clocks. Beside the search, the production procedure runs
+   on the same part, and both pairs of codes are judged at the three band frequencies at the corner.
+
+   The replay keeps what the detector's decisions rest on and leaves out the rest, as follows. Each pin
+   is replayed as its fitted IF tone and harmonics up to the fifth, common-mode content included (the two
+   pins of a pair carry a large 10 MHz common-mode part, which the bench's ideal tones do not), fitted
+   beside the LO products and a quadratic drift as the procedure fits the tone. The LO products (23 mV of
+   feedthrough) are left out. The .ac of the detector alone puts 2.44 GHz about 90 dB below 10 MHz at
+   the tone rectifier; the same for the squarers was not run. The pins' DC is left out too, and each
+   pin sits at the settled IF common mode of the bias_point bench, because the captures' DC is still
+   settling at 120 ns and the detector's input coupling blocks DC. Replaying the captures' DC put the
+   two pairs 60 to 65 mV apart, which stuck the first chopped detector's amplitude decision and found
+   the need for that coupling (Detector, above). The captures are taken with the detector off, and the
+   replay drives the detector through 375 ohm and 2 pF per pin, so its on-state load (7 fF more than off,
+   the same on every pin) acts through the pins' impedance. The bank's switching at a code change and at
+   each dither step is not replayed. The detector deck draws its own mismatch with the seed, so it is a
+   mismatch sample of its own rather than the whole circuit's detector. A decision is counted wrong when
+   it disagrees with the sign of the captures' own figures beyond half a step (0.04 dB or 0.4 degree).
+
+   The figures are from ``make search-transistors`` (schematic blocks with the core extracted, the
+   detector as in the present commit; 41 CPU minutes at tt and 44 at ss_hot, 34 and 38 minutes of wall
+   time, the two corners side by side).
+
+   ==========================  ================  ================  ===========================
+   Figure                      tt, seed 1        ss_hot, seed 6    ss_hot, seed 6, production
+   ==========================  ================  ================  ===========================
+   Codes (gain, phase)         -5, -1            -8, +12           -18, +10
+   Decisions, wrong            21, 1             21, 9
+   Captures                    16                17
+   IRR at 2.400 GHz (dB)       42.8              40.6              27.8
+   IRR at 2.44175 GHz (dB)     45.4              40.0              28.1
+   IRR at 2.4835 GHz (dB)      46.5              37.4              28.2
+   ==========================  ================  ================  ===========================
+
+   At tt the production procedure on the same seed chose -4 and 0 and reads 57.7, 50.3 and 45.2 dB, so
+   there the search's one wrong decision (at -0.059 dB) costs a code that the procedure at 27 C did not
+   need. At ss_hot the search takes the part that production trimming leaves at 27.8 dB (trimmed parts
+   under mismatch, section Production procedure) to 40.0 dB at its own channel, because it trims at
+   85 C and 1.62 V. Its gain stops 0.17 dB low, though. Its amplitude decisions at -0.17 dB read I above
+   Q and at -0.22 dB read I below, a gain offset near +0.2 dB, five times the row's limit. The same
+   decision deck with the detector's mismatch off decided right, and with the harmonics left out it
+   decided as before, so the offset is the detector's own under mismatch at ss_hot. The detector's
+   mismatch rows hold at tt only (0.0076 dB at worst), and at ss_hot the chain's gain ahead of the
+   commutator is about a third of that at tt, so we expect the offsets behind the commutator, referred to
+   the input, to be three times larger there. Which stage carries it was not found. ``detector_mismatch`` in the pending list holds this.
 
 Search in CI
    A search of about 0.81 ms through the Verilog-A model would be some two million LO cycles, so in
@@ -1596,7 +1658,45 @@ Search in CI
    The ff_hot run took the SAR of commit dd034a1, which differs from the others' only in names and
    comments. Plus and minus name the two sides of the detector's offsets.
 
-   ========  ========  =======  =========  ==========  =========  =============
+   ========  ========  =======  =========  ==========  =========  ====================
+   Corner    LO (GHz)  Offsets  Gain code  Phase code  Decisions  Image rejection (dB)
+   ========  ========  =======  =========  ==========  =========  ====================
+   tt        2.400     plus     -1         0           21         49.5
+   tt        2.400     minus    -3         -1          21         44.9
+   tt        2.44175   plus     -1         0           21         46.1
+   tt        2.44175   minus    -2         -1          21         54.9
+   tt        2.4835    plus     -1         -1          21         51.8
+   tt        2.4835    minus    -3         -2          21         43.7
+   ss_hot    2.400     plus     -3         +13         21         47.3
+   ss_hot    2.400     minus    -4         +12         21         47.7
+   ss_hot    2.44175   plus     -3         +12         21         49.7
+   ss_hot    2.44175   minus    -4         +11         21         47.3
+   ss_hot    2.4835    plus     -3         +11         21         52.0
+   ss_hot    2.4835    minus    -4         +10         21         44.0
+   ss_cold   2.400     plus     -3         +11         21         43.9
+   ss_cold   2.400     minus    -4         +9          21         43.0
+   ss_cold   2.44175   plus     -2         +10         21         42.9
+   ss_cold   2.44175   minus    -4         +9          21         50.6
+   ss_cold   2.4835    plus     -2         +9          21         45.8
+   ss_cold   2.4835    minus    -3         +8          21         52.3
+   ff_hot    2.400     plus     -13        -15         21         47.8
+   ff_hot    2.400     minus    -16        -17         21         45.3
+   ff_hot    2.44175   plus     -12        -16         21         50.3
+   ff_hot    2.44175   minus    -14        -18         21         46.8
+   ff_hot    2.4835    plus     -11        -17         21         51.0
+   ff_hot    2.4835    minus    -13        -19         21         46.5
+   ========  ========  =======  =========  ==========  =========  ====================
+
+   The row search_image_rejection takes the worst of the six at each corner: 43.7 dB at tt, 44.0 dB
+   at ss_hot, 42.9 dB at ss_cold and 45.3 dB at ff_hot. The stretch row search_image_rejection_45 is
+   met at ff_hot only. What remains is within half a step of the offsets, for example -0.064 dB and
+   -0.624 degree at tt and 2.4835 GHz with the minus offsets. At ss_cold the worst is at 2.44175 GHz
+   with the plus offsets, where +0.060 dB and +0.717 degree remain. The six searches took 68 model
+   runs at tt, 83 at ss_cold, 77 at ss_hot and 86 at ff_hot. At tt they took about 40 CPU seconds by a
+   separate run of the six with the same fitted parameters. The whole bench took 7.98 CPU minutes at
+   tt, 10.3 at ss_cold, 10.4 at ss_hot and 12.5 at ff_hot, on a machine shared with other runs.
+
+
 Off current through the pull-down of a diode-loaded stage
    The first detector pulled its last stage's output low when off. That output's pair and the PMOS
    diode of the same stage then carried 175 uA from the supply at tt. The output is now held at the
@@ -1623,7 +1723,22 @@ Detector offsets under mismatch
    equivalent, and its decisions stuck or flipped 2.7 to 15 degrees from zero. The squarers' rectified
    current is a few percent of their idle current, so their mismatch dominated, and the preamplifiers'
    gain mismatch added directly to the gain offset. The chopped detector above cancels both, and its
-   eight seeds at tt stay within 0.015 dB and 0.06 degree.
+   eight seeds at tt stay within 0.0076 dB and 0.053 degree.
+
+Chopped detector stuck by the pairs' common-mode difference
+   The first chopped detector took the IF pins straight into its chop switches. The first search on
+   transistors fed it with whole-circuit captures on seed 1 at tt, where the two pairs sat 60 to 65 mV
+   apart in common mode, and its amplitude decision read I below Q at +0.23 and +0.48 dB. A
+   preamplifier's gain follows its input level, and each channel is amplified at its own pins' level in
+   both chop phases, so the chop cannot take that out. The detector bench now drives the I pair at
+   1.12 V and the Q pair at 1.18 V, where that detector's amplitude decision never fell (tt). Its inputs
+   are now AC-coupled ahead of the chop (2 pF, 200 kohm, to 0.70 of the supply). A first coupling of
+   1 pF into 1 Mohm left the phase offset at 1.39 degrees at ss_hot (with equal levels too), which we
+   put down to the charge that a chop edge shares between the high-impedance input and the
+   preamplifier's gate. A coupling behind the chop switches (0.5 pF, 400 kohm) was worse, because the
+   pairs' level difference then steps the preamplifier's input at every chop edge, and the bench's
+   crossings were not found at ss_cold and ss_hot. With 2 pF into 200 kohm every corner holds its rows
+   (Detector, above).
 
 NMOS comparator on PMOS diodes does not fit 1.62 V at ss_cold
    The first chopped cut ended in an NMOS pair on PMOS diodes behind NMOS gain stages. It passed at tt,

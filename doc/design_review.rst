@@ -296,13 +296,18 @@ fourth release answers R10 to R13 and R16 to R18, and the fifth release R14 and 
      - The trim search cannot trim a real part: under mismatch the detector's first stage moves about
        3 mV per dB against 27 mV of offset.
      - serious
-     - Brought by the fifth release: the detector's inputs are chopped ahead of the preamplifiers.
-     - ``detector_mismatch`` in the pending list until then.
+     - The detector's inputs are AC-coupled and chopped ahead of the preamplifiers ((I, Q) to (Q, -I)),
+       three AC-coupled gain stages follow, and a commutator undoes the chop ahead of the filter and
+       comparator (design notes, section Trim search).
+     - ``detector_gain_offset_mismatch`` and ``detector_phase_offset_mismatch`` (8 seeds at tt, 0.0076 dB
+       and 0.053 degree at worst); ``make search-transistors``, where seed 6 at ss_hot showed a gain
+       offset near 0.2 dB, so ``detector_mismatch`` stays in the pending list.
    * - R15
      - The SAR takes each code once, while the phase code pulls the gain.
      - serious
-     - Brought by the fifth release: a second gain pass after the phase code.
-     - ``trim_search`` in the pending list until then.
+     - The SAR searches the gain code, the phase code and the gain code again.
+     - ``search_bench`` cases with a phase code that pulls the gain by 0.012 dB per code of either sign;
+       ``search_image_rejection`` at every corner (model bench).
    * - R16
      - The production, trimmed-part and model benches loaded the trim bench by its file path.
      - minor
@@ -340,8 +345,11 @@ nothing.
      - Field-mode codes are lost at every sleep, and an interrupted or tone-less search leaves codes that
        nothing chose.
      - serious
-     - Brought by the fifth release (tone-less search) and the sixth (power-down).
-     - The search bench's cases, once built.
+     - The detector's TONE output: a search that sees no tone at a decision ends with the codes it had
+       and raises NO_TONE. The search's committed codes are kept apart from its trial codes and survive
+       SEARCH_EN low and a search ended by SEARCH_EN. Power-down comes with the sixth release.
+     - ``search_bench`` cases (missing tone, tone lost in a search, SEARCH_EN falling in a search);
+       ``detector_decisions`` counts TONE with the nominal tone and none.
    * - F2
      - The 40 dB after-trim budget did not close: half a step, the band tilt and the drift add to 1.25 degrees on the plan's own figures.
      - serious
@@ -353,9 +361,11 @@ nothing.
      - A SAR on sign decisions can stop a whole step from the null, and sign counting cannot cancel a
        large offset.
      - serious
-     - Brought by the fifth release: one more decision between the last two codes, and the chop undone
-       after enough gain.
-     - ``search_image_rejection``, once built.
+     - Each pass ends with one more decision during which the code alternates between its result and the
+       neighbour across the null, so the detector reports the sign of their mean error, and the chop is
+       undone after three AC-coupled gain stages.
+     - ``search_image_rejection`` (model bench, the behavioural detector at its offset limits either way)
+       at every corner: 42.9 to 45.3 dB at worst in the model bench runs recorded in the design notes.
    * - F4
      - The temperature compensation does not fit the gate budget.
      - serious
@@ -369,5 +379,7 @@ nothing.
    * - F5
      - A search loop at the LO rate cannot run in CI.
      - serious
-     - Brought by the fifth release: the SAR runs against IF-rate figures of the fitted model.
-     - ``search_image_rejection``, once built.
+     - The SAR (``rtl/search.sv`` in Icarus) runs against the fitted model's image-tone figures at the
+       codes it reaches, at each band frequency and both offset signs; the transistor loop runs outside CI
+       (``make search-transistors``).
+     - ``search_image_rejection`` at every corner; the time that ``.ci/run`` prints.

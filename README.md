@@ -163,10 +163,11 @@ current, so this budget stands for the first cut's current only.
 | RESET | input | trim search reset, synchronous, active high |
 | SEARCH_EN | input | high: the search drives the trim banks and the detector runs; low: the GAIN and PHASE pins drive the banks |
 | START | input | a rising edge begins a search while SEARCH_EN is high; a test tone must be present until DONE |
-| DONE | output | high once both codes are found |
+| DONE | output | high once a search has ended |
+| NO_TONE | output | high with DONE after a search that found no tone and kept its codes |
 
 The macro as delivered is `rtl/onaquad_macro.sv`: the analog top (`cells/onaquad.spice`, which holds the
-detector and brings out its SEARCH_EN input and its two decisions) and the SAR (`rtl/search.sv`) between
+detector and brings out its SEARCH_EN and CHOP inputs, its two decisions and TONE) and the SAR (`rtl/search.sv`) between
 the trim pins and the banks.
 
 The sign set with magnitude zero is code zero. The wanted signal lies above the LO (IF = RF - LO). Gain
@@ -202,8 +203,9 @@ one bench at one corner runs with `signoff sim signoff/onaquad.toml downconvert 
 
 `make datasheet` draws the datasheet's curves and writes its table from the last signoff run. Longer runs
 stay outside CI and are recorded: `make production-mismatch` (the production bench on 8 mismatch seeds
-at ss_hot and ff_hot, judged at the three frequencies), `make search-transistors` (the detector on transistors with the SAR in the loop
-through d_cosim, with ideal IF tones standing in for the downconverter), `make crossings` (each block's shortest bench at the
+at ss_hot and ff_hot, judged at the three frequencies), `make search-transistors` (one whole search on transistors with the core extracted, on a
+mismatch seed at tt and at ss_hot, each decision's IF pins replayed from whole-circuit captures into the
+detector, beside the production procedure on the same part), `make crossings` (each block's shortest bench at the
 crossings of the specification's ranges and a trimmed part on each process, written to
 `doc/crossings.rst`), `make mismatch-groups` (the untrimmed spread with one device group varying at a
 time, written to `doc/mismatch_groups.rst`) and `make network-drift` (the downconvert bench at -40 and
