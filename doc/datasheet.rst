@@ -201,10 +201,10 @@ stays high, and come back when it rises again after the GAIN and PHASE pins have
 ======================  ================  ===============  ==================================================
 Part                    Search (dB)       Production (dB)  Source
 ======================  ================  ===============  ==================================================
-model, tt               43.7              47.5             model bench, fitted with the core extracted
-model, ss_cold          42.9              38.8             model bench
+model, tt               43.7              47.5             model bench, fitted with the core extracted, CI run of 82252d1
+model, ss_cold          43.0              38.9             model bench
 model, ss_hot           44.0              35.3             model bench
-model, ff_hot           45.3              35.6             model bench
+model, ff_hot           45.4              35.5             model bench
 seed 1, tt              42.8              45.2             make search-transistors, transistors
 seed 6, ss_hot          37.4              27.8             make search-transistors, transistors
 ======================  ================  ===============  ==================================================

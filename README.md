@@ -100,10 +100,13 @@ The project's own rows, from the design reviews:
 | model_gain_agreement (three frequencies, production codes) | within 0.03 dB | 0.006 dB | 0.014 dB at ff_hot | yes |
 | model_phase_agreement (three frequencies, production codes) | within 0.25 degree | 0.007 degree | 0.15 degree at ss_hot | yes |
 | image_rejection_tt (the model fault's row) | at least 32 dB | 47.5 dB | tt only | yes |
-| detector_gain_offset, detector_phase_offset | within 0.04 dB, 0.4 degree | -0.004 dB, -0.09 degree | -0.016 dB, -0.21 degree at ss_hot | yes, without mismatch |
-| detector_decisions | no wrong decision at 0.3 dB and 3 degrees | 0 | 0 | yes |
-| detector_decision_time | at most 30 us | 16.6 us | 21.4 us at ss_hot | yes |
-| detector_off_current | at most 500 nA | 1.5 nA | 241 nA at ff_hot | yes |
+| detector_gain_offset, detector_phase_offset | within 0.04 dB, 0.4 degree | 0.004 dB, 0.03 degree | 0.012 dB, 0.18 degree at ss_hot | yes |
+| the same under mismatch (8 seeds) | within 0.04 dB, 0.4 degree | 0.0076 dB, -0.053 degree | tt only | yes |
+| detector_decisions (and TONE) | no wrong decision at 0.3 dB and 3 degrees | 0 | 0 | yes |
+| detector_decision_time | at most 30 us | 13.6 us | 26.6 us at ss_hot | yes |
+| detector_off_current | at most 500 nA | 2.6 nA | 389 nA at ff_hot | yes |
+| search_image_rejection (model, detector at its offset limits) | at least 40 dB | 43.7 dB | 43.0 dB at ss_cold | yes |
+| search_image_rejection_45 (stretch) | at least 45 dB | 43.7 dB | 43.0 dB at ss_cold | ff_hot only |
 
 The model's production procedure now picks the transistors' codes at every corner (gain and phase -2 and
 -1 at tt, -3 and +10 at ss_cold and ss_hot, -12 and -18 at ff_hot), where it picked -24 for the gain at
@@ -132,7 +135,9 @@ lo_drive_phase at ss_cold fell from 0.84 to 0.06 degree.
 The cmfb and lo_buffer benches are block benches that simulate the schematics of the parts they test.
 Every other transistor row simulates the extracted core. The project rows still missed are in
 `signoff/pending` with their reasons and attempts, which `doc/design_notes.rst` records. The detector's
-offsets hold without mismatch only, and the pending list says what mismatch does to them.
+offsets hold on 8 mismatch seeds at tt, but a search on transistors on seed 6 at ss_hot (`make
+search-transistors`) showed a gain offset near 0.2 dB there, which the pending list holds (detector_mismatch).
+Figures in these tables are from the CI run of 82252d1 where they name the detector or the search.
 
 Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges and trimmed a
 part on each process at 1.8 V and 27 C (schematic, before the core was drawn); that run is recorded in
@@ -197,7 +202,7 @@ command bench has already run is not run again by another (the file `same_deck` 
 run it copied). `.ci/run` installs what it needs, builds the layout and the model, runs `make` beside
 `make test`, and prints its time. On a clean clone with an empty HOME it took 1767 s (commit 3b978ff),
 1707 s (commit 23f1a6d) and 1714 s (commit b9cc34e, which tidies the runner and gives the core's
-configuration KLU too, with the same figures) on 8 cores, within the 30 minutes aimed at; the trim bench's 125 transients
+configuration KLU too, with the same figures) on 8 cores, within the 30 minutes aimed at. With the field mode (chopped detector on 8 mismatch seeds, its planted fault, the six searches in the model bench) it took 2511 s (commit 82252d1), over the 30 minutes, which `signoff/pending` holds (ci_time); the trim bench's 125 transients
 take about 91 CPU minutes of that. While working,
 one bench at one corner runs with `signoff sim signoff/onaquad.toml downconvert --corner tt --samples 0`.
 
