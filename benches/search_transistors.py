@@ -56,20 +56,13 @@ def seeded_header(work):
 
 
 def if_content(time_axis, values, lo_hz):
-    """The common mode at the window's centre and the IF harmonics' phasors of one pin, fitted over the
-    window beside the LO products and a quadratic drift, as the procedure fits the tone."""
-    window = (time_axis >= START) & (time_axis <= STOP)
-    inside = time_axis[window]
+    """The IF tone's and its harmonics' phasors on one pin, each fitted as the procedure fits the tone,
+    with the other harmonics and the LO products beside it and the offset's drift."""
+    tones = [order * IF_HZ for order in range(1, HARMONICS + 1)]
     spurs = downconvert.lo_products(lo_hz, lo_hz - IF_HZ)
-    columns = []
-    for tone in [order * IF_HZ for order in range(1, HARMONICS + 1)] + spurs:
-        angle = 2 * np.pi * tone * inside
-        columns += [np.cos(angle), np.sin(angle)]
-    centred = (inside - (START + STOP) / 2) / (STOP - START)
-    basis = np.column_stack(columns + [centred ** power for power in range(procedure.DRIFT + 1)])
-    solution, *_ = np.linalg.lstsq(basis, values[window], rcond=None)
-    phasors = [complex(solution[2 * k], -solution[2 * k + 1]) for k in range(HARMONICS)]
-    return float(solution[2 * (HARMONICS + len(spurs))]), phasors
+    return [sinefit.fit_tone(time_axis, values, tone, START, STOP,
+                             spurs=[other for other in tones if other != tone] + spurs, drift=procedure.DRIFT)
+            for tone in tones]
 
 
 def replay_expression(phasors):
@@ -122,7 +115,7 @@ class Part:
                          f"{self.dither_s - 1e-9:.6g} {2 * self.dither_s:.6g})")
         for pin in bench.CAPTURE_PINS:
             node = pin[2:-1]
-            waves = [replay_expression(self.capture(*code)[1][pin][1]) for code in codes]
+            waves = [replay_expression(self.capture(*code)[1][pin]) for code in codes]
             if len(codes) == 1:
                 expression = waves[0]
             else:

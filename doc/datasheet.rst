@@ -201,7 +201,7 @@ stays high, and come back when it rises again after the GAIN and PHASE pins have
 ======================  ================  ===============  ==================================================
 Part                    Search (dB)       Production (dB)  Source
 ======================  ================  ===============  ==================================================
-model, tt               43.7              47.5             model bench, fitted with the core extracted, CI run of 82252d1
+model, tt               43.7              47.5             model bench
 model, ss_cold          43.0              38.9             model bench
 model, ss_hot           44.0              35.3             model bench
 model, ff_hot           45.4              35.5             model bench
@@ -210,7 +210,9 @@ seed 6, ss_hot          37.4              27.8             make search-transisto
 ======================  ================  ===============  ==================================================
 
 Each figure is the worst image rejection over 2.400, 2.44175 and 2.4835 GHz at the corner's supply and
-temperature. A search on transistors takes about 42 CPU minutes outside CI (whole-circuit captures
+temperature. The model rows come from the CI run of 82252d1 (the model fitted with the core extracted),
+and the seed rows from ``make search-transistors`` on the circuit of 82252d1 (schematic blocks, core
+extracted). A search on transistors takes about 42 CPU minutes outside CI (whole-circuit captures
 replayed into the detector), against 3.7 to 9.6 CPU minutes for the production procedure.
 
 In the model rows the search ran at each band frequency in turn, as in the field, and the figure is the
@@ -219,8 +221,8 @@ and are judged at the corner. On transistors the search ran at 2.44175 GHz and i
 all three frequencies. The detector's decisions flip within 0.012 dB and 0.18 degree of zero imbalance at
 every corner, and within 0.0076 dB and 0.053 degree on 8 mismatch seeds at tt. They decide within
 26.6 us, and the detector draws at most 389 nA with SEARCH_EN low (ff_hot), from ideal 20 mV IF tones
-on the schematic (detector bench). It adds 34 fF to each IF pin with the search on and 27 fF with it
-off. The spread of the search on transistors is two seeds, so the model rows carry the corners. On seed
+on the schematic (detector bench, CI run of 82252d1). It adds 34 fF to each IF pin with the search on
+and 27 fF with it off (.ac of the detector alone at 10 MHz, tt, schematic). The spread of the search on transistors is two seeds, so the model rows carry the corners. On seed
 6 at ss_hot the detector's gain offset under mismatch read about 0.2 dB, so that part stopped 0.17 dB
 low in gain (Not met, below).
 

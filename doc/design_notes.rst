@@ -1360,7 +1360,8 @@ Detector
    tone and low 13 us after the tone stops, and these two cases count in the wrong decisions. The deck
    runs the sparse solver, because KLU took about three Newton iterations a step more while CHOP was
    high. The figures are from the schematic, by ``signoff sim signoff/onaquad.toml detector --corner
-   tt,ss_cold,ss_hot,ff_hot --samples 0`` with the input coupling in place (the commit that brings it).
+   tt,ss_cold,ss_hot,ff_hot --samples 0`` on the circuit of commit 82252d1, and the CI run of 82252d1
+   read the same.
    The tone threshold is the amplitude at which TONE rose while the tone grew by 0.25 mV/us with both
    imbalances at zero (a deck of the detector alone, outside signoff, schematic, commit 0484cc4, before
    the input coupling went in; it was not measured again).
@@ -1377,7 +1378,7 @@ Detector
 
    Every decision at 0.3 dB and 3 degrees on either side was right at every corner, and so was TONE.
    With the kit's mismatch at tt (``signoff sim signoff/onaquad.toml detector --corner tt --samples 8
-   -j 4``, schematic, with the input coupling) the eight seeds read:
+   -j 4``, schematic, circuit of commit 82252d1, the same in its CI run) the eight seeds read:
 
    ====  ================  ==================
    Seed  Gain offset (dB)  Phase offset (deg)
@@ -1591,9 +1592,14 @@ Search on transistors
    mismatch sample of its own rather than the whole circuit's detector. A decision is counted wrong when
    it disagrees with the sign of the captures' own figures beyond half a step (0.04 dB or 0.4 degree).
 
-   The figures are from ``make search-transistors`` (schematic blocks with the core extracted, the
-   detector as in the present commit; 41 CPU minutes at tt and 44 at ss_hot, 34 and 38 minutes of wall
-   time, the two corners side by side).
+   The figures are from ``make search-transistors`` with the circuit and script of commit 82252d1 (run
+   from its working tree just before that commit; schematic blocks with the core extracted; 41 CPU
+   minutes at tt and 44 at ss_hot, 34 and 38 minutes of wall time, the two corners side by side). That
+   script fitted each pin's harmonics by its own unweighted least squares. The present one calls the
+   procedure's weighted fit (``sinefit.fit_tone``) on the same basis, which moves a pin's fitted
+   amplitude by up to 0.4 % (one capture on seed 6 at ss_hot). The search was not run again with it.
+   A first version replayed the captures as 1 ns PWL points, whose breakpoints held each decision at
+   about 210 s. The tones are now expressions in time, at about 42 s a decision.
 
    ==========================  ================  ================  ===========================
    Figure                      tt, seed 1        ss_hot, seed 6    ss_hot, seed 6, production

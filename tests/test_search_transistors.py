@@ -22,8 +22,7 @@ def pin(time, level, phasors, feedthrough=0.02, drift=0.0):
 def test_if_content_recovers_the_tone_and_harmonics_beside_the_lo():
     time = np.arange(0, 120e-9, 10e-12)
     phasors = [0.012 * np.exp(0.7j), 0.004 * np.exp(-1.1j), 0.0019 * np.exp(2.0j), 0.001, 0.0005j]
-    level, fitted = search_transistors.if_content(time, pin(time, 1.06, phasors, drift=0.01), LO_HZ)
-    assert level == pytest.approx(1.06 + 0.01 * 70 / 120, abs=1e-4)
+    fitted = search_transistors.if_content(time, pin(time, 1.06, phasors, drift=0.01), LO_HZ)
     for want, got in zip(phasors, fitted):
         assert abs(got - want) < 2e-5
 
