@@ -39,7 +39,7 @@ Pin                            Direction  Range                Description
 =============================  =========  ===================  ===================================================
 VDD, VSS                       supply     1.62 to 1.98 V       one supply for every block
 RF                             input      -30 dBm nominal      50 ohm single-ended, AC-coupled inside
-LO                             input      0 dBm, -3 to +3 dBm  50 ohm single-ended, AC-coupled inside
+LO                             input      0 dBm                50 ohm single-ended, AC-coupled inside
 IFI_P, IFI_N, IFQ_P, IFQ_N     output     common mode 1.1 to   differential IF, each pair into 1 kohm differential
                                           1.2 V                and 2 pF from each pin to ground
 GAIN_S, GAIN4 to GAIN0         input      CMOS, 0 or VDD       gain trim, sign and magnitude; a positive code raises
@@ -55,6 +55,13 @@ DONE                           output     CMOS                 high once a searc
 NO_TONE                        output     CMOS                 high with DONE after a search that found no tone
                                                                and kept its previous codes
 =============================  =========  ===================  ===================================================
+
+The figures after trim hold with the LO at 0 dBm, the level at which the codes were found and judged. At
+codes zero the network gives the I and Q gates about the same swing, and the lo_drive rows in the table
+below give how far the channels' balance moves for the LO 3 dB either side of 0 dBm. A phase code puts
+its trim capacitance on one side's gates and lowers their swing, so a trimmed part's gain balance follows
+the LO level. A part trimmed at 0 dBm fails the 32 dB image rejection at ff_hot when its LO runs 3 dB
+lower (design notes, section Rows open at the end of the second release).
 
 The IF common mode is what the bias_point bench reads at the four corners (1.10 V at ss_hot to 1.19 V
 at ss_cold, schematic blocks with the core extracted, ``benches/core_bench.csv``). A sign set with
@@ -171,7 +178,10 @@ The procedure (``onaquad/procedure.py``) trims a part at 1.8 V and 27 C with an 
 below a 2.44175 GHz LO) and needs the four IF pins captured for one IF period after the LO has run for
 20 ns. Each IF tone is fitted together with the LO products at the pins (the LO itself, its third
 harmonic and the sum sideband) and a quadratic drift of the offset, which is still settling when the
-window opens.
+window opens. Note that from 20 ns the phase error is still moving even with the drift fitted, most at
+-40 C, so the transistor figures taken in this window are not settled figures, the untrimmed phase
+error at tt and the image rejection figures near and above 40 dB in particular (design notes, section
+Benches).
 
 1. Capture at codes zero and measure the gain imbalance and phase error of the fitted phasors.
 2. Capture again at codes of magnitude 16 on the side that each figure calls for.
@@ -218,10 +228,15 @@ replayed into the detector), against 3.7 to 9.6 CPU minutes for the production p
 In the model rows the search ran at each band frequency in turn, as in the field, and the figure is the
 worst of the three frequencies and both offset signs; the production codes come from 27 C and 1.8 V
 and are judged at the corner. On transistors the search ran at 2.44175 GHz and its codes are judged at
-all three frequencies. The detector's decisions flip within 0.012 dB and 0.18 degree of zero imbalance at
-every corner, and within 0.0076 dB and 0.053 degree on 8 mismatch seeds at tt. They decide within
-26.6 us, and the detector draws at most 389 nA with SEARCH_EN low (ff_hot), from ideal 20 mV IF tones
-on the schematic (detector bench, CI run of 82252d1). It adds 34 fF to each IF pin with the search on
+all three frequencies. The detector bench drives ideal 20 mV IF tones in the wanted-tone sense
+(phi_I - phi_Q = 90 degrees plus the error), and with them the decisions flip within 0.012 dB and 0.18
+degree of zero imbalance at every corner, and within 0.0076 dB and 0.053 degree on 8 mismatch seeds at
+tt. They decide within 26.6 us, and the detector draws at most 389 nA with SEARCH_EN low (ff_hot)
+(detector bench, schematic, CI run of 82252d1). The search's test tone is an image tone, where
+phi_I - phi_Q = -(90 degrees plus the error), and the phase decision is not symmetric between the two
+senses. With the image tone the phase decision at ff_hot is wrong at +0.4 degree, and a decision there
+can take longer than 30 us (design notes, section Trim search). These offsets and times therefore hold
+for a wanted-tone IF, not for the search's own tone. It adds 34 fF to each IF pin with the search on
 and 27 fF with it off (.ac of the detector alone at 10 MHz, tt, schematic). The spread of the search on transistors is two seeds, so the model rows carry the corners. On seed
 6 at ss_hot the detector's gain offset under mismatch read about 0.2 dB, so that part stopped 0.17 dB
 low in gain (Not met, below).

@@ -757,7 +757,7 @@ IF offset drift inside the fit windows
    degree of the late value (the mean of the windows from 110 ns on).
 
    ================================  ==================  ==================  ==================
-   Fit                               Image gain, phase   Wanted gain, phase  Settled from
+   Fit                               Image gain, phase   Wanted gain, phase  Earliest start
    ================================  ==================  ==================  ==================
    IF tone alone                     +0.013 to +0.202    +0.048 to +0.252    not inside 150 ns
                                      dB, -0.21 to +0.84  dB, -0.20 to +0.70
@@ -773,9 +773,23 @@ IF offset drift inside the fit windows
    and over one IF period a ramp looks like a sine to the fit, which puts up to 0.6 degree into the phase.
    A quadratic in time fitted beside the tone (``drift`` in the sine fit) takes the drift out. The late
    values are then +0.111 dB and +0.484 degree for the image and +0.112 dB and +0.474 degree for the
-   wanted tone, and from 20 ns on the windows stay within 0.016 dB and 0.096 degree of them. The IF
+   wanted tone, and from 20 ns on the windows stay within 0.016 dB and 0.096 degree of them at tt. The IF
    common mode keeps settling through the mirror's Rb and Cc (1.051 V in the first window, 1.077 V in the
    last), which moves no differential figure, so nothing waits for it.
+
+   That study ran at tt, and its bound of 0.1 degree does not make the window's figures settled ones.
+   From 20 ns the phase error is still moving even with the quadratic offset, most at -40 C. The
+   downconvert bench's deck at tt (codes zero, wanted tone) run on to 140 ns reads +0.566 degree from
+   20 ns, +0.435 from 30 ns and +0.423 from 40 ns. The production bench's judging deck at ss_cold
+   (2.4835 GHz, image tone, codes -3 and +10) run on to 140 ns reads +1.307 degree (38.9 dB) from 20 ns,
+   +0.712 degree (44.1 dB) from 30 ns and +0.651 degree (44.2 dB) from 40 ns. Both are signoff's decks of
+   commit 2fdcafe, rerun with plain ngspice and signoff's start-up file (schematic blocks, core
+   extracted). So the transistor figures taken from 20 ns, the untrimmed phase error at tt and the image
+   rejection figures near and above 40 dB in particular, are not settled figures. The procedure's codes
+   still hold 32 dB in later windows at the weakest band frequency of the three corners away from tt:
+   from 30 and 40 ns the judging decks rerun the same way read 34.9 and 34.6 dB at ss_hot (2.400 GHz,
+   35.1 dB from 20 ns), 35.9 and 35.7 dB at ff_hot (2.400 GHz, 36.1 dB) and 44.1 and 44.2 dB at ss_cold.
+   The tt part was not rerun.
 
    Every IF fit now takes the LO products and the quadratic offset, and every window runs from 20 to
    120 ns: the production captures, the downconvert and lo_drive runs and the core's own bench. The
@@ -1100,9 +1114,9 @@ IF offset still drifting inside the fit window
    apart between Gear and the trapezoidal rule, and drifts alike). It is not found yet, and one-period
    fits still scatter by about 0.3 degree between windows after 90 ns.
 
-   The fit now takes the drift as a quadratic in time beside the tone, and with it the figures settle
-   from 20 ns on (section Benches, IF offset drift inside the fit windows), so the window runs from 20
-   to 120 ns.
+   The fit now takes the drift as a quadratic in time beside the tone, and the window runs from 20 to
+   120 ns. From 20 ns the phase error is still moving, most at -40 C (section Benches, IF offset drift
+   inside the fit windows), so the figures from this window are not settled figures.
 
 Cross terms read past the rail
    For a part 22 degrees off, the gain solve took the phase code's pull on the gain at code -62, where the
@@ -1184,9 +1198,10 @@ Gain per volt of gate swing (``channel_gain_per_volt``, at most 1 dB per volt)
    Most of the change lies between 0.2 and 0.4 V of swing, where a switch pair with about 0.15 V of
    overdrive still shares its tail current for a good part of each cycle; between 0.4 and 0.6 V it is
    about 3 dB per volt. Holding 1 dB per volt down to 0.2 V needs switches at a far lower current density,
-   which the gate budget does not allow. We no longer rely on this figure for image rejection: the
-   network gives both gates the same swing (Gates unequal in swing, above), so the two channels move
-   together with the LO level, which is what the lo_drive rows measure.
+   which the gate budget does not allow. At codes zero we no longer rely on this figure: the network
+   gives both gates the same swing (Gates unequal in swing, above), so the two channels move together
+   with the LO level, which is what the lo_drive rows measure. A phase code lowers one side's swing, so
+   a trimmed part's gain balance still rests on it (datasheet, section Pins).
 
    With the core extracted the model bench's channel runs read 8.8 dB per volt at tt and 20.3 at ff_hot
    (commit d551177). The bias spread and the mixers at 1.35 times (Bias current spread over the corners,
@@ -1207,8 +1222,17 @@ LO drive (``lo_drive_ratio``, at most 0.05 dB, and ``lo_drive_phase``, at most 1
 
    The gates are equal only at tt. At ss_cold the res and cap corners turn the network by -8 degrees and
    leave the gates' swings 0.41 to 0.51 V apart per side, and at +3 dBm the switch gates' load changes
-   with swing, so the balance moves with the LO level. Image rejection after trim depends on the LO
-   level only through these figures, so the crossings' trimmed parts, which run at 0 dBm, do not show it.
+   with swing, so the balance moves with the LO level. These rows run at codes zero. A trimmed part's
+   phase code puts its capacitance on one side's gates and lowers their swing, so its balance moves with
+   the LO level by far more. The part trimmed at ff_hot (gain -12, phase -18, which load the Q gates)
+   reads 36.1 and 42.0 dB at 2.400 and 2.44175 GHz with the LO at 0 dBm, and 23.4 and 25.7 dB with it at
+   -3 dBm, under the 32 dB of the main figure. Its image-tone gain imbalance moves from +0.25 to +1.17 dB
+   and from +0.13 to +0.90 dB, and its phase error by 0.02 degree. The 0 dBm figures are ``signoff sim
+   signoff/onaquad.toml production --corner ff_hot --samples 0`` on commit 2fdcafe, and the -3 dBm ones
+   its judging decks rerun with plain ngspice and signoff's start-up file, the LO's EMF scaled by 3 dB
+   (schematic blocks, core extracted). The figures after trim therefore hold at the 0 dBm at which the
+   part was trimmed (datasheet, section Pins), and the crossings' trimmed parts, which run at 0 dBm, show
+   none of this.
 
    With the core extracted the ratio read 0.147 dB at ss_cold, 0.143 at ff_hot, 0.071 at ss_hot and 0.046
    at tt, and the phase 1.03 degrees at ss_cold (CI runs of dcc5de3 and fbe1501). A fourth attempt, the
@@ -1351,17 +1375,17 @@ Detector
    ===========================  ==================================  ===============================================
 
    The bench drives ideal tones of 20 mV differential amplitude at 10 MHz (about what the IF pins carry
-   for an RF tone of -30 dBm) through 375 ohm with the pins' 2 pF, the I pair at a common mode of 1.12 V
-   and the Q pair at 1.18 V, and CHOP from a pulse source through
-   1 kohm with 1 ns edges at CLK/64. It ramps each imbalance slowly through zero and back and takes the
-   offset as the mean of the last crossing on each ramp, so that a transient just after the step into a
-   ramp is not taken for the crossing. The decision time is the slowest of four steps, from far on one
-   side (1.5 dB or 12 degrees) to half a step on the other and back. TONE must be high with the nominal
-   tone and low 13 us after the tone stops, and these two cases count in the wrong decisions. The deck
-   runs the sparse solver, because KLU took about three Newton iterations a step more while CHOP was
-   high. The figures are from the schematic, by ``signoff sim signoff/onaquad.toml detector --corner
-   tt,ss_cold,ss_hot,ff_hot --samples 0`` on the circuit of commit 82252d1, and the CI run of 82252d1
-   read the same.
+   for an RF tone of -30 dBm) in the wanted-tone sense (phi_I - phi_Q = 90 degrees plus the error)
+   through 375 ohm with the pins' 2 pF, the I pair at a common mode of 1.12 V and the Q pair at 1.18 V,
+   and CHOP from a pulse source through 1 kohm with 1 ns edges at CLK/64. It ramps each imbalance slowly
+   through zero and back and takes the offset as the mean of the last crossing on each ramp, so that a
+   transient just after the step into a ramp is not taken for the crossing. The decision time is the
+   slowest of four steps, from far on one side (1.5 dB or 12 degrees) to half a step on the other and
+   back. TONE must be high with the nominal tone and low 13 us after the tone stops, and these two cases
+   count in the wrong decisions. The deck runs the sparse solver, because KLU took about three Newton
+   iterations a step more while CHOP was high. The figures are from the schematic, by ``signoff sim
+   signoff/onaquad.toml detector --corner tt,ss_cold,ss_hot,ff_hot --samples 0`` on the circuit of commit
+   82252d1, and the CI run of 82252d1 read the same.
    The tone threshold is the amplitude at which TONE rose while the tone grew by 0.25 mV/us with both
    imbalances at zero (a deck of the detector alone, outside signoff, schematic, commit 0484cc4, before
    the input coupling went in; it was not measured again).
@@ -1401,6 +1425,18 @@ Detector
    is about a third of that at tt (hot squarers and pairs have lower gm/ID) and the phase offset reads
    0.18 degree. The off current is leakage, most of it at ff_hot in the wide squarer, tail and bias
    devices.
+
+   The search's test tone is an image tone, where phi_I - phi_Q = -(90 degrees plus the error), and the
+   phase decision is not symmetric between the two senses. The bench's deck at ff_hot with its Q tones
+   turned to the image sense (signoff's deck rerun with plain ngspice and signoff's start-up file,
+   schematic, commit 2fdcafe) puts the phase decision's flip at +0.92 degree by the bench's ramps, where
+   the wanted tone reads -0.054 degree, and the gain decision's at -0.004 dB. Held at +0.4 degree and
+   -0.3 dB from the enable, the phase decision reads wrong at the end of every chop period from the third
+   on, where the wanted-tone deck reads right at every one. After the bench's step from -12 to
+   +0.4 degree it starts to toggle with the chop 12.8 us later and is still wrong at the end of every
+   chop period up to the step back, 32 us after the step, so the detector_decision_time row does not
+   bound an image-tone decision. The model bench's search takes the detector at 0.4 degree either way, so
+   an offset of this size lies outside what it covers.
 
    The detector adds 34 fF to each IF pin with the search on (either chop phase) and 27 fF with it off,
    in parallel with about 220 kohm through the coupling's return, and no DC current, since the

@@ -162,11 +162,12 @@ shows it. Figures are from the schematic unless the row says extracted, by the r
        phase error by 3.8 degrees and the gain ratio by 0.107 dB.
      - serious
      - Switches on the substrate without the p-well junction, and a network that gives the I and Q gates
-       the same swing, so both channels follow the LO level alike. With the core extracted, and the bias
-       on n+ diffusion with the mixers at 1.35 times their current, the phase moves 1.2 to 12.5 degrees
-       per volt and lo_drive_phase is met. The gain still moves 8.9 to 20.4 dB per volt, against 1, and
-       lo_drive_ratio misses at ss_hot and ff_hot; both stand in ``signoff/pending`` with their attempts
-       in the design notes.
+       the same swing at codes zero, so there both channels follow the LO level alike. A phase code
+       lowers one side's swing, so a trimmed part holds its figures at the LO level it was trimmed at
+       (datasheet, section Pins). With the core extracted, and the bias on n+ diffusion with the mixers
+       at 1.35 times their current, the phase moves 1.2 to 12.5 degrees per volt and lo_drive_phase is
+       met. The gain still moves 8.9 to 20.4 dB per volt, against 1, and lo_drive_ratio misses at ss_hot
+       and ff_hot; both stand in ``signoff/pending`` with their attempts in the design notes.
      - ``channel_phase_per_volt``, ``channel_gain_per_volt`` (model bench), ``lo_drive_ratio`` and
        ``lo_drive_phase`` (lo_drive bench), every corner.
    * - R4
@@ -383,3 +384,22 @@ nothing.
        codes it reaches, at each band frequency and both offset signs; the transistor loop runs outside CI
        (``make search-transistors``).
      - ``search_image_rejection`` at every corner; the time that ``.ci/run`` prints.
+
+Review of the fifth release's documents
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - The LO range, the detector's figures and the 20 ns capture window claimed more than the circuit
+       holds.
+     - serious
+     - The documents give the LO level, the wanted-tone sense and the moving window.
+     - Runs named in the design notes.

@@ -9,8 +9,9 @@ from onaquad import sinefit
 RF_HZ = 2.45e9
 LO_HZ = 2.44e9
 IF_HZ = RF_HZ - LO_HZ
-# one IF period after 20 ns of settling, also a whole number of RF and LO periods; the IF offset still
-# drifts there, and a quadratic in time fitted beside the tone takes it (design notes, section Benches)
+# one IF period from 20 ns, also a whole number of RF and LO periods; the IF offset still drifts there,
+# and a quadratic in time fitted beside the tone takes most of it, but the phase error is still moving
+# (design notes, section Benches)
 START, STOP = 20e-9, 120e-9
 DRIFT = 2
 GATES = ["gate_ip", "gate_in", "gate_qp", "gate_qn"]

@@ -15,7 +15,8 @@ RAIL = 31
 LO_HZ = 2.44175e9
 IF_HZ = 10e6
 # The differential IF offset drifts by about 0.5 mV over the first 150 ns, which moves a one-period fit
-# by up to 0.6 degree; with the drift fitted as a quadratic the figures settle by 20 ns (design notes,
+# by up to 0.6 degree. A quadratic fitted beside the tone takes most of that, but from 20 ns the phase
+# error is still moving, most at -40 C, so figures from this window are not settled ones (design notes,
 # section Benches).
 START, STOP = 20e-9, 120e-9
 DRIFT = 2

@@ -35,10 +35,13 @@ What is not met or not built stands in `signoff/pending`.
   detector (on the IF pins, off unless SEARCH_EN) --> search (SAR) --> trim banks, or the GAIN and PHASE pins
 ```
 
-The micromixer's mirror is AC-coupled (its gate bias comes from a replica through 20 kohm, and 1.6 pF ties
-it to the RF node), so the RF node sits near 0.19 V and the stack fits 1.62 V at -40 C. The switches sit on
-the substrate. The network's two branches have equal time constants and unequal resistors, so that the I
-and Q gates carry about the same LO swing and both channels follow the LO level alike.
+The micromixer's mirror is AC-coupled (its gate bias comes from a replica through 20 kohm, and 1.6 pF
+ties it to the RF node), so the RF node sits near 0.19 V and the stack fits 1.62 V at -40 C. The switches
+sit on the substrate. The network's two branches have equal time constants and unequal resistors, so that
+at codes zero the I and Q gates carry about the same LO swing and both channels follow the LO level
+nearly alike. A phase code puts trim capacitance on one side's gates and lowers their swing, so a trimmed
+part's gain balance follows the LO level, and its figures hold at the 0 dBm at which it was trimmed
+(datasheet, section Pins).
 
 ## Results
 
@@ -100,10 +103,10 @@ The project's own rows, from the design reviews:
 | model_gain_agreement (three frequencies, production codes) | within 0.03 dB | 0.006 dB | 0.014 dB at ff_hot | yes |
 | model_phase_agreement (three frequencies, production codes) | within 0.25 degree | 0.007 degree | 0.15 degree at ss_hot | yes |
 | image_rejection_tt (the model fault's row) | at least 32 dB | 47.5 dB | tt only | yes |
-| detector_gain_offset, detector_phase_offset | within 0.04 dB, 0.4 degree | 0.004 dB, 0.03 degree | 0.012 dB, 0.18 degree at ss_hot | yes |
-| the same under mismatch (8 seeds) | within 0.04 dB, 0.4 degree | 0.0076 dB, -0.053 degree | tt only | yes |
-| detector_decisions (and TONE) | no wrong decision at 0.3 dB and 3 degrees | 0 | 0 | yes |
-| detector_decision_time | at most 30 us | 13.6 us | 26.6 us at ss_hot | yes |
+| detector_gain_offset, detector_phase_offset (wanted-tone IF) | within 0.04 dB, 0.4 degree | 0.004 dB, 0.03 degree | 0.012 dB, 0.18 degree at ss_hot | yes |
+| the same under mismatch (8 seeds, wanted-tone IF) | within 0.04 dB, 0.4 degree | 0.0076 dB, -0.053 degree | tt only | yes |
+| detector_decisions (and TONE, wanted-tone IF) | no wrong decision at 0.3 dB and 3 degrees | 0 | 0 | yes |
+| detector_decision_time (wanted-tone IF) | at most 30 us | 13.6 us | 26.6 us at ss_hot | yes |
 | detector_off_current | at most 500 nA | 2.6 nA | 389 nA at ff_hot | yes |
 | search_image_rejection (model, detector at its offset limits) | at least 40 dB | 43.7 dB | 43.0 dB at ss_cold | yes |
 | search_image_rejection_45 (stretch) | at least 45 dB | 43.7 dB | 43.0 dB at ss_cold | ff_hot only |
@@ -130,13 +133,21 @@ smaller and the spread narrower than the one-tone fit did, not because the trim 
 Every IF fit takes the LO products and the IF offset's drift (design notes, section Benches), which moved
 the code-zero figures: at tt the phase error reads +0.57 degree where the one-tone fit read -0.19, and
 lo_drive_ratio reads 0.047 dB at tt and 0.059 dB at ss_cold where it read 0.017 and 0.009, while
-lo_drive_phase at ss_cold fell from 0.84 to 0.06 degree.
+lo_drive_phase at ss_cold fell from 0.84 to 0.06 degree. The downconvert, lo_drive and production windows
+open at 20 ns, where the phase error is still moving, most at -40 C (datasheet, section Production
+procedure), so the transistor figures taken there are not settled figures, the untrimmed phase error at
+tt and the image rejection figures near and above 40 dB in particular.
 
 The cmfb and lo_buffer benches are block benches that simulate the schematics of the parts they test.
 Every other transistor row simulates the extracted core. The project rows still missed are in
 `signoff/pending` with their reasons and attempts, which `doc/design_notes.rst` records. The detector's
 offsets hold on 8 mismatch seeds at tt, but a search on transistors on seed 6 at ss_hot (`make
 search-transistors`) showed a gain offset near 0.2 dB there, which the pending list holds (detector_mismatch).
+The detector bench drives a wanted-tone IF (phi_I - phi_Q = 90 degrees plus the error), while the search
+applies its test tone at the image, where phi_I - phi_Q = -(90 degrees plus the error). With the image tone
+the phase decision at ff_hot is wrong at +0.4 degree and a decision there can take longer than 30 us
+(datasheet, section Trim search), so the detector rows above describe a wanted-tone IF, not the search's
+own tone.
 Figures in these tables are from the CI run of 82252d1 where they name the detector or the search.
 
 Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges and trimmed a
@@ -160,7 +171,7 @@ current, so this budget stands for the first cut's current only.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | RF | input | 50 ohm single-ended, AC-coupled inside |
-| LO | input | 50 ohm single-ended, 0 dBm nominal, AC-coupled inside |
+| LO | input | 50 ohm single-ended, 0 dBm, AC-coupled inside; the figures after trim hold at 0 dBm |
 | IFI_P, IFI_N, IFQ_P, IFQ_N | output | differential IF, each pair into 1 kohm differential and 2 pF from each pin to ground |
 | GAIN_S, GAIN4 to GAIN0 | input | gain trim, sign and magnitude, CMOS levels; a positive code raises the I gain |
 | PHASE_S, PHASE4 to PHASE0 | input | phase trim, sign and magnitude; a positive code puts capacitance on the I nodes and raises the phase error |
