@@ -266,6 +266,10 @@ Trimmed parts, mismatch     32 dB on every part      one of 8 seeds at ss_hot re
 Detector under mismatch     offsets within half a    met on 8 seeds at tt and without mismatch at every corner;
                             trim step at every       on seed 6 at ss_hot the gain offset read about 0.2 dB in the
                             corner                   search on transistors.
+Detector with the image     phase offset within      +0.92 degree at ff_hot (schematic), where the decision at
+tone                        0.4 degree, decisions    +0.4 degree stays wrong and a step to it is still wrong
+                            within 30 us             after 32 us; the cause is not found and nothing is tried
+                                                     yet.
 Gate load                   50 fF per gate node      about 64 fF on the Q nodes, because the Q trim switch was
                                                      doubled for range.
 Production time             4 CPU minutes a part     3.7 to 9.6 CPU minutes a corner (CI runs of 3b978ff and

@@ -1436,7 +1436,9 @@ Detector
    +0.4 degree it starts to toggle with the chop 12.8 us later and is still wrong at the end of every
    chop period up to the step back, 32 us after the step, so the detector_decision_time row does not
    bound an image-tone decision. The model bench's search takes the detector at 0.4 degree either way, so
-   an offset of this size lies outside what it covers.
+   an offset of this size lies outside what it covers. Why the two senses differ is not found yet, and the
+   other corners were not run with the image tone. No fix is tried yet, and the miss stands in the pending
+   list (detector_image_tone).
 
    The detector adds 34 fF to each IF pin with the search on (either chop phase) and 27 fF with it off,
    in parallel with about 220 kohm through the coupling's return, and no DC current, since the

@@ -134,20 +134,17 @@ Every IF fit takes the LO products and the IF offset's drift (design notes, sect
 the code-zero figures: at tt the phase error reads +0.57 degree where the one-tone fit read -0.19, and
 lo_drive_ratio reads 0.047 dB at tt and 0.059 dB at ss_cold where it read 0.017 and 0.009, while
 lo_drive_phase at ss_cold fell from 0.84 to 0.06 degree. The downconvert, lo_drive and production windows
-open at 20 ns, where the phase error is still moving, most at -40 C (datasheet, section Production
-procedure), so the transistor figures taken there are not settled figures, the untrimmed phase error at
-tt and the image rejection figures near and above 40 dB in particular.
+open at 20 ns, where the phase error is still moving, so their figures are not settled ones (datasheet,
+section Production procedure).
 
 The cmfb and lo_buffer benches are block benches that simulate the schematics of the parts they test.
 Every other transistor row simulates the extracted core. The project rows still missed are in
 `signoff/pending` with their reasons and attempts, which `doc/design_notes.rst` records. The detector's
 offsets hold on 8 mismatch seeds at tt, but a search on transistors on seed 6 at ss_hot (`make
 search-transistors`) showed a gain offset near 0.2 dB there, which the pending list holds (detector_mismatch).
-The detector bench drives a wanted-tone IF (phi_I - phi_Q = 90 degrees plus the error), while the search
-applies its test tone at the image, where phi_I - phi_Q = -(90 degrees plus the error). With the image tone
-the phase decision at ff_hot is wrong at +0.4 degree and a decision there can take longer than 30 us
-(datasheet, section Trim search), so the detector rows above describe a wanted-tone IF, not the search's
-own tone.
+The detector rows are measured with a wanted-tone IF. With the image tone that the search uses, the phase
+decision at ff_hot is wrong at +0.4 degree and a decision there can take longer than 30 us (datasheet,
+section Trim search), which the pending list holds (detector_image_tone).
 Figures in these tables are from the CI run of 82252d1 where they name the detector or the search.
 
 Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges and trimmed a
@@ -171,7 +168,7 @@ current, so this budget stands for the first cut's current only.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | RF | input | 50 ohm single-ended, AC-coupled inside |
-| LO | input | 50 ohm single-ended, 0 dBm, AC-coupled inside; the figures after trim hold at 0 dBm |
+| LO | input | 50 ohm single-ended, 0 dBm, AC-coupled inside |
 | IFI_P, IFI_N, IFQ_P, IFQ_N | output | differential IF, each pair into 1 kohm differential and 2 pF from each pin to ground |
 | GAIN_S, GAIN4 to GAIN0 | input | gain trim, sign and magnitude, CMOS levels; a positive code raises the I gain |
 | PHASE_S, PHASE4 to PHASE0 | input | phase trim, sign and magnitude; a positive code puts capacitance on the I nodes and raises the phase error |
