@@ -208,7 +208,7 @@ worker beyond a bench's first only while fewer ngspice processes run than the ma
 override them, never beyond the cores the process may use. Within one signoff run a transient that one
 command bench has already run is not run again by another (the file `same_deck` in its folder names the
 run it copied). `.ci/run` installs what it needs, builds the layout and the model, runs `make` beside
-`make test`, and prints its time. On a clean clone with an empty HOME it took 1767 s (commit 3b978ff),
+`make test`, and prints the pending list and its time. On a clean clone with an empty HOME it took 1767 s (commit 3b978ff),
 1707 s (commit 23f1a6d) and 1714 s (commit b9cc34e, which tidies the runner and gives the core's
 configuration KLU too, with the same figures) on 8 cores, within the 30 minutes aimed at. With the field mode (chopped detector on 8 mismatch seeds, its planted fault, the six searches in the model bench) it took 2511 s (commit 82252d1), over the 30 minutes, which `signoff/pending` holds (ci_time); the trim bench's 125 transients
 take about 91 CPU minutes of that. While working,
